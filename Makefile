@@ -1,0 +1,54 @@
+# MAYRO build and verification targets
+
+PDK_ROOT ?= /opt/pdk
+CORNER ?= tt
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(LEAVES))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: all netlist loop logic flow pytest signoff test plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top-level .subckt lines, so they are restored
+# here; the leaves are used as subcircuits by the hand SPICE above them.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+loop: netlist
+	signoff sim signoff/mayro.toml loop --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+test: pytest signoff
+
+plots: netlist
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

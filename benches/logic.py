@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Logic bench: cocotb cases around mayro_logic, then the Icarus reset test."""
+
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTS = ROOT / "tests" / "logic"
+BUILD = ROOT / "build" / "logic"
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+
+# a second build with codes away from the defaults, for the preset case only
+PRESET_BUILD = {
+    "parameters": {"N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
+    "expect": {"EXPECT_N": "13", "EXPECT_BAND": "9", "EXPECT_FINE": "301"},
+}
+
+
+def run_cocotb(runner, name, parameters, extra_env, testcase=None):
+    build_dir = BUILD / name
+    runner.build(
+        sources=SOURCES,
+        hdl_toplevel="mayro_logic",
+        build_dir=build_dir,
+        parameters=parameters,
+        always=True,
+        log_file=build_dir / "build.log",
+    )
+    results = runner.test(
+        test_module="test_logic",
+        hdl_toplevel="mayro_logic",
+        build_dir=build_dir,
+        test_dir=build_dir,
+        testcase=testcase,
+        seed=1,
+        extra_env=extra_env,
+        results_xml=str(build_dir / "results.xml"),
+        log_file=build_dir / "test.log",
+    )
+    return read_results(results)
+
+
+def read_results(path):
+    cases = []
+    for case in ElementTree.parse(path).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        properties = {item.get("name"): item.get("value") for item in case.iter("property")}
+        cases.append((case.get("name"), not failed, float(properties.get("sim_time_duration", 0))))
+    return cases
+
+
+def run_reset_test():
+    build_dir = BUILD / "reset"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    image = build_dir / "reset_tb.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
+         *map(str, SOURCES), str(TESTS / "reset_tb.sv")],
+        check=True,
+    )
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                            text=True).stdout
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    return int(figures["unknown_outputs"]), int(figures["output_bits"])
+
+
+def main():
+    sys.path[:0] = [str(ROOT), str(TESTS)]
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    results = run_cocotb(runner, "default", {}, {})
+    results += [
+        (f"{name} (second build)", passed, time)
+        for name, passed, time in run_cocotb(runner, "preset", PRESET_BUILD["parameters"],
+                                             PRESET_BUILD["expect"],
+                                             testcase="preset_codes_after_reset")
+    ]
+    if len(results) < 8:
+        sys.exit(f"expected 8 cocotb results, got {len(results)}")
+    unknown, bits = run_reset_test()
+
+    for name, passed, time in results:
+        print(f"{'pass' if passed else 'FAIL'}  {name}  ({time / 1000:.1f} us simulated)",
+              file=sys.stderr)
+    print(f"reset test: {unknown} of {bits} output bits unknown", file=sys.stderr)
+
+    print(f"failures = {sum(1 for _, passed, _ in results if not passed)}")
+    print(f"cases = {len(results)}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

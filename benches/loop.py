@@ -1,0 +1,618 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: block fits at the corner, the settling run and the ten-cycle transistor run."""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import phase, spur, waveform  # noqa: E402
+from measure.tdc_decode import Decoder  # noqa: E402
+
+T_REF = 20e-9
+SET_POINT = T_REF / 64
+N_DIV = 16
+F_TARGET_MHZ = 800.0
+SETTLE_CYCLES = 100
+TEN_CYCLES = 10
+WARM_CYCLES = 3
+STEP_SETTLING = 1e-9
+STEP_TEN = 200e-12
+SETTLE_BAND = 20e-12
+
+HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off simulator: " + ", ".join(missing) + " unset")
+    return {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def deck_head(run, title):
+    # the leaves come from the sign-off netlist, the levels above from spice/
+    lines = [f"* {title}", f".include {run['header']}", f".include {run['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in HAND_SPICE]
+    lines += [f".param vdd={run['vdd']}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    return lines
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def ngspice(run, name, lines):
+    """Runs one deck in its own folder and returns the `name = value` lines it printed."""
+    folder = run["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
+        raise BenchError(f"ngspice failed in {deck}: see {name}.log")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return folder, values
+
+
+def bits(prefix, width, value):
+    return [(f"{prefix}{i}", (value >> i) & 1) for i in reversed(range(width))]
+
+
+# DCO fit
+
+def dco_deck(run, codes, dividers=False):
+    """Frequency of the transistor DCO for each (band, fine) pair.
+
+    The band search and the fit load dco_out with five kit inverters, which draw what mmd and div2
+    draw, because the dividers make each point about four times slower. One point with the real
+    dividers then scales the fit.
+    """
+    lines = deck_head(run, "DCO frequency at chosen codes")
+    lines += [
+        "xbias ibias_dco ibias_tdc vdd vss bias",
+        "xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        "xdco " + " ".join(f"b{i}" for i in reversed(range(5))) + " "
+        + " ".join(f"f{i}" for i in reversed(range(10))) + " ibias_dco dco_out vdd vss dco",
+    ]
+    if dividers:
+        lines += ["xmmd dco_out n4 n3 n2 n1 n0 div vdd vss mmd",
+                  "xdiv2 dco_out clk2 vdd vss div2", "cclk2 clk2 vss 20f"]
+    else:
+        lines += [f"xload{i} dco_out vss vss vdd vdd load{i} sky130_fd_sc_hd__inv_2" for i in range(5)]
+    for name, value in bits("n", 5, N_DIV):
+        lines.append(f"r{name} {name} {'vdd' if value else 'vss'} 1k")
+    for i in range(5):
+        lines.append(f"vb{i} b{i}s 0 0")
+        lines.append(f"rb{i} b{i}s b{i} 1k")
+    for i in range(10):
+        lines.append(f"vf{i} f{i}s 0 0")
+        lines.append(f"rf{i} f{i}s f{i} 1k")
+    # kick the ring off its balance point
+    lines += [".ic v(xdco.ring1)=0", ".option method=trap", ".control", "set num_threads=1"]
+    for index, (band, fine) in enumerate(codes):
+        for i in range(5):
+            lines.append(f"alter vb{i} dc={run['vdd'] if (band >> i) & 1 else 0}")
+        for i in range(10):
+            lines.append(f"alter vf{i} dc={run['vdd'] if (fine >> i) & 1 else 0}")
+        lines += [
+            "tran 10p 40n 0 10p",
+            "meas tran t_first when v(dco_out)={vdd/2} rise=10",
+            "meas tran t_last when v(dco_out)={vdd/2} rise=20",
+            f"let f_{index} = 10 / (t_last - t_first) / 1e6",
+            f"echo \"f_{index} = $&f_{index}\"",
+        ]
+    lines += [".endc"]
+    folder, values = ngspice(run, "dco_dividers" if dividers else "dco_fit", lines)
+    result = []
+    for index in range(len(codes)):
+        key = f"f_{index}"
+        if key not in values or not (100 < values[key] < 3000):
+            raise BenchError(f"DCO did not oscillate at band {codes[index][0]}, fine {codes[index][1]}")
+        result.append(values[key])
+    return result
+
+
+def fit_dco(run):
+    """Picks the band that puts 800 MHz nearest mid fine, and fits f(fine) there."""
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        (f_mid,) = dco_deck(run, [(middle, 512)])
+        if f_mid <= F_TARGET_MHZ:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [b for b in (low, low + 1) if b <= 31]
+    spans = dco_deck(run, [(b, fine) for b in candidates for fine in (0, 1023)])
+    best = None
+    for i, band in enumerate(candidates):
+        f_low, f_high = spans[2 * i], spans[2 * i + 1]
+        if f_low <= F_TARGET_MHZ <= f_high:
+            margin = min(F_TARGET_MHZ - f_low, f_high - F_TARGET_MHZ)
+            if best is None or margin > best[1]:
+                best = (band, margin)
+    if best is None:
+        raise BenchError(f"no band reaches {F_TARGET_MHZ} MHz at this corner")
+    band = best[0]
+    fines = [0, 256, 512, 768, 1023]
+    freqs = dco_deck(run, [(band, fine) for fine in fines])
+    xs = [fine / 1023 for fine in fines]
+    coefficients = polyfit(xs, freqs, 3)
+    fine = solve_fine(coefficients, F_TARGET_MHZ)
+    (loaded,) = dco_deck(run, [(band, fine)], dividers=True)
+    scale = loaded / model_frequency(coefficients, fine)
+    coefficients = [c * scale for c in coefficients]
+    fine = solve_fine(coefficients, F_TARGET_MHZ)
+    return {"band": band, "coefficients": coefficients, "fine": fine, "points": list(zip(fines, freqs))}
+
+
+def polyfit(xs, ys, degree):
+    import numpy
+    return list(reversed(numpy.polyfit(xs, ys, degree).tolist()))
+
+
+def model_frequency(coefficients, fine):
+    x = fine / 1023
+    return sum(c * x ** i for i, c in enumerate(coefficients))
+
+
+def solve_fine(coefficients, f_mhz):
+    best = min(range(1024), key=lambda code: abs(model_frequency(coefficients, code) - f_mhz))
+    return best
+
+
+# Shared front end: reference, receiver, bias, PFD and TDC on transistors
+
+WORD = ([f"cnta{i}" for i in reversed(range(7))] + [f"cntb{i}" for i in reversed(range(7))]
+        + [f"ph{i}" for i in reversed(range(7))] + ["sgn"])
+
+
+def front_end(run, ref_start):
+    vdd = run["vdd"]
+    lines = [
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_start:.6e} 1n 1n 9n {T_REF:.6e})",
+        "rrefsrc refsrc ref_in 50",
+        "cpad ref_in 0 2p",
+        "xrx ref_in ref vdd vss refrx",
+        "xclkroot ref vss vss vdd vdd clk_ref_a sky130_fd_sc_hd__clkbuf_4",
+        "xbias ibias_dco ibias_tdc vdd vss bias",
+        "xpfd ref div_a cal_fast_a cal_slow_a win sgn_raw vdd vss pfd",
+        "xcore win ibias_tdc ref " + " ".join(f"ph{i}" for i in reversed(range(7)))
+        + " qa0 qb0 vdd vss tdc_core",
+        "xcnt qa0 qb0 ref sgn_raw " + " ".join(f"cnta{i}" for i in reversed(range(7))) + " "
+        + " ".join(f"cntb{i}" for i in reversed(range(7))) + " sgn vdd vss tdc_count",
+    ]
+    # each word bit and the clock root feed one kit flop of the logic
+    lines += [f"cload_{name} {name} vss 2f" for name in WORD]
+    lines += ["cload_clk clk_ref_a vss 20f"]
+    return lines
+
+
+def kit_buffer(source, target, cell="sky130_fd_sc_hd__buf_2"):
+    return f"xbuf_{target} {source} vss vss vdd vdd {target} {cell}"
+
+
+def word_measures(capture_times):
+    """meas lines that read every word bit at each capture instant."""
+    lines = []
+    for k, instant in enumerate(capture_times):
+        for name in WORD:
+            lines.append(f"meas tran w{k}_{name} find v({name}) at={instant:.6e}")
+            lines.append(f"echo \"w{k}_{name} = $&w{k}_{name}\"")
+    return lines
+
+
+def words_from(values, count, vdd):
+    words = []
+    for k in range(count):
+        try:
+            level = [values[f"w{k}_{name}"] > vdd / 2 for name in WORD]
+        except KeyError as missing:
+            raise BenchError(f"word bit {missing} was not measured") from None
+        count_a = sum(int(level[i]) << (6 - i) for i in range(7))
+        count_b = sum(int(level[7 + i]) << (6 - i) for i in range(7))
+        phases = sum(int(level[14 + i]) << (6 - i) for i in range(7))
+        words.append((phases, count_a, count_b, int(level[21])))
+    return words
+
+
+def edge_measures(prefix, vector, count, direction="rise"):
+    lines = []
+    for k in range(1, count + 1):
+        lines.append(f"meas tran {prefix}{k} when {vector}={{vdd/2}} {direction}={k}")
+        lines.append(f"echo \"{prefix}{k} = $&{prefix}{k}\"")
+    return lines
+
+
+def edge_times(values, prefix):
+    times = []
+    k = 1
+    while f"{prefix}{k}" in values:
+        times.append(values[f"{prefix}{k}"])
+        k += 1
+    return times
+
+
+def decode(words):
+    decoder = Decoder()
+    increments = []
+    for phases, count_a, count_b, _ in words:
+        try:
+            increments.append(decoder.step(phases, count_a, count_b))
+        except ValueError:
+            decoder.phase = None
+            increments.append(None)
+    return increments
+
+
+# TDC calibration on transistors: B and G_full at this corner
+
+CAL_CYCLES = 10
+
+
+def calibrate_tdc(run):
+    vdd = run["vdd"]
+    ref_start = 5e-9
+    cycles = 2 * CAL_CYCLES + 1
+    switch = ref_start + CAL_CYCLES * T_REF + 12e-9
+    stop = ref_start + cycles * T_REF
+    captures = [ref_start + k * T_REF + T_REF / 2 for k in range(cycles)]
+    lines = deck_head(run, "TDC calibration windows on transistors")
+    lines += front_end(run, ref_start)
+    lines += [
+        f"vcs cs 0 pwl(0 {vdd} {switch:.6e} {vdd} {switch + 100e-12:.6e} 0)",
+        f"vcf cf 0 pwl(0 0 {switch:.6e} 0 {switch + 100e-12:.6e} {vdd})",
+        kit_buffer("cs", "cal_slow_a"),
+        kit_buffer("cf", "cal_fast_a"),
+        kit_buffer("vss", "div_a"),
+        "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.6e} 0 20p",
+        "meas tran t_in when v(ref_in)={vdd/2} rise=1",
+        "meas tran t_out when v(ref)={vdd/2} rise=1",
+        "let receiver_ps = (t_out - t_in) * 1e12",
+        "echo \"receiver_ps = $&receiver_ps\"",
+    ]
+    lines += word_measures(captures)
+    lines += [".endc"]
+    _, values = ngspice(run, "tdc_cal", lines)
+    increments = decode(words_from(values, cycles, vdd))
+    slow = [d for d in increments[2:CAL_CYCLES] if d is not None]
+    fast = [d for d in increments[CAL_CYCLES + 3:] if d is not None]
+    if len(slow) < 5 or len(fast) < 5:
+        raise BenchError(f"TDC calibration read too few words: {len(slow)} slow, {len(fast)} fast")
+    if "receiver_ps" not in values:
+        raise BenchError("reference receiver delay was not measured")
+    count_b = sum(slow) / len(slow)
+    g_full = sum(fast) / len(fast) - count_b
+    return {"b": count_b, "g_full": g_full, "receiver_delay": values["receiver_ps"] * 1e-12,
+            "lsb": T_REF / g_full, "slow": slow, "fast": fast}
+
+
+# Logic in d_cosim
+
+def compile_logic(run, folder, top, parameters):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources += [str(ROOT / "benches" / "loop_dco_model.v"), str(ROOT / "benches" / f"{top}.v")]
+    output = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+    return output.name
+
+
+def bridges(run):
+    vdd = run["vdd"]
+    return [
+        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15",
+        f"vrst rst_a 0 pwl(0 0 {2 * T_REF:.6e} 0 {2 * T_REF + 1e-10:.6e} {vdd})",
+        "abridge_in [clk_ref_a rst_a " + " ".join(WORD) + "] [clk_ref_d rst_d "
+        + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
+    ]
+
+
+def read_log(path, columns):
+    if not path.exists():
+        raise BenchError(f"the logic wrote no {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != columns:
+            raise BenchError(f"{path.name}: garbled line {line!r}")
+        rows.append([float(field) for field in fields])
+    return rows
+
+
+def phase_errors(values):
+    """(reference edge, divider minus reference) at the PFD's inputs, for every reference edge with a divider edge."""
+    refs = edge_times(values, "tr")
+    divs = edge_times(values, "td")
+    if not refs or not divs:
+        raise BenchError("no reference or no divider edges were measured")
+    refs = [ref for ref in refs if divs[0] - T_REF / 2 <= ref <= divs[-1] + T_REF / 2]
+    divs = [div for div in divs if refs and refs[0] - T_REF / 2 <= div <= refs[-1] + T_REF / 2]
+    errors = phase.phase_errors(refs, divs, period=T_REF)
+    return list(zip(refs, errors.tolist()))
+
+
+def settle_time(errors, start):
+    """Time from the first divider edge until the 16-cycle mean error stays within 20 ps of its final value."""
+    window = 16
+    if len(errors) < 3 * window:
+        raise BenchError(f"only {len(errors)} cycles of phase error")
+    values = [error for _, error in errors]
+    means = [sum(values[k - window + 1:k + 1]) / window for k in range(window - 1, len(values))]
+    final = means[-1]
+    settled_at = None
+    for k in range(len(means)):
+        if all(abs(mean - final) <= SETTLE_BAND for mean in means[k:]):
+            settled_at = k + window - 1
+            break
+    return final, errors[settled_at][0] - start if settled_at is not None else None, means
+
+
+# Settling run: refrx, bias, pfd, tdc_core and tdc_count on transistors, DCO and dividers behavioural
+
+def settling_run(run, dco, tdc):
+    vdd = run["vdd"]
+    ref_start = 5e-9
+    first_cycle = 4
+    cycles = first_cycle + SETTLE_CYCLES + 1
+    stop = ref_start + cycles * T_REF
+    ref_edge = ref_start + 0.5e-9 + first_cycle * T_REF + tdc["receiver_delay"]
+    # the bridge and kit buffer add about 90 ps to the divider path
+    first_edge = ref_edge + SET_POINT + STEP_SETTLING - 90e-12
+    folder = run["dir"] / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    coefficients = dco["coefficients"]
+    parameters = {
+        "BAND": dco["band"], "FINE": dco["fine"],
+        "SLOW_COUNT": round(tdc["b"]), "FAST_GAIN": round(tdc["g_full"]),
+        "F0_MHZ": f"{coefficients[0]:.6f}", "F1_MHZ": f"{coefficients[1]:.6f}",
+        "F2_MHZ": f"{coefficients[2]:.6f}", "F3_MHZ": f"{coefficients[3]:.6f}",
+        "FIRST_EDGE_PS": f"{first_edge * 1e12:.3f}",
+    }
+    vvp = compile_logic(run, folder, "loop_settle_top", parameters)
+    lines = deck_head(run, "Loop settling run: front end on transistors, behavioural DCO and dividers")
+    lines += front_end(run, ref_start)
+    lines += bridges(run)
+    lines += [
+        "alogic [clk_ref_d rst_d " + " ".join(f"{name}_d" for name in WORD)
+        + "] [div_d cal_fast_d cal_slow_d] logic_model",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        "abridge_out [div_d cal_fast_d cal_slow_d] [div_b cal_fast_b cal_slow_b] bridge_out",
+        kit_buffer("div_b", "div_a"),
+        kit_buffer("cal_fast_b", "cal_fast_a"),
+        kit_buffer("cal_slow_b", "cal_slow_a"),
+        "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.6e} 0 20p",
+    ]
+    lines += edge_measures("tr", "v(ref)", cycles)
+    lines += edge_measures("td", "v(div_a)", SETTLE_CYCLES + 1)
+    lines += [".endc"]
+    _, values = ngspice(run, "settling", lines)
+    errors = phase_errors(values)
+    if len(errors) < SETTLE_CYCLES:
+        raise BenchError(f"settling run gave {len(errors)} divider edges, {SETTLE_CYCLES} expected")
+    initial = errors[0][1] - SET_POINT
+    final, settle, means = settle_time(errors, errors[0][0])
+    codes = read_log(folder / "codes.log", 3)
+    return {"initial": initial, "final": final, "settle": settle, "errors": errors, "means": means,
+            "codes": codes}
+
+
+# Ten-cycle run: every analog block on transistors, started in lock
+
+CODES = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(10))]
+         + [f"n{i}" for i in reversed(range(5))])
+
+
+def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
+    vdd = run["vdd"]
+    lines = deck_head(run, title)
+    lines += front_end(run, ref_start)
+    lines += bridges(run)[:2]
+    lines += [
+        f"vrst rst_a 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 1e-10:.6e} {vdd})",
+        "abridge_in [clk_ref_a clk_div_a rst_a " + " ".join(WORD) + "] [clk_ref_d clk_div_d rst_d "
+        + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
+        "alogic [clk_ref_d clk_div_d rst_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
+        + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] logic_model",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{tdc['vvp']}\"]",
+        "abridge_out [" + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] ["
+        + " ".join(f"{name}_b" for name in CODES) + " cal_fast_b cal_slow_b] bridge_out",
+    ]
+    lines += [kit_buffer(f"{name}_b", name, "sky130_fd_sc_hd__buf_1") for name in CODES]
+    lines += [
+        kit_buffer("cal_fast_b", "cal_fast_a"),
+        kit_buffer("cal_slow_b", "cal_slow_a"),
+        "xdco " + " ".join(CODES[:15]) + " ibias_dco dco_out vdd vss dco",
+        "xmmd dco_out " + " ".join(CODES[15:]) + " div_a vdd vss mmd",
+        kit_buffer("div_a", "clk_div_a"),
+        "xdiv2 dco_out clk2 vdd vss div2",
+        "xout clk2 adc_clk vdd vss outbuf",
+        # the ADC's clock tree: a pi section into a kit clock buffer
+        "ctree_near adc_clk vss 0.2p",
+        "rtree adc_clk tree_far 100",
+        "ctree_far tree_far vss 0.8p",
+        "xtree tree_far vss vss vdd vdd tree_out sky130_fd_sc_hd__clkbuf_16",
+        "ctree_out tree_out vss 50f",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p {stop:.6e} 0 10p uic",
+    ]
+    return lines + measures + [".endc"]
+
+
+def ten_cycle_run(run, dco, tdc):
+    vdd = run["vdd"]
+    folder = run["dir"] / "ten_cycle"
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = {"BAND": dco["band"], "FINE": dco["fine"],
+                  "SLOW_COUNT": round(tdc["b"]), "FAST_GAIN": round(tdc["g_full"])}
+    tdc = dict(tdc, vvp=compile_logic(run, folder, "loop_ten_top", parameters))
+
+    # where the divider edges fall with the logic held in reset and no reference
+    align_stop = 6 * T_REF
+    lines = ten_cycle_deck(run, "Ten-cycle run, divider edges with the logic in reset", tdc, dco,
+                           ref_start=10, reset_at=10, stop=align_stop,
+                           measures=edge_measures("td", "v(div_a)", 5))
+    (run["dir"] / "ten_align").mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / tdc["vvp"], run["dir"] / "ten_align" / tdc["vvp"])
+    _, values = ngspice(run, "ten_align", lines)
+    divs = edge_times(values, "td")
+    if len(divs) < 4:
+        raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
+    period = (divs[-1] - divs[1]) / (len(divs) - 2)
+
+    # reference edges that lead divider edge 4 by the set-point less the 200 ps error
+    aligned = divs[3] - SET_POINT - STEP_TEN
+    first_ref = aligned - 2 * T_REF
+    ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
+    if ref_start < 0:
+        first_ref += T_REF
+        ref_start += T_REF
+    cycles = WARM_CYCLES + TEN_CYCLES
+    stop = first_ref + (cycles + 0.6) * T_REF
+    measure_from = first_ref + WARM_CYCLES * T_REF
+    captures = [first_ref + k * T_REF + T_REF / 2 for k in range(cycles + 1)]
+    measures = edge_measures("tr", "v(ref)", cycles + 1)
+    measures += edge_measures("td", "v(div_a)", cycles + 4)
+    measures += edge_measures("ta", "v(tree_far)", 8 * cycles)
+    measures += word_measures(captures)
+    measures += [
+        f"meas tran supply_current avg i(vdd) from={measure_from:.6e} to={stop:.6e}",
+        "let power_mw = -supply_current * {vdd} * 1e3".replace("{vdd}", str(vdd)),
+        "echo \"power_mw = $&power_mw\"",
+    ]
+    lines = ten_cycle_deck(run, "Ten-cycle run, every analog block on transistors", tdc, dco,
+                           ref_start=ref_start, reset_at=max(ref_start - 1e-9, 1e-9), stop=stop,
+                           measures=measures)
+    _, values = ngspice(run, "ten_cycle", lines)
+    if "power_mw" not in values:
+        raise BenchError("supply power of the ten-cycle run was not measured")
+    errors = phase_errors(values)
+    words = words_from(values, cycles + 1, vdd)
+    increments = decode(words)
+    codes = read_log(folder / "codes.log", 3)
+    adc_edges = edge_times(values, "ta")
+    return {"period": period, "errors": errors, "words": words, "increments": increments,
+            "codes": codes, "power_mw": values["power_mw"], "adc_edges": adc_edges,
+            "captures": captures, "first_ref": first_ref}
+
+
+# Verdicts and figures
+
+def judge_settling(settling):
+    errors = settling["errors"]
+    held = settling["settle"] is not None and \
+        settling["settle"] <= errors[-1][0] - errors[0][0] - 20 * T_REF
+    return held
+
+
+def judge_ten_cycles(ten, tdc, preset_fine):
+    """Right count: every decoded increment within 3 of B + G_full dt / T_ref for the window it holds.
+    Right sign: fine rises while the divider is late, and the error shrinks."""
+    errors = dict((round(ref * 1e12), error) for ref, error in ten["errors"])
+    count_misses = 0
+    checked = 0
+    worst = 0.0
+    for j, increment in enumerate(ten["increments"]):
+        if j == 0 or increment is None:
+            continue
+        ref = ten["first_ref"] + (j - 1) * T_REF
+        key = min(errors, key=lambda edge: abs(edge - ref * 1e12)) if errors else None
+        if key is None or abs(key - ref * 1e12) > 2000:
+            continue
+        expected = tdc["b"] + tdc["g_full"] * abs(errors[key]) / T_REF
+        worst = max(worst, abs(increment - expected))
+        checked += 1
+        if abs(increment - expected) > 3:
+            count_misses += 1
+    fines = [fine for time, band, fine in ten["codes"] if time * 1e-12 >= ten["first_ref"]]
+    first_error = ten["errors"][0][1] - SET_POINT
+    last_errors = [error - SET_POINT for _, error in ten["errors"][-3:]]
+    right_sign = bool(fines) and first_error > 0 and max(fines) > preset_fine and \
+        abs(sum(last_errors) / len(last_errors)) < abs(first_error)
+    return {"right_count": checked >= 4 and count_misses == 0, "checked": checked,
+            "worst_count_error": worst, "right_sign": right_sign, "first_error": first_error,
+            "last_error": sum(last_errors) / len(last_errors), "fine_max": max(fines) if fines else -1}
+
+
+def main():
+    try:
+        run = corner()
+        run["netlist"].read_text()
+        dco = fit_dco(run)
+        tdc = calibrate_tdc(run)
+        settling = settling_run(run, dco, tdc)
+        ten = ten_cycle_run(run, dco, tdc)
+    except (BenchError, waveform.WaveformError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    settled = judge_settling(settling)
+    verdict = judge_ten_cycles(ten, tdc, dco["fine"])
+    locked = settled and verdict["right_count"] and verdict["right_sign"]
+    try:
+        spur_dbc = spur.reference_spur_dbc(ten["adc_edges"][-8 * (TEN_CYCLES - 2):], 1 / T_REF)
+    except waveform.WaveformError as error:
+        print(f"loop bench failed: spur: {error}", file=sys.stderr)
+        return 1
+
+    print("block fits at this corner (schematic):")
+    print(f"  preset band {dco['band']}, fine {dco['fine']}, fit points {dco['points']}")
+    print(f"  TDC B {tdc['b']:.2f}, G_full {tdc['g_full']:.2f}, LSB {tdc['lsb'] * 1e12:.1f} ps, "
+          f"receiver delay {tdc['receiver_delay'] * 1e12:.1f} ps")
+    print("settling run (front end on transistors, behavioural DCO and dividers):")
+    print(f"  initial error {settling['initial'] * 1e12:.1f} ps from the set-point, "
+          f"final {settling['final'] * 1e12:.1f} ps, held {settled}")
+    print("ten-cycle run (every analog block on transistors):")
+    print(f"  first error {verdict['first_error'] * 1e12:.1f} ps, last {verdict['last_error'] * 1e12:.1f} ps, "
+          f"increments checked {verdict['checked']}, worst count error {verdict['worst_count_error']:.2f}, "
+          f"fine max {verdict['fine_max']}, right count {verdict['right_count']}, "
+          f"right sign {verdict['right_sign']}")
+
+    print(f"locked = {1 if locked else 0}")
+    if settling["settle"] is not None:
+        print(f"settle_ns = {settling['settle'] * 1e9:.2f}")
+    print(f"settle_final_ps = {settling['final'] * 1e12:.2f}")
+    print(f"spur_dbc = {spur_dbc:.2f}")
+    print(f"power_mw = {ten['power_mw']:.3f}")
+    print(f"count_error_lsb = {verdict['worst_count_error']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and by hand
+calculation with a small sampled loop model, and nothing was simulated then.
+Each finding below carries the case that fails, its severity, what we changed,
+and the run or test that now covers it. A finding whose part is not built yet
+is marked "not covered yet" and stands in ``signoff/pending`` under the name of
+that part.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ripple counter and the ring phase were sampled on one edge. A
+       sample inside a carry reads the count up to half its modulus wrong,
+       which moves the static phase error by about 93 ps and kicks the ADC
+       clock in lock.
+     - serious
+     - Two counter banks, clocked on the rising and the falling edge of p0,
+       half a ring period apart. The decode takes the bank whose edge is
+       farther from the sampled phase, and learns the banks' offset. The
+       count samples are coherent with the phase sample. The logic rejects an
+       increment outside B - 2 to B + G_full + 2, and the increment after it.
+     - ``tdc`` bench row ``tdc_bad_reads`` at every corner (sample instants
+       walked across a slow and a fast ring period); decode tests in
+       ``tests/test_tdc.py`` with the count lagging the phase; the logic
+       bench's lagging-count and bad-read cases.
+   * - 2
+     - Loss of lock fires on the sequencer's own band steps and calibration
+       steps, so start-up repeats without end.
+     - serious
+     - Lock detection runs only in track, after settling with calibrated
+       gains, and every deliberate step blanks it for 128 cycles.
+     - Not covered yet: lock detection and the sequencer are not built.
+   * - 3
+     - A 64-cycle count can pick a band whose fine range can't reach the
+       target, and a restarted search picks it again.
+     - serious
+     - A fine span of at least 12% of f in every band, and a band step with
+       fine preset when fine sits at an end.
+     - The fine span is in the ``dco`` bench (``fine_span_min_pct``). The
+       band search is not built yet, so its logic case is not covered yet.
+   * - 4
+     - 32 equal capacitor steps put the top bands about 5% apart, so a 6%
+       fine span leaves 16% overlap at ss against the 25% row.
+     - serious
+     - The 12% fine span of finding 3.
+     - ``dco`` bench at ss, -40 and 125 C, row ``dco_band_overlap``.
+   * - 5
+     - A nine-transistor TSPC divide-by-two falls through one clocked stage
+       and rises through two, so the duty cycle at ss is 52.0 to 53.6%.
+     - serious (estimate)
+     - div2 is built for equal rise and fall clock-to-output delays, within
+       15 ps at ss, and outbuf is balanced at ss.
+     - ``clkout`` bench at ss with 10 mismatch samples, row
+       ``adc_clock_duty``, which prints div2's rise and fall delays beside
+       the duty cycle.
+   * - 6
+     - Above the loop bandwidth the shaped TDC noise is flat to 20 MHz, so
+       the jitter budget was several picoseconds low.
+     - serious
+     - The DCO must reach -97 dBc/Hz at 1 MHz with a flicker corner at or
+       below 300 kHz, and the TDC term is budgeted at 4.5 ps.
+     - Not covered yet: the loop model is not built.
+   * - 7
+     - The loop delay is two reference cycles, not one and a half, which
+       moves the bandwidth by about 16% in a model that assumes 1.5.
+     - minor
+     - The logic captures the word on the falling reference edge and
+       changes the codes on the next rising edge, and the model will use
+       exactly this timing.
+     - The RTL timing is in the logic bench's closed-loop case. The
+       model-against-transistor comparison is not covered yet.
+   * - 8
+     - The CI time budget left out the faults and the drawn block.
+     - minor
+     - Every run is budgeted on one core, against 220 core-minutes.
+     - The summed bench times of a whole sign-off run, in the README.
+   * - 9
+     - An open-loop gain calibration step of +64 codes drives the window
+       through zero and reads the plant gain 7% high.
+     - minor
+     - The fine code steps down by 32 and then up by 32.
+     - Not covered yet: the gain calibration is not built.
+
+Cases from the second review
+----------------------------
+
+.. list-table:: Cases on the plan, second reading
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - B is measured only at start-up. A drift of the slow ring rate after
+       calibration moves the lock point by 67 ps for each 1%, and beyond 4.7%
+       the set-point is used up and the loop chatters.
+     - serious
+     - In track, the sequencer will force single slow cycles at intervals
+       with the error held, and average their D into B.
+     - Not covered yet: the sequencer is not built. The rule is part of its
+       description and the case stands in ``signoff/pending``.
+   * - 2
+     - A ripple counter that settles late is read wrong, and the increment
+       after a rejected one passes the range check as a 12 ns error.
+     - serious
+     - The count samples are clocked through a delay matched to the ripple,
+       and the logic rejects both increments that use a bad sample. The
+       ``tdc`` bench walks the sample instant across a slow and a fast ring
+       period, with long carries.
+     - ``tdc`` bench, row ``tdc_bad_reads``; logic bench bad-read case.
+   * - 3
+     - A normal starting phase can pin fine at an end during first lock, and
+       the rule "fine at an end steps the band" then leaves the right band.
+     - serious
+     - Band steps will be decided on the integrator code alone, after the
+       phase has been acquired, and the settling row will be run over
+       starting phases across the whole reference period.
+     - Not covered yet: the sequencer and the model are not built.

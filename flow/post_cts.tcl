@@ -1,0 +1,13 @@
+# Port budgets against the built tree, then the repair that cts.tcl skipped
+
+set ::clock_tree_built 1
+source $::env(MAYRO_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if { $result != 0 } {
+  error "Detailed placement after the post-tree repair failed: $message"
+}
+check_placement -verbose

@@ -1,0 +1,4 @@
+* Divide-by-two for the ADC clock
+.subckt div2 dco_out clk2 vdd vss
+Xt dco_out clk2 vdd vss div2_tspc
+.ends

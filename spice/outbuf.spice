@@ -1,0 +1,4 @@
+* ADC clock output buffer
+.subckt outbuf clk2 adc_clk vdd vss
+Xb clk2 adc_clk vdd vss outbuf_taper
+.ends

@@ -1,0 +1,218 @@
+import numpy as np
+import pytest
+
+from measure.tdc_decode import Decoder, ring_state
+from measure.tdc_linearity import Calibration, calibrate, ring_linearity, window_time, worst
+from measure.waveform import WaveformError
+
+T_REF = 20e-9
+
+
+# ideal ring model
+
+def occurrences(transitions, residue):
+    """How many of the transitions 0..transitions-1 are congruent to residue mod 14."""
+    return max(0, (transitions - residue + 13) // 14)
+
+
+def phase_word(transitions):
+    # the ring starts with every phase low; transition j raises p(j mod 14) or drops p(j mod 14 - 7)
+    word = 0
+    for stage in range(7):
+        if occurrences(transitions, stage) > occurrences(transitions, stage + 7):
+            word |= 1 << stage
+    return word
+
+
+class Ring:
+    def __init__(self, stage_delay, start_a, start_b):
+        self.stage_delay = stage_delay
+        self.start_a = start_a
+        self.start_b = start_b
+
+    def transitions(self, time):
+        # transition j happens at (j + 0.5) * stage_delay
+        return int(np.floor(time / self.stage_delay + 0.5))
+
+    def edge_time(self, transition):
+        return (transition + 0.5) * self.stage_delay
+
+    def count_a(self, time):
+        return (self.start_a + occurrences(self.transitions(time), 0)) % 128
+
+    def count_b(self, time):
+        return (self.start_b + occurrences(self.transitions(time), 7)) % 128
+
+    def lagged(self, count, time, lag):
+        # counter bit i settles lag * (i + 1) after the edge, as in a ripple counter
+        value = 0
+        for bit in range(7):
+            value |= count(time - lag * (bit + 1)) & (1 << bit)
+        return value
+
+    def sample(self, time, lag=0.0):
+        return (phase_word(self.transitions(time)),
+                self.lagged(self.count_a, time, lag),
+                self.lagged(self.count_b, time, lag))
+
+
+def sample_times(count, low, high, seed):
+    rng = np.random.default_rng(seed)
+    return 2e-9 + np.cumsum(rng.uniform(low, high, count))
+
+
+def uses_bank_a(word):
+    return 3 <= (ring_state(word) - 1) % 14 <= 9
+
+
+def test_words_walk_the_fourteen_states():
+    states = [ring_state(phase_word(transitions)) for transitions in range(29)]
+    assert states == [transitions % 14 for transitions in range(29)]
+
+
+def test_decode_ideal_ring_at_random_instants():
+    ring = Ring(40e-12, start_a=37, start_b=101)
+    decoder = Decoder()
+    previous = None
+    decoded = 0
+    banks = {True: 0, False: 0}
+    for time in sample_times(3000, 2e-9, 20e-9, seed=11):
+        word, count_a, count_b = ring.sample(time)
+        increment = decoder.step(word, count_a, count_b)
+        transitions = ring.transitions(time)
+        if increment is not None:
+            assert increment == (transitions - previous) % 1792
+            decoded += 1
+            banks[uses_bank_a(word)] += 1
+        elif decoded:
+            pytest.fail(f"no increment at {time:.4e} s after decoding started")
+        previous = transitions
+    assert decoded > 2990
+    assert decoder.offset_valid and decoder.offset == (101 - 37) % 128
+    assert banks[True] > 1000 and banks[False] > 1000
+
+
+def test_decode_with_lagging_count():
+    # slow ring: 160 ps a state, so the 350 ps ripple of bit 6 is about two states
+    lag = 50e-12
+    ring = Ring(160e-12, start_a=120, start_b=3)
+    decoder = Decoder()
+    previous = None
+    decoded = 0
+    misread = 0
+    for time in sample_times(3000, 2e-9, 20e-9, seed=5):
+        word, count_a, count_b = ring.sample(time, lag)
+        transitions = ring.transitions(time)
+
+        # the bank the decode reads must have settled, the other may not have
+        bank_a = uses_bank_a(word)
+        last_edge = ring.edge_time(14 * ((transitions - (1 if bank_a else 8)) // 14) + (0 if bank_a else 7))
+        assert time - last_edge > 7 * lag
+        misread += (count_a, count_b) != (ring.count_a(time), ring.count_b(time))
+
+        increment = decoder.step(word, count_a, count_b)
+        if increment is not None:
+            assert increment == (transitions - previous) % 1792
+            decoded += 1
+        previous = transitions
+    assert decoded > 2990
+    assert misread > 50
+
+
+def test_non_thermometer_word_is_refused():
+    valid = []
+    for word in range(128):
+        try:
+            valid.append(ring_state(word))
+        except ValueError:
+            pass
+    assert sorted(valid) == list(range(14))
+    for word in (0b0000101, 0b1011111, 0b0100000 | 0b0000010, 0b1110110):
+        with pytest.raises(ValueError):
+            ring_state(word)
+    decoder = Decoder()
+    with pytest.raises(ValueError):
+        decoder.step(0b0010011, 5, 9)
+
+
+# ring linearity
+
+def ring_edges(widths, periods=6, start=0.23e-9):
+    """Edges of p0..p6 for a ring whose state S lasts widths[S]; the record starts in state 5."""
+    widths = np.asarray(widths)
+    durations = np.tile(np.roll(widths, -1), periods + 1)[4:]
+    times = start + np.concatenate([[0.0], np.cumsum(durations)])
+    transitions = (np.arange(len(times)) + 4) % 14
+    rising = [times[transitions == stage] for stage in range(7)]
+    falling = [times[transitions == stage + 7] for stage in range(7)]
+    return rising, falling
+
+
+def test_ring_state_widths():
+    widths = 40e-12 + 1e-12 * np.array([0, 1, -2, 3, 0, 0, -1, 2, 0, -3, 0, 1, 0, -1])
+    result = ring_linearity(*ring_edges(widths))
+    assert np.allclose(result.widths, widths, atol=1e-18)
+    assert result.lsb == pytest.approx(40e-12, abs=1e-18)
+    assert result.dnl == pytest.approx(3 / 40, abs=1e-9)
+
+
+@pytest.mark.parametrize("wide, narrow", [(2, 9), (9, 2)])
+@pytest.mark.parametrize("positive", [True, False])
+def test_dnl_picks_the_worst_state(wide, narrow, positive):
+    # one state 30 % off and one 20 % off the other way, the mean kept at 40 ps
+    widths = np.full(14, 40e-12)
+    sign = 1 if positive else -1
+    widths[wide] += sign * 12e-12
+    widths[narrow] -= sign * 8e-12
+    widths[5] -= sign * 4e-12
+    result = ring_linearity(*ring_edges(widths))
+    assert result.lsb == pytest.approx(40e-12, abs=1e-18)
+    assert result.dnl == pytest.approx(0.3, abs=1e-9)
+
+
+def test_ring_out_of_order_or_short_fails():
+    rising, falling = ring_edges(np.full(14, 40e-12))
+    rising[3] = rising[3] - 50e-12
+    with pytest.raises(WaveformError):
+        ring_linearity(rising, falling)
+    rising, falling = ring_edges(np.full(14, 40e-12), periods=1)
+    rising = [train[:1] for train in rising]
+    with pytest.raises(WaveformError):
+        ring_linearity(rising, falling[:6])
+    with pytest.raises(WaveformError):
+        ring_linearity([train[:1] for train in rising], [train[:0] for train in falling])
+
+
+# calibration from decoded increments
+
+def test_calibration_and_window():
+    slow = [125, 126, 124, 125, 125, 126, 124, 125]
+    fast = [500, 501, 499, 500, 500, 500, 501, 499]
+    calibration = calibrate(slow, fast, T_REF)
+    assert calibration.b == pytest.approx(125)
+    assert calibration.g_full == pytest.approx(375)
+    assert calibration.lsb == pytest.approx(53.333e-12, abs=0.001e-12)
+    assert window_time([162, 163, 162, 163], calibration) == pytest.approx(2.0e-9, abs=1e-15)
+    assert window_time([125] * 4, calibration) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_calibration_refuses_bad_sets():
+    with pytest.raises(WaveformError):
+        calibrate([125, None, 125], [500] * 3, T_REF)
+    with pytest.raises(WaveformError):
+        calibrate([], [500] * 3, T_REF)
+    with pytest.raises(WaveformError):
+        calibrate([125] * 3, [120] * 3, T_REF)
+    with pytest.raises(WaveformError):
+        window_time([], Calibration(125, 375, T_REF))
+
+
+def test_worst_both_orders():
+    assert worst([3.0, -5.0]) == -5.0
+    assert worst([-5.0, 3.0]) == -5.0
+    assert worst([5.0, -3.0]) == 5.0
+    assert worst([-3.0, 5.0]) == 5.0
+    assert worst([0.21, 0.28], center=0.25) == 0.21
+    assert worst([0.28, 0.21], center=0.25) == 0.21
+    with pytest.raises(ValueError):
+        worst([])

@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
+C {opin.sym} -400 40 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=mid}
+C {lab_pin.sym} -20 -60 0 0 {name=l3 lab=in}
+C {lab_pin.sym} 20 -60 0 0 {name=l4 lab=vdd}
+T {first inverter} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} -20 80 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 20 110 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 80 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -90 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 320 -30 0 0 {name=l10 lab=out}
+C {lab_pin.sym} 280 -60 0 0 {name=l11 lab=mid}
+C {lab_pin.sym} 320 -60 0 0 {name=l12 lab=vdd}
+T {drives mmd and div2, 20 fF} 340 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 50 0 0 {name=l13 lab=out}
+C {lab_pin.sym} 280 80 0 0 {name=l14 lab=mid}
+C {lab_pin.sym} 320 110 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 320 80 0 0 {name=l16 lab=vss}

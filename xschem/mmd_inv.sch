@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=a}
+C {opin.sym} -300 40 0 0 {name=p2 lab=y}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=y}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vdd}
+T {fan-out of three} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l5 lab=y}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 320 130 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
+T {half the pull-up} 340 140 0 0 0.2 0.2 {}

@@ -1,0 +1,35 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=a}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=b}
+C {opin.sym} -300 80 0 0 {name=p3 lab=y}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=y}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vdd}
+T {parallel pull-up} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=b}
+C {lab_pin.sym} 320 130 0 0 {name=l7 lab=y}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vdd}
+T {parallel pull-up} 340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l9 lab=y}
+C {lab_pin.sym} 580 100 0 0 {name=l10 lab=a}
+C {lab_pin.sym} 620 130 0 0 {name=l11 lab=x}
+C {lab_pin.sym} 620 100 0 0 {name=l12 lab=vss}
+T {series pull-down} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 0 {name=l13 lab=x}
+C {lab_pin.sym} 880 100 0 0 {name=l14 lab=b}
+C {lab_pin.sym} 920 130 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 920 100 0 0 {name=l16 lab=vss}
+T {series pull-down} 940 140 0 0 0.2 0.2 {}

@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=a1}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=a2}
+C {ipin.sym} -300 80 0 0 {name=p3 lab=b1}
+C {opin.sym} -300 120 0 0 {name=p4 lab=y}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=a1}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=x}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vdd}
+T {stack of two, doubled} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l5 lab=x}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=a2}
+C {lab_pin.sym} 320 130 0 0 {name=l7 lab=y}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vdd}
+T {stack of two, doubled} 340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 580 100 0 0 {name=l10 lab=b1}
+C {lab_pin.sym} 620 130 0 0 {name=l11 lab=y}
+C {lab_pin.sym} 620 100 0 0 {name=l12 lab=vdd}
+T {single pull-up} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 0 {name=l13 lab=y}
+C {lab_pin.sym} 880 100 0 0 {name=l14 lab=a1}
+C {lab_pin.sym} 920 130 0 0 {name=l15 lab=z}
+C {lab_pin.sym} 920 100 0 0 {name=l16 lab=vss}
+T {stack of two} 940 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=y}
+C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=a2}
+C {lab_pin.sym} 1220 130 0 0 {name=l19 lab=z}
+C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vss}
+T {stack of two} 1240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=z}
+C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=b1}
+C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=vss}
+T {stack of two} 1540 140 0 0 0.2 0.2 {}

@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
+C {opin.sym} -300 40 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP1 L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=s1}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vdd}
+T {light load on clk2} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l5 lab=s1}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 320 130 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=vss}
+T {light load on clk2} 340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MP2 L=0.15 W=9.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 580 100 0 0 {name=l10 lab=s1}
+C {lab_pin.sym} 620 130 0 0 {name=l11 lab=s2}
+C {lab_pin.sym} 620 100 0 0 {name=l12 lab=vdd}
+T {taper about four} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 0 {name=l13 lab=s2}
+C {lab_pin.sym} 880 100 0 0 {name=l14 lab=s1}
+C {lab_pin.sym} 920 130 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 920 100 0 0 {name=l16 lab=vss}
+T {taper about four} 940 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MP3 L=0.15 W=54.0 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=s2}
+C {lab_pin.sym} 1220 130 0 0 {name=l19 lab=s3}
+C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd}
+T {wide P balances duty at ss} 1240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.15 W=16.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 0 {name=l21 lab=s3}
+C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=s2}
+C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=vss}
+T {wide P balances duty at ss} 1540 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP4 L=0.15 W=150.0 nf=38 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=s3}
+C {lab_pin.sym} 20 430 0 0 {name=l27 lab=out}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vdd}
+T {edges under 200 ps at ss} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN4 L=0.15 W=56.0 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l29 lab=out}
+C {lab_pin.sym} 280 400 0 0 {name=l30 lab=s3}
+C {lab_pin.sym} 320 430 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 320 400 0 0 {name=l32 lab=vss}
+T {edges under 200 ps at ss} 340 440 0 0 0.2 0.2 {}
