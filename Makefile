@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist loop logic flow pytest signoff test plots clean
+.PHONY: all netlist schematics loop logic flow pytest signoff test plots clean
 
 all: netlist
 
@@ -24,6 +24,11 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+schematics:
+	$(PYTHON) xschem/generate/dco.py
+	$(PYTHON) xschem/generate/front.py
+	$(PYTHON) xschem/generate/dividers.py
 
 loop: netlist
 	signoff sim signoff/mayro.toml loop --corner $(CORNER)

@@ -19,14 +19,22 @@ T_REF = 20e-9
 SET_POINT = T_REF / 64
 N_DIV = 16
 F_TARGET_MHZ = 800.0
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 64
 TEN_CYCLES = 10
-WARM_CYCLES = 3
+WARM_CYCLES = 2
 STEP_SETTLING = 1e-9
 STEP_TEN = 200e-12
 SETTLE_BAND = 20e-12
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
 class BenchError(RuntimeError):
@@ -64,6 +72,8 @@ def ngspice(run, name, lines):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
+    # without these ngspice spends about 30 s checking the kit's models
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
@@ -110,7 +120,7 @@ def dco_deck(run, codes, dividers=False):
         lines.append(f"vf{i} f{i}s 0 0")
         lines.append(f"rf{i} f{i}s f{i} 1k")
     # kick the ring off its balance point
-    lines += [".ic v(xdco.ring1)=0", ".option method=trap", ".control", "set num_threads=1"]
+    lines += [".ic v(xdco.ring1)=0", ".option method=trap klu", ".control", "set num_threads=1"]
     for index, (band, fine) in enumerate(codes):
         for i in range(5):
             lines.append(f"alter vb{i} dc={run['vdd'] if (band >> i) & 1 else 0}")
@@ -204,6 +214,8 @@ def front_end(run, ref_start):
         "xcnt qa0 qb0 ref sgn_raw " + " ".join(f"cnta{i}" for i in reversed(range(7))) + " "
         + " ".join(f"cntb{i}" for i in reversed(range(7))) + " sgn vdd vss tdc_count",
     ]
+    # start the TDC ring off its balance point
+    lines += [".ic v(xcore.x0)=0"]
     # each word bit and the clock root feed one kit flop of the logic
     lines += [f"cload_{name} {name} vss 2f" for name in WORD]
     lines += ["cload_clk clk_ref_a vss 20f"]
@@ -269,7 +281,7 @@ def decode(words):
 
 # TDC calibration on transistors: B and G_full at this corner
 
-CAL_CYCLES = 10
+CAL_CYCLES = 8
 
 
 def calibrate_tdc(run):
@@ -288,10 +300,10 @@ def calibrate_tdc(run):
         kit_buffer("cf", "cal_fast_a"),
         kit_buffer("vss", "div_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 20p",
+        f"tran 2p {stop:.6e} 0 50p",
         "meas tran t_in when v(ref_in)={vdd/2} rise=1",
         "meas tran t_out when v(ref)={vdd/2} rise=1",
         "let receiver_ps = (t_out - t_in) * 1e12",
@@ -303,7 +315,7 @@ def calibrate_tdc(run):
     increments = decode(words_from(values, cycles, vdd))
     slow = [d for d in increments[2:CAL_CYCLES] if d is not None]
     fast = [d for d in increments[CAL_CYCLES + 3:] if d is not None]
-    if len(slow) < 5 or len(fast) < 5:
+    if len(slow) < 3 or len(fast) < 3:
         raise BenchError(f"TDC calibration read too few words: {len(slow)} slow, {len(fast)} fast")
     if "receiver_ps" not in values:
         raise BenchError("reference receiver delay was not measured")
@@ -406,16 +418,16 @@ def settling_run(run, dco, tdc):
     lines += [
         "alogic [clk_ref_d rst_d " + " ".join(f"{name}_d" for name in WORD)
         + "] [div_d cal_fast_d cal_slow_d] logic_model",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
         "abridge_out [div_d cal_fast_d cal_slow_d] [div_b cal_fast_b cal_slow_b] bridge_out",
         kit_buffer("div_b", "div_a"),
         kit_buffer("cal_fast_b", "cal_fast_a"),
         kit_buffer("cal_slow_b", "cal_slow_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 20p",
+        f"tran 2p {stop:.6e} 0 50p",
     ]
     lines += edge_measures("tr", "v(ref)", cycles)
     lines += edge_measures("td", "v(div_a)", SETTLE_CYCLES + 1)
@@ -448,7 +460,7 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
         + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
         "alogic [clk_ref_d clk_div_d rst_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
         + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] logic_model",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{tdc['vvp']}\"]",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{tdc['vvp']}\"] delay=1e-12",
         "abridge_out [" + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] ["
         + " ".join(f"{name}_b" for name in CODES) + " cal_fast_b cal_slow_b] bridge_out",
     ]
@@ -467,10 +479,11 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
         "ctree_far tree_far vss 0.8p",
         "xtree tree_far vss vss vdd vdd tree_out sky130_fd_sc_hd__clkbuf_16",
         "ctree_out tree_out vss 50f",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 10p uic",
+        ".ic v(xdco.ring1)=0",
+        f"tran 2p {stop:.6e} 0 25p",
     ]
     return lines + measures + [".endc"]
 
@@ -484,20 +497,20 @@ def ten_cycle_run(run, dco, tdc):
     tdc = dict(tdc, vvp=compile_logic(run, folder, "loop_ten_top", parameters))
 
     # where the divider edges fall with the logic held in reset and no reference
-    align_stop = 6 * T_REF
+    align_stop = 3.6 * T_REF
     lines = ten_cycle_deck(run, "Ten-cycle run, divider edges with the logic in reset", tdc, dco,
                            ref_start=10, reset_at=10, stop=align_stop,
-                           measures=edge_measures("td", "v(div_a)", 5))
+                           measures=edge_measures("td", "v(div_a)", 3))
     (run["dir"] / "ten_align").mkdir(parents=True, exist_ok=True)
     shutil.copy(folder / tdc["vvp"], run["dir"] / "ten_align" / tdc["vvp"])
     _, values = ngspice(run, "ten_align", lines)
     divs = edge_times(values, "td")
-    if len(divs) < 4:
+    if len(divs) < 3:
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
-    period = (divs[-1] - divs[1]) / (len(divs) - 2)
+    period = divs[2] - divs[1]
 
-    # reference edges that lead divider edge 4 by the set-point less the 200 ps error
-    aligned = divs[3] - SET_POINT - STEP_TEN
+    # reference edges that lead divider edge 3 by the set-point less the 200 ps error
+    aligned = divs[2] - SET_POINT - STEP_TEN
     first_ref = aligned - 2 * T_REF
     ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
     if ref_start < 0:

@@ -12,16 +12,15 @@ module loop_dco_model #(
     input  wire [4:0] band,
     input  wire [9:0] fine,
     input  wire [4:0] n,
-    output reg        dco,
     output reg        div
 );
     real x;
     real f_mhz;
-    real half_ps;
-    integer count;
+    real cycles;
+    real last_ps;
+    real wait_ps;
     integer log_file;
 
-    // f(fine) for the preset band, x = fine / 1023
     function real frequency_mhz(input [9:0] code);
         begin
             x = code / 1023.0;
@@ -29,32 +28,36 @@ module loop_dco_model #(
         end
     endfunction
 
+    // The DCO's phase is integrated between code changes and divider edges,
+    // so the simulator sees a few events a reference cycle instead of one for
+    // every DCO edge. The divider output is high for the first four DCO cycles.
     initial begin
-        dco = 1'b0;
         div = 1'b0;
-        count = 0;
         log_file = $fopen("dco_model.log", "w");
-
-        // start so that the first divider edge falls at FIRST_EDGE_PS
         #(FIRST_EDGE_PS);
+        cycles = 0.0;
         forever begin
             if (band !== BAND[4:0]) begin
                 $display("loop_dco_model: band %0d differs from the fitted band %0d", band, BAND);
                 $fatal(1);
             end
-            if (count == 0) begin
+            if (cycles <= 1.0e-6) begin
                 div = 1'b1;
                 $fwrite(log_file, "%0.3f %0d %0d\n", $realtime, fine, band);
+                $fflush(log_file);
+                cycles = n;
             end
-            if (count == 4)
+            if (div && cycles <= n - 4 + 1.0e-6)
                 div = 1'b0;
             f_mhz = frequency_mhz(fine);
-            half_ps = 0.5e6 / f_mhz;
-            dco = 1'b1;
-            #(half_ps);
-            dco = 1'b0;
-            #(half_ps);
-            count = (count + 1 >= n) ? 0 : count + 1;
+            last_ps = $realtime;
+            wait_ps = (div ? cycles - (n - 4) : cycles) * 1.0e6 / f_mhz;
+            fork
+                #(wait_ps);
+                @(fine);
+            join_any
+            disable fork;
+            cycles = cycles - ($realtime - last_ps) * f_mhz * 1.0e-6;
         end
     end
 endmodule

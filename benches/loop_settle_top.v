@@ -25,7 +25,6 @@ module loop_settle_top #(
     wire [4:0] band;
     wire [9:0] fine;
     wire [4:0] n;
-    wire dco;
     integer log_file;
 
     mayro_logic #(
@@ -45,7 +44,7 @@ module loop_settle_top #(
         .F0_MHZ (F0_MHZ), .F1_MHZ (F1_MHZ), .F2_MHZ (F2_MHZ), .F3_MHZ (F3_MHZ),
         .BAND (BAND), .FIRST_EDGE_PS (FIRST_EDGE_PS)
     ) dco_model (
-        .band (band), .fine (fine), .n (n), .dco (dco), .div (div)
+        .band (band), .fine (fine), .n (n), .div (div)
     );
 
     // codes at every reference edge, for the bench's report

@@ -41,18 +41,14 @@ Vsample sample_src 0 pwl(
 Rsample sample_src sample_in 50
 Xsample sample_in vss vss vdrv vdrv sample sky130_fd_sc_hd__inv_2
 
-* window, held low, held high, set-point and around the fast walk samples
+* window, held low, held high, set-point, low through the slow walk and high through the fast walk
 Vwin win_src 0 pwl(
 + 0.0000n {vdd} 203.1700n {vdd} 203.2300n 0 363.2825n 0 363.3425n {vdd} 382.9700n {vdd} 383.0300n 0
 + 383.2825n 0 383.3425n {vdd} 402.9700n {vdd} 403.0300n 0 403.2825n 0 403.3425n {vdd} 422.9700n {vdd}
 + 423.0300n 0 423.2825n 0 423.3425n {vdd} 442.9700n {vdd} 443.0300n 0 443.2825n 0 443.3425n {vdd}
 + 462.9700n {vdd} 463.0300n 0 463.2825n 0 463.3425n {vdd} 482.9700n {vdd} 483.0300n 0 483.2825n 0
-+ 483.3425n {vdd} 502.9700n {vdd} 503.0300n 0 503.2825n 0 503.3425n {vdd} 703.9150n {vdd} 703.9750n 0
-+ 706.4150n 0 706.4750n {vdd} 723.9600n {vdd} 724.0200n 0 726.4600n 0 726.5200n {vdd} 744.0050n {vdd}
-+ 744.0650n 0 746.5050n 0 746.5650n {vdd} 764.0500n {vdd} 764.1100n 0 766.5500n 0 766.6100n {vdd}
-+ 784.0950n {vdd} 784.1550n 0 786.5950n 0 786.6550n {vdd} 804.1400n {vdd} 804.2000n 0 806.6400n 0
-+ 806.7000n {vdd} 824.1850n {vdd} 824.2450n 0 826.6850n 0 826.7450n {vdd} 835.1850n {vdd} 835.2450n 0
-+ 837.6850n 0 837.7450n {vdd})
++ 483.3425n {vdd} 502.9700n {vdd} 503.0300n 0 503.2825n 0 503.3425n {vdd} 682.3700n {vdd} 682.4300n 0
++ 836.8850n 0 836.9450n {vdd})
 Rwin win_src win_in 50
 Xwin win_in vss vss vdrv vdrv win sky130_fd_sc_hd__inv_2
 

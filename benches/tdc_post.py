@@ -5,14 +5,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
-from measure.tdc_decode import Decoder, STATES  # noqa: E402
+from measure.tdc_decode import Decoder, STATES, ring_state  # noqa: E402
+from measure.tdc_linearity import ring_linearity  # noqa: E402
+from measure.waveform import WaveformError  # noqa: E402
 
 T_REF = 20e-9
 SET_POINT_PS = 312.5
-SEGMENTS = {0: 'lead_in', 1: 'slow', 2: 'fast', 3: 'setpoint', 4: 'walk_slow', 5: 'walk_fast'}
-COLUMNS = (['sample', 'segment', 'win', 'sgn'] + [f'ph{i}' for i in range(7)]
+SEGMENTS = ['walk_slow', 'slow', 'fast', 'setpoint', 'lead', 'walk_fast']
+SAMPLES = dict(walk_slow=14, slow=7, fast=7, setpoint=8, lead=4, walk_fast=14)
+COLUMNS = (['ref', 'segment', 'win', 'sgn', 'div'] + [f'ph{i}' for i in range(7)]
            + [f'cnta{i}' for i in range(7)] + [f'cntb{i}' for i in range(7)]
-           + [f'b{i}' for i in range(7)] + ['idd', 'vdd'])
+           + [f'a{i}' for i in range(7)] + ['idd', 'vdd'])
 
 
 def fail(message):
@@ -28,54 +31,33 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def load():
-    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'tdc_words.txt')
+def load(path):
     if not os.path.exists(path):
         fail(f'no data file {path}')
     try:
         data = np.loadtxt(path)
     except ValueError as error:
         fail(f'unreadable data file {path}: {error}')
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or len(data) < 1000:
         fail(f'data file {path} is truncated or has the wrong columns')
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
     return data[:, 0], waves
 
 
-def state_widths(time, waves, start, stop, half):
-    """Mean width of each of the 14 ring states between start and stop, from the buffered phases."""
-    events = []
-    for i in range(7):
-        for rising in (True, False):
-            for edge in crossings(time, waves[f'b{i}'], half, rising):
-                if start < edge < stop:
-                    events.append((edge, i, rising))
-    events.sort()
-    edges = np.array([event[0] for event in events])
-    labels = [(event[1], event[2]) for event in events]
-    whole = STATES * ((len(edges) - 1) // STATES)
-    if whole < STATES:
-        fail('too few ring edges to measure the state widths')
-    widths = {}
-    for k in range(whole):
-        widths.setdefault(labels[k], []).append(edges[k + 1] - edges[k])
-    return np.array([np.mean(value) for value in widths.values()])
-
-
-def main():
-    time, waves = load()
+def analyse(time, waves, expected=SAMPLES):
     half = np.median(waves['vdd']) / 2
 
-    # sample instants and the logic's capture at the falling edge
-    rises = crossings(time, waves['sample'], half, True)
-    falls = crossings(time, waves['sample'], half, False)
-    captures = [falls[np.searchsorted(falls, rise)] if np.searchsorted(falls, rise) < len(falls) else None
-                for rise in rises]
-    if not rises.size or captures[-1] is None:
-        fail('the last sample was never captured, the run is truncated')
+    # sample instants, and the logic's capture at the next falling edge
+    rises = crossings(time, waves['ref'], half, True)
+    falls = crossings(time, waves['ref'], half, False)
+    total = sum(expected.values())
+    if len(rises) != total or len(falls) < total or falls[total - 1] < rises[-1]:
+        fail(f'{len(rises)} sample edges of {total} and {len(falls)} captures, the run is truncated')
+    captures = falls[:total]
     segment = np.rint(np.interp(rises, time, waves['segment'])).astype(int)
-    if not set(SEGMENTS) <= set(segment):
-        fail(f'segments {sorted(set(segment))} found, the run is truncated')
+    for number, name in enumerate(SEGMENTS):
+        if np.count_nonzero(segment == number) != expected[name]:
+            fail(f'segment {name} has {np.count_nonzero(segment == number)} samples, not {expected[name]}')
 
     def bit(name, at):
         return int(np.interp(at, time, waves[name]) > half)
@@ -86,83 +68,115 @@ def main():
         count_b = sum(bit(f'cntb{i}', at) << i for i in range(7))
         return phases, count_a, count_b
 
-    # The bank offset is a constant of the counters, so it is learned from the first sample
-    # that allows it and the whole record is then decoded with it, as the logic would after
-    # its first such sample.
+    # decode in order, as the logic does; reads before the bank offset is first learned are lead-in
     decoder = Decoder()
-    for at in captures:
+    increments, states, learned_at, bad = [], [], None, []
+    for k, at in enumerate(captures):
+        phases, count_a, count_b = word(at)
         try:
-            decoder.phase_of(*word(at))
-        except ValueError:
-            continue
-        if decoder.offset_valid:
-            break
-    if not decoder.offset_valid:
-        fail('no sample allowed the bank offset to be learned')
-
-    increments, bad_none = [], 0
-    for at, number in zip(captures, segment):
-        try:
-            increment = decoder.step(*word(at))
+            states.append(ring_state(phases))
+            increment = decoder.step(phases, count_a, count_b)
         except ValueError:
             decoder.phase = None
+            states.append(None)
             increment = None
-        if increment is None and number > 0:
-            bad_none += 1
+            bad.append(k)
+        if learned_at is None and decoder.offset_valid:
+            learned_at = k
+        elif learned_at is not None and increment is None and k not in bad:
+            bad.append(k)
         increments.append(increment)
-    sign_errors = sum(bit('sgn', at) for at in captures)
+    if learned_at is None:
+        fail('no sample allowed the bank offset to be learned')
 
-    def segment_mean(number):
-        picked = [increments[k] for k in np.where(segment == number)[0][1:]]
-        if not picked or any(value is None for value in picked):
-            fail(f'segment {SEGMENTS[number]} has unread increments')
-        return float(np.mean(picked))
+    def steady(name):
+        # the first sample of a segment straddles the mode change
+        picked = [k for k in np.flatnonzero(segment == SEGMENTS.index(name))[1:] if k > learned_at]
+        values = [increments[k] for k in picked if increments[k] is not None]
+        if len(values) < 3:
+            fail(f'segment {name} has {len(values)} good increments after the offset was learned')
+        return picked, np.asarray(values, dtype=float)
 
-    slow_count = segment_mean(1)
-    gain = segment_mean(2) - slow_count
-    lsb_ps = T_REF / gain * 1e12
-    error_ps = SET_POINT_PS - (segment_mean(3) - slow_count) / gain * T_REF * 1e12
+    _, slow = steady('slow')
+    _, fast = steady('fast')
+    slow_count = slow.mean()
+    gain = fast.mean() - slow_count
+    if not gain > 0:
+        fail(f'G_full = {gain} is not positive')
 
-    # state widths from the phase edges
-    fast_samples = rises[segment == 2]
-    fast = state_widths(time, waves, fast_samples[1], fast_samples[-1], half)
-    slow_samples = rises[segment == 1]
-    slow = state_widths(time, waves, slow_samples[1], slow_samples[-1], half)
-    dnl = float(np.max(np.abs(fast / fast.mean() - 1)))
+    # set-point: the window the TDC reports against the one at the PFD's inputs
+    picked, setpoint = steady('setpoint')
+    div_rises = crossings(time, waves['div'], half, True)
+    true_ps = []
+    for k in picked:
+        following = div_rises[(div_rises > rises[k - 1]) & (div_rises < rises[k])]
+        if len(following) != 1:
+            fail(f'set-point cycle {k} has {len(following)} divider edges')
+        true_ps.append((following[0] - rises[k - 1]) * 1e12)
+    true_ps = float(np.mean(true_ps))
+    reported_ps = (setpoint.mean() - slow_count) / gain * T_REF * 1e12
+    set_signs = sum(bit('sgn', captures[k]) for k in picked)
 
-    # walk: each increment against the one expected from the window time and the two rates
-    slow_rate = slow_count / T_REF
-    fast_rate = (slow_count + gain) / T_REF
-    bad_walk, walk_states = 0, {4: set(), 5: set()}
-    for k in np.where(segment >= 4)[0]:
-        start, stop = rises[k - 1], rises[k]
-        grid = np.linspace(start, stop, 4001)
-        high = np.mean(np.interp(grid, time, waves['win']) > half) * (stop - start)
-        expected = slow_rate * (stop - start - high) + fast_rate * high
-        phases = word(captures[k])[0]
-        popcount = bin(phases).count('1')
-        walk_states[segment[k]].add(popcount if phases & 1 else (STATES - popcount) % STATES)
-        if increments[k] is None or abs(increments[k] - expected) > 2:
-            bad_walk += 1
+    # divider first: what the sign flop reads
+    lead = np.flatnonzero(segment == SEGMENTS.index('lead'))
+    lead_signs = [bit('sgn', captures[k]) for k in lead]
 
-    # mean supply power through the set-point cycles
-    setpoint = rises[segment == 3]
-    span = (time >= setpoint[1]) & (time <= setpoint[-1])
-    power = np.trapezoid(-waves['idd'][span] * waves['vdd'][span], time[span]) / (setpoint[-1] - setpoint[1])
+    # every read after the offset is known must fall in the logic's range, and walked reads on the
+    # increment expected from the interval and the rate
+    slow_rate, fast_rate = slow_count / T_REF, (slow_count + gain) / T_REF
+    walk_states = {'walk_slow': set(), 'walk_fast': set()}
+    for k in range(learned_at + 1, total):
+        if k in bad or segment[k] != segment[k - 1]:
+            continue
+        name = SEGMENTS[segment[k]]
+        if name in walk_states:
+            walk_states[name].add(states[k])
+            rate = slow_rate if name == 'walk_slow' else fast_rate
+            if abs(increments[k] - rate * (rises[k] - rises[k - 1])) > 2:
+                bad.append(k)
+        elif name != 'lead' and not slow_count - 2 <= increments[k] <= slow_count + gain + 2:
+            bad.append(k)
 
-    print(f'b_counts = {slow_count:.3f}')
-    print(f'g_full_counts = {gain:.3f}')
-    print(f'lsb_ps = {lsb_ps:.2f}')
-    print(f'static_phase_error_ps = {error_ps:.2f}')
-    print(f'dnl_lsb = {dnl:.4f}')
-    print(f'bad_reads = {bad_walk + bad_none}')
-    print(f'fast_stage_ps = {fast.mean() * 1e12:.2f}')
-    print(f'slow_stage_ps = {slow.mean() * 1e12:.2f}')
-    print(f'slow_fast_ratio = {slow.mean() / fast.mean():.3f}')
-    print(f'power_mw = {power * 1e3:.3f}')
-    print(f'walk_states_slow = {len(walk_states[4])}')
-    print(f'walk_states_fast = {len(walk_states[5])}')
-    print(f'sign_errors = {sign_errors}')
+    # state widths from the ring edges through the fast calibration; p(i) is a(i) inverted for even i
+    span = (time > rises[segment == 2][1]) & (time < rises[segment == 2][-1])
+    rising, falling = [], []
+    for i in range(7):
+        up = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 1)
+        down = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 0)
+        rising.append(up)
+        falling.append(down)
+    try:
+        linearity = ring_linearity(rising, falling)
+    except WaveformError as error:
+        fail(f'fast-mode ring edges: {error}')
+    span = (time > rises[segment == 1][1]) & (time < rises[segment == 1][-1])
+    slow_edges = crossings(time[span], waves['a0'][span], half, True)
+    if len(slow_edges) < 3:
+        fail('too few slow-mode ring edges')
+    slow_state = np.mean(np.diff(slow_edges)) / STATES
+
+    # TDC supply power through the set-point
+    span = (time >= rises[picked[0] - 1]) & (time <= rises[picked[-1]])
+    power = np.trapezoid(-waves['idd'][span] * waves['vdd'][span], time[span]) / (time[span][-1] - time[span][0])
+
+    return {
+        'b_counts': slow_count, 'g_full_counts': gain, 'lsb_ps': T_REF / gain * 1e12,
+        'static_phase_error_ps': true_ps - reported_ps, 'setpoint_window_ps': true_ps,
+        'dnl_lsb': linearity.dnl, 'bad_reads': len(set(bad)), 'lead_in_samples': learned_at + 1,
+        'fast_stage_ps': linearity.lsb * 1e12, 'slow_stage_ps': slow_state * 1e12,
+        'slow_fast_ratio': slow_state / linearity.lsb, 'power_mw': power * 1e3,
+        'walk_states_slow': len(walk_states['walk_slow']), 'walk_states_fast': len(walk_states['walk_fast']),
+        'sign_setpoint_ones': set_signs,
+        'sign_lead_1ns': lead_signs[len(lead_signs) // 2 - 1], 'sign_lead_100ps': lead_signs[-1],
+    }
 
 
-main()
+def main():
+    time, waves = load(os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'tdc_words.txt'))
+    figures = analyse(time, waves)
+    for name, value in figures.items():
+        print(f'{name} = {value:.4g}' if isinstance(value, float) else f'{name} = {value}')
+
+
+if __name__ == '__main__':
+    main()

@@ -15,17 +15,24 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # ORFS unsets SDC_FILE before the clock tree, so the post-tree script reads this one
 export MAYRO_SDC = $(FLOW_DIR)/constraint.sdc
 
+# Synthesis
+# The platform's adder map turns every sum into a ripple of full-adder cells,
+# which misses the half-cycle paths, so the adders are left to ABC. ABC's
+# target is the half cycle, in ps.
+export ADDER_MAP_FILE =
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+export SYNTH_OPERATIONS_ARGS = -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v -noabc
+
 # Corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.60
-export GPL_ROUTABILITY_DRIVEN = 0
+export PLACE_DENSITY = 0.55
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
@@ -35,11 +42,5 @@ export SETUP_SLACK_MARGIN = 0.1
 # SDC has been read again with the tree in place.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
-
-# Routing
-# Pin access costs minutes here, so the detailed router reuses the access
-# points from global routing. No repair runs in between to keep them valid.
-export SKIP_INCREMENTAL_REPAIR = 1
-export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1
 
 export NUM_CORES = 1

@@ -36,8 +36,11 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk_ref]
 
-# The TDC word settles 2 ns after the falling clk_ref edge that samples it.
-set_input_delay {*}$outside -clock_fall 2.0 $tdc_word
+# The TDC's own flops sample the word on the rising clk_ref edge, and it is
+# valid 2 ns later. The logic captures it on the falling edge, so the decode has
+# the rest of that half cycle.
+set_input_delay {*}$outside -max 2.0 $tdc_word
+set_input_delay {*}$outside -min 0.2 $tdc_word
 
 # The bus master runs on the rising edge of clk_ref.
 set_input_delay {*}$outside -max 2.0 $bus_inputs

@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
-// Kogge-Stone adder, sum = a + b + carry_in modulo 2^WIDTH. It is written out
-// as prefix logic so that synthesis cannot map it to a ripple of full adders,
-// which would not fit the half-cycle paths at the slow corner.
+// Kogge-Stone adder, sum = a + b + carry_in modulo 2^WIDTH. Each prefix level
+// is kept as its own set of wires because ABC otherwise folds the tree back
+// into a ripple of majority gates, which misses the half-cycle paths at ss.
 module mayro_adder #(
   parameter int WIDTH = 8
 ) (
@@ -12,31 +12,31 @@ module mayro_adder #(
   output logic [WIDTH-1:0] sum
 );
 
-  function automatic logic [WIDTH-1:0] carries(
-    input logic [WIDTH-1:0] x,
-    input logic [WIDTH-1:0] y,
-    input logic             c
-  );
-    logic [WIDTH-1:0] g, p, g_next, p_next;
-    g = x & y;
-    p = x ^ y;
-    g[0] = g[0] | (p[0] & c);
-    for (int distance = 1; distance < WIDTH; distance = distance * 2) begin
-      g_next = g;
-      p_next = p;
-      for (int i = distance; i < WIDTH; i++) begin
-        g_next[i] = g[i] | (p[i] & g[i - distance]);
-        p_next[i] = p[i] & p[i - distance];
+  localparam int LEVELS = $clog2(WIDTH) + 1;
+
+  (* keep *) logic [WIDTH-1:0] generate_level  [LEVELS];
+  (* keep *) logic [WIDTH-1:0] propagate_level [LEVELS];
+  logic [WIDTH-1:0] half_sum;
+
+  assign half_sum = a ^ b;
+
+  assign generate_level[0]  = {a[WIDTH-1:1] & b[WIDTH-1:1], (a[0] & b[0]) | (half_sum[0] & carry_in)};
+  assign propagate_level[0] = half_sum;
+
+  for (genvar level = 1; level < LEVELS; level++) begin : gen_level
+    localparam int DISTANCE = 1 << (level - 1);
+    for (genvar i = 0; i < WIDTH; i++) begin : gen_bit
+      if (i >= DISTANCE) begin : gen_merge
+        assign generate_level[level][i]  = generate_level[level-1][i]
+                                         | (propagate_level[level-1][i] & generate_level[level-1][i-DISTANCE]);
+        assign propagate_level[level][i] = propagate_level[level-1][i] & propagate_level[level-1][i-DISTANCE];
+      end else begin : gen_pass
+        assign generate_level[level][i]  = generate_level[level-1][i];
+        assign propagate_level[level][i] = propagate_level[level-1][i];
       end
-      g = g_next;
-      p = p_next;
     end
-    return g;
-  endfunction
+  end
 
-  logic [WIDTH-1:0] carry_out;
-
-  assign carry_out = carries(a, b, carry_in);
-  assign sum       = a ^ b ^ {carry_out[WIDTH-2:0], carry_in};
+  assign sum = half_sum ^ {generate_level[LEVELS-1][WIDTH-2:0], carry_in};
 
 endmodule

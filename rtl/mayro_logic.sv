@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 
-// MAYRO loop logic, clocked by the reference. Each TDC word is decoded as it
-// arrives after the rising edge and the result is captured on the falling edge
-// of clk_ref. The PI filter works from the captured increment in the second
-// half of the cycle, so band and fine change on the next rising edge. A bad read
-// holds the last error against the set-point, which starts at zero.
+// MAYRO loop logic, clocked by the reference. Each TDC word is decoded into
+// its error as it arrives after the rising edge and captured on the falling
+// edge. The PI filter works from the captured error in the second half of the
+// cycle, so band and fine change on the next rising edge. A bad read holds the
+// last error, which starts at zero.
 module mayro_logic #(
   parameter int PRESET_MODE = 1,
   parameter int N_RESET = 16,
@@ -45,14 +45,10 @@ module mayro_logic #(
 
   logic        reset_n;
 
-  logic [6:0]  word_ph;
-  logic [6:0]  word_count_a;
-  logic [6:0]  word_count_b;
-  logic        word_sgn;
-
   logic        preset_mode;
   logic        loop_enable;
   logic        load;
+  logic        restart;
   logic [9:0]  fine_preset;
   logic [10:0] slow_count;
   logic [10:0] fast_gain;
@@ -67,14 +63,12 @@ module mayro_logic #(
   logic        phase_valid;
   logic [10:0] increment;
   logic        increment_valid;
-  logic signed [12:0] excess;
-  logic        negative;
   logic        good;
   logic        offset_learned;
   logic        started;
 
-  logic signed [17:0] error;
-  logic signed [17:0] error_next;
+  logic signed [16:0] error_next;
+  logic signed [16:0] error;
   logic signed [15:0] error_readback;
   logic [10:0] increment_last;
 
@@ -99,15 +93,16 @@ module mayro_logic #(
     .sgn             (tdc_sgn),
     .slow_count      (slow_count),
     .fast_gain       (fast_gain),
+    .setpoint        (setpoint),
+    .clear           (restart),
     .state           (state),
     .count           (count),
     .phase_valid     (phase_valid),
     .increment       (increment),
     .increment_valid (increment_valid),
-    .excess          (excess),
-    .negative        (negative),
     .good            (good),
-    .offset_learned  (offset_learned)
+    .offset_learned  (offset_learned),
+    .error           (error_next)
   );
 
   mayro_pi_filter #(
@@ -117,34 +112,40 @@ module mayro_logic #(
     .rst_n       (reset_n),
     .enable      (preset_mode && loop_enable),
     .load        (load),
+    .restart     (restart),
     .preset      (fine_preset),
-    .good        (good),
-    .excess      (excess),
-    .negative    (negative),
-    .setpoint    (setpoint),
+    .error       (error_next),
     .kp_mantissa (kp_mantissa),
     .kp_shift    (kp_shift),
     .ki_mantissa (ki_mantissa),
     .ki_shift    (ki_shift),
-    .fine        (fine),
-    .error       (error),
-    .error_next  (error_next)
+    .fine        (fine)
   );
+
+  // A load takes effect on the rising edge, and the falling-edge state of the
+  // decode and the integrator follows on the edge after.
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n)
+      restart <= 1'b0;
+    else
+      restart <= load;
 
   // read-back
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
+      error          <= '0;
       increment_last <= '0;
       started        <= 1'b0;
     end else begin
+      error <= load ? '0 : error_next;
       if (increment_valid)
         increment_last <= increment;
       if (good)
         started <= 1'b1;
     end
 
-  assign error_readback = error > 18'sd32767  ? 16'sh7FFF
-                        : error < -18'sd32768 ? 16'sh8000
+  assign error_readback = error > 17'sd32767  ? 16'sh7FFF
+                        : error < -17'sd32768 ? 16'sh8000
                         : error[15:0];
 
   mayro_registers #(

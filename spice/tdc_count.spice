@@ -3,7 +3,7 @@
 .subckt tdc_count qa0 qb0 sample sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0
 + cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd vss
 
-* ripple counters, each bit toggles as the one below falls
+* ripple counters; each stage holds the complement of its count bit, so it clocks the next as the bit falls
 Xa1 qa0 qa1 vdd vss tdc_tff
 Xa2 qa1 qa2 vdd vss tdc_tff
 Xa3 qa2 qa3 vdd vss tdc_tff
@@ -27,23 +27,24 @@ Xd4 tap3 tap4 vdd vss tdc_dly
 Xd5 tap4 tap5 vdd vss tdc_dly
 Xd6 tap5 tap6 vdd vss tdc_dly
 
-* count sample flops
-Xsa0 qa0 tap0 cnta0 nca0 vdd vss tdc_dff
-Xsa1 qa1 tap1 cnta1 nca1 vdd vss tdc_dff
-Xsa2 qa2 tap2 cnta2 nca2 vdd vss tdc_dff
-Xsa3 qa3 tap3 cnta3 nca3 vdd vss tdc_dff
-Xsa4 qa4 tap4 cnta4 nca4 vdd vss tdc_dff
-Xsa5 qa5 tap5 cnta5 nca5 vdd vss tdc_dff
-Xsa6 qa6 tap6 cnta6 nca6 vdd vss tdc_dff
-Xsb0 qb0 tap0 cntb0 ncb0 vdd vss tdc_dff
-Xsb1 qb1 tap1 cntb1 ncb1 vdd vss tdc_dff
-Xsb2 qb2 tap2 cntb2 ncb2 vdd vss tdc_dff
-Xsb3 qb3 tap3 cntb3 ncb3 vdd vss tdc_dff
-Xsb4 qb4 tap4 cntb4 ncb4 vdd vss tdc_dff
-Xsb5 qb5 tap5 cntb5 ncb5 vdd vss tdc_dff
-Xsb6 qb6 tap6 cntb6 ncb6 vdd vss tdc_dff
+* count sample flops, which invert back to the count
+Xsa0 qa0 tap0 cnta0 vdd vss tdc_dff
+Xsa1 qa1 tap1 cnta1 vdd vss tdc_dff
+Xsa2 qa2 tap2 cnta2 vdd vss tdc_dff
+Xsa3 qa3 tap3 cnta3 vdd vss tdc_dff
+Xsa4 qa4 tap4 cnta4 vdd vss tdc_dff
+Xsa5 qa5 tap5 cnta5 vdd vss tdc_dff
+Xsa6 qa6 tap6 cnta6 vdd vss tdc_dff
+Xsb0 qb0 tap0 cntb0 vdd vss tdc_dff
+Xsb1 qb1 tap1 cntb1 vdd vss tdc_dff
+Xsb2 qb2 tap2 cntb2 vdd vss tdc_dff
+Xsb3 qb3 tap3 cntb3 vdd vss tdc_dff
+Xsb4 qb4 tap4 cntb4 vdd vss tdc_dff
+Xsb5 qb5 tap5 cntb5 vdd vss tdc_dff
+Xsb6 qb6 tap6 cntb6 vdd vss tdc_dff
 
 * sign
-Xsgn sgn_raw sample sgn nsgn vdd vss tdc_dff
+Xsi sgn_raw sgn_b vdd vss tdc_inv
+Xsg sgn_b sample sgn vdd vss tdc_dff
 
 .ends tdc_count

@@ -13,7 +13,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {diode, 20 uA} 260 -10 0 0 0.2 0.2 {}
+T {diode for the bias sink} 260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=1.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=vbn}

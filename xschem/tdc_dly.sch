@@ -13,7 +13,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=m}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
-T {tuned to a ripple stage} 260 -10 0 0 0.2 0.2 {}
+T {tuned to a carry} 260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=m}

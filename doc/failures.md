@@ -1,0 +1,65 @@
+# Design failures
+
+Each note gives what broke, why, and what we changed. They are kept so that the next cut of a block
+does not meet the same problem twice.
+
+## DCO
+
+- **Bias current 36% low in the first bench.** The bench's stand-in resistor for the bias block was
+  sized for 0.75 V across the DCO's pfet diode, but that diode needs 1.13 to 1.18 V at 20 uA because the
+  pfet threshold is about 1 V at L = 1 um. Only 12.7 uA flowed. The resistor was made longer (31 um).
+- **Fine span only 6.8 to 8% of f.** A lightly starved ring moves its frequency by only 0.3 to 0.5 of a
+  relative change in its current, so a DAC of 14 to 30% of the base current was too small. The DAC's full
+  scale is now 48% of the base current.
+- **Band 0 at 610 MHz at ff and 125 C**, above the 600 MHz limit. A larger unit capacitor widened the low
+  end, and the base current went from 280 to 240 uA, which also brought the power at tt from 5.9 to 4.5 mW.
+- **Frequency read before the ring settled.** A 4 ns settle read 767.5 MHz for a 773.4 MHz band. The bench
+  now settles for 6 ns and measures 7 periods.
+- **Real dividers made the band sweep too slow** (9 min a corner). The sweep now loads dco_out with five
+  kit inverters that draw the 20 fF that mmd and div2 draw, and the loop bench scales its fit by one point
+  measured with the real dividers.
+
+## Reference receiver, bias and PFD
+
+- **PFD windows under 100 ps disappeared** in the first window logic (NOR, compound gate, NAND), with an
+  error of -42 ps at 0.1 ns. Series pfet stacks and a fan-out of three on weak pfets made slow edges. The
+  PFD now uses kit flops, one XNOR stage with twin order-swapped pull-up stacks and a plain inverter taper,
+  with the calibration forcing in the output stage.
+- **Up-first and down-first windows differed by up to 42 ps** because of the stack order in the XNOR.
+  Twin stacks with swapped order removed it.
+- **A matching delay on the opening path overshot** to -30 to -50 ps and widened the dead zone. It was
+  dropped, and the offset is balanced by the width of the opening nfets.
+- **Bias stuck at 0.17 uA at ss and -40 C.** The start-up kick joined the mirror gate to the nfet diode,
+  which put a pfet diode and an nfet diode in series. That fits inside 1.71 V when cold and forms a second
+  stable state. The kick now pulls the pfet gates to vss.
+- **Bias bench failed its start check under mismatch**, because two instances drew two mismatch samples.
+  One instance is now ramped twice.
+
+## Dividers and output buffer
+
+- **div high for only 1.94 DCO periods** with two retiming flops and a 2-input NAND, because the gate's rise
+  and fall delays differ. A third retiming flop and a 3-input NAND give 2.95 to 2.97 periods.
+- **ADC clock duty 50.99% at ss** in the first output buffer, because the falling edge goes through a
+  slower path in the chain. The third stage's pfet went from 38 to 54 um and the last from 134 to 150 um,
+  giving 50.09%.
+- **mmd bench took 7.5 min** with two divider instances. One instance now takes the top-frequency test and
+  then the 800 MHz part from a second source.
+
+## Logic
+
+- **The half-cycle datapath missed by about 45 ns at ss** with ripple adders and a serial decode, error,
+  multiply and add. Fast adders, a Booth multiply and a registered set-point term brought it to about
+  -3 ns in each half, which is still open.
+- **The flow's adder mapping undid the fast adders.** ORFS's full-adder extraction rebuilds ripple chains,
+  so the flow leaves ADDER_MAP_FILE empty.
+
+## Benches
+
+- **A failed `meas` kept its old value** and would have printed a stale figure. Every measure is set to a
+  sentinel first and checked before anything is printed.
+- **`meas ... fall=k td=t` counts only the falls after td**, so it ran past the end of the run. It is now
+  `fall=1 td=t`.
+- **ngspice stopped with "timestep too small"** at a source breakpoint with a 5 ps step and the default
+  maximum step. The maximum step is now set explicitly.
+- **Loop decks took 30 s to read their models.** A deck run outside the sign-off folder had no
+  .spiceinit, so ngspice checked every model. The loop bench writes the same settings next to its decks.
