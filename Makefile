@@ -53,6 +53,8 @@ signoff: netlist
 test: pytest signoff
 
 plots: netlist
+	signoff sim signoff/mayro.toml dco --corner tt
+	signoff sim signoff/mayro.toml loop --corner tt
 	$(PYTHON) doc/plots.py
 
 clean:

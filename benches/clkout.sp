@@ -152,6 +152,8 @@ if bad = 0
   let tfall_ps = tfall * 1e12
   echo "t_rise_ps = $&trise_ps"
   echo "t_fall_ps = $&tfall_ps"
+  let delay_mismatch_ps = abs(trise_ps - tfall_ps)
+  echo "delay_mismatch_ps = $&delay_mismatch_ps"
   echo "power_mw = $&ptot"
   echo "div2_power_mw = $&pdiv"
   echo "outbuf_power_mw = $&pbuf"

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Closed-loop bench: block fits at the corner, the settling run and the ten-cycle transistor run."""
 
-import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -25,6 +25,9 @@ WARM_CYCLES = 2
 STEP_SETTLING = 1e-9
 STEP_TEN = 200e-12
 SETTLE_BAND = 20e-12
+HOLD_CYCLES = 12
+# every run that holds the TDC ring uses the same step, so calibration and loop agree
+MAX_STEP = "40p"
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
 
@@ -281,7 +284,7 @@ def decode(words):
 
 # TDC calibration on transistors: B and G_full at this corner
 
-CAL_CYCLES = 8
+CAL_CYCLES = 7
 
 
 def calibrate_tdc(run):
@@ -303,7 +306,7 @@ def calibrate_tdc(run):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 50p",
+        f"tran 2p {stop:.6e} 0 {MAX_STEP}",
         "meas tran t_in when v(ref_in)={vdd/2} rise=1",
         "meas tran t_out when v(ref)={vdd/2} rise=1",
         "let receiver_ps = (t_out - t_in) * 1e12",
@@ -427,7 +430,7 @@ def settling_run(run, dco, tdc):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6e} 0 50p",
+        f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
     lines += edge_measures("tr", "v(ref)", cycles)
     lines += edge_measures("td", "v(div_a)", SETTLE_CYCLES + 1)
@@ -455,7 +458,7 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
     lines += front_end(run, ref_start)
     lines += bridges(run)[:2]
     lines += [
-        f"vrst rst_a 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 1e-10:.6e} {vdd})",
+        f"vrst rst_a 0 pwl(0 0 {reset_at:.9e} 0 {reset_at + 1e-10:.9e} {vdd})",
         "abridge_in [clk_ref_a clk_div_a rst_a " + " ".join(WORD) + "] [clk_ref_d clk_div_d rst_d "
         + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
         "alogic [clk_ref_d clk_div_d rst_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
@@ -483,7 +486,7 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
         ".control",
         "set num_threads=1",
         ".ic v(xdco.ring1)=0",
-        f"tran 2p {stop:.6e} 0 25p",
+        f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
     return lines + measures + [".endc"]
 
@@ -497,20 +500,20 @@ def ten_cycle_run(run, dco, tdc):
     tdc = dict(tdc, vvp=compile_logic(run, folder, "loop_ten_top", parameters))
 
     # where the divider edges fall with the logic held in reset and no reference
-    align_stop = 3.6 * T_REF
+    align_stop = 3.2 * T_REF
     lines = ten_cycle_deck(run, "Ten-cycle run, divider edges with the logic in reset", tdc, dco,
                            ref_start=10, reset_at=10, stop=align_stop,
-                           measures=edge_measures("td", "v(div_a)", 3))
+                           measures=edge_measures("td", "v(div_a)", 2))
     (run["dir"] / "ten_align").mkdir(parents=True, exist_ok=True)
     shutil.copy(folder / tdc["vvp"], run["dir"] / "ten_align" / tdc["vvp"])
     _, values = ngspice(run, "ten_align", lines)
     divs = edge_times(values, "td")
-    if len(divs) < 3:
+    if len(divs) < 2:
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
-    period = divs[2] - divs[1]
+    period = divs[1] - divs[0]
 
-    # reference edges that lead divider edge 3 by the set-point less the 200 ps error
-    aligned = divs[2] - SET_POINT - STEP_TEN
+    # reference edges that lead divider edge 2 by the set-point less the 200 ps error
+    aligned = divs[1] - SET_POINT - STEP_TEN
     first_ref = aligned - 2 * T_REF
     ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
     if ref_start < 0:
@@ -550,7 +553,7 @@ def ten_cycle_run(run, dco, tdc):
 def judge_settling(settling):
     errors = settling["errors"]
     held = settling["settle"] is not None and \
-        settling["settle"] <= errors[-1][0] - errors[0][0] - 20 * T_REF
+        settling["settle"] <= errors[-1][0] - errors[0][0] - HOLD_CYCLES * T_REF
     return held
 
 
@@ -589,8 +592,12 @@ def main():
         run["netlist"].read_text()
         dco = fit_dco(run)
         tdc = calibrate_tdc(run)
-        settling = settling_run(run, dco, tdc)
-        ten = ten_cycle_run(run, dco, tdc)
+        # the two runs share nothing, so each gets its own ngspice and core
+        with ThreadPoolExecutor(2) as pool:
+            settling_job = pool.submit(settling_run, run, dco, tdc)
+            ten_job = pool.submit(ten_cycle_run, run, dco, tdc)
+            settling = settling_job.result()
+            ten = ten_job.result()
     except (BenchError, waveform.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

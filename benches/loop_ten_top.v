@@ -21,6 +21,7 @@ module loop_ten_top #(
     output wire       cal_slow
 );
     integer log_file;
+    integer word_file;
 
     mayro_logic #(
         .BAND_RESET (BAND),
@@ -36,6 +37,15 @@ module loop_ten_top #(
     );
 
     initial log_file = $fopen("codes.log", "w");
-    always @(posedge clk_ref)
+    always @(posedge clk_ref) begin
         $fwrite(log_file, "%0.3f %0d %0d\n", $realtime, band, fine);
+        $fflush(log_file);
+    end
+
+    // the TDC word as the logic captures it
+    initial word_file = $fopen("words.log", "w");
+    always @(negedge clk_ref) begin
+        $fwrite(word_file, "%0.3f %0d %0d %0d %0d\n", $realtime, tdc_ph, tdc_cnta, tdc_cntb, tdc_sgn);
+        $fflush(word_file);
+    end
 endmodule

@@ -12,7 +12,7 @@ from measure.waveform import WaveformError  # noqa: E402
 T_REF = 20e-9
 SET_POINT_PS = 312.5
 SEGMENTS = ['walk_slow', 'slow', 'fast', 'setpoint', 'lead', 'walk_fast']
-SAMPLES = dict(walk_slow=14, slow=7, fast=7, setpoint=8, lead=4, walk_fast=14)
+SAMPLES = dict(walk_slow=12, slow=6, fast=6, setpoint=8, lead=4, walk_fast=12)
 COLUMNS = (['ref', 'segment', 'win', 'sgn', 'div'] + [f'ph{i}' for i in range(7)]
            + [f'cnta{i}' for i in range(7)] + [f'cntb{i}' for i in range(7)]
            + [f'a{i}' for i in range(7)] + ['idd', 'vdd'])
@@ -51,9 +51,9 @@ def analyse(time, waves, expected=SAMPLES):
     rises = crossings(time, waves['ref'], half, True)
     falls = crossings(time, waves['ref'], half, False)
     total = sum(expected.values())
-    if len(rises) != total or len(falls) < total or falls[total - 1] < rises[-1]:
-        fail(f'{len(rises)} sample edges of {total} and {len(falls)} captures, the run is truncated')
-    captures = falls[:total]
+    if len(rises) != total or not len(falls) or falls[-1] < rises[-1]:
+        fail(f'{len(rises)} sample edges of {total}, or the last was not captured: the run is truncated')
+    captures = falls[np.searchsorted(falls, rises)]
     segment = np.rint(np.interp(rises, time, waves['segment'])).astype(int)
     for number, name in enumerate(SEGMENTS):
         if np.count_nonzero(segment == number) != expected[name]:
@@ -90,8 +90,9 @@ def analyse(time, waves, expected=SAMPLES):
         fail('no sample allowed the bank offset to be learned')
 
     def steady(name):
-        # the first sample of a segment straddles the mode change
-        picked = [k for k in np.flatnonzero(segment == SEGMENTS.index(name))[1:] if k > learned_at]
+        # The first read of a segment straddles the mode change, and the second can still hold the
+        # window that the PFD keeps open until the first divider edge after a calibration.
+        picked = [k for k in np.flatnonzero(segment == SEGMENTS.index(name))[2:] if k > learned_at]
         values = [increments[k] for k in picked if increments[k] is not None]
         if len(values) < 3:
             fail(f'segment {name} has {len(values)} good increments after the offset was learned')

@@ -1,8 +1,6 @@
 `timescale 1ps/1fs
 
-// Kogge-Stone adder, sum = a + b + carry_in modulo 2^WIDTH. Each prefix level
-// is kept as its own set of wires because ABC otherwise folds the tree back
-// into a ripple of majority gates, which misses the half-cycle paths at ss.
+// Kogge-Stone adder, sum = a + b + carry_in modulo 2^WIDTH
 module mayro_adder #(
   parameter int WIDTH = 8
 ) (
@@ -14,8 +12,8 @@ module mayro_adder #(
 
   localparam int LEVELS = $clog2(WIDTH) + 1;
 
-  (* keep *) logic [WIDTH-1:0] generate_level  [LEVELS];
-  (* keep *) logic [WIDTH-1:0] propagate_level [LEVELS];
+  logic [WIDTH-1:0] generate_level  [LEVELS];
+  logic [WIDTH-1:0] propagate_level [LEVELS];
   logic [WIDTH-1:0] half_sum;
 
   assign half_sum = a ^ b;

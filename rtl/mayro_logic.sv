@@ -3,8 +3,8 @@
 // MAYRO loop logic, clocked by the reference. Each TDC word is decoded into
 // its error as it arrives after the rising edge and captured on the falling
 // edge. The PI filter works from the captured error in the second half of the
-// cycle, so band and fine change on the next rising edge. A bad read holds the
-// last error, which starts at zero.
+// cycle, so band and fine change on the next rising edge. A bad read leaves
+// fine where it is, and the read-back keeps the last good error.
 module mayro_logic #(
   parameter int PRESET_MODE = 1,
   parameter int N_RESET = 16,
@@ -67,6 +67,8 @@ module mayro_logic #(
   logic        offset_learned;
   logic        started;
 
+  logic [24:0] error_coarse;
+  logic signed [16:0] error_fresh;
   logic signed [16:0] error_next;
   logic signed [16:0] error;
   logic signed [15:0] error_readback;
@@ -94,7 +96,6 @@ module mayro_logic #(
     .slow_count      (slow_count),
     .fast_gain       (fast_gain),
     .setpoint        (setpoint),
-    .clear           (restart),
     .state           (state),
     .count           (count),
     .phase_valid     (phase_valid),
@@ -102,47 +103,58 @@ module mayro_logic #(
     .increment_valid (increment_valid),
     .good            (good),
     .offset_learned  (offset_learned),
-    .error           (error_next)
+    .nibble_shift    (kp_shift[3:2]),
+    .error_coarse    (error_coarse),
+    .error           (error_fresh)
   );
 
   mayro_pi_filter #(
     .FINE_RESET (FINE_RESET)
   ) filter (
-    .clk         (clk_ref),
-    .rst_n       (reset_n),
-    .enable      (preset_mode && loop_enable),
-    .load        (load),
-    .restart     (restart),
-    .preset      (fine_preset),
-    .error       (error_next),
-    .kp_mantissa (kp_mantissa),
-    .kp_shift    (kp_shift),
-    .ki_mantissa (ki_mantissa),
-    .ki_shift    (ki_shift),
-    .fine        (fine)
+    .clk          (clk_ref),
+    .rst_n        (reset_n),
+    .enable       (preset_mode && loop_enable),
+    .load         (load),
+    .restart      (restart),
+    .good         (good),
+    .preset       (fine_preset),
+    .error_coarse (error_coarse),
+    .error        (error_fresh),
+    .kp_mantissa  (kp_mantissa),
+    .kp_shift     (kp_shift),
+    .ki_mantissa  (ki_mantissa),
+    .ki_shift     (ki_shift),
+    .fine         (fine)
   );
 
-  // A load takes effect on the rising edge, and the falling-edge state of the
-  // decode and the integrator follows on the edge after.
+  // A load takes effect on the rising edge, and the integrator, which steps on
+  // the falling edge, follows on the edge after.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n)
       restart <= 1'b0;
     else
       restart <= load;
 
-  // read-back
+  // read-back, where a bad read keeps the last good error
+  assign error_next = good ? error_fresh : error;
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      error          <= '0;
-      increment_last <= '0;
-      started        <= 1'b0;
+      error   <= '0;
+      started <= 1'b0;
     end else begin
       error <= load ? '0 : error_next;
-      if (increment_valid)
-        increment_last <= increment;
       if (good)
         started <= 1'b1;
     end
+
+  // The increment is recovered from the captured error through three adders,
+  // so it is kept on the next falling edge, a whole cycle later.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n)
+      increment_last <= '0;
+    else if (increment_valid)
+      increment_last <= increment;
 
   assign error_readback = error > 17'sd32767  ? 16'sh7FFF
                         : error < -17'sd32768 ? 16'sh8000

@@ -1,12 +1,12 @@
 `timescale 1ps/1fs
 
-// Decodes each TDC word, as it arrives after the rising edge, straight into the
-// error e = sgn (16 (D - B)) - set-point in 1/16 LSB, and captures it with the
-// ring phase on the falling edge. Everything that depends only on the last
-// sample or on the registers is folded into one constant per bank choice, so
-// the word passes through one bank mux, four carry-save levels and one adder.
-// A read outside B - 2 <= D <= B + G_full + 2, and the read after it, keep the
-// last error.
+// Decodes each TDC word into the ring phase and the error against the
+// set-point, and captures both on the falling edge. Everything that depends
+// only on the last sample or on the registers is folded ahead into one
+// constant for each bank choice, so the word itself only passes through the
+// error datapath. The range check B - 2 <= D <= B + G_full + 2 works on the
+// captured error in the second half, and a read that fails it, or follows one
+// that did, is not good.
 module mayro_tdc_decode (
   input  logic               clk,
   input  logic               rst_n,
@@ -17,7 +17,7 @@ module mayro_tdc_decode (
   input  logic [10:0]        slow_count,
   input  logic [10:0]        fast_gain,
   input  logic signed [15:0] setpoint,
-  input  logic               clear,
+  input  logic [1:0]         nibble_shift,
   output logic [3:0]         state,
   output logic [6:0]         count,
   output logic               phase_valid,
@@ -25,31 +25,28 @@ module mayro_tdc_decode (
   output logic               increment_valid,
   output logic               good,
   output logic               offset_learned,
+  output logic [24:0]        error_coarse,
   output logic signed [16:0] error
 );
 
   typedef logic [13:0] step_t;
   typedef logic [16:0] error_t;
+  typedef logic signed [18:0] bound_t;
 
-  function automatic step_t csa_sum(input step_t x, input step_t y, input step_t z);
-    return x ^ y ^ z;
-  endfunction
-
-  function automatic step_t csa_carry(input step_t x, input step_t y, input step_t z);
-    return ((x & y) | (x & z) | (y & z)) << 1;
-  endfunction
-
-  // 1 - 14 P - S - B for a last count P, so that 16 M + ~(2 M) + S + this
+  // 1 - B - 14 P - S for a last count P, so that 16 M + ~(2 M) + S + this
   // is 14 (M - P) + S - S(k-1) - B
   function automatic step_t bank_constant(input logic [6:0] previous_count,
                                           input logic [3:0] previous_state,
-                                          input logic [10:0] slow);
-    return step_t'(1) - (step_t'(previous_count) << 4) + (step_t'(previous_count) << 1)
-           - step_t'(previous_state) - step_t'(slow);
+                                          input step_t slow_term);
+    return slow_term - (step_t'(previous_count) << 4) + (step_t'(previous_count) << 1)
+           - step_t'(previous_state);
   endfunction
 
-  logic [3:0]  state_now;
+  logic [6:0]  thermometer_word;
   logic        thermometer;
+  logic [6:0]  edge_onehot;
+  logic [2:0]  edge_position;
+  logic [3:0]  state_now;
   logic        early;
   logic        bank_a;
   logic        learn;
@@ -58,54 +55,42 @@ module mayro_tdc_decode (
   logic [6:0]  count_now;
   logic        phase_valid_now;
   logic        increment_valid_now;
+  logic        negative;
   logic        reject;
+  step_t       slow_term;
+  error_t      negated_setpoint;
+  error_t      error_now;
 
   logic [6:0]  previous_b;
   logic [6:0]  previous_b_early;
   step_t       constant_a;
-  step_t       constant_b;
+  step_t       constant_a_late;
   step_t       constant_b_early;
+  step_t       constant_b_late;
 
-  logic [6:0]  minuend;
-  logic [6:0]  subtrahend;
-  step_t       constant;
-  logic        wrap;
-  step_t       sum_1, carry_1, sum_2, carry_2, sum_3, carry_3;
-  step_t       high_limit;
-  step_t       low_margin;
-  step_t       high_margin;
+  logic [13:0] difference;
+  bound_t      scaled_gain;
+  bound_t      positive_low, positive_high, negative_low, negative_high;
   logic        in_range;
-  logic        good_now;
-  logic [10:0] increment_now;
 
-  error_t      negated_setpoint;
-  error_t      scaled_sum, scaled_carry, error_sum, error_carry;
-  error_t      error_now;
+  // Ring state S' since bank A's edge. The word, complemented when p0 is low,
+  // is a run of ones from bit 0, and the edge of that run gives S' = edge when
+  // p0 is high and S' = edge + 7 when it is low.
+  assign thermometer_word = ph[0] ? ph : ~ph;
+  assign thermometer      = !(|(thermometer_word[6:1] & ~thermometer_word[5:0]));
 
-  // ring state since bank A's edge
-  always_comb begin
-    thermometer = 1'b1;
-    case (ph)
-      7'b0000001: state_now = 4'd0;
-      7'b0000011: state_now = 4'd1;
-      7'b0000111: state_now = 4'd2;
-      7'b0001111: state_now = 4'd3;
-      7'b0011111: state_now = 4'd4;
-      7'b0111111: state_now = 4'd5;
-      7'b1111111: state_now = 4'd6;
-      7'b1111110: state_now = 4'd7;
-      7'b1111100: state_now = 4'd8;
-      7'b1111000: state_now = 4'd9;
-      7'b1110000: state_now = 4'd10;
-      7'b1100000: state_now = 4'd11;
-      7'b1000000: state_now = 4'd12;
-      7'b0000000: state_now = 4'd13;
-      default: begin
-        state_now   = 4'd0;
-        thermometer = 1'b0;
-      end
-    endcase
+  for (genvar j = 0; j < 7; j++) begin : gen_edge
+    if (j < 6) begin : gen_inside
+      assign edge_onehot[j] = thermometer_word[j] && !thermometer_word[j+1];
+    end else begin : gen_top
+      assign edge_onehot[j] = thermometer_word[j];
+    end
   end
+
+  assign edge_position = {edge_onehot[4] | edge_onehot[5] | edge_onehot[6],
+                          edge_onehot[2] | edge_onehot[3] | edge_onehot[6],
+                          edge_onehot[1] | edge_onehot[3] | edge_onehot[5]};
+  assign state_now     = ph[0] ? 4'(edge_position) : 4'(edge_position) + 4'd7;
 
   // Bank A serves S' = 3 to 10. At S' = 10 bank B less the offset learned from
   // this very sample equals bank A, so taking A there changes nothing. Both
@@ -119,66 +104,44 @@ module mayro_tdc_decode (
   assign phase_valid_now     = thermometer && (bank_a || offset_learned);
   assign increment_valid_now = phase_valid_now && phase_valid;
 
-  // last count as each bank sees it, with its constant, from the last capture
+  // Last count as each bank sees it, and the constant for each bank and half
+  // of the ring, all from the last capture. Bank B before its edge (S' = 0 to
+  // 2) always has p0 high, and after it (S' = 11 to 13) p0 low.
   assign previous_b       = count + offset;
   assign previous_b_early = previous_b - 7'd1;
-  assign constant_a       = bank_constant(count, state, slow_count);
-  assign constant_b       = bank_constant(previous_b, state, slow_count);
-  assign constant_b_early = bank_constant(previous_b_early, state, slow_count);
+  assign constant_a       = bank_constant(count, state, slow_term);
+  assign constant_a_late  = constant_a + step_t'(7);
+  assign constant_b_early = bank_constant(previous_b_early, state, slow_term);
+  assign constant_b_late  = bank_constant(previous_b, state, slow_term) + step_t'(7);
 
-  // bank choice
-  assign minuend    = bank_a ? count_a : count_b;
-  assign subtrahend = bank_a ? count : early ? previous_b_early : previous_b;
-  assign constant   = bank_a ? constant_a : early ? constant_b_early : constant_b;
+  mayro_error error_datapath (
+    .ph               (ph),
+    .count_a          (count_a),
+    .count_b          (count_b),
+    .sgn              (sgn),
+    .count            (count),
+    .previous_b       (previous_b),
+    .previous_b_early (previous_b_early),
+    .state            (state),
+    .constant_a       (constant_a),
+    .constant_a_late  (constant_a_late),
+    .constant_b_early (constant_b_early),
+    .constant_b_late  (constant_b_late),
+    .negated_setpoint (negated_setpoint),
+    .nibble_shift     (nibble_shift),
+    .error            (error_now),
+    .error_coarse     (error_coarse));
 
-  // D is taken modulo 1792 = 14 x 128, so a phase below the last one is a
-  // whole turn of the counter ahead.
-  assign wrap = {minuend, state_now} < {subtrahend, state};
-
-  // D - B in carry-save form
-  assign sum_1   = csa_sum(step_t'({minuend, 4'd0}), ~step_t'({minuend, 1'b0}), constant);
-  assign carry_1 = csa_carry(step_t'({minuend, 4'd0}), ~step_t'({minuend, 1'b0}), constant);
-  assign sum_2   = csa_sum(sum_1, carry_1, step_t'(state_now));
-  assign carry_2 = csa_carry(sum_1, carry_1, step_t'(state_now));
-  assign sum_3   = csa_sum(sum_2, carry_2, wrap ? step_t'(1792) : '0);
-  assign carry_3 = csa_carry(sum_2, carry_2, wrap ? step_t'(1792) : '0);
-
-  // range check B - 2 <= D <= B + G_full + 2
-  assign high_limit = step_t'(fast_gain) + step_t'(4);
-
-  mayro_adder #(.WIDTH(14)) low_adder (
-    .a        (csa_sum(sum_3, carry_3, step_t'(2))),
-    .b        (csa_carry(sum_3, carry_3, step_t'(2))),
-    .carry_in (1'b0),
-    .sum      (low_margin));
-
-  mayro_adder #(.WIDTH(14)) high_adder (
-    .a        (csa_sum(~sum_3, ~carry_3, high_limit)),
-    .b        (csa_carry(~sum_3, ~carry_3, high_limit)),
-    .carry_in (1'b0),
-    .sum      (high_margin));
-
-  assign in_range    = !low_margin[13] && !high_margin[13];
-  assign good_now    = increment_valid_now && in_range && !reject;
-
-  assign increment_now = 11'(sum_3 + carry_3 + step_t'(slow_count));
-
-  // e = sgn (16 (D - B)) - set-point. For a negative sign both rows are
-  // complemented, and the two ones that this owes go in the free low bit of the
-  // carry row and in the carry input.
-  assign negated_setpoint = -error_t'(setpoint);
-  assign scaled_sum       = error_t'({sum_3, 4'd0}) ^ {17{sgn}};
-  assign scaled_carry     = error_t'({carry_3, 4'd0}) ^ {17{sgn}};
-  assign error_sum        = scaled_sum ^ scaled_carry ^ negated_setpoint;
-  assign error_carry      = {(scaled_sum[15:0] & scaled_carry[15:0])
-                             | (scaled_sum[15:0] & negated_setpoint[15:0])
-                             | (scaled_carry[15:0] & negated_setpoint[15:0]), sgn};
-
-  mayro_adder #(.WIDTH(17)) error_adder (
-    .a        (error_sum),
-    .b        (error_carry),
-    .carry_in (sgn),
-    .sum      (error_now));
+  // The terms from the registers are copied on the falling edge, so that they
+  // reach the capture below through whole-cycle paths.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      slow_term        <= '0;
+      negated_setpoint <= '0;
+    end else begin
+      slow_term        <= step_t'(1) - step_t'(slow_count);
+      negated_setpoint <= -error_t'(setpoint);
+    end
 
   // capture
   always_ff @(negedge clk or negedge rst_n)
@@ -186,10 +149,8 @@ module mayro_tdc_decode (
       state           <= 4'd0;
       count           <= 7'd0;
       phase_valid     <= 1'b0;
-      increment       <= 11'd0;
       increment_valid <= 1'b0;
-      good            <= 1'b0;
-      reject          <= 1'b0;
+      negative        <= 1'b0;
       offset          <= 7'd0;
       offset_learned  <= 1'b0;
       error           <= '0;
@@ -197,18 +158,45 @@ module mayro_tdc_decode (
       state           <= state_now;
       count           <= count_now;
       phase_valid     <= phase_valid_now;
-      increment       <= increment_now;
       increment_valid <= increment_valid_now;
-      good            <= good_now;
-      reject          <= increment_valid_now && !in_range && !reject;
+      negative        <= sgn;
       if (learn) begin
         offset         <= learnt;
         offset_learned <= 1'b1;
       end
-      if (good_now)
-        error <= error_now;
-      else if (clear)
-        error <= '0;
+      error           <= error_now;
     end
+
+  // D for the read-back, recovered from the captured error as
+  // D = sgn ((e + set-point) / 16) + B, from the falling-edge copies
+  assign difference = 14'((18'(error) - 18'(negated_setpoint)) >>> 4) ^ {14{negative}};
+  assign increment  = 11'(difference - slow_term + 14'(1) + 14'(negative));
+
+  // Range check on the captured error. With D - B from -2 to G_full + 2,
+  // 16 (D - B) runs from -32 to 16 G_full + 32, and the sign and the
+  // set-point move those ends.
+  assign scaled_gain   = bound_t'(fast_gain) << 4;
+  assign positive_low  = -bound_t'(32) - bound_t'(setpoint);
+  assign positive_high = scaled_gain + bound_t'(32) - bound_t'(setpoint);
+  assign negative_low  = -scaled_gain - bound_t'(32) - bound_t'(setpoint);
+  assign negative_high = bound_t'(32) - bound_t'(setpoint);
+
+  mayro_range_check range_check (
+    .error         (error),
+    .negative      (negative),
+    .positive_low  (positive_low),
+    .positive_high (positive_high),
+    .negative_low  (negative_low),
+    .negative_high (negative_high),
+    .in_range      (in_range));
+
+  assign good = increment_valid && in_range && !reject;
+
+  // the read after a bad increment is also bad, because they share a phase
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reject <= 1'b0;
+    else
+      reject <= increment_valid && !in_range && !reject;
 
 endmodule

@@ -18,7 +18,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l2 lab=fn}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
 T {fast branch} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=fn}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l7 lab=fast}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l10 lab=out}
 C {lab_pin.sym} 980 0 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=vdd}
 T {rise matched to fall} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP2 L=0.15 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP2 L=0.15 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l14 lab=fp}
 C {lab_pin.sym} 1380 0 0 0 {name=l15 lab=fastb}

@@ -79,9 +79,11 @@ M7    nfet_01v8  nbias  nbias  vss   vss  5.6   0.3   1   1    nbias diode, ring
 
 # fine DAC reference
 M8    pfet_01v8  nfine  ibias  vdd   vdd  4     1     1   1    5 uA to the DAC
-M9    nfet_01v8  nfine  nfine  vss   vss  0.42  1     1   44   44 units, 114 nA LSB
+M9    nfet_01v8  nfine  nfine  vss   vss  0.42  1     1   27   27 units, 185 nA LSB
 
 # fine DAC bits
+# The switches of bits 5 to 9 widen with the bit weight so that every bit sees the same
+# drop. With equal switches the 512x bit sagged into triode and code 512 ran below 511.
 M10   nfet_01v8  pbias  fine0  dac0  vss  1     0.15  1   1    bit switch
 M11   nfet_01v8  dac0   nfine  vss   vss  0.42  1     1   1    DAC bit, 1x unit
 
@@ -97,19 +99,19 @@ M17   nfet_01v8  dac3   nfine  vss   vss  0.42  1     1   8    DAC bit, 8x unit
 M18   nfet_01v8  pbias  fine4  dac4  vss  1     0.15  1   1    bit switch
 M19   nfet_01v8  dac4   nfine  vss   vss  0.42  1     1   16   DAC bit, 16x unit
 
-M20   nfet_01v8  pbias  fine5  dac5  vss  1     0.15  1   1    bit switch
+M20   nfet_01v8  pbias  fine5  dac5  vss  1     0.15  1   2    bit switch, 2x
 M21   nfet_01v8  dac5   nfine  vss   vss  0.42  1     1   32   DAC bit, 32x unit
 
-M22   nfet_01v8  pbias  fine6  dac6  vss  1     0.15  1   1    bit switch
+M22   nfet_01v8  pbias  fine6  dac6  vss  1     0.15  1   4    bit switch, 4x
 M23   nfet_01v8  dac6   nfine  vss   vss  0.42  1     1   64   DAC bit, 64x unit
 
-M24   nfet_01v8  pbias  fine7  dac7  vss  1     0.15  1   1    bit switch
+M24   nfet_01v8  pbias  fine7  dac7  vss  1     0.15  1   8    bit switch, 8x
 M25   nfet_01v8  dac7   nfine  vss   vss  0.42  1     1   128  DAC bit, 128x unit
 
-M26   nfet_01v8  pbias  fine8  dac8  vss  1     0.15  1   1    bit switch
+M26   nfet_01v8  pbias  fine8  dac8  vss  1     0.15  1   16   bit switch, 16x
 M27   nfet_01v8  dac8   nfine  vss   vss  0.42  1     1   256  DAC bit, 256x unit
 
-M28   nfet_01v8  pbias  fine9  dac9  vss  1     0.15  1   1    bit switch
+M28   nfet_01v8  pbias  fine9  dac9  vss  1     0.15  1   32   bit switch, 32x
 M29   nfet_01v8  dac9   nfine  vss   vss  0.42  1     1   512  DAC bit, 512x unit
 """
 

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the sign-off simulator's run folders: DCO tuning curves and the lock transient."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BAND = re.compile(r"band\s+(\d+)\s+f_fine0_mhz\s+([-+0-9.eE]+)\s+f_fine1023_mhz\s+([-+0-9.eE]+)")
+EDGE = re.compile(r"^(t[rd])(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def tuning(log, output):
+    bands = []
+    for line in log.read_text().splitlines():
+        match = BAND.search(line)
+        if match:
+            bands.append((int(match.group(1)), float(match.group(2)), float(match.group(3))))
+    if len(bands) != 32:
+        raise SystemExit(f"{log}: {len(bands)} bands found, 32 expected")
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for band, low, high in bands:
+        axis.plot([0, 1023], [low, high], color="tab:blue", linewidth=0.8)
+    axis.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
+    axis.set_xlabel("fine code")
+    axis.set_ylabel("DCO frequency (MHz)")
+    axis.set_title("DCO bands at tt, 27 C (schematic)", fontsize=9)
+    axis.legend(loc="upper left", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def lock_transient(folder, output):
+    edges = {"tr": {}, "td": {}}
+    for line in (folder / "settling.log").read_text().splitlines():
+        match = EDGE.match(line.strip())
+        if match:
+            edges[match.group(1)][int(match.group(2))] = float(match.group(3))
+    refs = [edges["tr"][k] for k in sorted(edges["tr"])]
+    divs = [edges["td"][k] for k in sorted(edges["td"])]
+    if len(divs) < 10:
+        raise SystemExit(f"{folder}: {len(divs)} divider edges, too few for a lock transient")
+    times, errors = [], []
+    for div in divs:
+        ref = min(refs, key=lambda edge: abs(edge - div))
+        times.append(ref * 1e9)
+        errors.append((div - ref) * 1e12)
+    codes = [line.split() for line in (folder / "codes.log").read_text().splitlines()]
+    code_times = [float(row[0]) * 1e-3 for row in codes if row[2] != "x"]
+    fines = [int(row[2]) for row in codes if row[2] != "x"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
+    top.plot(times, errors, marker=".", linewidth=0.8)
+    top.axhline(312.5, color="tab:green", linewidth=0.8, label="set-point, 312.5 ps")
+    top.set_ylabel("div - ref (ps)")
+    top.legend(fontsize=7)
+    top.set_title("Settling run at tt: front end on transistors, behavioural DCO", fontsize=9)
+    bottom.step(code_times, fines, where="post", linewidth=0.8)
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    simulations = ROOT / "build" / "signoff"
+    tuning(simulations / "mayro.sim.dco" / "spec" / "dco" / "tt" / "run.log", ROOT / "doc" / "dco_tuning.png")
+    lock_transient(simulations / "mayro.sim.loop" / "spec" / "loop" / "tt" / "settling",
+                   ROOT / "doc" / "lock_transient.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,7 +31,9 @@ make test              # unit tests, then `signoff run` on every configuration i
 ```
 
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
-`make logic` runs the cocotb bench of the logic and `make flow` the OpenROAD flow.
+The leaf schematics are written by the scripts in xschem/generate/ (`make schematics`), which hold every
+device size with its reason, so a size is changed there and not in the .sch file. `make logic` runs the
+cocotb bench of the logic, `make flow` the OpenROAD flow, and `make plots` remakes the PNG plots in doc/.
 
 The project needs these tools on the path: ngspice (with XSPICE and d_cosim), xschem, Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with
@@ -44,7 +46,7 @@ yet met and every part not yet built.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf cells, one a file |
+| xschem/ | leaf cells, one a file, and their generator scripts in xschem/generate/ |
 | spice/ | hand SPICE above the leaves, one block a file |
 | rtl/ | SystemVerilog of the logic |
 | benches/ | ngspice decks and bench scripts |

@@ -19,6 +19,29 @@ does not meet the same problem twice.
   kit inverters that draw the 20 fF that mmd and div2 draw, and the loop bench scales its fit by one point
   measured with the real dividers.
 
+- **Fine span 9.7 to 10.1% of f at 125 C** against the 12% that the band search needs. The DAC's share
+  of the current was about 48% at every temperature, but the ring's frequency moves with its current by
+  about 0.45 when cold and only 0.26 when hot, because the bias current rises while the ring devices
+  weaken. The DAC's full scale was raised to about 79% of the base current.
+- **Fine DAC ran backwards at the 511 to 512 carry.** Every bit switch was the same width, so the 47 to
+  78 uA of bit 9 dropped up to 110 mV across its switch and its mirror left saturation. The switches of
+  bits 5 to 9 now scale with the bit weight, and the step at that carry is -0.03 LSB.
+
+## TDC
+
+- **Ring ran fast while the window was low.** The window driver's output names were swapped.
+- **Phase buffer latched at mid-rail.** Its keeper was as strong as its input inverter, so the counters
+  stopped. The keeper was made long and weak and the input inverter stronger.
+- **Buffer rise and fall delays differed by 13 to 27 ps**, giving 0.35 to 0.54 LSB of DNL at tt.
+  Rebalancing the input pfet gave 0.08 LSB at tt, but the balance is lost at the cold corners.
+- **Window read 80 to 200 ps too wide.** The ring stays fast for 210 to 250 ps after the window closes and
+  speeds up only 150 to 300 ps after it opens, because the window driver carries about 100 fF of switch
+  gates and the stages' header and footer nodes hold charge.
+- **Ring far too slow to simulate** with a 2 ps maximum step (17 s a simulated ns). A 20 to 40 ps step,
+  used alike in calibration and loop runs, keeps the period within a few percent.
+- **Start-up word not a thermometer code.** The first slow increment was unreadable, so the benches now
+  have lead-in cycles before the calibration windows.
+
 ## Reference receiver, bias and PFD
 
 - **PFD windows under 100 ps disappeared** in the first window logic (NOR, compound gate, NAND), with an
@@ -52,6 +75,18 @@ does not meet the same problem twice.
   -3 ns in each half, which is still open.
 - **The flow's adder mapping undid the fast adders.** ORFS's full-adder extraction rebuilds ripple chains,
   so the flow leaves ADDER_MAP_FILE empty.
+
+## Loop bench
+
+- **The behavioural divider's first edge came 1 ns late.** XSPICE code models default to a 1 ns output
+  delay, d_cosim included. Every bridge and the d_cosim model now set their delays.
+- **A behavioural DCO that toggles every half period made the settling run twice as slow**, because each
+  Verilog event is a breakpoint for ngspice. The model now integrates the DCO's phase between code
+  changes and divider edges, so it wakes only a few times a reference cycle.
+- **The settling run overshot by up to 800 ps and rang for 30 cycles** at tt. The first three windows
+  after the step were not read (the bank offset was not yet learned), windows under about 100 ps read as
+  none (the PFD's dead zone and the ring's switching lag), and the PI gains leave about 45 degrees of
+  phase margin with the two-cycle loop delay.
 
 ## Benches
 
