@@ -354,6 +354,7 @@ def bridges(run):
 
 
 def read_log(path, columns):
+    """Rows of numbers a Verilog bench wrote; rows with unknown values are allowed only before reset ends."""
     if not path.exists():
         raise BenchError(f"the logic wrote no {path.name}")
     rows = []
@@ -361,7 +362,14 @@ def read_log(path, columns):
         fields = line.split()
         if len(fields) != columns:
             raise BenchError(f"{path.name}: garbled line {line!r}")
-        rows.append([float(field) for field in fields])
+        if any(field.lower() in ("x", "z") for field in fields):
+            if rows:
+                raise BenchError(f"{path.name}: unknown value after reset in {line!r}")
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path.name}: garbled line {line!r}") from None
     return rows
 
 
