@@ -28,10 +28,11 @@ that part.
        farther from the sampled phase, and learns the banks' offset. The
        count samples are coherent with the phase sample. The logic rejects an
        increment outside B - 2 to B + G_full + 2, and the increment after it.
-     - ``tdc`` bench row ``tdc_bad_reads`` at every corner (sample instants
-       walked across a slow and a fast ring period); decode tests in
-       ``tests/test_tdc.py`` with the count lagging the phase; the logic
-       bench's lagging-count and bad-read cases.
+     - ``tdc`` bench row ``tdc_bad_reads`` at every corner, with sample
+       instants walked in slow and in fast mode (the walk reaches 4 to 9 of
+       the 14 ring states so far, so it does not yet cover every state);
+       decode tests in ``tests/test_tdc.py`` with the count lagging the
+       phase; the logic bench's lagging-count and bad-read cases.
    * - 2
      - Loss of lock fires on the sequencer's own band steps and calibration
        steps, so start-up repeats without end.
@@ -108,18 +109,21 @@ Cases from the second review
        the set-point is used up and the loop chatters.
      - serious
      - In track, the sequencer will force single slow cycles at intervals
-       with the error held, and average their D into B.
+       with the error held, and average their D into B. The lock detector
+       will use the refreshed B, and a logic case will drift the slow rate
+       by 20% after lock.
      - Not covered yet: the sequencer is not built. The rule is part of its
        description and the case stands in ``signoff/pending``.
    * - 2
      - A ripple counter that settles late is read wrong, and the increment
        after a rejected one passes the range check as a 12 ns error.
      - serious
-     - The count samples are clocked through a delay matched to the ripple,
-       and the logic rejects both increments that use a bad sample. The
-       ``tdc`` bench walks the sample instant across a slow and a fast ring
-       period, with long carries.
-     - ``tdc`` bench, row ``tdc_bad_reads``; logic bench bad-read case.
+     - The count samples are clocked through delay taps matched to the
+       ripple, and the logic rejects both increments that use a bad sample.
+       The ``tdc`` bench walks the sample instant in slow and in fast mode.
+     - ``tdc`` bench, row ``tdc_bad_reads``, and the logic bench's bad-read
+       case. The walk does not yet reach every ring state or a 63 to 64
+       carry in fast mode, so the case is only partly covered.
    * - 3
      - A normal starting phase can pin fine at an end during first lock, and
        the rule "fine at an end steps the band" then leaves the right band.

@@ -15,7 +15,7 @@ BAND = re.compile(r"band\s+(\d+)\s+f_fine0_mhz\s+([-+0-9.eE]+)\s+f_fine1023_mhz\
 EDGE = re.compile(r"^(t[rd])(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def tuning(log, output):
+def read_bands(log):
     bands = []
     for line in log.read_text().splitlines():
         match = BAND.search(line)
@@ -23,13 +23,20 @@ def tuning(log, output):
             bands.append((int(match.group(1)), float(match.group(2)), float(match.group(3))))
     if len(bands) != 32:
         raise SystemExit(f"{log}: {len(bands)} bands found, 32 expected")
+    return bands
+
+
+def tuning(folder, output):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    for band, low, high in bands:
-        axis.plot([0, 1023], [low, high], color="tab:blue", linewidth=0.8)
+    for temperature, color in (("-40", "tab:blue"), ("125", "tab:red")):
+        bands = read_bands(folder / f"tt_temp_{temperature}" / "run.log")
+        for band, low, high in bands:
+            label = f"{temperature} C" if band == 0 else None
+            axis.plot([0, 1023], [low, high], color=color, linewidth=0.7, label=label)
     axis.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("DCO frequency (MHz)")
-    axis.set_title("DCO bands at tt, 27 C (schematic)", fontsize=9)
+    axis.set_title("DCO bands at tt (schematic, dco bench)", fontsize=9)
     axis.legend(loc="upper left", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
@@ -67,10 +74,11 @@ def lock_transient(folder, output):
 
 
 def main():
-    simulations = ROOT / "build" / "signoff"
-    tuning(simulations / "mayro.sim.dco" / "spec" / "dco" / "tt" / "run.log", ROOT / "doc" / "dco_tuning.png")
-    lock_transient(simulations / "mayro.sim.loop" / "spec" / "loop" / "tt" / "settling",
-                   ROOT / "doc" / "lock_transient.png")
+    # the run folders of `signoff sim ... dco` and `... loop` at tt, unless others are given
+    dco = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "mayro.sim.dco"
+    loop = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "mayro.sim.loop"
+    tuning(dco / "spec" / "dco", ROOT / "doc" / "dco_tuning.png")
+    lock_transient(loop / "spec" / "loop" / "tt" / "settling", ROOT / "doc" / "lock_transient.png")
     return 0
 
 

@@ -19,7 +19,29 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff sim signoff/mayro.toml BENCH --corner C` runs of this tree on 2026-12-20, all
+on schematics with junction areas (no block is drawn yet, so nothing is extracted). The loop model is not
+built yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency | at most 600 MHz | 353 / 409 MHz | 242 / 302 MHz | 507 / 548 MHz | dco bench, -40 / 125 C, schematic |
+| DCO highest frequency | at least 800 MHz | 1308 / 1313 MHz | 1012 / 1087 MHz | 1651 / 1568 MHz | dco bench, -40 / 125 C, schematic |
+| Band overlap | at least 25% | 81 / 72% | 71 / 60% | 86 / 80% | dco bench, -40 / 125 C, schematic |
+| Fine span (own row) | at least 12% of f | 22.5 / 13.7% | 22.5 / 13.8% | 21.5 / 13.2% | dco bench, -40 / 125 C, schematic |
+| ADC clock duty cycle | 48 to 52% | | 49.6 to 50.4% (10 mismatch samples) | | clkout bench, schematic |
+| div2 rise minus fall delay (own row) | at most 15 ps | | 3.6 ps | | clkout bench, schematic |
+| Reference receiver hysteresis (own row) | at least 100 mV | 601 mV | 524 mV | 645 mV | refrx bench, schematic |
+| PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
+| Bias start-up from a ramp (own row) | starts | yes | yes | yes | bias bench, schematic |
+| Divider, N = 12 to 16 at 1.4 GHz (own row) | divides | yes | yes | yes | mmd bench, schematic |
+TDC_ROWS
+LOOP_ROWS
+| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 8 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
+
+The DCO tuning curves are in doc/dco_tuning.png and the lock transient of the settling run in
+doc/lock_transient.png.
+
 
 ## Using it
 
@@ -55,3 +77,45 @@ yet met and every part not yet built.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests and the cocotb bench of the logic |
 | doc/ | datasheet, design review, failure notes and plots |
+
+## Verification
+
+`make test` runs the unit tests (the measurement code, the decode and the schematic generators) and then
+`signoff run signoff/mayro.toml`. The configuration lists every leaf cell and the benches below; the
+locked limits file holds the corners (tt 1.8 V 27 C, ss 1.71 V 125 C with high R and C, ff 1.89 V -40 C
+with low R and C) and every row of the specification.
+
+| Bench | What it runs |
+|---|---|
+| dco | the DCO with a kit-inverter load equal to mmd and div2, every band at fine 0 and 1023, at -40 and 125 C |
+| tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point, a divider-first window, and sample instants walked across slow and fast ring periods |
+| clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
+| refrx, bias, pfd, mmd | one block each, for the project's own rows |
+| loop | the block fits at the corner, the settling run and the ten-cycle run (below) |
+| logic | the cocotb bench of the RTL and the Icarus reset test |
+| flow | the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5% derate |
+
+A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
+so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
+to the transistor DCO at that corner (the band that puts 800 MHz nearest mid fine, f at five fine codes,
+scaled by one point measured with the real mmd and div2 as load) and measures B and G_full with the
+transistor front end in a short calibration run.
+
+- The settling run has refrx, bias, pfd, tdc_core and tdc_count as transistors, the RTL in ngspice's
+  d_cosim through Icarus, and the fitted DCO and divider in Verilog. It starts with the divider 1 ns
+  after the set-point and runs 64 reference cycles. It passes when the mean phase error over 16 cycles
+  settles within 20 ps of its final value and holds there for at least 12 more cycles.
+- The ten-cycle run has every analog block as transistors, the ADC clock tree as load and the RTL in
+  d_cosim. It starts in lock with the divider 200 ps late, runs two warm-up and ten counted cycles, and
+  passes when every decoded increment is within 3 counts of B + G_full dt / T_ref for the window it holds
+  (the right count) and fine rises and the error shrinks (a correction of the right sign).
+
+`locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
+from the ten-cycle run. The two runs go to two ngspice processes at once, one core each.
+
+What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
+analog configuration, the planted faults, the start-up sequencer and calibrations, and the crossings
+(slow and cold, fast and hot at low supply) from the project configuration. The blocks' own benches were
+run once at the crossings while they were designed. The loop was not first closed with every block
+behavioural and then converted one block at a time, as we had intended: the transistor front end went in
+from the first run, and the failures it met are in doc/failures.md.

@@ -39,6 +39,20 @@ does not meet the same problem twice.
   gates and the stages' header and footer nodes hold charge.
 - **Ring far too slow to simulate** with a 2 ps maximum step (17 s a simulated ns). A 20 to 40 ps step,
   used alike in calibration and loop runs, keeps the period within a few percent.
+- **The first cut was too big to simulate.** About 950 transistors made the loop and the tdc bench take
+  2 s a simulated ns. The second cut uses 9-transistor TSPC flops and toggle flops, a single-inverter
+  phase buffer and two-inverter delay taps, 453 transistors in all.
+- **Bubbles in fast mode, 12 bad reads at tt** with the first TSPC phase flops, whose input stage rises
+  through two series pfets and falls through one nfet. Wider input pfets, a longer input nfet and faster
+  buffer edges removed them.
+- **Ripple to bit 1 about 500 ps late** after the TSPC toggle flop's first stage was widened to 0.84 um.
+  It went back to 0.42 um.
+- **Ring stuck slow at start-up** for about 35 ns while the bias starts, with a 1x slow mirror giving about
+  600 ps a stage. The slow mirror is now 3x and the bench samples from 45 ns on.
+- **A set-point read 819 ps wide after a calibration segment**, because the PFD holds UP until the first
+  divider edge. The post script drops the first two reads of each segment.
+- **Counts wrong at ff, 125 C and 1.71 V** (33 bad reads, B read as 304). This is most likely leakage on
+  the dynamic nodes of the TSPC counters or sample flops. It is still open.
 - **Start-up word not a thermometer code.** The first slow increment was unreadable, so the benches now
   have lead-in cycles before the calibration windows.
 
@@ -73,6 +87,11 @@ does not meet the same problem twice.
 - **The half-cycle datapath missed by about 45 ns at ss** with ripple adders and a serial decode, error,
   multiply and add. Fast adders, a Booth multiply and a registered set-point term brought it to about
   -3 ns in each half, which is still open.
+- **A second restructuring met the decode half but grew to 15,500 cells**, and its kept adder wires
+  stalled the flow's generic ABC pass. The third version folds everything known a cycle ahead into one
+  constant per bank choice, keeps each half-cycle datapath as its own synthesis block and narrows every
+  sum. It has 4,800 cells and met both halves before routing, but routed wires cost up to 0.8 ns and
+  left -0.26 ns at the slow corner.
 - **The flow's adder mapping undid the fast adders.** ORFS's full-adder extraction rebuilds ripple chains,
   so the flow leaves ADDER_MAP_FILE empty.
 
