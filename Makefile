@@ -29,6 +29,7 @@ schematics:
 	$(PYTHON) xschem/generate/dco.py
 	$(PYTHON) xschem/generate/front.py
 	$(PYTHON) xschem/generate/dividers.py
+	$(PYTHON) xschem/generate/tdc.py
 
 loop: netlist
 	signoff sim signoff/mayro.toml loop --corner $(CORNER)

@@ -21,7 +21,7 @@ N_DIV = 16
 F_TARGET_MHZ = 800.0
 SETTLE_CYCLES = 64
 TEN_CYCLES = 10
-WARM_CYCLES = 2
+WARM_CYCLES = 6
 STEP_SETTLING = 1e-9
 STEP_TEN = 200e-12
 SETTLE_BAND = 20e-12
@@ -284,14 +284,16 @@ def decode(words):
 
 # TDC calibration on transistors: B and G_full at this corner
 
-CAL_CYCLES = 7
+# the bank offset is learned only at two of the 14 states, so the slow segment leads in
+CAL_SLOW = 12
+CAL_FAST = 7
 
 
 def calibrate_tdc(run):
     vdd = run["vdd"]
     ref_start = 5e-9
-    cycles = 2 * CAL_CYCLES + 1
-    switch = ref_start + CAL_CYCLES * T_REF + 12e-9
+    cycles = CAL_SLOW + CAL_FAST
+    switch = ref_start + CAL_SLOW * T_REF + 12e-9
     stop = ref_start + cycles * T_REF
     captures = [ref_start + k * T_REF + T_REF / 2 for k in range(cycles)]
     lines = deck_head(run, "TDC calibration windows on transistors")
@@ -316,8 +318,8 @@ def calibrate_tdc(run):
     lines += [".endc"]
     _, values = ngspice(run, "tdc_cal", lines)
     increments = decode(words_from(values, cycles, vdd))
-    slow = [d for d in increments[2:CAL_CYCLES] if d is not None]
-    fast = [d for d in increments[CAL_CYCLES + 3:] if d is not None]
+    slow = [d for d in increments[CAL_SLOW - 5:CAL_SLOW] if d is not None]
+    fast = [d for d in increments[CAL_SLOW + 3:] if d is not None]
     if len(slow) < 3 or len(fast) < 3:
         raise BenchError(f"TDC calibration read too few words: {len(slow)} slow, {len(fast)} fast")
     if "receiver_ps" not in values:
@@ -406,7 +408,8 @@ def settle_time(errors, start):
 def settling_run(run, dco, tdc):
     vdd = run["vdd"]
     ref_start = 5e-9
-    first_cycle = 4
+    # the logic learns the bank offset before the divider's first edge
+    first_cycle = 10
     cycles = first_cycle + SETTLE_CYCLES + 1
     stop = ref_start + cycles * T_REF
     ref_edge = ref_start + 0.5e-9 + first_cycle * T_REF + tdc["receiver_delay"]
@@ -553,7 +556,7 @@ def ten_cycle_run(run, dco, tdc):
     adc_edges = edge_times(values, "ta")
     return {"period": period, "errors": errors, "words": words, "increments": increments,
             "codes": codes, "power_mw": values["power_mw"], "adc_edges": adc_edges,
-            "captures": captures, "first_ref": first_ref}
+            "captures": captures, "first_ref": first_ref, "aligned": aligned}
 
 
 # Verdicts and figures
@@ -584,11 +587,15 @@ def judge_ten_cycles(ten, tdc, preset_fine):
         checked += 1
         if abs(increment - expected) > 3:
             count_misses += 1
-    fines = [fine for time, band, fine in ten["codes"] if time * 1e-12 >= ten["first_ref"]]
-    first_error = ten["errors"][0][1] - SET_POINT
-    last_errors = [error - SET_POINT for _, error in ten["errors"][-3:]]
-    right_sign = bool(fines) and first_error > 0 and max(fines) > preset_fine and \
-        abs(sum(last_errors) / len(last_errors)) < abs(first_error)
+    # the step: the divider edge placed 200 ps late, two cycles after the first reference edge
+    stepped = [(ref, error) for ref, error in ten["errors"] if ref >= ten["aligned"] - T_REF / 2]
+    if len(stepped) < TEN_CYCLES:
+        raise BenchError(f"the ten-cycle run paired only {len(stepped)} edges after the step")
+    fines = [fine for time, band, fine in ten["codes"] if time * 1e-12 >= stepped[0][0]]
+    first_error = stepped[0][1] - SET_POINT
+    last_errors = [error - SET_POINT for _, error in stepped[-3:]]
+    moved = max(fines) > preset_fine if first_error > 0 else min(fines) < preset_fine
+    right_sign = bool(fines) and moved and abs(sum(last_errors) / len(last_errors)) < abs(first_error)
     return {"right_count": checked >= 4 and count_misses == 0, "checked": checked,
             "worst_count_error": worst, "right_sign": right_sign, "first_error": first_error,
             "last_error": sum(last_errors) / len(last_errors), "fine_max": max(fines) if fines else -1}

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "xschem"
 
 
-@pytest.mark.parametrize("block", ["dco", "front", "dividers"])
+@pytest.mark.parametrize("block", ["dco", "front", "dividers", "tdc"])
 def test_schematics_match_generator(block, tmp_path):
     subprocess.run([sys.executable, str(XSCHEM / "generate" / f"{block}.py"), str(tmp_path)], check=True)
     written = sorted(path.name for path in tmp_path.glob("*.sch"))
