@@ -285,7 +285,7 @@ def decode(words):
 # TDC calibration on transistors: B and G_full at this corner
 
 # the bank offset is learned only at two of the 14 states, so the slow segment leads in
-CAL_SLOW = 12
+CAL_SLOW = 16
 CAL_FAST = 7
 
 
@@ -349,7 +349,8 @@ def bridges(run):
     return [
         f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15",
-        f"vrst rst_a 0 pwl(0 0 {2 * T_REF:.6e} 0 {2 * T_REF + 1e-10:.6e} {vdd})",
+        # reset falls after the start so the logic sees an edge and resets at once
+        f"vrst rst_a 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {2 * T_REF:.6e} 0 {2 * T_REF + 1e-10:.6e} {vdd})",
         "abridge_in [clk_ref_a rst_a " + " ".join(WORD) + "] [clk_ref_d rst_d "
         + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
     ]
@@ -469,7 +470,7 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
     lines += front_end(run, ref_start)
     lines += bridges(run)[:2]
     lines += [
-        f"vrst rst_a 0 pwl(0 0 {reset_at:.9e} 0 {reset_at + 1e-10:.9e} {vdd})",
+        f"vrst rst_a 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {reset_at:.9e} 0 {reset_at + 1e-10:.9e} {vdd})",
         "abridge_in [clk_ref_a clk_div_a rst_a " + " ".join(WORD) + "] [clk_ref_d clk_div_d rst_d "
         + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
         "alogic [clk_ref_d clk_div_d rst_d " + " ".join(f"{name}_d" for name in WORD) + "] ["

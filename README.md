@@ -35,7 +35,10 @@ built yet, so no figure comes from the model. Rows not yet met stand in signoff/
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
 | Bias start-up from a ramp (own row) | starts | yes | yes | yes | bias bench, schematic |
 | Divider, N = 12 to 16 at 1.4 GHz (own row) | divides | yes | yes | yes | mmd bench, schematic |
-TDC_ROWS
+| Static phase error, nominal | within 50 ps | -49.6 ps | -56.9 ps | -67.7 ps | tdc bench, schematic (ff from the TDC's design run) |
+| TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc bench, schematic |
+| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.4 ps | 74.6 ps | 49.3 ps | tdc bench, schematic |
+| TDC DNL, fast states (stretch, nominal devices) | at most 0.3 LSB | 0.08 | 0.03 | 0.24 | tdc bench, schematic |
 LOOP_ROWS
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 8 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 
