@@ -107,6 +107,17 @@ does not meet the same problem twice.
   none (the PFD's dead zone and the ring's switching lag), and the PI gains leave about 45 degrees of
   phase margin with the two-cycle loop delay.
 
+- **The logic stayed unknown in the ten-cycle run.** Its reset source was low from time zero, so the
+  logic saw no falling edge, and reset was released before the first reference edge, so no clock edge
+  applied it either. The DCO's codes were unknown. Starting the reset source high and dropping it at
+  0.6 ns fixed the logic, but at tt the ten-cycle run's operating point then fails ("timestep too
+  small"), probably because the unknown codes reach the DCO at mid-rail during the operating point. A
+  reset that falls at time zero inside the Verilog bench top, with the source low from the start, clears
+  both; it is not yet in the bench, because its run did not finish before the end of this work.
+- **The loop's TDC calibration fails at ss.** The bank offset is learned only at S' = 3 or 10, and with B
+  about 58 the slow-mode samples never land on those states. The decode should learn the offset at more
+  states where both banks are settled.
+
 ## Benches
 
 - **A failed `meas` kept its old value** and would have printed a stale figure. Every measure is set to a
