@@ -39,7 +39,7 @@ built yet, so no figure comes from the model. Rows not yet met stand in signoff/
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc bench, schematic |
 | TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.4 ps | 74.6 ps | 49.3 ps | tdc bench, schematic |
 | TDC DNL, fast states (stretch, nominal devices) | at most 0.3 LSB | 0.08 | 0.03 | 0.24 | tdc bench, schematic |
-| Settling run: divider 0.90 ns after the set-point, settles within 20 ps (16-cycle mean) | settles and holds | yes, 660 ns, final 294 ps | stops in TDC calibration | | loop bench, settling run, schematic front end and behavioural DCO |
+| Settling run: divider 0.90 ns after the set-point, settles within 20 ps (16-cycle mean) | settles and holds | yes, 660 ns, final 294 ps | stops in TDC calibration | | loop bench at tt, settling run (schematic front end, behavioural DCO); computed from that run's edge times with the bench's own settling measure, because the bench then stopped in its ten-cycle run |
 | Lock on transistors (both runs) | locked = 1 | not met | not met | | loop bench: the ten-cycle run stops at its operating point at tt; see signoff/pending |
 | Supply power in lock | at most 22 mW | not measured | | | loop bench, ten-cycle run |
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 8 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
