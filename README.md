@@ -107,11 +107,12 @@ scaled by one point measured with the real mmd and div2 as load) and measures B 
 transistor front end in a short calibration run.
 
 - The settling run has refrx, bias, pfd, tdc_core and tdc_count as transistors, the RTL in ngspice's
-  d_cosim through Icarus, and the fitted DCO and divider in Verilog. It starts with the divider 1 ns
-  after the set-point and runs 64 reference cycles. It passes when the mean phase error over 16 cycles
+  d_cosim through Icarus, and the fitted DCO and divider in Verilog. The logic runs ten reference cycles
+  before the divider's first edge, so that it has learned the TDC's bank offset, and then the divider
+  starts about 1 ns after the set-point and runs 64 cycles. It passes when the mean phase error over 16 cycles
   settles within 20 ps of its final value and holds there for at least 12 more cycles.
 - The ten-cycle run has every analog block as transistors, the ADC clock tree as load and the RTL in
-  d_cosim. It starts in lock with the divider 200 ps late, runs two warm-up and ten counted cycles, and
+  d_cosim. It places the divider 200 ps late at the third reference edge, runs sixteen cycles in all, and
   passes when every decoded increment is within 3 counts of B + G_full dt / T_ref for the window it holds
   (the right count) and fine rises and the error shrinks (a correction of the right sign).
 
