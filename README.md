@@ -19,7 +19,7 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 ## Results
 
-Figures come from `signoff sim signoff/mayro.toml BENCH --corner C` runs of this tree on 2026-12-20, all
+Figures come from `signoff sim signoff/mayro.toml BENCH --corner C` runs and a `signoff run` of this tree on 2026-12-20, all
 on schematics with junction areas (no block is drawn yet, so nothing is extracted). The loop model is not
 built yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
 
@@ -35,7 +35,7 @@ built yet, so no figure comes from the model. Rows not yet met stand in signoff/
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
 | Bias start-up from a ramp (own row) | starts | yes | yes | yes | bias bench, schematic |
 | Divider, N = 12 to 16 at 1.4 GHz (own row) | divides | yes | yes | yes | mmd bench, schematic |
-| Static phase error, nominal | within 50 ps | -49.6 ps | -56.9 ps | -67.7 ps | tdc bench, schematic (ff from the TDC's design run) |
+| Static phase error, nominal | within 50 ps | -49.6 ps | -56.9 ps | -67.7 ps | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc bench, schematic |
 | TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.4 ps | 74.6 ps | 49.3 ps | tdc bench, schematic |
 | TDC DNL, fast states (stretch, nominal devices) | at most 0.3 LSB | 0.08 | 0.03 | 0.24 | tdc bench, schematic |
