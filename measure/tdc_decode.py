@@ -4,10 +4,11 @@ STATES = 14
 COUNT_MODULUS = 128
 PHASE_MODULUS = STATES * COUNT_MODULUS
 
-# bank A counts on p0 rising, bank B on p0 falling, half a ring period later
-BANK_A_FIRST = 3
-BANK_A_LAST = 9
-OFFSET_STATES = (3, 10)
+# Bank A counts on p0 rising (S' = 0) and bank B on p0 falling (S' = 7). Each read takes the bank
+# whose edge is farthest from the sample, and the offset is learned wherever both have settled.
+BANK_A_FIRST = 4
+BANK_A_LAST = 10
+OFFSET_STATES = (2, 3, 4, 5, 9, 10, 11, 12)
 
 
 def ring_state(phases):

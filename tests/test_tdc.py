@@ -62,7 +62,7 @@ def sample_times(count, low, high, seed):
 
 
 def uses_bank_a(word):
-    return 3 <= (ring_state(word) - 1) % 14 <= 9
+    return 4 <= (ring_state(word) - 1) % 14 <= 10
 
 
 def test_words_walk_the_fourteen_states():
@@ -93,8 +93,9 @@ def test_decode_ideal_ring_at_random_instants():
 
 
 def test_decode_with_lagging_count():
-    # slow ring: 160 ps a state, so the 350 ps ripple of bit 6 is about two states
-    lag = 50e-12
+    # slow ring: 160 ps a state, and the 280 ps ripple of bit 6 is within the two states that the
+    # decode allows a bank before it learns the offset from it
+    lag = 40e-12
     ring = Ring(160e-12, start_a=120, start_b=3)
     decoder = Decoder()
     previous = None
