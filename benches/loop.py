@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Closed-loop bench: block fits at the corner, the settling run and the ten-cycle transistor run."""
 
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -19,15 +21,28 @@ T_REF = 20e-9
 SET_POINT = T_REF / 64
 N_DIV = 16
 F_TARGET_MHZ = 800.0
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 200
 TEN_CYCLES = 10
-WARM_CYCLES = 6
+WARM_CYCLES = 3
 STEP_SETTLING = 1e-9
 STEP_TEN = 200e-12
 SETTLE_BAND = 20e-12
-HOLD_CYCLES = 12
-# every run that holds the TDC ring uses the same step, so calibration and loop agree
-MAX_STEP = "40p"
+LOCK_BAND = 50e-12
+HOLD_CYCLES = 32
+COUNT_TOLERANCE = 3
+# the RTL logs the read of reference edge j at edge j + 2
+RTL_LAG = 2
+# divider edges measured before the ten-cycle run, the last two for the steady period
+ALIGN_EDGES = 5
+
+# loop gains against the plant gain g_p, in LSB of drift a cycle for each fine code
+KP_TARGET = 0.12
+KI_TARGET = 0.0012
+# Every run that holds the TDC ring uses the same time-step control, so calibration and loop
+# agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
+# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
+MAX_STEP = "100p"
+TRAN_OPTIONS = ".option method=trap klu trtol=1"
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
 
@@ -69,6 +84,12 @@ def deck_head(run, title):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+CPU_SECONDS = {}
+RUNNING = set()
+GUARD = threading.Lock()
+STOPPING = threading.Event()
+
+
 def ngspice(run, name, lines):
     """Runs one deck in its own folder and returns the `name = value` lines it printed."""
     folder = run["dir"] / name
@@ -77,16 +98,36 @@ def ngspice(run, name, lines):
     deck.write_text("\n".join(lines + [".end", ""]))
     # without these ngspice spends about 30 s checking the kit's models
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
-        raise BenchError(f"ngspice failed in {deck}: see {name}.log")
+    log = folder / f"{name}.log"
+    with GUARD:
+        if STOPPING.is_set():
+            raise BenchError(f"{name} not started, another run failed")
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+        RUNNING.add(process)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with GUARD:
+        RUNNING.discard(process)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    text = log.read_text()
+    if process.returncode != 0 or "simulation interrupted" in text.lower():
+        raise BenchError(f"ngspice failed in {deck} (exit {process.returncode}): see {log.name}")
     values = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return folder, values
+
+
+def stop_all():
+    """Ends every ngspice run still going, so that a failure costs no more CPU."""
+    with GUARD:
+        STOPPING.set()
+        for process in RUNNING:
+            process.kill()
 
 
 def bits(prefix, width, value):
@@ -284,18 +325,19 @@ def decode(words):
 
 # TDC calibration on transistors: B and G_full at this corner
 
-# the bank offset is learned only at two of the 14 states, so the slow segment leads in
-CAL_SLOW = 16
-CAL_FAST = 7
+# B sets the lock point, so its mean is taken over ten slow cycles (a tenth of a state).
+# G_full needs far less, and fast cycles are the costly ones.
+CAL_SLOW = 12
+CAL_FAST = 4
 
 
 def calibrate_tdc(run):
     vdd = run["vdd"]
     ref_start = 5e-9
-    cycles = CAL_SLOW + CAL_FAST
+    edges = CAL_SLOW + CAL_FAST + 1
     switch = ref_start + CAL_SLOW * T_REF + 12e-9
-    stop = ref_start + cycles * T_REF
-    captures = [ref_start + k * T_REF + T_REF / 2 for k in range(cycles)]
+    stop = ref_start + (edges - 1) * T_REF + 12e-9
+    captures = [ref_start + k * T_REF + T_REF / 2 for k in range(edges)]
     lines = deck_head(run, "TDC calibration windows on transistors")
     lines += front_end(run, ref_start)
     lines += [
@@ -305,7 +347,7 @@ def calibrate_tdc(run):
         kit_buffer("cf", "cal_fast_a"),
         kit_buffer("vss", "div_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        ".option method=trap klu",
+        TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
@@ -317,10 +359,12 @@ def calibrate_tdc(run):
     lines += word_measures(captures)
     lines += [".endc"]
     _, values = ngspice(run, "tdc_cal", lines)
-    increments = decode(words_from(values, cycles, vdd))
-    slow = [d for d in increments[CAL_SLOW - 5:CAL_SLOW] if d is not None]
-    fast = [d for d in increments[CAL_SLOW + 3:] if d is not None]
-    if len(slow) < 3 or len(fast) < 3:
+    increments = decode(words_from(values, edges, vdd))
+
+    # increment j spans edges j - 1 to j, and the one across the switch is mixed
+    slow = [d for d in increments[1:CAL_SLOW + 1] if d is not None]
+    fast = [d for d in increments[CAL_SLOW + 2:] if d is not None]
+    if len(slow) < CAL_SLOW // 2 or len(fast) < CAL_FAST // 2:
         raise BenchError(f"TDC calibration read too few words: {len(slow)} slow, {len(fast)} fast")
     if "receiver_ps" not in values:
         raise BenchError("reference receiver delay was not measured")
@@ -330,11 +374,69 @@ def calibrate_tdc(run):
             "lsb": T_REF / g_full, "slow": slow, "fast": fast}
 
 
+# Loop gains
+
+def gain_code(target):
+    """Mantissa and shift for mantissa x 2^(shift - 10) nearest the target, mantissa 8 to 15."""
+    if not target > 0:
+        raise BenchError(f"loop gain {target} is not positive")
+    best = None
+    for shift in range(16):
+        for mantissa in range(8, 16):
+            value = mantissa * 2.0 ** (shift - 10)
+            error = abs(math.log(value / target))
+            if best is None or error < best[0]:
+                best = (error, mantissa, shift)
+    if best[0] > math.log(1.07):
+        raise BenchError(f"loop gain {target:.4g} is outside the register's range")
+    return best[1], best[2]
+
+
+def loop_gains(dco, tdc):
+    """kp and ki codes for kp g_p = 0.12 and ki g_p = 0.0012.
+
+    A fine step of one code moves the DCO by K, and so the divider edge by T_ref K / f a cycle,
+    which is G_full K / f in LSB.
+    """
+    slope = fine_slope(dco["coefficients"], dco["fine"])
+    plant = tdc["g_full"] * slope / F_TARGET_MHZ
+    if not plant > 0:
+        raise BenchError(f"plant gain {plant:.4g} LSB a code is not positive")
+    kp = gain_code(KP_TARGET / plant)
+    ki = gain_code(KI_TARGET / plant)
+    return {"plant": plant, "slope_mhz": slope, "kp": kp, "ki": ki,
+            "kp_value": kp[0] * 2.0 ** (kp[1] - 10), "ki_value": ki[0] * 2.0 ** (ki[1] - 10)}
+
+
+def fine_slope(coefficients, fine):
+    x = fine / 1023
+    return sum(i * c * x ** (i - 1) for i, c in enumerate(coefficients) if i) / 1023
+
+
 # Logic in d_cosim
 
-def compile_logic(run, folder, top, parameters):
+RELEASE = 1e-9
+
+
+def logic_parameters(dco, tdc, gains):
+    return {
+        "BAND": dco["band"], "FINE": dco["fine"],
+        "SLOW_COUNT": slow_count_code(tdc["b"]), "FAST_GAIN": round(tdc["g_full"]),
+        "KP_MANTISSA": gains["kp"][0], "KP_SHIFT": gains["kp"][1],
+        "KI_MANTISSA": gains["ki"][0], "KI_SHIFT": gains["ki"][1],
+        "RELEASE_PS": f"{RELEASE * 1e12:.1f}",
+    }
+
+
+def slow_count_code(count_b):
+    return round(count_b)
+
+
+def compile_logic(folder, top, parameters):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    sources += [str(ROOT / "benches" / "loop_dco_model.v"), str(ROOT / "benches" / f"{top}.v")]
+    sources += [str(ROOT / "benches" / name) for name in ("loop_dco_model.v", "loop_logic_probe.v")]
+    if top != "loop_logic_probe":
+        sources.append(str(ROOT / "benches" / f"{top}.v"))
     output = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
@@ -344,15 +446,12 @@ def compile_logic(run, folder, top, parameters):
     return output.name
 
 
-def bridges(run):
+def bridges(run, inputs):
     vdd = run["vdd"]
     return [
         f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15",
-        # reset falls after the start so the logic sees an edge and resets at once
-        f"vrst rst_a 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {2 * T_REF:.6e} 0 {2 * T_REF + 1e-10:.6e} {vdd})",
-        "abridge_in [clk_ref_a rst_a " + " ".join(WORD) + "] [clk_ref_d rst_d "
-        + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
+        "abridge_in [" + " ".join(inputs) + "] [" + " ".join(f"{name}_d" for name in inputs) + "] bridge_in",
     ]
 
 
@@ -406,32 +505,28 @@ def settle_time(errors, start):
 
 # Settling run: refrx, bias, pfd, tdc_core and tdc_count on transistors, DCO and dividers behavioural
 
-def settling_run(run, dco, tdc):
+def settling_run(run, dco, tdc, gains):
     vdd = run["vdd"]
     ref_start = 5e-9
-    # the logic learns the bank offset before the divider's first edge
-    first_cycle = 10
-    cycles = first_cycle + SETTLE_CYCLES + 1
-    stop = ref_start + cycles * T_REF
-    ref_edge = ref_start + 0.5e-9 + first_cycle * T_REF + tdc["receiver_delay"]
+    stop = ref_start + (SETTLE_CYCLES + 0.5) * T_REF
+    ref_edge = ref_start + 0.5e-9 + tdc["receiver_delay"]
     # the bridge and kit buffer add about 90 ps to the divider path
     first_edge = ref_edge + SET_POINT + STEP_SETTLING - 90e-12
     folder = run["dir"] / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     coefficients = dco["coefficients"]
-    parameters = {
-        "BAND": dco["band"], "FINE": dco["fine"],
-        "SLOW_COUNT": round(tdc["b"]), "FAST_GAIN": round(tdc["g_full"]),
+    parameters = logic_parameters(dco, tdc, gains)
+    parameters.update({
         "F0_MHZ": f"{coefficients[0]:.6f}", "F1_MHZ": f"{coefficients[1]:.6f}",
         "F2_MHZ": f"{coefficients[2]:.6f}", "F3_MHZ": f"{coefficients[3]:.6f}",
         "FIRST_EDGE_PS": f"{first_edge * 1e12:.3f}",
-    }
-    vvp = compile_logic(run, folder, "loop_settle_top", parameters)
+    })
+    vvp = compile_logic(folder, "loop_settle_top", parameters)
     lines = deck_head(run, "Loop settling run: front end on transistors, behavioural DCO and dividers")
     lines += front_end(run, ref_start)
-    lines += bridges(run)
+    lines += bridges(run, ["clk_ref_a"] + WORD)
     lines += [
-        "alogic [clk_ref_d rst_d " + " ".join(f"{name}_d" for name in WORD)
+        "alogic [clk_ref_a_d " + " ".join(f"{name}_d" for name in WORD)
         + "] [div_d cal_fast_d cal_slow_d] logic_model",
         f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
         "abridge_out [div_d cal_fast_d cal_slow_d] [div_b cal_fast_b cal_slow_b] bridge_out",
@@ -439,21 +534,21 @@ def settling_run(run, dco, tdc):
         kit_buffer("cal_fast_b", "cal_fast_a"),
         kit_buffer("cal_slow_b", "cal_slow_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        ".option method=trap klu",
+        TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
-    lines += edge_measures("tr", "v(ref)", cycles)
-    lines += edge_measures("td", "v(div_a)", SETTLE_CYCLES + 1)
+    lines += edge_measures("tr", "v(ref)", SETTLE_CYCLES)
+    lines += edge_measures("td", "v(div_a)", SETTLE_CYCLES)
     lines += [".endc"]
     _, values = ngspice(run, "settling", lines)
     errors = phase_errors(values)
-    if len(errors) < SETTLE_CYCLES:
-        raise BenchError(f"settling run gave {len(errors)} divider edges, {SETTLE_CYCLES} expected")
+    if len(errors) < SETTLE_CYCLES - 2:
+        raise BenchError(f"settling run paired {len(errors)} edges, {SETTLE_CYCLES} expected")
     initial = errors[0][1] - SET_POINT
     final, settle, means = settle_time(errors, errors[0][0])
-    codes = read_log(folder / "codes.log", 3)
+    codes = read_log(folder / "codes.log", 6)
     return {"initial": initial, "final": final, "settle": settle, "errors": errors, "means": means,
             "codes": codes}
 
@@ -464,18 +559,14 @@ CODES = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reverse
          + [f"n{i}" for i in reversed(range(5))])
 
 
-def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
-    vdd = run["vdd"]
+def ten_cycle_deck(run, title, vvp, ref_start, stop, measures):
     lines = deck_head(run, title)
     lines += front_end(run, ref_start)
-    lines += bridges(run)[:2]
+    lines += bridges(run, ["clk_ref_a", "clk_div_a"] + WORD)
     lines += [
-        f"vrst rst_a 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {reset_at:.9e} 0 {reset_at + 1e-10:.9e} {vdd})",
-        "abridge_in [clk_ref_a clk_div_a rst_a " + " ".join(WORD) + "] [clk_ref_d clk_div_d rst_d "
-        + " ".join(f"{name}_d" for name in WORD) + "] bridge_in",
-        "alogic [clk_ref_d clk_div_d rst_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
+        "alogic [clk_ref_a_d clk_div_a_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
         + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] logic_model",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{tdc['vvp']}\"] delay=1e-12",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
         "abridge_out [" + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] ["
         + " ".join(f"{name}_b" for name in CODES) + " cal_fast_b cal_slow_b] bridge_out",
     ]
@@ -494,112 +585,153 @@ def ten_cycle_deck(run, title, tdc, dco, ref_start, reset_at, stop, measures):
         "ctree_far tree_far vss 0.8p",
         "xtree tree_far vss vss vdd vdd tree_out sky130_fd_sc_hd__clkbuf_16",
         "ctree_out tree_out vss 50f",
-        ".option method=trap klu",
+        # kick the DCO ring off its balance point
+        ".ic v(xdco.ring1)=0",
+        TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
-        ".ic v(xdco.ring1)=0",
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
     return lines + measures + [".endc"]
 
 
-def ten_cycle_run(run, dco, tdc):
-    vdd = run["vdd"]
-    folder = run["dir"] / "ten_cycle"
-    folder.mkdir(parents=True, exist_ok=True)
-    parameters = {"BAND": dco["band"], "FINE": dco["fine"],
-                  "SLOW_COUNT": round(tdc["b"]), "FAST_GAIN": round(tdc["g_full"])}
-    tdc = dict(tdc, vvp=compile_logic(run, folder, "loop_ten_top", parameters))
+def ten_cycle_run(run, dco, tdc, gains):
+    """Every analog block on transistors, started in lock with the divider 200 ps late.
 
-    # where the divider edges fall with the logic held in reset and no reference
-    align_stop = 3.2 * T_REF
-    lines = ten_cycle_deck(run, "Ten-cycle run, divider edges with the logic in reset", tdc, dco,
-                           ref_start=10, reset_at=10, stop=align_stop,
-                           measures=edge_measures("td", "v(div_a)", 2))
-    (run["dir"] / "ten_align").mkdir(parents=True, exist_ok=True)
-    shutil.copy(folder / tdc["vvp"], run["dir"] / "ten_align" / tdc["vvp"])
+    The DCO's bias takes about four reference periods to settle from the operating point, and the
+    fit misses the loaded DCO by up to 1.4%, so a first run with the reference held low measures
+    the divider's steady period and edges. The preset fine is then corrected to 800 MHz, the
+    divider edges are moved by the period change, and the reference is placed against them.
+    """
+    vdd = run["vdd"]
+    folders = {name: run["dir"] / name for name in ("ten_align", "ten_cycle")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+
+    vvp = compile_logic(folders["ten_align"], "loop_logic_probe", logic_parameters(dco, tdc, gains))
+    align_stop = (ALIGN_EDGES + 0.3) * T_REF
+    lines = ten_cycle_deck(run, "Ten-cycle run, divider edges before the reference starts", vvp,
+                           ref_start=10, stop=align_stop,
+                           measures=edge_measures("td", "v(div_a)", ALIGN_EDGES))
     _, values = ngspice(run, "ten_align", lines)
     divs = edge_times(values, "td")
-    if len(divs) < 2:
+    if len(divs) < ALIGN_EDGES:
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
-    period = divs[1] - divs[0]
+    period = (divs[-1] - divs[-3]) / 2
+    f_loaded = N_DIV / period / 1e6
+    correction = round((F_TARGET_MHZ - f_loaded) / gains["slope_mhz"])
+    fine = dco["fine"] + correction
+    if not 0 <= fine <= 1023:
+        raise BenchError(f"the loaded DCO runs at {f_loaded:.2f} MHz, beyond the fine range of band {dco['band']}")
+    new_period = N_DIV / ((f_loaded + correction * gains["slope_mhz"]) * 1e6)
 
-    # reference edges that lead divider edge 2 by the set-point less the 200 ps error
-    aligned = divs[1] - SET_POINT - STEP_TEN
-    first_ref = aligned - 2 * T_REF
+    # reference edges that lead divider edge 3, and every one after it, by the set-point plus 200 ps
+    anchor = divs[2] + 3 * (new_period - period)
+    first_ref = anchor - SET_POINT - STEP_TEN
     ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
-    if ref_start < 0:
-        first_ref += T_REF
-        ref_start += T_REF
-    cycles = WARM_CYCLES + TEN_CYCLES
-    stop = first_ref + (cycles + 0.6) * T_REF
+    # two more edges bring the RTL's reads of the last words into its log
+    edges = WARM_CYCLES + TEN_CYCLES + RTL_LAG + 1
+    stop = first_ref + (edges - 1 + 0.6) * T_REF
     measure_from = first_ref + WARM_CYCLES * T_REF
-    captures = [first_ref + k * T_REF + T_REF / 2 for k in range(cycles + 1)]
-    measures = edge_measures("tr", "v(ref)", cycles + 1)
-    measures += edge_measures("td", "v(div_a)", cycles + 4)
-    measures += edge_measures("ta", "v(tree_far)", 8 * cycles)
+    captures = [first_ref + k * T_REF + T_REF / 2 for k in range(edges)]
+    measures = edge_measures("tr", "v(ref)", edges)
+    measures += edge_measures("td", "v(div_a)", edges + 4)
+    measures += edge_measures("ta", "v(tree_far)", 8 * (edges + 3))
     measures += word_measures(captures)
     measures += [
         f"meas tran supply_current avg i(vdd) from={measure_from:.6e} to={stop:.6e}",
         "let power_mw = -supply_current * {vdd} * 1e3".replace("{vdd}", str(vdd)),
         "echo \"power_mw = $&power_mw\"",
     ]
-    lines = ten_cycle_deck(run, "Ten-cycle run, every analog block on transistors", tdc, dco,
-                           ref_start=ref_start, reset_at=max(ref_start - 1e-9, 1e-9), stop=stop,
-                           measures=measures)
+    vvp = compile_logic(folders["ten_cycle"], "loop_logic_probe",
+                        dict(logic_parameters(dco, tdc, gains), FINE=fine))
+    lines = ten_cycle_deck(run, "Ten-cycle run, every analog block on transistors", vvp,
+                           ref_start=ref_start, stop=stop, measures=measures)
     _, values = ngspice(run, "ten_cycle", lines)
     if "power_mw" not in values:
         raise BenchError("supply power of the ten-cycle run was not measured")
     errors = phase_errors(values)
-    words = words_from(values, cycles + 1, vdd)
-    increments = decode(words)
-    codes = read_log(folder / "codes.log", 3)
-    adc_edges = edge_times(values, "ta")
-    return {"period": period, "errors": errors, "words": words, "increments": increments,
-            "codes": codes, "power_mw": values["power_mw"], "adc_edges": adc_edges,
-            "captures": captures, "first_ref": first_ref, "aligned": aligned}
+    words = words_from(values, edges, vdd)
+    codes = read_log(folders["ten_cycle"] / "codes.log", 6)
+    return {"period": period, "f_loaded": f_loaded, "fine": fine, "errors": errors, "words": words,
+            "increments": decode(words), "codes": codes, "power_mw": values["power_mw"],
+            "adc_edges": edge_times(values, "ta"), "captures": captures, "first_ref": first_ref}
 
 
 # Verdicts and figures
 
 def judge_settling(settling):
+    """The 16-cycle mean settles within 20 ps of its final value, holds there, and ends within
+    50 ps of the set-point. A loop that never acts ends 1 ns away and fails the last test."""
     errors = settling["errors"]
     held = settling["settle"] is not None and \
         settling["settle"] <= errors[-1][0] - errors[0][0] - HOLD_CYCLES * T_REF
-    return held
+    near = abs(settling["final"] - SET_POINT) <= LOCK_BAND
+    return held and near
 
 
-def judge_ten_cycles(ten, tdc, preset_fine):
-    """Right count: every decoded increment within 3 of B + G_full dt / T_ref for the window it holds.
-    Right sign: fine rises while the divider is late, and the error shrinks."""
+def rtl_reads(codes, first_ref):
+    """The RTL's decoded reads by reference edge index; the read of edge j is logged at edge j + 2."""
+    reads = {}
+    for time_ps, _, _, increment, valid, good in codes:
+        j = round((time_ps * 1e-12 - first_ref) / T_REF) - RTL_LAG
+        if j >= 0:
+            reads[j] = (int(increment), bool(valid), bool(good))
+    return reads
+
+
+def judge_ten_cycles(ten, tdc):
+    """Right count: after the warm cycles every word is readable, the bench's decode and the RTL's
+    agree within 3 counts, and each increment is within 3 of B + G_full dt / T_ref for its window.
+    Right sign: fine moves the way the step asks, and the error shrinks."""
     errors = dict((round(ref * 1e12), error) for ref, error in ten["errors"])
-    count_misses = 0
-    checked = 0
-    worst = 0.0
-    for j, increment in enumerate(ten["increments"]):
-        if j == 0 or increment is None:
+    reads = rtl_reads(ten["codes"], ten["first_ref"])
+    unreadable, disagree, count_misses, checked, worst = 0, 0, 0, 0, 0.0
+    for j in range(WARM_CYCLES + 1, WARM_CYCLES + TEN_CYCLES + 1):
+        increment = ten["increments"][j]
+        rtl = reads.get(j)
+        if increment is None or rtl is None or not (rtl[1] and rtl[2]):
+            unreadable += 1
             continue
+        if abs(rtl[0] - increment) > COUNT_TOLERANCE:
+            disagree += 1
+        # the window of interval j is the one opened at reference edge j - 1
         ref = ten["first_ref"] + (j - 1) * T_REF
         key = min(errors, key=lambda edge: abs(edge - ref * 1e12)) if errors else None
         if key is None or abs(key - ref * 1e12) > 2000:
+            unreadable += 1
             continue
         expected = tdc["b"] + tdc["g_full"] * abs(errors[key]) / T_REF
         worst = max(worst, abs(increment - expected))
         checked += 1
-        if abs(increment - expected) > 3:
+        if abs(increment - expected) > COUNT_TOLERANCE:
             count_misses += 1
-    # the step: the divider edge placed 200 ps late, two cycles after the first reference edge
-    stepped = [(ref, error) for ref, error in ten["errors"] if ref >= ten["aligned"] - T_REF / 2]
+
+    # the measured cycles, with the divider placed 200 ps late from the first reference edge
+    measured = ten["first_ref"] + WARM_CYCLES * T_REF
+    stepped = [(ref, error) for ref, error in ten["errors"] if ref >= measured - T_REF / 2]
     if len(stepped) < TEN_CYCLES:
         raise BenchError(f"the ten-cycle run paired only {len(stepped)} edges after the step")
-    fines = [fine for time, band, fine in ten["codes"] if time * 1e-12 >= stepped[0][0]]
+    fines = [row[2] for row in ten["codes"] if row[0] * 1e-12 >= stepped[0][0]]
     first_error = stepped[0][1] - SET_POINT
     last_errors = [error - SET_POINT for _, error in stepped[-3:]]
-    moved = max(fines) > preset_fine if first_error > 0 else min(fines) < preset_fine
-    right_sign = bool(fines) and moved and abs(sum(last_errors) / len(last_errors)) < abs(first_error)
-    return {"right_count": checked >= 4 and count_misses == 0, "checked": checked,
-            "worst_count_error": worst, "right_sign": right_sign, "first_error": first_error,
-            "last_error": sum(last_errors) / len(last_errors), "fine_max": max(fines) if fines else -1}
+    last_error = sum(last_errors) / len(last_errors)
+    preset_fine = ten["fine"]
+    moved = bool(fines) and (max(fines) > preset_fine if first_error > 0 else min(fines) < preset_fine)
+    right_sign = moved and abs(last_error) < abs(first_error)
+    right_count = checked >= TEN_CYCLES - 2 and unreadable == 0 and disagree == 0 and count_misses == 0
+    return {"right_count": right_count, "checked": checked, "unreadable": unreadable,
+            "disagree": disagree, "worst_count_error": worst, "right_sign": right_sign,
+            "first_error": first_error, "last_error": last_error,
+            "fine_max": max(fines) if fines else -1, "fine_min": min(fines) if fines else -1}
+
+
+def print_cpu():
+    total = sum(CPU_SECONDS.values())
+    for name, seconds in sorted(CPU_SECONDS.items()):
+        print(f"  {name}: {seconds / 60:.1f} CPU minutes")
+    print(f"  all runs: {total / 60:.1f} CPU minutes")
+    return total
 
 
 def main():
@@ -608,37 +740,49 @@ def main():
         run["netlist"].read_text()
         dco = fit_dco(run)
         tdc = calibrate_tdc(run)
-        # the two runs share nothing, so each gets its own ngspice and core
+        gains = loop_gains(dco, tdc)
+        # the two runs share nothing, so each gets its own ngspice and core, and the first
+        # failure ends both
         with ThreadPoolExecutor(2) as pool:
-            settling_job = pool.submit(settling_run, run, dco, tdc)
-            ten_job = pool.submit(ten_cycle_run, run, dco, tdc)
-            settling = settling_job.result()
-            ten = ten_job.result()
+            jobs = [pool.submit(settling_run, run, dco, tdc, gains),
+                    pool.submit(ten_cycle_run, run, dco, tdc, gains)]
+            done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
+            failed = [job.exception() for job in done if job.exception()]
+            if failed:
+                stop_all()
+                raise failed[0]
+            settling, ten = (job.result() for job in jobs)
+        verdict = judge_ten_cycles(ten, tdc)
+        spur_dbc = spur.reference_spur_dbc(ten["adc_edges"][-8 * (TEN_CYCLES - 2):], 1 / T_REF)
     except (BenchError, waveform.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        print("CPU time of the runs so far:", file=sys.stderr)
+        for name, seconds in sorted(CPU_SECONDS.items()):
+            print(f"  {name}: {seconds / 60:.1f} CPU minutes", file=sys.stderr)
         return 1
 
     settled = judge_settling(settling)
-    verdict = judge_ten_cycles(ten, tdc, dco["fine"])
     locked = settled and verdict["right_count"] and verdict["right_sign"]
-    try:
-        spur_dbc = spur.reference_spur_dbc(ten["adc_edges"][-8 * (TEN_CYCLES - 2):], 1 / T_REF)
-    except waveform.WaveformError as error:
-        print(f"loop bench failed: spur: {error}", file=sys.stderr)
-        return 1
 
     print("block fits at this corner (schematic):")
     print(f"  preset band {dco['band']}, fine {dco['fine']}, fit points {dco['points']}")
     print(f"  TDC B {tdc['b']:.2f}, G_full {tdc['g_full']:.2f}, LSB {tdc['lsb'] * 1e12:.1f} ps, "
           f"receiver delay {tdc['receiver_delay'] * 1e12:.1f} ps")
-    print("settling run (front end on transistors, behavioural DCO and dividers):")
+    print(f"  plant gain {gains['plant']:.4f} LSB a code ({gains['slope_mhz'] * 1e3:.1f} kHz a code), "
+          f"kp {gains['kp_value']:.4g} (kp g_p {gains['kp_value'] * gains['plant']:.3f}), "
+          f"ki {gains['ki_value']:.4g} (ki g_p {gains['ki_value'] * gains['plant']:.5f})")
+    print(f"settling run ({SETTLE_CYCLES} cycles, front end on transistors, behavioural DCO and dividers):")
     print(f"  initial error {settling['initial'] * 1e12:.1f} ps from the set-point, "
-          f"final {settling['final'] * 1e12:.1f} ps, held {settled}")
-    print("ten-cycle run (every analog block on transistors):")
+          f"final {(settling['final'] - SET_POINT) * 1e12:.1f} ps from it, settled and held {settled}")
+    print(f"ten-cycle run (every analog block on transistors, {WARM_CYCLES} warm cycles):")
+    print(f"  loaded DCO at the fitted fine {dco['fine']}: {ten['f_loaded']:.2f} MHz, preset fine {ten['fine']}")
     print(f"  first error {verdict['first_error'] * 1e12:.1f} ps, last {verdict['last_error'] * 1e12:.1f} ps, "
-          f"increments checked {verdict['checked']}, worst count error {verdict['worst_count_error']:.2f}, "
-          f"fine max {verdict['fine_max']}, right count {verdict['right_count']}, "
+          f"increments checked {verdict['checked']}, unreadable {verdict['unreadable']}, "
+          f"bench and RTL apart {verdict['disagree']}, worst count error {verdict['worst_count_error']:.2f}, "
+          f"fine {verdict['fine_min']} to {verdict['fine_max']}, right count {verdict['right_count']}, "
           f"right sign {verdict['right_sign']}")
+    print("CPU time of the runs:")
+    total = print_cpu()
 
     print(f"locked = {1 if locked else 0}")
     if settling["settle"] is not None:
@@ -647,6 +791,7 @@ def main():
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"power_mw = {ten['power_mw']:.3f}")
     print(f"count_error_lsb = {verdict['worst_count_error']:.3f}")
+    print(f"cpu_minutes = {total / 60:.2f}")
     return 0
 
 

@@ -132,3 +132,120 @@ Cases from the second review
        phase has been acquired, and the settling row will be run over
        starting phases across the whole reference period.
      - Not covered yet: the sequencer and the model are not built.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a design review, with the block benches
+also run at the crossings and the loop gains worked through a z-domain model.
+Findings whose part is not built yet are marked "not covered yet" and stand in
+``signoff/pending``.
+
+.. list-table:: Findings on the first landing
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff, 1.71 V and 125 C the TSPC counter bits float for 2^(i-1) slow
+       ring periods and lose their state, so B reads 304 instead of 80.
+     - serious
+     - Static flops for counter bits 1 to 6 of both banks.
+     - TDC_COUNTER_COVER
+   * - 2
+     - With the bias block feeding the DCO instead of a kit resistor, the
+       least fine span is 7.5 to 10.1% against the 12% the band plan needs.
+     - serious
+     - The DCO is benched from the bias block and its starve ratio lowered.
+     - Not covered yet: the ``dco`` bench still uses a kit resistor.
+   * - 3
+     - The sign flop is clocked by the raw reference while DN arrives a flop
+       and two buffers later, so leads under 0.35 to 0.6 ns read as lags.
+     - serious
+     - The sign flop is clocked through a replica of DN's path.
+     - Not covered yet.
+   * - 4
+     - The decode took bank A three states after its edge and learned the
+       bank offset at two states only, so at ss (B about 58) it never
+       learned it, and a read 14 x 2^i states high passed the range check.
+     - serious
+     - The farthest-edge rule (bank A for S' = 4 to 10), the offset learned
+       at every state where both banks have settled (S' = 2 to 5 and 9 to
+       12), and a read outside the range rejected with the read after it.
+     - DECODE_COVER
+   * - 5
+     - The static phase error misses at every corner (-49.6 ps at tt, -56.9
+       ps at ss, -67.7 ps at ff).
+     - serious
+     - Third attempt not made yet.
+     - Rows ``static_phase_error`` and ``static_phase_error_corners``, both
+       in ``signoff/pending``.
+   * - 6
+     - The RTL's fixed reset gains leave 31 degrees of margin at tt and are
+       unstable at ff.
+     - serious
+     - The loop bench presets gains from the plant gain it measures at the
+       corner (kp g_p = 0.12, ki g_p = 0.0012). The reset gain code for
+       start-up and ``cal_fail`` comes with the sequencer.
+     - The loop bench at each corner for the preset gains. The reset gain
+       code is not covered yet.
+   * - 7
+     - The lock verdict passed a loop that never acted, skipped unreadable
+       words and passed a wrong-sign correction.
+     - serious
+     - The settling run must end within 50 ps of the set-point, every word
+       of the ten-cycle run must be readable, the RTL's reads must agree
+       with the bench's decode, and fine must move the right way while the
+       error shrinks.
+     - ``tests/test_loop_bench.py``: a dead loop, a lock point 58 ps off, an
+       unreadable word, an RTL read apart from the bench's, a wrong count
+       and a wrong-sign correction each give no lock.
+   * - 8
+     - The half-cycle datapath grew to 4,800 cells and did not route.
+     - serious
+     - A whole-cycle pipeline (three-cycle loop delay) with plain adders.
+     - FLOW_COVER
+   * - 9
+     - The ten-cycle run's ``.ic`` sat inside ``.control`` and was ignored,
+       and its reset source left the logic unknown at the operating point.
+     - serious
+     - The ``.ic`` is above ``.control``, and the Verilog bench top asserts
+       reset at time zero.
+     - Row ``lock_typical`` (loop bench at tt).
+   * - 10
+     - Wire loads were nearly absent, and an extracted ring runs at 0.45 to
+       0.8 of its bare schematic.
+     - serious
+     - An estimated wire load on every net.
+     - WIRE_COVER
+   * - 11
+     - A 100-cycle settling run is too short for the lock check with the
+       calibrated gains and three cycles of delay.
+     - serious
+     - The settling run has 200 reference cycles.
+     - Rows ``lock_typical`` and ``lock_corners``.
+   * - 12
+     - A read 224 states low is rejected, but the read after it, 224 states
+       high, passes the wide range.
+     - serious
+     - In track, D is accepted only within B + set-point plus or minus 8
+       states, and four rejected reads in a row count as loss of lock.
+     - Not covered yet: track and lock detection come with the sequencer.
+   * - 13
+     - With ``cal_fast`` held across both end samples, each is read with the
+       ring fast, and one carry error moves G_full by 21%.
+     - serious
+     - ``cal_fast`` and ``cal_slow`` switch from one flop each, so both end
+       points are read with the ring slow.
+     - Not covered yet: the calibrations come with the sequencer.
+   * - 14
+     - kp g_p = 0.13 puts the bandwidth at the top of its row, and a 10%
+       gain error over it.
+     - serious
+     - kp g_p = 0.12 and ki g_p = 0.0012.
+     - The loop bench's preset gains. The model test at plus and minus 10%
+       gain error is not covered yet.

@@ -34,13 +34,93 @@ def test_settling_needs_enough_cycles():
         loop.settle_time(decaying(1e-9, 0.0, 5.0, 20), 0.0)
 
 
+def settled(errors):
+    final, settle, _ = loop.settle_time(errors, 0.0)
+    return {"errors": errors, "settle": settle, "final": final}
+
+
 def test_settled_run_must_hold():
-    errors = decaying(1.3125e-9, 312.5e-12, 5.0, 64)
-    _, settle, _ = loop.settle_time(errors, 0.0)
-    assert loop.judge_settling({"errors": errors, "settle": settle})
-    late = decaying(1.3125e-9, 312.5e-12, 16.0, 64)
-    _, settle_late, _ = loop.settle_time(late, 0.0)
-    assert not loop.judge_settling({"errors": late, "settle": settle_late})
+    assert loop.judge_settling(settled(decaying(1.3125e-9, 312.5e-12, 20.0, 200)))
+    assert not loop.judge_settling(settled(decaying(1.3125e-9, 312.5e-12, 80.0, 200)))
+
+
+def test_dead_loop_is_not_locked():
+    # a loop that never acts holds its 1 ns step perfectly still
+    still = [(k * T_REF, 1.3125e-9) for k in range(200)]
+    assert loop.settle_time(still, 0.0)[1] == 15 * T_REF
+    assert not loop.judge_settling(settled(still))
+
+
+def test_lock_point_must_be_near_the_set_point():
+    assert not loop.judge_settling(settled(decaying(1.3125e-9, 370e-12, 10.0, 200)))
+    assert loop.judge_settling(settled(decaying(1.3125e-9, 345e-12, 10.0, 200)))
+
+
+# ten-cycle run, made up from an ideal loop with the RTL's three-cycle delay
+
+B, G_FULL = 20.0, 330.0
+FIRST_REF = 40e-9
+
+
+def ten_cycle(step=200e-12, kp=0.12, sign=1, preset=600):
+    edges = loop.WARM_CYCLES + loop.TEN_CYCLES + loop.RTL_LAG + 1
+    lsb = T_REF / G_FULL
+    errors, fines, drift = [], [], 0.0
+    for k in range(edges):
+        error = loop.SET_POINT + step - drift
+        errors.append((FIRST_REF + k * T_REF, error))
+        # fine answers three cycles after the edge it measured, here in LSB of drift a code
+        if k >= 3:
+            drift += sign * kp * (errors[k - 3][1] - loop.SET_POINT) / lsb * lsb
+        fines.append(preset + sign * round(drift / lsb / 0.04))
+    increments = [None] + [round(B + G_FULL * errors[j - 1][1] / T_REF) for j in range(1, edges)]
+    codes = []
+    for k in range(edges):
+        j = k - 2
+        read = increments[j] if j >= 1 else 0
+        codes.append([(FIRST_REF + k * T_REF + 100e-12) * 1e12, 16, fines[k], read or 0, int(j >= 1), int(j >= 1)])
+    return {"errors": errors, "increments": increments, "codes": codes, "first_ref": FIRST_REF,
+            "fine": preset}
+
+
+def test_ideal_ten_cycle_run_passes():
+    verdict = loop.judge_ten_cycles(ten_cycle(), {"b": B, "g_full": G_FULL})
+    assert verdict["right_count"] and verdict["right_sign"]
+
+
+def test_unreadable_word_fails_the_count():
+    ten = ten_cycle()
+    ten["increments"][loop.WARM_CYCLES + 3] = None
+    assert not loop.judge_ten_cycles(ten, {"b": B, "g_full": G_FULL})["right_count"]
+
+
+def test_rtl_read_apart_from_the_bench_fails_the_count():
+    ten = ten_cycle()
+    ten["codes"][loop.WARM_CYCLES + 5][3] += 14
+    assert not loop.judge_ten_cycles(ten, {"b": B, "g_full": G_FULL})["right_count"]
+
+
+def test_wrong_count_fails():
+    ten = ten_cycle()
+    assert not loop.judge_ten_cycles(ten, {"b": B + 5, "g_full": G_FULL})["right_count"]
+
+
+def test_wrong_sign_correction_fails():
+    verdict = loop.judge_ten_cycles(ten_cycle(sign=-1), {"b": B, "g_full": G_FULL})
+    assert verdict["right_count"] and not verdict["right_sign"]
+
+
+def test_dead_ten_cycle_loop_fails():
+    verdict = loop.judge_ten_cycles(ten_cycle(kp=0.0), {"b": B, "g_full": G_FULL})
+    assert not verdict["right_sign"]
+
+
+def test_gain_codes():
+    assert loop.gain_code(3.0) == (12, 8)
+    mantissa, shift = loop.gain_code(0.0293)
+    assert abs(mantissa * 2.0 ** (shift - 10) / 0.0293 - 1) < 0.07
+    with pytest.raises(loop.BenchError):
+        loop.gain_code(1e-6)
 
 
 def test_code_log_allows_unknown_only_before_reset(tmp_path):

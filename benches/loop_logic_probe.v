@@ -1,15 +1,19 @@
-// Logic for the ten-cycle run, where every analog block is transistors
+// Loop logic for the loop bench runs, with its own power-on reset and logs
 `timescale 1ps/1fs
 
-module loop_ten_top #(
+module loop_logic_probe #(
     parameter integer BAND = 16,
     parameter integer FINE = 512,
-    parameter integer SLOW_COUNT = 125,
-    parameter integer FAST_GAIN = 375
+    parameter integer SLOW_COUNT = 20,
+    parameter integer FAST_GAIN = 330,
+    parameter integer KP_MANTISSA = 12,
+    parameter integer KP_SHIFT = 8,
+    parameter integer KI_MANTISSA = 15,
+    parameter integer KI_SHIFT = 1,
+    parameter real RELEASE_PS = 1000.0
 ) (
     input  wire       clk_ref,
     input  wire       clk_div,
-    input  wire       rst_n,
     input  wire [6:0] tdc_cnta,
     input  wire [6:0] tdc_cntb,
     input  wire [6:0] tdc_ph,
@@ -20,14 +24,28 @@ module loop_ten_top #(
     output wire       cal_fast,
     output wire       cal_slow
 );
-    integer log_file;
+    reg rst_n;
+    integer code_file;
     integer word_file;
+
+    // Reset is asserted at time zero here, not by a source, so that the
+    // logic is reset before the operating point and its codes are known.
+    initial begin
+        rst_n = 1'b0;
+        #(RELEASE_PS);
+        rst_n = 1'b1;
+    end
 
     mayro_logic #(
         .BAND_RESET (BAND),
         .FINE_RESET (FINE),
         .SLOW_COUNT_RESET (SLOW_COUNT),
-        .FAST_GAIN_RESET (FAST_GAIN)
+        .FAST_GAIN_RESET (FAST_GAIN),
+        .KP_MANTISSA_RESET (KP_MANTISSA),
+        .KP_SHIFT_RESET (KP_SHIFT),
+        .KI_MANTISSA_RESET (KI_MANTISSA),
+        .KI_SHIFT_RESET (KI_SHIFT),
+        .SETPOINT_RESET (FAST_GAIN / 4)
     ) logic_core (
         .clk_ref (clk_ref), .clk_div (clk_div), .rst_n (rst_n),
         .tdc_cnta (tdc_cnta), .tdc_cntb (tdc_cntb), .tdc_ph (tdc_ph), .tdc_sgn (tdc_sgn),
@@ -36,10 +54,12 @@ module loop_ten_top #(
         .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (4'd0), .pwdata (16'd0), .prdata ()
     );
 
-    initial log_file = $fopen("codes.log", "w");
+    // codes, and the decode's last read, at every reference edge
+    initial code_file = $fopen("codes.log", "w");
     always @(posedge clk_ref) begin
-        $fwrite(log_file, "%0.3f %0d %0d\n", $realtime, band, fine);
-        $fflush(log_file);
+        $fwrite(code_file, "%0.3f %0d %0d %0d %0d %0d\n", $realtime, band, fine,
+                logic_core.increment, logic_core.increment_valid, logic_core.good);
+        $fflush(code_file);
     end
 
     // the TDC word as the logic captures it
