@@ -653,7 +653,8 @@ def ten_cycle_run(run, dco, tdc, gains):
     errors = phase_errors(values)
     words = words_from(values, edges, vdd)
     codes = read_log(folders["ten_cycle"] / "codes.log", 6)
-    return {"period": period, "f_loaded": f_loaded, "fine": fine, "errors": errors, "words": words,
+    return {"period": period, "f_loaded": f_loaded, "fine": fine, "slope_mhz": gains["slope_mhz"],
+            "errors": errors, "words": words,
             "increments": decode(words), "codes": codes, "power_mw": values["power_mw"],
             "adc_edges": edge_times(values, "ta"), "captures": captures, "first_ref": first_ref}
 
@@ -712,18 +713,43 @@ def judge_ten_cycles(ten, tdc):
     stepped = [(ref, error) for ref, error in ten["errors"] if ref >= measured - T_REF / 2]
     if len(stepped) < TEN_CYCLES:
         raise BenchError(f"the ten-cycle run paired only {len(stepped)} edges after the step")
-    fines = [row[2] for row in ten["codes"] if row[0] * 1e-12 >= stepped[0][0]]
     first_error = stepped[0][1] - SET_POINT
-    last_errors = [error - SET_POINT for _, error in stepped[-3:]]
-    last_error = sum(last_errors) / len(last_errors)
-    preset_fine = ten["fine"]
-    moved = bool(fines) and (max(fines) > preset_fine if first_error > 0 else min(fines) < preset_fine)
-    right_sign = moved and abs(last_error) < abs(first_error)
+    last_error = stepped[-1][1] - SET_POINT
+
+    # The DCO under the front end's load runs some tenths of a percent off the frequency
+    # measured before the reference starts, so the divider drifts from the first cycle. The
+    # correction is judged from the drift that the fine codes should give: the observed drift a
+    # cycle must follow it (a straight-line fit with a slope of at least one half), and on the
+    # whole it must push the divider toward the set-point. The log at edge k holds the fine code
+    # of the cycle that ends there.
+    rows = {round((row[0] * 1e-12 - ten["first_ref"]) / T_REF): row[2] for row in ten["codes"]}
+    pairs, push = [], 0.0
+    for (earlier_ref, earlier), (later_ref, later) in zip(stepped, stepped[1:]):
+        k = round((later_ref - ten["first_ref"]) / T_REF)
+        if k in rows:
+            expected = -(rows[k] - ten["fine"]) * ten["slope_mhz"] / F_TARGET_MHZ * T_REF
+            pairs.append((expected, later - earlier))
+            push += expected * (earlier - SET_POINT)
+    fines = [rows[k] for k in sorted(rows) if k > WARM_CYCLES]
+    response = response_slope(pairs)
+    right_sign = response is not None and response >= 0.5 and push < 0
     right_count = checked >= TEN_CYCLES - 2 and unreadable == 0 and disagree == 0 and count_misses == 0
     return {"right_count": right_count, "checked": checked, "unreadable": unreadable,
             "disagree": disagree, "worst_count_error": worst, "right_sign": right_sign,
-            "first_error": first_error, "last_error": last_error,
+            "first_error": first_error, "last_error": last_error, "response": response,
             "fine_max": max(fines) if fines else -1, "fine_min": min(fines) if fines else -1}
+
+
+def response_slope(pairs):
+    """Least-squares slope of observed against expected drift, or None when fine never moved."""
+    if len(pairs) < 3:
+        return None
+    xs, ys = zip(*pairs)
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        return None
+    return sum((x - mean_x) * (y - mean_y) for x, y in pairs) / spread
 
 
 def print_cpu():
@@ -777,6 +803,7 @@ def main():
     print(f"ten-cycle run (every analog block on transistors, {WARM_CYCLES} warm cycles):")
     print(f"  loaded DCO at the fitted fine {dco['fine']}: {ten['f_loaded']:.2f} MHz, preset fine {ten['fine']}")
     print(f"  first error {verdict['first_error'] * 1e12:.1f} ps, last {verdict['last_error'] * 1e12:.1f} ps, "
+          f"drift against the fine codes' drift {verdict['response']}, "
           f"increments checked {verdict['checked']}, unreadable {verdict['unreadable']}, "
           f"bench and RTL apart {verdict['disagree']}, worst count error {verdict['worst_count_error']:.2f}, "
           f"fine {verdict['fine_min']} to {verdict['fine_max']}, right count {verdict['right_count']}, "

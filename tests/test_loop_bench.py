@@ -60,27 +60,35 @@ def test_lock_point_must_be_near_the_set_point():
 
 B, G_FULL = 20.0, 330.0
 FIRST_REF = 40e-9
+SLOPE_MHZ = 0.143
 
 
-def ten_cycle(step=200e-12, kp=0.12, sign=1, preset=600):
+def ten_cycle(step=200e-12, gain=0.12, sign=1, preset=600, drift=35e-12):
+    """A DCO that drifts the divider `drift` later a cycle at the preset, and a PI loop on it."""
     edges = loop.WARM_CYCLES + loop.TEN_CYCLES + loop.RTL_LAG + 1
     lsb = T_REF / G_FULL
-    errors, fines, drift = [], [], 0.0
+    plant = G_FULL * SLOPE_MHZ / loop.F_TARGET_MHZ
+    errors, fines, integral = [], [], 0.0
+    error = loop.SET_POINT + step
     for k in range(edges):
-        error = loop.SET_POINT + step - drift
         errors.append((FIRST_REF + k * T_REF, error))
-        # fine answers three cycles after the edge it measured, here in LSB of drift a code
+        fine = preset
         if k >= 3:
-            drift += sign * kp * (errors[k - 3][1] - loop.SET_POINT) / lsb * lsb
-        fines.append(preset + sign * round(drift / lsb / 0.04))
+            measured = (errors[k - 3][1] - loop.SET_POINT) / lsb
+            integral += gain / 100 / plant * measured
+            fine = preset + sign * round(gain / plant * measured + integral)
+        fines.append(fine)
+        error += drift - (fine - preset) * SLOPE_MHZ / loop.F_TARGET_MHZ * T_REF
     increments = [None] + [round(B + G_FULL * errors[j - 1][1] / T_REF) for j in range(1, edges)]
     codes = []
     for k in range(edges):
-        j = k - 2
+        j = k - loop.RTL_LAG
         read = increments[j] if j >= 1 else 0
-        codes.append([(FIRST_REF + k * T_REF + 100e-12) * 1e12, 16, fines[k], read or 0, int(j >= 1), int(j >= 1)])
+        # the log at edge k shows the code of the cycle that ends there
+        logged = fines[k - 1] if k else preset
+        codes.append([(FIRST_REF + k * T_REF + 100e-12) * 1e12, 16, logged, read or 0, int(j >= 1), int(j >= 1)])
     return {"errors": errors, "increments": increments, "codes": codes, "first_ref": FIRST_REF,
-            "fine": preset}
+            "fine": preset, "slope_mhz": SLOPE_MHZ}
 
 
 def test_ideal_ten_cycle_run_passes():
@@ -111,8 +119,17 @@ def test_wrong_sign_correction_fails():
 
 
 def test_dead_ten_cycle_loop_fails():
-    verdict = loop.judge_ten_cycles(ten_cycle(kp=0.0), {"b": B, "g_full": G_FULL})
+    verdict = loop.judge_ten_cycles(ten_cycle(gain=0.0), {"b": B, "g_full": G_FULL})
     assert not verdict["right_sign"]
+
+
+def test_correction_shows_through_a_frequency_offset():
+    # the divider drifts away for the first cycles and is turned round by the loop
+    for drift in (-35e-12, 0.0, 35e-12):
+        verdict = loop.judge_ten_cycles(ten_cycle(drift=drift), {"b": B, "g_full": G_FULL})
+        assert verdict["right_count"] and verdict["right_sign"], drift
+        verdict = loop.judge_ten_cycles(ten_cycle(drift=drift, sign=-1), {"b": B, "g_full": G_FULL})
+        assert not verdict["right_sign"], drift
 
 
 def test_gain_codes():
