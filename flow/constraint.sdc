@@ -37,8 +37,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk_ref]
 
 # The TDC's own flops sample the word on the rising clk_ref edge, and it is
-# valid 2 ns later. The logic captures it on the falling edge, so the decode has
-# the rest of that half cycle.
+# valid 2 ns later. The logic captures it unchanged on the falling edge.
 set_input_delay {*}$outside -max 2.0 $tdc_word
 set_input_delay {*}$outside -min 0.2 $tdc_word
 

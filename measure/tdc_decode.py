@@ -58,3 +58,47 @@ class Decoder:
         if phase is None or previous is None:
             return None
         return (phase - previous) % PHASE_MODULUS
+
+
+class Read:
+    """One read as the logic judges it."""
+
+    def __init__(self, increment, valid, good):
+        self.increment = increment
+        self.valid = valid
+        self.good = good
+
+    def __repr__(self):
+        return f"Read(increment={self.increment}, valid={self.valid}, good={self.good})"
+
+
+class Reader:
+    """The decode with the logic's checks on each read.
+
+    A read is valid when it has an increment, and good when it is valid, the
+    increment lies within B - 2 to B + G_full + 2, and the read before it did
+    not fail that range. The read after one out of range shares its bad phase,
+    so it is rejected too, but it does not reject the one after itself.
+    """
+
+    def __init__(self, slow_count, fast_gain):
+        self.decoder = Decoder()
+        self.slow_count = slow_count
+        self.fast_gain = fast_gain
+        self.reject = False
+
+    @property
+    def offset_valid(self):
+        return self.decoder.offset_valid
+
+    def read(self, phases, count_a, count_b):
+        try:
+            increment = self.decoder.step(phases, count_a, count_b)
+        except ValueError:
+            self.decoder.phase = None
+            increment = None
+        valid = increment is not None
+        in_range = valid and self.slow_count - 2 <= increment <= self.slow_count + self.fast_gain + 2
+        good = valid and in_range and not self.reject
+        self.reject = valid and not in_range and not self.reject
+        return Read(increment, valid, good)

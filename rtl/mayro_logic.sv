@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 
-// MAYRO loop logic, clocked by the reference. Each TDC word is decoded into
-// its error as it arrives after the rising edge and captured on the falling
-// edge. The PI filter works from the captured error in the second half of the
-// cycle, so band and fine change on the next rising edge. A bad read leaves
-// fine where it is, and the read-back keeps the last good error.
+// MAYRO loop logic, clocked by the reference. The TDC samples its word at
+// rising edge k and we capture it on the falling edge after. Decode and error
+// take the next whole cycle and are registered on falling edge k + 3/2, the PI
+// filter takes the cycle after that up to falling edge k + 5/2, and band and
+// fine are copied to the outputs on rising edge k + 3, so fine answers exactly
+// three reference cycles after the edge it measured.
 module mayro_logic #(
   parameter int PRESET_MODE = 1,
   parameter int N_RESET = 16,
@@ -48,7 +49,7 @@ module mayro_logic #(
   logic        preset_mode;
   logic        loop_enable;
   logic        load;
-  logic        restart;
+  logic [4:0]  band_setting;
   logic [9:0]  fine_preset;
   logic [10:0] slow_count;
   logic [10:0] fast_gain;
@@ -58,21 +59,22 @@ module mayro_logic #(
   logic [3:0]  ki_shift;
   logic signed [15:0] setpoint;
 
-  logic [3:0]  state;
-  logic [6:0]  count;
-  logic        phase_valid;
+  logic [10:0] slow_count_copy;
+  logic [10:0] fast_gain_copy;
+  logic signed [15:0] setpoint_copy;
+  logic [3:0]  kp_mantissa_copy;
+  logic [3:0]  kp_shift_copy;
+  logic [3:0]  ki_mantissa_copy;
+  logic [3:0]  ki_shift_copy;
+
   logic [10:0] increment;
   logic        increment_valid;
   logic        good;
   logic        offset_learned;
-  logic        started;
-
-  logic [24:0] error_coarse;
-  logic signed [16:0] error_fresh;
-  logic signed [16:0] error_next;
   logic signed [16:0] error;
   logic signed [15:0] error_readback;
-  logic [10:0] increment_last;
+  logic [9:0]  fine_filtered;
+  logic        started;
 
   // outputs for later work
   assign cal_fast = 1'b0;
@@ -86,6 +88,27 @@ module mayro_logic #(
     .rst_sync_n (reset_n)
   );
 
+  // The registers change on the rising edge, and these copies bring them onto
+  // the falling edge, so that every path through the datapath is a whole cycle.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      slow_count_copy  <= '0;
+      fast_gain_copy   <= '0;
+      setpoint_copy    <= '0;
+      kp_mantissa_copy <= '0;
+      kp_shift_copy    <= '0;
+      ki_mantissa_copy <= '0;
+      ki_shift_copy    <= '0;
+    end else begin
+      slow_count_copy  <= slow_count;
+      fast_gain_copy   <= fast_gain;
+      setpoint_copy    <= setpoint;
+      kp_mantissa_copy <= kp_mantissa;
+      kp_shift_copy    <= kp_shift;
+      ki_mantissa_copy <= ki_mantissa;
+      ki_shift_copy    <= ki_shift;
+    end
+
   mayro_tdc_decode decode (
     .clk             (clk_ref),
     .rst_n           (reset_n),
@@ -93,72 +116,57 @@ module mayro_logic #(
     .count_a         (tdc_cnta),
     .count_b         (tdc_cntb),
     .sgn             (tdc_sgn),
-    .slow_count      (slow_count),
-    .fast_gain       (fast_gain),
-    .setpoint        (setpoint),
-    .state           (state),
-    .count           (count),
-    .phase_valid     (phase_valid),
+    .slow_count      (slow_count_copy),
+    .fast_gain       (fast_gain_copy),
+    .setpoint        (setpoint_copy),
     .increment       (increment),
     .increment_valid (increment_valid),
     .good            (good),
     .offset_learned  (offset_learned),
-    .nibble_shift    (kp_shift[3:2]),
-    .error_coarse    (error_coarse),
-    .error           (error_fresh)
+    .error           (error)
   );
 
+  // A load reaches the filter on the falling edge after it, so fine takes the
+  // preset on the next rising edge and the integrator restarts from it.
   mayro_pi_filter #(
     .FINE_RESET (FINE_RESET)
   ) filter (
-    .clk          (clk_ref),
-    .rst_n        (reset_n),
-    .enable       (preset_mode && loop_enable),
-    .load         (load),
-    .restart      (restart),
-    .good         (good),
-    .preset       (fine_preset),
-    .error_coarse (error_coarse),
-    .error        (error_fresh),
-    .kp_mantissa  (kp_mantissa),
-    .kp_shift     (kp_shift),
-    .ki_mantissa  (ki_mantissa),
-    .ki_shift     (ki_shift),
-    .fine         (fine)
+    .clk         (clk_ref),
+    .rst_n       (reset_n),
+    .enable      (preset_mode && loop_enable),
+    .restart     (load),
+    .good        (good),
+    .preset      (fine_preset),
+    .error       (error),
+    .kp_mantissa (kp_mantissa_copy),
+    .kp_shift    (kp_shift_copy),
+    .ki_mantissa (ki_mantissa_copy),
+    .ki_shift    (ki_shift_copy),
+    .fine        (fine_filtered)
   );
 
-  // A load takes effect on the rising edge, and the integrator, which steps on
-  // the falling edge, follows on the edge after.
-  always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n)
-      restart <= 1'b0;
-    else
-      restart <= load;
-
-  // read-back, where a bad read keeps the last good error
-  assign error_next = good ? error_fresh : error;
-
+  // outputs
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      error   <= '0;
-      started <= 1'b0;
+      band <= 5'(BAND_RESET);
+      fine <= 10'(FINE_RESET);
     end else begin
-      error <= load ? '0 : error_next;
-      if (good)
-        started <= 1'b1;
+      band <= band_setting;
+      fine <= fine_filtered;
     end
 
-  // The increment is recovered from the captured error through three adders,
-  // so it is kept on the next falling edge, a whole cycle later.
-  always_ff @(negedge clk_ref or negedge reset_n)
-    if (!reset_n)
-      increment_last <= '0;
-    else if (increment_valid)
-      increment_last <= increment;
-
-  assign error_readback = error > 17'sd32767  ? 16'sh7FFF
-                        : error < -17'sd32768 ? 16'sh8000
-                        : error[15:0];
+  // Read-back holds the error of the last good read, and bad reads are
+  // counted from the first good one.
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      started        <= 1'b0;
+      error_readback <= '0;
+    end else if (good) begin
+      started        <= 1'b1;
+      error_readback <= error > 17'sd32767  ? 16'sh7FFF
+                      : error < -17'sd32768 ? 16'sh8000
+                      : error[15:0];
+    end
 
   mayro_registers #(
     .PRESET_MODE       (PRESET_MODE),
@@ -185,7 +193,7 @@ module mayro_logic #(
     .loop_enable    (loop_enable),
     .load           (load),
     .n              (n),
-    .band           (band),
+    .band           (band_setting),
     .fine_preset    (fine_preset),
     .slow_count     (slow_count),
     .fast_gain      (fast_gain),
@@ -199,7 +207,7 @@ module mayro_logic #(
     .offset_learned (offset_learned),
     .bad_read       (started && !good),
     .fine           (fine),
-    .increment      (increment_last),
+    .increment      (increment),
     .error          (error_readback)
   );
 

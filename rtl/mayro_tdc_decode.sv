@@ -1,12 +1,11 @@
 `timescale 1ps/1fs
 
-// Decodes each TDC word into the ring phase and the error against the
-// set-point, and captures both on the falling edge. Everything that depends
-// only on the last sample or on the registers is folded ahead into one
-// constant for each bank choice, so the word itself only passes through the
-// error datapath. The range check B - 2 <= D <= B + G_full + 2 works on the
-// captured error in the second half, and a read that fails it, or follows one
-// that did, is not good.
+// Decode of the TDC word into the phase increment D and the error against the
+// set-point. The word is captured on the falling edge after its sample, and
+// the decode, the range check and the error settle in the whole cycle that
+// follows, into the registers on the next falling edge. A read is good when
+// its word is a thermometer code with a valid predecessor, D lies within
+// B - 2 to B + G_full + 2, and the read before it did not fail that range.
 module mayro_tdc_decode (
   input  logic               clk,
   input  logic               rst_n,
@@ -17,186 +16,137 @@ module mayro_tdc_decode (
   input  logic [10:0]        slow_count,
   input  logic [10:0]        fast_gain,
   input  logic signed [15:0] setpoint,
-  input  logic [1:0]         nibble_shift,
-  output logic [3:0]         state,
-  output logic [6:0]         count,
-  output logic               phase_valid,
   output logic [10:0]        increment,
   output logic               increment_valid,
   output logic               good,
   output logic               offset_learned,
-  output logic [24:0]        error_coarse,
   output logic signed [16:0] error
 );
 
-  typedef logic [13:0] step_t;
-  typedef logic [16:0] error_t;
-  typedef logic signed [18:0] bound_t;
-
-  // 1 - B - 14 P - S for a last count P, so that 16 M + ~(2 M) + S + this
-  // is 14 (M - P) + S - S(k-1) - B
-  function automatic step_t bank_constant(input logic [6:0] previous_count,
-                                          input logic [3:0] previous_state,
-                                          input step_t slow_term);
-    return slow_term - (step_t'(previous_count) << 4) + (step_t'(previous_count) << 1)
-           - step_t'(previous_state);
+  // Phases sampled at state S' (S = S' + 1): p0 to p(S-1) high up to S = 7,
+  // then p(S-7) to p6 high, and none at S = 14.
+  function automatic logic [6:0] phase_word(input int state);
+    if (state + 1 <= 7)
+      return 7'((1 << (state + 1)) - 1);
+    return 7'h7F & ~7'((1 << (state - 6)) - 1);
   endfunction
 
-  logic [6:0]  thermometer_word;
+  logic [6:0]  word_ph;
+  logic [6:0]  word_count_a;
+  logic [6:0]  word_count_b;
+  logic        word_sgn;
+
   logic        thermometer;
-  logic [6:0]  edge_onehot;
-  logic [2:0]  edge_position;
-  logic [3:0]  state_now;
+  logic [3:0]  state;
   logic        early;
   logic        bank_a;
   logic        learn;
-  logic [6:0]  learnt;
+  logic [6:0]  count;
+  logic        valid;
+
+  logic [3:0]  state_previous;
+  logic [6:0]  count_previous;
+  logic        phase_valid;
   logic [6:0]  offset;
-  logic [6:0]  count_now;
-  logic        phase_valid_now;
-  logic        increment_valid_now;
-  logic        negative;
   logic        reject;
-  step_t       slow_term;
-  error_t      negated_setpoint;
-  error_t      error_now;
 
-  logic [6:0]  previous_b;
-  logic [6:0]  previous_b_early;
-  step_t       constant_a;
-  step_t       constant_a_late;
-  step_t       constant_b_early;
-  step_t       constant_b_late;
-
-  logic [13:0] difference;
-  bound_t      scaled_gain;
-  bound_t      positive_low, positive_high, negative_low, negative_high;
+  logic [6:0]  count_step;
+  logic signed [4:0] state_step;
+  logic        wrap;
+  logic [7:0]  turns;
+  logic [11:0] increment_now;
+  logic        increment_valid_now;
+  logic signed [13:0] increment_wide;
+  logic signed [13:0] range_low;
+  logic signed [13:0] range_high;
   logic        in_range;
-
-  // Ring state S' since bank A's edge. The word, complemented when p0 is low,
-  // is a run of ones from bit 0, and the edge of that run gives S' = edge when
-  // p0 is high and S' = edge + 7 when it is low.
-  assign thermometer_word = ph[0] ? ph : ~ph;
-  assign thermometer      = !(|(thermometer_word[6:1] & ~thermometer_word[5:0]));
-
-  for (genvar j = 0; j < 7; j++) begin : gen_edge
-    if (j < 6) begin : gen_inside
-      assign edge_onehot[j] = thermometer_word[j] && !thermometer_word[j+1];
-    end else begin : gen_top
-      assign edge_onehot[j] = thermometer_word[j];
-    end
-  end
-
-  assign edge_position = {edge_onehot[4] | edge_onehot[5] | edge_onehot[6],
-                          edge_onehot[2] | edge_onehot[3] | edge_onehot[6],
-                          edge_onehot[1] | edge_onehot[3] | edge_onehot[5]};
-  assign state_now     = ph[0] ? 4'(edge_position) : 4'(edge_position) + 4'd7;
-
-  // Bank A serves S' = 3 to 10. At S' = 10 bank B less the offset learned from
-  // this very sample equals bank A, so taking A there changes nothing. Both
-  // flags come straight from the phase bits to keep them off the state decode.
-  assign early  = ph[0];
-  assign bank_a = ph[0] ? ph[3] : ph[4];
-  assign learn  = thermometer && (state_now == 4'd3 || state_now == 4'd10);
-  assign learnt = count_b - count_a + 7'(early);
-
-  assign count_now           = bank_a ? count_a : count_b - offset + 7'(early);
-  assign phase_valid_now     = thermometer && (bank_a || offset_learned);
-  assign increment_valid_now = phase_valid_now && phase_valid;
-
-  // Last count as each bank sees it, and the constant for each bank and half
-  // of the ring, all from the last capture. Bank B before its edge (S' = 0 to
-  // 2) always has p0 high, and after it (S' = 11 to 13) p0 low.
-  assign previous_b       = count + offset;
-  assign previous_b_early = previous_b - 7'd1;
-  assign constant_a       = bank_constant(count, state, slow_term);
-  assign constant_a_late  = constant_a + step_t'(7);
-  assign constant_b_early = bank_constant(previous_b_early, state, slow_term);
-  assign constant_b_late  = bank_constant(previous_b, state, slow_term) + step_t'(7);
-
-  mayro_error error_datapath (
-    .ph               (ph),
-    .count_a          (count_a),
-    .count_b          (count_b),
-    .sgn              (sgn),
-    .count            (count),
-    .previous_b       (previous_b),
-    .previous_b_early (previous_b_early),
-    .state            (state),
-    .constant_a       (constant_a),
-    .constant_a_late  (constant_a_late),
-    .constant_b_early (constant_b_early),
-    .constant_b_late  (constant_b_late),
-    .negated_setpoint (negated_setpoint),
-    .nibble_shift     (nibble_shift),
-    .error            (error_now),
-    .error_coarse     (error_coarse));
-
-  // The terms from the registers are copied on the falling edge, so that they
-  // reach the capture below through whole-cycle paths.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
-      slow_term        <= '0;
-      negated_setpoint <= '0;
-    end else begin
-      slow_term        <= step_t'(1) - step_t'(slow_count);
-      negated_setpoint <= -error_t'(setpoint);
-    end
+  logic signed [11:0] lag;
 
   // capture
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      state           <= 4'd0;
-      count           <= 7'd0;
-      phase_valid     <= 1'b0;
-      increment_valid <= 1'b0;
-      negative        <= 1'b0;
-      offset          <= 7'd0;
-      offset_learned  <= 1'b0;
-      error           <= '0;
+      word_ph      <= '0;
+      word_count_a <= '0;
+      word_count_b <= '0;
+      word_sgn     <= 1'b0;
     end else begin
-      state           <= state_now;
-      count           <= count_now;
-      phase_valid     <= phase_valid_now;
-      increment_valid <= increment_valid_now;
-      negative        <= sgn;
-      if (learn) begin
-        offset         <= learnt;
-        offset_learned <= 1'b1;
-      end
-      error           <= error_now;
+      word_ph      <= ph;
+      word_count_a <= count_a;
+      word_count_b <= count_b;
+      word_sgn     <= sgn;
     end
 
-  // D for the read-back, recovered from the captured error as
-  // D = sgn ((e + set-point) / 16) + B, from the falling-edge copies
-  assign difference = 14'((18'(error) - 18'(negated_setpoint)) >>> 4) ^ {14{negative}};
-  assign increment  = 11'(difference - slow_term + 14'(1) + 14'(negative));
+  // ring state S' since bank A's edge
+  always_comb begin
+    thermometer = 1'b0;
+    state       = '0;
+    for (int s = 0; s < 14; s++)
+      if (word_ph == phase_word(s)) begin
+        thermometer = 1'b1;
+        state       = 4'(s);
+      end
+  end
 
-  // Range check on the captured error. With D - B from -2 to G_full + 2,
-  // 16 (D - B) runs from -32 to 16 G_full + 32, and the sign and the
-  // set-point move those ends.
-  assign scaled_gain   = bound_t'(fast_gain) << 4;
-  assign positive_low  = -bound_t'(32) - bound_t'(setpoint);
-  assign positive_high = scaled_gain + bound_t'(32) - bound_t'(setpoint);
-  assign negative_low  = -scaled_gain - bound_t'(32) - bound_t'(setpoint);
-  assign negative_high = bound_t'(32) - bound_t'(setpoint);
+  // bank and offset
+  assign early  = state <= 4'd6;
+  assign bank_a = state >= 4'd4 && state <= 4'd10;
+  assign learn  = thermometer && ((state >= 4'd2 && state <= 4'd5) || (state >= 4'd9 && state <= 4'd12));
 
-  mayro_range_check range_check (
-    .error         (error),
-    .negative      (negative),
-    .positive_low  (positive_low),
-    .positive_high (positive_high),
-    .negative_low  (negative_low),
-    .negative_high (negative_high),
-    .in_range      (in_range));
+  // Where the offset is learned, bank B less that fresh offset is bank A, so
+  // bank A is read there too.
+  assign count = bank_a || learn ? word_count_a : word_count_b - offset + 7'(early);
+  assign valid = thermometer && (bank_a || learn || offset_learned);
 
-  assign good = increment_valid && in_range && !reject;
+  // D = (P - P_previous) mod 1792 with P = 14 C + S'. The difference can only
+  // fall below zero with the same count and a lower state, which is a whole
+  // turn of the counter (128 counts).
+  assign count_step = count - count_previous;
+  assign state_step = 5'(state) - 5'(state_previous);
+  assign wrap       = count_step == 7'd0 && state < state_previous;
+  assign turns      = {wrap, count_step};
 
-  // the read after a bad increment is also bad, because they share a phase
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      reject <= 1'b0;
-    else
-      reject <= increment_valid && !in_range && !reject;
+  assign increment_now       = {turns, 4'd0} - {3'd0, turns, 1'b0} + 12'(state_step);
+  assign increment_valid_now = valid && phase_valid;
+
+  // range check
+  assign increment_wide = 14'(increment_now);
+  assign range_low      = 14'(slow_count) - 14'sd2;
+  assign range_high     = 14'(slow_count) + 14'(fast_gain) + 14'sd2;
+  assign in_range       = increment_wide >= range_low && increment_wide <= range_high;
+
+  // error, e = 16 sgn (D - B) - set-point
+  assign lag = word_sgn ? 12'(slow_count) - increment_now : increment_now - 12'(slow_count);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state_previous  <= '0;
+      count_previous  <= '0;
+      phase_valid     <= 1'b0;
+      offset          <= '0;
+      offset_learned  <= 1'b0;
+      increment       <= '0;
+      increment_valid <= 1'b0;
+      good            <= 1'b0;
+      reject          <= 1'b0;
+      error           <= '0;
+    end else begin
+      state_previous  <= state;
+      count_previous  <= count;
+      phase_valid     <= valid;
+      if (learn) begin
+        offset         <= word_count_b - word_count_a + 7'(early);
+        offset_learned <= 1'b1;
+      end
+      if (increment_valid_now)
+        increment <= increment_now[10:0];
+      increment_valid <= increment_valid_now;
+      good            <= increment_valid_now && in_range && !reject;
+
+      // The read after one out of range shares its bad phase, so it is
+      // rejected too, but it does not reject the read after itself.
+      reject <= increment_valid_now && !in_range && !reject;
+
+      error <= {lag[11], lag, 4'd0} - 17'(setpoint);
+    end
 
 endmodule

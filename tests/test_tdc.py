@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.tdc_decode import Decoder, ring_state
+from measure.tdc_decode import Decoder, Reader, ring_state
 from measure.tdc_linearity import Calibration, calibrate, ring_linearity, window_time, worst
 from measure.waveform import WaveformError
 
@@ -118,6 +118,87 @@ def test_decode_with_lagging_count():
         previous = transitions
     assert decoded > 2990
     assert misread > 50
+
+
+def test_slow_ring_learns_offset():
+    # B = 58.3 states a reference period: the first 42 samples miss S' = 3 and 10, the only
+    # states that learned the offset in the first cut
+    ring = Ring(T_REF / 58.3, start_a=70, start_b=9)
+    decoder = Decoder()
+    previous = None
+    for index, time in enumerate(2e-9 + T_REF * np.arange(400)):
+        word, count_a, count_b = ring.sample(time)
+        increment = decoder.step(word, count_a, count_b)
+        transitions = ring.transitions(time)
+        if index >= 1:
+            assert increment == (transitions - previous) % 1792
+            assert increment in (58, 59)
+        previous = transitions
+    assert decoder.offset_valid and decoder.offset == (9 - 70) % 128
+
+
+def test_slow_ring_with_late_counter_bits():
+    # bit 6 settles 1.96 states after its bank's edge at B = 58.3
+    state_time = T_REF / 58.3
+    lag = 0.28 * state_time
+    ring = Ring(state_time, start_a=5, start_b=88)
+    decoder = Decoder()
+    previous = None
+    decoded = 0
+    misread = 0
+    for time in sample_times(3000, 2e-9, 20e-9, seed=7):
+        word, count_a, count_b = ring.sample(time, lag)
+        transitions = ring.transitions(time)
+        misread += (count_a, count_b) != (ring.count_a(time), ring.count_b(time))
+        increment = decoder.step(word, count_a, count_b)
+        if increment is not None:
+            assert increment == (transitions - previous) % 1792
+            decoded += 1
+        previous = transitions
+    assert decoded > 2990
+    assert misread > 50
+
+
+def lock_reads(count, bad_index, error):
+    """Reads of a ring that gains 131 states a period, with read bad_index moved by error states."""
+    ring = Ring(T_REF / 131, start_a=17, start_b=60)
+    words = [ring.sample(2e-9 + T_REF * index) for index in range(count)]
+    word, count_a, count_b = words[bad_index]
+    counts = error // 14
+    words[bad_index] = (word, (count_a + counts) % 128, (count_b + counts) % 128)
+    reader = Reader(slow_count=125, fast_gain=375)
+    return [reader.read(*word) for word in words]
+
+
+@pytest.mark.parametrize("bit", range(7))
+def test_low_misread_and_next_rejected(bit):
+    reads = lock_reads(40, 20, -14 * 2 ** bit)
+    assert [read.good for read in reads[1:20]] == [True] * 19
+    assert not reads[20].good and not reads[21].good
+    assert [read.good for read in reads[22:]] == [True] * 18
+
+
+@pytest.mark.parametrize("bit", [5, 6])
+def test_high_misread_and_next_rejected(bit):
+    # a read up to 14 x 16 states high stays inside B - 2 to B + G_full + 2 at this gain
+    reads = lock_reads(40, 20, 14 * 2 ** bit)
+    assert [read.good for read in reads[1:20]] == [True] * 19
+    assert not reads[20].good and not reads[21].good
+    assert [read.good for read in reads[22:]] == [True] * 18
+
+
+def test_reader_flags():
+    reader = Reader(slow_count=125, fast_gain=375)
+    ring = Ring(T_REF / 131, start_a=3, start_b=40)
+    words = [ring.sample(2e-9 + T_REF * index) for index in range(6)]
+    first = reader.read(*words[0])
+    assert (first.increment, first.valid, first.good) == (None, False, False)
+    assert reader.read(*words[1]).good
+    bubble = reader.read(0b0101010, *words[2][1:])
+    assert not bubble.valid and not bubble.good
+    after = reader.read(*words[3])
+    assert not after.valid and not after.good
+    assert reader.read(*words[4]).good
 
 
 def test_non_thermometer_word_is_refused():
