@@ -78,8 +78,8 @@ def main():
                                              PRESET_BUILD["expect"],
                                              testcase="preset_codes_after_reset")
     ]
-    if len(results) < 9:
-        sys.exit(f"expected 9 cocotb results, got {len(results)}")
+    if len(results) < 10:
+        sys.exit(f"expected 10 cocotb results, got {len(results)}")
     unknown, bits = run_reset_test()
 
     for name, passed, time in results:

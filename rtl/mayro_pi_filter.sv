@@ -37,19 +37,19 @@ module mayro_pi_filter #(
                                        input logic signed [16:0] value,
                                        input logic [3:0] mantissa,
                                        input logic [3:0] shift);
-    logic signed [20:0] product;
-    logic signed [WIDTH:0] term;
-    logic [20:0] reach;
-    logic signed [WIDTH+1:0] sum;
-    product = value * $signed({1'b0, mantissa});
-    term    = (WIDTH + 1)'(product) <<< shift;
-    reach   = ~21'd0 << (WIDTH - int'(shift));
-    sum     = (WIDTH + 2)'(integrator) + (WIDTH + 2)'(term);
-    if (|((product ^ {21{product[20]}}) & reach))
-      return product[20] ? '0 : '1;
+    logic signed [WIDTH:0] window;
+    logic [16:0] reach;
+    logic signed [WIDTH+5:0] sum;
+    window = (WIDTH + 1)'(value) <<< shift;
+    reach  = ~17'd0 << (WIDTH - int'(shift));
+    sum    = (WIDTH + 6)'(integrator)
+           + (mantissa[0] ? (WIDTH + 6)'(window) : '0) + (mantissa[1] ? (WIDTH + 6)'(window) <<< 1 : '0)
+           + (mantissa[2] ? (WIDTH + 6)'(window) <<< 2 : '0) + (mantissa[3] ? (WIDTH + 6)'(window) <<< 3 : '0);
+    if (|mantissa && |((value ^ {17{value[16]}}) & reach))
+      return value[16] ? '0 : '1;
     if (sum < 0)
       return '0;
-    if (sum[WIDTH])
+    if (sum > (WIDTH + 6)'({WIDTH{1'b1}}))
       return '1;
     return integrator_t'(sum);
   endfunction

@@ -56,9 +56,7 @@ module mayro_tdc_decode (
   logic [7:0]  turns;
   logic [11:0] increment_now;
   logic        increment_valid_now;
-  logic signed [13:0] increment_wide;
-  logic signed [13:0] range_low;
-  logic signed [13:0] range_high;
+  logic signed [11:0] difference;
   logic        in_range;
   logic signed [11:0] lag;
 
@@ -108,14 +106,10 @@ module mayro_tdc_decode (
   assign increment_now       = {turns, 4'd0} - {3'd0, turns, 1'b0} + 12'(state_step);
   assign increment_valid_now = valid && phase_valid;
 
-  // range check
-  assign increment_wide = 14'(increment_now);
-  assign range_low      = 14'(slow_count) - 14'sd2;
-  assign range_high     = 14'(slow_count) + 14'(fast_gain) + 14'sd2;
-  assign in_range       = increment_wide >= range_low && increment_wide <= range_high;
-
-  // error, e = 16 sgn (D - B) - set-point
-  assign lag = word_sgn ? 12'(slow_count) - increment_now : increment_now - 12'(slow_count);
+  // range check and error, e = 16 sgn (D - B) - set-point
+  assign difference = increment_now - 12'(slow_count);
+  assign in_range   = difference >= -12'sd2 && 13'(difference) <= $signed({2'b00, fast_gain}) + 13'sd2;
+  assign lag        = word_sgn ? -difference : difference;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin

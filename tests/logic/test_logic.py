@@ -138,6 +138,7 @@ def decoded(dut):
         "good": int(dut.good.value),
         "error": dut.error.value.to_signed(),
         "integrator": int(dut.filter.integrator.value),
+        "fine": int(dut.fine_filtered.value),
         "readback": signed16(int(dut.error_readback.value)),
     }
 
@@ -460,6 +461,66 @@ async def fine_clamps(dut):
     up = codes[40:160]
     assert all(b >= a for a, b in zip(up, up[1:])) and codes[159] == 1023
     assert codes[164] < 1023, "integrator wound up at the top"
+
+
+def filter_step(integrator, error, gain):
+    """One PI term on the integrator in 2^-14 codes, clamped to the fine range."""
+    total = integrator + (gain & 0xF) * error * 2 ** (gain >> 4)
+    return min(max(total, 0), 2 ** 24 - 1)
+
+
+@cocotb.test()
+async def filter_matches_model(dut):
+    """fine and the integrator against an exact model of the filter, fed with the RTL's own errors.
+
+    The gain settings take in shifts 0 and 15, a zero mantissa and both clamps.
+    """
+    await start(dut)
+    rng = random.Random(18)
+    ring = Ring(start=rng.uniform(0, 1792), bank_a=rng.randrange(128), bank_b=rng.randrange(128),
+                lag_ps=0.0)
+    settings = [(0x9C, 0x5C, 93), (0x0F, 0x0F, 93), (0xFF, 0xF1, 93), (0x30, 0x00, -20000),
+                (0x01, 0xF0, 30000)]
+    settings += [(rng.randrange(256), rng.randrange(256), rng.randrange(-32768, 32768))
+                 for _ in range(5)]
+    index = 0
+    updates = 0
+    mismatches = 0
+    for kp, ki, setpoint in settings:
+        await write(dut, KP, kp)
+        await write(dut, KI, ki)
+        await write(dut, SETPOINT, setpoint)
+
+        words = []
+        lead = False
+        for _ in range(60):
+            time = index * T_REF_PS
+            words.append((*ring.word(time), int(lead)))
+            width = rng.uniform(0, 15000)
+            lead = rng.random() < 0.5
+            if lead:
+                ring.add_window(time + T_REF_PS - width, time + T_REF_PS)
+            else:
+                ring.add_window(time, time + width)
+            index += 1
+
+        results = await read_words(dut, words)
+        integrator = results[0]["integrator"]
+        fine = results[0]["fine"]
+        for entry, after in zip(results, results[1:]):
+            if entry["good"]:
+                fine = filter_step(integrator, entry["error"], kp) >> 14
+                integrator = filter_step(integrator, entry["error"], ki)
+                updates += 1
+            if (after["integrator"], after["fine"]) != (integrator, fine):
+                mismatches += 1
+                dut._log.error("kp %#04x ki %#04x error %d: rtl I %d fine %d, model I %d fine %d",
+                               kp, ki, entry["error"], after["integrator"], after["fine"],
+                               integrator, fine)
+                integrator, fine = after["integrator"], after["fine"]
+
+    assert mismatches == 0
+    assert updates > 400
 
 
 @cocotb.test()
