@@ -24,11 +24,12 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.40
 
 # Timing repair
-# A little hold margin covers the difference between the flow's two-corner
-# repair and a check of each corner alone.
+# The repair sees placement wires only, and the margins cover routed wires
+# and the difference between its two-corner view and each corner alone.
+export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1
 
 # Port delays count from the built tree, so timing is repaired after the
@@ -37,7 +38,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Routing
-# The repair after global routing gained nothing here and costs minutes.
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# The repair after global routing is skipped to save run time, and the
+# setup margin above stands in for it.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Global routing already finds the pin access points and keeps them in the
+# database, and finding them again in detailed routing took three minutes.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 export NUM_CORES = 1
