@@ -154,7 +154,11 @@ def signed16(value):
 
 @cocotb.test()
 async def decode_matches_reference(dut):
-    """Random ring phases in both banks against measure.tdc_decode."""
+    """Random ring phases in both banks against measure.tdc_decode.
+
+    The steps span the whole modulus, so some of them end below the last phase
+    with the same count, a whole counter turn on.
+    """
     await start(dut)
     rng = random.Random(11)
     reference = Decoder()
@@ -163,8 +167,8 @@ async def decode_matches_reference(dut):
     bank_b = rng.randrange(128)
     words = []
     states = set()
-    for _ in range(400):
-        position += rng.uniform(1, 900)
+    for index in range(400):
+        position += rng.uniform(1779, 1792) if index % 10 == 9 else rng.uniform(1, 1792)
         words.append(word_at(position, bank_a, bank_b))
         states.add(math.floor(position - 1) % STATES)
 
@@ -317,11 +321,12 @@ async def bad_reads_hold_error(dut):
 
     words = lock_like_words(ring, 60, rng)
 
-    # corrupt a bank A read with bank A chosen and not an offset state
+    # A bank A read 56 states low, at a state that does not learn the offset. The read
+    # after it is 56 states high and inside the range, so only the follower rule rejects it.
     corrupted = next(k for k in range(40, 56)
                      if 6 <= (phase_word_state(words[k][0]) - 1) % STATES <= 8)
     ph, count_a, count_b, sgn = words[corrupted]
-    words[corrupted] = (ph, count_a ^ 0x20, count_b, sgn)
+    words[corrupted] = (ph, (count_a - 4) % 128, count_b, sgn)
     words[20] = (0b0101010, *words[20][1:])
 
     results = await read_words(dut, words)
@@ -397,18 +402,25 @@ async def register_block(dut):
 
 @cocotb.test()
 async def preset_codes_after_reset(dut):
-    """band, fine and n carry the preset codes from the first cycle after reset."""
+    """band, fine and n carry the preset codes in reset and from the first cycle after it."""
     expected_band = int(os.environ.get("EXPECT_BAND", 16))
     expected_fine = int(os.environ.get("EXPECT_FINE", 512))
     expected_n = int(os.environ.get("EXPECT_N", 16))
-    await start(dut)
-    for _ in range(8):
-        await RisingEdge(dut.clk_ref)
-        await Timer(1, unit="ns")
+
+    def check_codes():
         assert int(dut.band.value) == expected_band
         assert int(dut.fine.value) == expected_fine
         assert int(dut.n.value) == expected_n
         assert int(dut.cal_fast.value) == 0 and int(dut.cal_slow.value) == 0
+
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    check_codes()
+    await start(dut)
+    for _ in range(8):
+        await RisingEdge(dut.clk_ref)
+        await Timer(1, unit="ns")
+        check_codes()
     assert await read(dut, FINE_SET) == expected_fine
 
     # a new preset reaches the outputs through a load
