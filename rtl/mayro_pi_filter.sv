@@ -29,10 +29,11 @@ module mayro_pi_filter #(
 
   typedef logic [WIDTH-1:0] integrator_t;
 
-  // The integrator plus one term, clamped to the fine range. A term of 1024
-  // codes or more either way takes the sum out of range whatever the
-  // integrator holds, so only its low bits go into the sum, and the product
-  // bits that the shift would move beyond them decide the clamp alone.
+  // The integrator plus one gain term, clamped to the fine range. We shift e
+  // into a window of +-1024 codes first and add the mantissa's copies of it to
+  // the integrator in one sum. Where e 2^shift alone reaches past the window,
+  // the term takes the sum out of range whatever the integrator holds, so the
+  // sign of e sets the clamp.
   function automatic integrator_t step(input integrator_t integrator,
                                        input logic signed [16:0] value,
                                        input logic [3:0] mantissa,
