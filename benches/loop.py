@@ -429,7 +429,8 @@ def logic_parameters(dco, tdc, gains):
 
 
 def slow_count_code(count_b):
-    return round(count_b)
+    # the logic holds B in sixteenths of a state
+    return round(16 * count_b)
 
 
 def compile_logic(folder, top, parameters):

@@ -4,7 +4,7 @@
 module loop_settle_top #(
     parameter integer BAND = 16,
     parameter integer FINE = 512,
-    parameter integer SLOW_COUNT = 20,
+    parameter integer SLOW_COUNT = 320,
     parameter integer FAST_GAIN = 330,
     parameter integer KP_MANTISSA = 12,
     parameter integer KP_SHIFT = 8,

@@ -82,6 +82,7 @@ class Reader:
     """
 
     def __init__(self, slow_count, fast_gain):
+        # B in states, which the logic holds in sixteenths
         self.decoder = Decoder()
         self.slow_count = slow_count
         self.fast_gain = fast_gain

@@ -11,7 +11,7 @@ module mayro_logic #(
   parameter int N_RESET = 16,
   parameter int BAND_RESET = 16,
   parameter int FINE_RESET = 512,
-  parameter int SLOW_COUNT_RESET = 125,
+  parameter int SLOW_COUNT_RESET = 2000,
   parameter int FAST_GAIN_RESET = 375,
   parameter int KP_MANTISSA_RESET = 12,
   parameter int KP_SHIFT_RESET = 9,

@@ -56,9 +56,9 @@ module mayro_tdc_decode (
   logic [7:0]  turns;
   logic [11:0] increment_now;
   logic        increment_valid_now;
-  logic signed [11:0] difference;
+  logic signed [15:0] difference;
   logic        in_range;
-  logic signed [11:0] lag;
+  logic signed [15:0] lag;
 
   // capture
   always_ff @(negedge clk or negedge rst_n)
@@ -107,8 +107,10 @@ module mayro_tdc_decode (
   assign increment_valid_now = valid && phase_valid;
 
   // range check and error, e = 16 sgn (D - B) - set-point
-  assign difference = increment_now - 12'(slow_count);
-  assign in_range   = difference >= -12'sd2 && 13'(difference) <= $signed({2'b00, fast_gain}) + 13'sd2;
+  // B is held in sixteenths of a state, because a whole-state B would move the lock point by
+  // up to half an LSB.
+  assign difference = $signed({1'b0, increment_now[10:0], 4'd0}) - $signed({5'd0, slow_count});
+  assign in_range   = difference >= -16'sd32 && 17'(difference) <= $signed({2'b00, fast_gain, 4'd0}) + 17'sd32;
   assign lag        = word_sgn ? -difference : difference;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -140,7 +142,7 @@ module mayro_tdc_decode (
       // rejected too, but it does not reject the read after itself.
       reject <= increment_valid_now && !in_range && !reject;
 
-      error <= {lag[11], lag, 4'd0} - 17'(setpoint);
+      error <= 17'(lag) - 17'(setpoint);
     end
 
 endmodule

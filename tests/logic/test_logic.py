@@ -31,7 +31,7 @@ RESET_VALUES = {
     DIVIDER: 16,
     BAND: 16,
     FINE_SET: 512,
-    SLOW: SLOW_COUNT,
+    SLOW: 16 * SLOW_COUNT,
     FAST: FAST_GAIN,
     KP: (9 << 4) | 12,
     KI: (5 << 4) | 12,
@@ -275,18 +275,18 @@ async def random_stream_matches_reference(dut):
         # a bubble word keeps the last stream's phase and offset out of this one
         drive(dut, (0b0101010, 0, 0, 0))
         await restart(dut)
-        await write(dut, SLOW, round(slow))
+        await write(dut, SLOW, round(16 * slow))
         await write(dut, FAST, gain)
         words = ring_stream(rng, slow, gain, lag_ps, 400)
-        reader = Reader(round(slow), gain)
+        reader = Reader(round(16 * slow) / 16, gain)
         valid = 0
         rejected = 0
         for index, (word, got) in enumerate(zip(words, await read_words(dut, words))):
             read = reader.read(*word[:3])
             expected = {"increment": read.increment, "valid": int(read.valid), "good": int(read.good)}
             if read.good:
-                lag = read.increment - round(slow)
-                expected["error"] = 16 * (-lag if word[3] else lag) - setpoint
+                lag = 16 * read.increment - round(16 * slow)
+                expected["error"] = (-lag if word[3] else lag) - setpoint
             if any(got[key] != value for key, value in expected.items()):
                 mismatches += 1
                 dut._log.error("B %.1f read %d %s: rtl %s, reference %s", slow, index, word,
@@ -377,7 +377,7 @@ async def register_block(dut):
 
     # bad reads counted while words fail, cleared by a write
     await write(dut, CONTROL, 0b11)
-    await write(dut, SLOW, SLOW_COUNT)
+    await write(dut, SLOW, 16 * SLOW_COUNT)
     await write(dut, FAST, FAST_GAIN)
     ring = Ring(start=40.5, bank_a=3, bank_b=90)
     for word in lock_like_words(ring, 20, rng):
