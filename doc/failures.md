@@ -94,6 +94,22 @@ does not meet the same problem twice.
   left -0.26 ns at the slow corner.
 - **The flow's adder mapping undid the fast adders.** ORFS's full-adder extraction rebuilds ripple chains,
   so the flow leaves ADDER_MAP_FILE empty.
+- **The first whole-cycle cut missed setup by 2.08 ns at the slow corner** with 2,875 cells and a 13-minute
+  flow. The filter clamped each product before adding it to the integrator, and the error register waited
+  for the range check. The gain terms are now shifted first and summed with the integrator in one sum with
+  the clamp flag alongside, the ring state comes from a table, and the error loads every cycle.
+- **Yosys's Brent-Kung adders became ripple chains** under the flow's full-adder extraction, about 0.9 ns a
+  bit at the slow corner and -5.8 ns in the filter. The flow's default mapping is kept. It meets timing at
+  2,431 cells, above the 1,500 to 2,000 that the plan expected for ripple adders.
+- **Detailed routing took about 7.5 minutes**, repeating the pin-access search of global routing and then
+  clearing metal-1 shorts. Detailed routing now skips pin access, global routing derates metal 1 to 0.8 and
+  placement density is 0.40.
+- **The closed-loop logic case missed 20 ps at cycle 100** after the move to three cycles of loop delay.
+  With that delay even the plan's calibrated gains keep a 1 ns step's error within 20 ps only from about
+  cycle 150, so the case now checks from cycle 200. The reset gains that finding 6 of the review of the
+  first landing asks for come with the sequencer.
+- **The bad-read case did not test the rule for the read after a bad one**, because its corrupted read was
+  448 states off and the following read failed the range on its own. It is now 56 states low.
 
 ## Loop bench
 
@@ -108,15 +124,22 @@ does not meet the same problem twice.
   phase margin with the two-cycle loop delay.
 
 - **The logic stayed unknown in the ten-cycle run.** Its reset source was low from time zero, so the
-  logic saw no falling edge, and reset was released before the first reference edge, so no clock edge
-  applied it either. The DCO's codes were unknown. Starting the reset source high and dropping it at
-  0.6 ns fixed the logic, but at tt the ten-cycle run's operating point then fails ("timestep too
-  small"), probably because the unknown codes reach the DCO at mid-rail during the operating point. A
-  reset that falls at time zero inside the Verilog bench top, with the source low from the start, clears
-  both; it is not yet in the bench, because its run did not finish before the end of this work.
-- **The loop's TDC calibration fails at ss.** The bank offset is learned only at S' = 3 or 10, and with B
-  about 58 the slow-mode samples never land on those states. The decode should learn the offset at more
-  states where both banks are settled.
+  logic saw no falling edge, and a source that starts high left the codes unknown at the operating point,
+  where they reached the DCO at mid-rail and the run stopped with "timestep too small". The Verilog bench
+  top now asserts reset itself at time zero, and the DCO's kick `.ic` moved above `.control`, where
+  ngspice had ignored it.
+- **The loop's TDC calibration failed at ss.** The bank offset was learned only at S' = 3 or 10, and with B
+  about 58 the slow-mode samples never landed there. It is now learned at S' = 2 to 5 and 9 to 12.
+- **B rounded to a whole state moved the lock point** by up to half an LSB (about 30 ps). The logic now
+  holds B in sixteenths of a state.
+- **The fast ring read 5% slow with a 40 ps maximum step** against a 10 ps one (G_full 345 against 365 at
+  tt), and 11% slow with 50 ps. With `trtol=1` a 200 ps maximum step reads within 0.5% of the 10 ps run at
+  1.6 times the CPU of the 40 ps one. Every loop deck now uses `trtol=1`.
+- **The ten-cycle run drifted 35 ps a cycle.** The DCO takes about four reference periods to settle from
+  the operating point, and it runs about 0.2% slower once the reference and the TDC are running than in a
+  run with the reference held low. The bench now measures the steady period before the run and corrects
+  the preset fine, and judges the correction from how the drift follows the fine codes rather than from the
+  error alone.
 
 ## Benches
 
