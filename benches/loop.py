@@ -30,19 +30,20 @@ SETTLE_BAND = 20e-12
 LOCK_BAND = 50e-12
 HOLD_CYCLES = 32
 COUNT_TOLERANCE = 3
-# the RTL logs the read of reference edge j at edge j + 2
-RTL_LAG = 2
+# the RTL registers, and logs, the read of reference edge j at the falling edge after edge j + 1
+RTL_LAG = 1.5
 # divider edges measured before the ten-cycle run, the last two for the steady period
-ALIGN_EDGES = 5
+ALIGN_EDGES = 4
 
 # loop gains against the plant gain g_p, in LSB of drift a cycle for each fine code
 KP_TARGET = 0.12
 KI_TARGET = 0.0012
 # Every run that holds the TDC ring uses the same time-step control, so calibration and loop
 # agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
-# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
+# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step. Device bypass
+# saves about a third of the CPU and moved no TDC read in the calibration run at tt.
 MAX_STEP = "100p"
-TRAN_OPTIONS = ".option method=trap klu trtol=1"
+TRAN_OPTIONS = ".option method=trap klu trtol=1 bypass=1"
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
 
@@ -549,7 +550,7 @@ def settling_run(run, dco, tdc, gains):
         raise BenchError(f"settling run paired {len(errors)} edges, {SETTLE_CYCLES} expected")
     initial = errors[0][1] - SET_POINT
     final, settle, means = settle_time(errors, errors[0][0])
-    codes = read_log(folder / "codes.log", 6)
+    codes = read_log(folder / "codes.log", 3)
     return {"initial": initial, "final": final, "settle": settle, "errors": errors, "means": means,
             "codes": codes}
 
@@ -626,13 +627,13 @@ def ten_cycle_run(run, dco, tdc, gains):
         raise BenchError(f"the loaded DCO runs at {f_loaded:.2f} MHz, beyond the fine range of band {dco['band']}")
     new_period = N_DIV / ((f_loaded + correction * gains["slope_mhz"]) * 1e6)
 
-    # reference edges that lead divider edge 3, and every one after it, by the set-point plus 200 ps
-    anchor = divs[2] + 3 * (new_period - period)
+    # reference edges that lead divider edge 2, and every one after it, by the set-point plus 200 ps
+    anchor = divs[1] + 2 * (new_period - period)
     first_ref = anchor - SET_POINT - STEP_TEN
     ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
-    # two more edges bring the RTL's reads of the last words into its log
-    edges = WARM_CYCLES + TEN_CYCLES + RTL_LAG + 1
-    stop = first_ref + (edges - 1 + 0.6) * T_REF
+    # one more edge and its falling edge bring the RTL's read of the last word into its log
+    edges = WARM_CYCLES + TEN_CYCLES + 2
+    stop = first_ref + (WARM_CYCLES + TEN_CYCLES + RTL_LAG + 0.2) * T_REF
     measure_from = first_ref + WARM_CYCLES * T_REF
     captures = [first_ref + k * T_REF + T_REF / 2 for k in range(edges)]
     measures = edge_measures("tr", "v(ref)", edges)
@@ -653,8 +654,9 @@ def ten_cycle_run(run, dco, tdc, gains):
         raise BenchError("supply power of the ten-cycle run was not measured")
     errors = phase_errors(values)
     words = words_from(values, edges, vdd)
-    codes = read_log(folders["ten_cycle"] / "codes.log", 6)
-    return {"period": period, "f_loaded": f_loaded, "fine": fine, "slope_mhz": gains["slope_mhz"],
+    codes = read_log(folders["ten_cycle"] / "codes.log", 3)
+    reads = read_log(folders["ten_cycle"] / "reads.log", 4)
+    return {"reads": reads, "period": period, "f_loaded": f_loaded, "fine": fine, "slope_mhz": gains["slope_mhz"],
             "errors": errors, "words": words,
             "increments": decode(words), "codes": codes, "power_mw": values["power_mw"],
             "adc_edges": edge_times(values, "ta"), "captures": captures, "first_ref": first_ref}
@@ -672,11 +674,11 @@ def judge_settling(settling):
     return held and near
 
 
-def rtl_reads(codes, first_ref):
-    """The RTL's decoded reads by reference edge index; the read of edge j is logged at edge j + 2."""
+def rtl_reads(log, first_ref):
+    """The RTL's decoded reads by reference edge index."""
     reads = {}
-    for time_ps, _, _, increment, valid, good in codes:
-        j = round((time_ps * 1e-12 - first_ref) / T_REF) - RTL_LAG
+    for time_ps, increment, valid, good in log:
+        j = round((time_ps * 1e-12 - first_ref) / T_REF - RTL_LAG)
         if j >= 0:
             reads[j] = (int(increment), bool(valid), bool(good))
     return reads
@@ -687,7 +689,7 @@ def judge_ten_cycles(ten, tdc):
     agree within 3 counts, and each increment is within 3 of B + G_full dt / T_ref for its window.
     Right sign: fine moves the way the step asks, and the error shrinks."""
     errors = dict((round(ref * 1e12), error) for ref, error in ten["errors"])
-    reads = rtl_reads(ten["codes"], ten["first_ref"])
+    reads = rtl_reads(ten["reads"], ten["first_ref"])
     unreadable, disagree, count_misses, checked, worst = 0, 0, 0, 0, 0.0
     for j in range(WARM_CYCLES + 1, WARM_CYCLES + TEN_CYCLES + 1):
         increment = ten["increments"][j]

@@ -26,6 +26,7 @@ module loop_logic_probe #(
 );
     reg rst_n;
     integer code_file;
+    integer read_file;
     integer word_file;
 
     // Reset is asserted at time zero here, not by a source, so that the
@@ -54,12 +55,20 @@ module loop_logic_probe #(
         .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (4'd0), .pwdata (16'd0), .prdata ()
     );
 
-    // codes, and the decode's last read, at every reference edge
+    // codes at every reference edge, each as it stood through the cycle that ends there
     initial code_file = $fopen("codes.log", "w");
     always @(posedge clk_ref) begin
-        $fwrite(code_file, "%0.3f %0d %0d %0d %0d %0d\n", $realtime, band, fine,
-                logic_core.increment, logic_core.increment_valid, logic_core.good);
+        $fwrite(code_file, "%0.3f %0d %0d\n", $realtime, band, fine);
         $fflush(code_file);
+    end
+
+    // the decode's read of the word sampled one and a half cycles before
+    initial read_file = $fopen("reads.log", "w");
+    always @(negedge clk_ref) begin
+        #1;
+        $fwrite(read_file, "%0.3f %0d %0d %0d\n", $realtime, logic_core.increment,
+                logic_core.increment_valid, logic_core.good);
+        $fflush(read_file);
     end
 
     // the TDC word as the logic captures it

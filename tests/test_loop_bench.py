@@ -65,7 +65,7 @@ SLOPE_MHZ = 0.143
 
 def ten_cycle(step=200e-12, gain=0.12, sign=1, preset=600, drift=35e-12):
     """A DCO that drifts the divider `drift` later a cycle at the preset, and a PI loop on it."""
-    edges = loop.WARM_CYCLES + loop.TEN_CYCLES + loop.RTL_LAG + 1
+    edges = loop.WARM_CYCLES + loop.TEN_CYCLES + 2
     lsb = T_REF / G_FULL
     plant = G_FULL * SLOPE_MHZ / loop.F_TARGET_MHZ
     errors, fines, integral = [], [], 0.0
@@ -80,15 +80,15 @@ def ten_cycle(step=200e-12, gain=0.12, sign=1, preset=600, drift=35e-12):
         fines.append(fine)
         error += drift - (fine - preset) * SLOPE_MHZ / loop.F_TARGET_MHZ * T_REF
     increments = [None] + [round(B + G_FULL * errors[j - 1][1] / T_REF) for j in range(1, edges)]
-    codes = []
-    for k in range(edges):
-        j = k - loop.RTL_LAG
-        read = increments[j] if j >= 1 else 0
-        # the log at edge k shows the code of the cycle that ends there
-        logged = fines[k - 1] if k else preset
-        codes.append([(FIRST_REF + k * T_REF + 100e-12) * 1e12, 16, logged, read or 0, int(j >= 1), int(j >= 1)])
-    return {"errors": errors, "increments": increments, "codes": codes, "first_ref": FIRST_REF,
-            "fine": preset, "slope_mhz": SLOPE_MHZ}
+
+    # the log at edge k shows the code of the cycle that ends there, and the read of edge j
+    # comes at the falling edge after edge j + 1
+    codes = [[(FIRST_REF + k * T_REF + 100e-12) * 1e12, 16, fines[k - 1] if k else preset]
+             for k in range(edges)]
+    reads = [[(FIRST_REF + (j + loop.RTL_LAG) * T_REF + 100e-12) * 1e12, increments[j] or 0, 1, 1]
+             for j in range(1, edges - 1)]
+    return {"errors": errors, "increments": increments, "codes": codes, "reads": reads,
+            "first_ref": FIRST_REF, "fine": preset, "slope_mhz": SLOPE_MHZ}
 
 
 def test_ideal_ten_cycle_run_passes():
@@ -104,7 +104,7 @@ def test_unreadable_word_fails_the_count():
 
 def test_rtl_read_apart_from_the_bench_fails_the_count():
     ten = ten_cycle()
-    ten["codes"][loop.WARM_CYCLES + 5][3] += 14
+    ten["reads"][loop.WARM_CYCLES + 3][1] += 14
     assert not loop.judge_ten_cycles(ten, {"b": B, "g_full": G_FULL})["right_count"]
 
 
