@@ -48,7 +48,8 @@ signoff: netlist
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
+	  /usr/bin/time -f "signoff run $$config: %e s wall, %U s user and %S s system CPU" \
+	    signoff run $$config || exit $$?; \
 	done
 
 test: pytest signoff

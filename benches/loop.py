@@ -40,10 +40,12 @@ KP_TARGET = 0.12
 KI_TARGET = 0.0012
 # Every run that holds the TDC ring uses the same time-step control, so calibration and loop
 # agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
-# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step. Device bypass
-# saves about a third of the CPU and moved no TDC read in the calibration run at tt.
+# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
 MAX_STEP = "100p"
-TRAN_OPTIONS = ".option method=trap klu trtol=1 bypass=1"
+TRAN_OPTIONS = ".option method=trap klu trtol=1"
+# Device bypass saves about a third of the CPU of the runs without the transistor DCO and moved
+# no TDC read in the calibration run at tt, but it slowed the 800 MHz DCO by about 9%.
+FRONT_END_OPTIONS = TRAN_OPTIONS + " bypass=1"
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
 
@@ -348,7 +350,7 @@ def calibrate_tdc(run):
         kit_buffer("cf", "cal_fast_a"),
         kit_buffer("vss", "div_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        TRAN_OPTIONS,
+        FRONT_END_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
@@ -536,7 +538,7 @@ def settling_run(run, dco, tdc, gains):
         kit_buffer("cal_fast_b", "cal_fast_a"),
         kit_buffer("cal_slow_b", "cal_slow_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        TRAN_OPTIONS,
+        FRONT_END_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
