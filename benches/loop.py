@@ -623,6 +623,9 @@ def ten_cycle_run(run, dco, tdc, gains):
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
     period = (divs[-1] - divs[-3]) / 2
     f_loaded = N_DIV / period / 1e6
+    if abs(f_loaded / F_TARGET_MHZ - 1) > 0.02:
+        raise BenchError(f"the loaded DCO runs at {f_loaded:.2f} MHz at the fitted fine {dco['fine']}, "
+                         "more than 2% from the fit")
     correction = round((F_TARGET_MHZ - f_loaded) / gains["slope_mhz"])
     fine = dco["fine"] + correction
     if not 0 <= fine <= 1023:
