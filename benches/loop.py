@@ -33,7 +33,7 @@ COUNT_TOLERANCE = 3
 # the RTL registers, and logs, the read of reference edge j at the falling edge after edge j + 1
 RTL_LAG = 1.5
 # divider edges measured before the ten-cycle run, the last two for the steady period
-ALIGN_EDGES = 4
+ALIGN_EDGES = 5
 
 # loop gains against the plant gain g_p, in LSB of drift a cycle for each fine code
 KP_TARGET = 0.12

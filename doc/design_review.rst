@@ -155,7 +155,8 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        ring periods and lose their state, so B reads 304 instead of 80.
      - serious
      - Static flops for counter bits 1 to 6 of both banks.
-     - TDC_COUNTER_COVER
+     - The ``tdc`` and ``tdc_walk`` benches at ss (125 C) in CI, and the
+       ``tdc`` bench run once at ff, 1.71 V and 125 C outside CI.
    * - 2
      - With the bias block feeding the DCO instead of a kit resistor, the
        least fine span is 7.5 to 10.1% against the 12% the band plan needs.
@@ -176,7 +177,10 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The farthest-edge rule (bank A for S' = 4 to 10), the offset learned
        at every state where both banks have settled (S' = 2 to 5 and 9 to
        12), and a read outside the range rejected with the read after it.
-     - DECODE_COVER
+     - Decode tests in ``tests/test_tdc.py`` (B = 58.3, late counter bits,
+       reads 14 x 2^i states high and low), the logic bench's stream case
+       against the reference decode, the ``tdc_walk`` bench over all 14
+       states, and the loop bench at ss.
    * - 5
      - The static phase error misses at every corner (-49.6 ps at tt, -56.9
        ps at ss, -67.7 ps at ff).
@@ -208,7 +212,9 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The half-cycle datapath grew to 4,800 cells and did not route.
      - serious
      - A whole-cycle pipeline (three-cycle loop delay) with plain adders.
-     - FLOW_COVER
+     - The ``flow`` bench's rows, with its cell count printed, and the
+       loop bench's ten-cycle run, where the RTL's reads must agree with the
+       bench's decode.
    * - 9
      - The ten-cycle run's ``.ic`` sat inside ``.control`` and was ignored,
        and its reset source left the logic unknown at the operating point.
@@ -221,7 +227,8 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        0.8 of its bare schematic.
      - serious
      - An estimated wire load on every net.
-     - WIRE_COVER
+     - Done for tdc_core and tdc_count, and the ``tdc`` bench's ``lsb_ps``
+       row covers them. The other blocks are not covered yet.
    * - 11
      - A 100-cycle settling run is too short for the lock check with the
        calibrated gains and three cycles of delay.
