@@ -111,14 +111,14 @@ set num_threads=1
 save v(ref) v(segment) v(win) v(sgn) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 + v(cnta0) v(cnta1) v(cnta2) v(cnta3) v(cnta4) v(cnta5) v(cnta6)
 + v(cntb0) v(cntb1) v(cntb2) v(cntb3) v(cntb4) v(cntb5) v(cntb6)
-+ v(xcore.a0) v(xcore.a1) v(xcore.a2) v(xcore.a3) v(xcore.a4) v(xcore.a5) v(xcore.a6)
++ v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6)
 + i(Vtdc) v(vdd)
 tran 10p 1010.010n 0 50p uic
 wrdata tdc_words.txt v(ref) v(segment) v(win) v(sgn) v(div)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 + v(cnta0) v(cnta1) v(cnta2) v(cnta3) v(cnta4) v(cnta5) v(cnta6)
 + v(cntb0) v(cntb1) v(cntb2) v(cntb3) v(cntb4) v(cntb5) v(cntb6)
-+ v(xcore.a0) v(xcore.a1) v(xcore.a2) v(xcore.a3) v(xcore.a4) v(xcore.a5) v(xcore.a6)
++ v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6)
 + i(Vtdc) v(vdd)
 .endc
 .end

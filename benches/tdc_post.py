@@ -142,8 +142,8 @@ def analyse(time, waves, expected=SAMPLES):
     span = (time > rises[segment == 2][1]) & (time < rises[segment == 2][-1])
     rising, falling = [], []
     for i in range(7):
-        up = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 1)
-        down = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 0)
+        up = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 0)
+        down = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 1)
         rising.append(up)
         falling.append(down)
     try:

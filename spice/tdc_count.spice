@@ -3,29 +3,40 @@
 .subckt tdc_count qa0 qb0 sample sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0
 + cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd vss
 
-* ripple counters; each stage holds the complement of its count bit, so it clocks the next as the bit falls
-Xa1 qa0 qa1 vdd vss tdc_tff
-Xa2 qa1 qa2 vdd vss tdc_tff
-Xa3 qa2 qa3 vdd vss tdc_tff
-Xa4 qa3 qa4 vdd vss tdc_tff
-Xa5 qa4 qa5 vdd vss tdc_tff
-Xa6 qa5 qa6 vdd vss tdc_tff
-Xb1 qb0 qb1 vdd vss tdc_tff
-Xb2 qb1 qb2 vdd vss tdc_tff
-Xb3 qb2 qb3 vdd vss tdc_tff
-Xb4 qb3 qb4 vdd vss tdc_tff
-Xb5 qb4 qb5 vdd vss tdc_tff
-Xb6 qb5 qb6 vdd vss tdc_tff
+* Ripple counters of static flops, because a bit's clock can stay low for hundreds of
+* nanoseconds in slow mode. Each stage holds the complement of its count bit, so it
+* clocks the next as the bit falls.
+Xa1 qa0 qa1 vdd vss tdc_static_tff
+Xa2 qa1 qa2 vdd vss tdc_static_tff
+Xa3 qa2 qa3 vdd vss tdc_static_tff
+Xa4 qa3 qa4 vdd vss tdc_static_tff
+Xa5 qa4 qa5 vdd vss tdc_static_tff
+Xa6 qa5 qa6 vdd vss tdc_static_tff
+Xb1 qb0 qb1 vdd vss tdc_static_tff
+Xb2 qb1 qb2 vdd vss tdc_static_tff
+Xb3 qb2 qb3 vdd vss tdc_static_tff
+Xb4 qb3 qb4 vdd vss tdc_static_tff
+Xb5 qb4 qb5 vdd vss tdc_static_tff
+Xb6 qb5 qb6 vdd vss tdc_static_tff
 
 * Bit i is sampled later by the ripple delay of bits 0 to i, so a carry still rippling
-* at the sample instant is read after it has settled.
-Xd0 sample tap0 vdd vss tdc_dly
-Xd1 tap0 tap1 vdd vss tdc_dly
-Xd2 tap1 tap2 vdd vss tdc_dly
-Xd3 tap2 tap3 vdd vss tdc_dly
-Xd4 tap3 tap4 vdd vss tdc_dly
-Xd5 tap4 tap5 vdd vss tdc_dly
-Xd6 tap5 tap6 vdd vss tdc_dly
+* at the sample instant is read after it has settled. Bit 0 waits two taps, the
+* first of them slowed by six inverter loads, for the bank clocks' inverters and the
+* first counter stage.
+Xd0 sample early vdd vss tdc_dly
+Xle1 early vdd vss tdc_load
+Xle2 early vdd vss tdc_load
+Xle3 early vdd vss tdc_load
+Xle4 early vdd vss tdc_load
+Xle5 early vdd vss tdc_load
+Xle6 early vdd vss tdc_load
+Xd1 early tap0 vdd vss tdc_dly
+Xd2 tap0 tap1 vdd vss tdc_dly
+Xd3 tap1 tap2 vdd vss tdc_dly
+Xd4 tap2 tap3 vdd vss tdc_dly
+Xd5 tap3 tap4 vdd vss tdc_dly
+Xd6 tap4 tap5 vdd vss tdc_dly
+Xd7 tap5 tap6 vdd vss tdc_dly
 
 * count sample flops, which invert back to the count
 Xsa0 qa0 tap0 cnta0 vdd vss tdc_dff
@@ -46,5 +57,45 @@ Xsb6 qb6 tap6 cntb6 vdd vss tdc_dff
 * sign
 Xsi sgn_raw sgn_b vdd vss tdc_inv
 Xsg sgn_b sample sgn vdd vss tdc_dff
+
+* estimated wire loads, about 0.1 fF a micrometre
+Csample sample vss 3f
+Cqa1 qa1 vss 1f
+Cqa2 qa2 vss 1f
+Cqa3 qa3 vss 1f
+Cqa4 qa4 vss 1f
+Cqa5 qa5 vss 1f
+Cqa6 qa6 vss 1f
+Cqb1 qb1 vss 1f
+Cqb2 qb2 vss 1f
+Cqb3 qb3 vss 1f
+Cqb4 qb4 vss 1f
+Cqb5 qb5 vss 1f
+Cqb6 qb6 vss 1f
+Cearly early vss 1f
+Ctap0 tap0 vss 1f
+Ctap1 tap1 vss 1f
+Ctap2 tap2 vss 1f
+Ctap3 tap3 vss 1f
+Ctap4 tap4 vss 1f
+Ctap5 tap5 vss 1f
+Ctap6 tap6 vss 1f
+Ccnta0 cnta0 vss 1f
+Ccnta1 cnta1 vss 1f
+Ccnta2 cnta2 vss 1f
+Ccnta3 cnta3 vss 1f
+Ccnta4 cnta4 vss 1f
+Ccnta5 cnta5 vss 1f
+Ccnta6 cnta6 vss 1f
+Ccntb0 cntb0 vss 1f
+Ccntb1 cntb1 vss 1f
+Ccntb2 cntb2 vss 1f
+Ccntb3 cntb3 vss 1f
+Ccntb4 cntb4 vss 1f
+Ccntb5 cntb5 vss 1f
+Ccntb6 cntb6 vss 1f
+Csgn_raw sgn_raw vss 1f
+Csgn_b sgn_b vss 0.5f
+Csgn sgn vss 1f
 
 .ends tdc_count
