@@ -5,178 +5,244 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
-from measure.tdc_decode import Decoder, STATES, ring_state  # noqa: E402
+from measure.tdc_decode import PHASE_MODULUS, STATES, Decoder, ring_state  # noqa: E402
 from measure.tdc_linearity import ring_linearity  # noqa: E402
-from measure.waveform import WaveformError  # noqa: E402
+from measure.waveform import WaveformError, edges, read_wrdata  # noqa: E402
 
 T_REF = 20e-9
-SET_POINT_PS = 312.5
-SEGMENTS = ['walk_slow', 'slow', 'fast', 'setpoint', 'lead', 'walk_fast']
-SAMPLES = dict(walk_slow=12, slow=6, fast=6, setpoint=8, lead=4, walk_fast=12)
-COLUMNS = (['ref', 'segment', 'win', 'sgn', 'div'] + [f'ph{i}' for i in range(7)]
-           + [f'cnta{i}' for i in range(7)] + [f'cntb{i}' for i in range(7)]
-           + [f'a{i}' for i in range(7)] + ['idd', 'vdd'])
+SEGMENTS = ['lead_in', 'slow', 'setpoint', 'fast', 'lead']
+SAMPLES = dict(lead_in=5, slow=3, setpoint=6, fast=2, lead=1)
+COLUMNS = (['ref', 'segment', 'sgn', 'div'] + [f'ph{i}' for i in range(7)]
+           + [f'cnta{i}' for i in range(7)] + [f'cntb{i}' for i in range(7)] + [f'b{i}' for i in range(7)])
+
+# the ring takes two windows to settle after the slow calibration
+SETTLE = 2
+
+# a decoded increment may differ from the ring's own phase by a state at each end
+TOLERANCE = 2
 
 
-def fail(message):
-    print(f'tdc_post: {message}', file=sys.stderr)
-    sys.exit(1)
+class BenchError(RuntimeError):
+    pass
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.where(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def load(path):
-    if not os.path.exists(path):
-        fail(f'no data file {path}')
+def load(path, columns):
     try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        fail(f'unreadable data file {path}: {error}')
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS) or len(data) < 1000:
-        fail(f'data file {path} is truncated or has the wrong columns')
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
-    return data[:, 0], waves
+        time, values = read_wrdata(path, vectors=len(columns), min_rows=1000)
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+    return time, dict(zip(columns, values))
 
 
-def analyse(time, waves, expected=SAMPLES):
-    half = np.median(waves['vdd']) / 2
+def ring_edges(time, waves, half, start, stop):
+    """Rising and falling edge trains of p0..p6 between two instants.
 
-    # sample instants, and the logic's capture at the next falling edge
-    rises = crossings(time, waves['ref'], half, True)
-    falls = crossings(time, waves['ref'], half, False)
-    total = sum(expected.values())
-    if len(rises) != total or not len(falls) or falls[-1] < rises[-1]:
-        fail(f'{len(rises)} sample edges of {total}, or the last was not captured: the run is truncated')
-    captures = falls[np.searchsorted(falls, rises)]
-    segment = np.rint(np.interp(rises, time, waves['segment'])).astype(int)
-    for number, name in enumerate(SEGMENTS):
-        if np.count_nonzero(segment == number) != expected[name]:
-            fail(f'segment {name} has {np.count_nonzero(segment == number)} samples, not {expected[name]}')
-
-    def bit(name, at):
-        return int(np.interp(at, time, waves[name]) > half)
-
-    def word(at):
-        phases = sum(bit(f'ph{i}', at) << i for i in range(7))
-        count_a = sum(bit(f'cnta{i}', at) << i for i in range(7))
-        count_b = sum(bit(f'cntb{i}', at) << i for i in range(7))
-        return phases, count_a, count_b
-
-    # decode in order, as the logic does; reads before the bank offset is first learned are lead-in
-    decoder = Decoder()
-    increments, states, learned_at, bad = [], [], None, []
-    for k, at in enumerate(captures):
-        phases, count_a, count_b = word(at)
-        try:
-            states.append(ring_state(phases))
-            increment = decoder.step(phases, count_a, count_b)
-        except ValueError:
-            decoder.phase = None
-            states.append(None)
-            increment = None
-            bad.append(k)
-        if learned_at is None and decoder.offset_valid:
-            learned_at = k
-        elif learned_at is not None and increment is None and k not in bad:
-            bad.append(k)
-        increments.append(increment)
-    if learned_at is None:
-        fail('no sample allowed the bank offset to be learned')
-
-    def steady(name):
-        # The first read of a segment straddles the mode change, and the second can still hold the
-        # window that the PFD keeps open until the first divider edge after a calibration.
-        picked = [k for k in np.flatnonzero(segment == SEGMENTS.index(name))[2:] if k > learned_at]
-        values = [increments[k] for k in picked if increments[k] is not None]
-        if len(values) < 3:
-            fail(f'segment {name} has {len(values)} good increments after the offset was learned')
-        return picked, np.asarray(values, dtype=float)
-
-    _, slow = steady('slow')
-    _, fast = steady('fast')
-    slow_count = slow.mean()
-    gain = fast.mean() - slow_count
-    if not gain > 0:
-        fail(f'G_full = {gain} is not positive')
-
-    # set-point: the window the TDC reports against the one at the PFD's inputs
-    picked, setpoint = steady('setpoint')
-    div_rises = crossings(time, waves['div'], half, True)
-    true_ps = []
-    for k in picked:
-        following = div_rises[(div_rises > rises[k - 1]) & (div_rises < rises[k])]
-        if len(following) != 1:
-            fail(f'set-point cycle {k} has {len(following)} divider edges')
-        true_ps.append((following[0] - rises[k - 1]) * 1e12)
-    true_ps = float(np.mean(true_ps))
-    reported_ps = (setpoint.mean() - slow_count) / gain * T_REF * 1e12
-    set_signs = sum(bit('sgn', captures[k]) for k in picked)
-
-    # divider first: what the sign flop reads
-    lead = np.flatnonzero(segment == SEGMENTS.index('lead'))
-    lead_signs = [bit('sgn', captures[k]) for k in lead]
-
-    # every read after the offset is known must fall in the logic's range, and walked reads on the
-    # increment expected from the interval and the rate
-    slow_rate, fast_rate = slow_count / T_REF, (slow_count + gain) / T_REF
-    walk_states = {'walk_slow': set(), 'walk_fast': set()}
-    for k in range(learned_at + 1, total):
-        if k in bad or segment[k] != segment[k - 1]:
-            continue
-        name = SEGMENTS[segment[k]]
-        if name in walk_states:
-            walk_states[name].add(states[k])
-            rate = slow_rate if name == 'walk_slow' else fast_rate
-            if abs(increments[k] - rate * (rises[k] - rises[k - 1])) > 2:
-                bad.append(k)
-        elif name != 'lead' and not slow_count - 2 <= increments[k] <= slow_count + gain + 2:
-            bad.append(k)
-
-    # state widths from the ring edges through the fast calibration; p(i) is a(i) inverted for even i
-    span = (time > rises[segment == 2][1]) & (time < rises[segment == 2][-1])
+    b(i) is x(i) regenerated, and p(i) is x(i) for even i and its complement for odd i.
+    """
+    span = (time > start) & (time < stop)
     rising, falling = [], []
     for i in range(7):
-        up = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 0)
-        down = crossings(time[span], waves[f'a{i}'][span], half, i % 2 == 1)
-        rising.append(up)
-        falling.append(down)
-    try:
-        linearity = ring_linearity(rising, falling)
-    except WaveformError as error:
-        fail(f'fast-mode ring edges: {error}')
-    span = (time > rises[segment == 1][1]) & (time < rises[segment == 1][-1])
-    slow_edges = crossings(time[span], waves['a0'][span], half, True)
-    if len(slow_edges) < 3:
-        fail('too few slow-mode ring edges')
-    slow_state = np.mean(np.diff(slow_edges)) / STATES
+        up, down = ('rising', 'falling') if i % 2 == 0 else ('falling', 'rising')
+        rising.append(edges(time[span], waves[f'b{i}'][span], half, up))
+        falling.append(edges(time[span], waves[f'b{i}'][span], half, down))
+    return rising, falling
 
-    # TDC supply power through the set-point
-    span = (time >= rises[picked[0] - 1]) & (time <= rises[picked[-1]])
-    power = np.trapezoid(-waves['idd'][span] * waves['vdd'][span], time[span]) / (time[span][-1] - time[span][0])
+
+def ring_phase(rising, falling, instants):
+    """The ring's phase in states at each instant, counted on from the first p0 rise.
+
+    The integer part is the decoder's state, so P and this phase agree modulo 14, and the
+    fraction is the part of the time to the next transition already elapsed. Instants before
+    the first p0 rise have no phase.
+    """
+    times = np.concatenate([np.asarray(train, dtype=float) for train in list(rising) + list(falling)])
+    labels = np.concatenate([np.full(len(train), k) for k, train in enumerate(list(rising) + list(falling))])
+    order = np.argsort(times, kind='stable')
+    times, labels = times[order], labels[order]
+    start = int(np.argmax(labels == 0))
+    if labels[start] != 0:
+        raise BenchError('no p0 rise among the ring edges')
+    times, labels = times[start:], labels[start:]
+    if np.any(labels != np.arange(len(labels)) % STATES):
+        position = int(np.flatnonzero(labels != np.arange(len(labels)) % STATES)[0])
+        raise BenchError(f'ring transitions out of order at {times[position]:.6e} s')
+
+    # transition m starts state m + 1
+    instants = np.asarray(instants, dtype=float)
+    if instants.max() >= times[-1]:
+        raise BenchError('a sample instant lies after the last ring edge')
+    index = np.clip(np.searchsorted(times, instants) - 1, 0, None)
+    fraction = (instants - times[index]) / (times[index + 1] - times[index])
+    return np.where(instants > times[0], index + 1 + fraction, np.nan)
+
+
+def period_phase(p0_rises, period, instants):
+    """The ring's phase in states, in proportion to the time since the last p0 rise.
+
+    The states of one period differ in width, so a phase in proportion to time is what the
+    mean of many increments converges to. The ring must have run at this period since the
+    last p0 rise before each instant.
+    """
+    index = np.searchsorted(p0_rises, instants) - 1
+    if np.any(index < 0):
+        raise BenchError('a sample instant lies before the first p0 rise')
+    return STATES * (index + (instants - p0_rises[index]) / period)
+
+
+def wrapped(difference):
+    return (difference + PHASE_MODULUS / 2) % PHASE_MODULUS - PHASE_MODULUS / 2
+
+
+class Reads:
+    """The words captured at each sample, decoded in order as the logic does."""
+
+    def __init__(self, time, waves, half):
+        self.time, self.waves, self.half = time, waves, half
+        self.samples = edges(time, waves['ref'], half, 'rising')
+        falls = edges(time, waves['ref'], half, 'falling')
+        if not len(self.samples) or not len(falls) or falls[-1] < self.samples[-1]:
+            raise BenchError('the last sample was not captured: the run is truncated')
+        # the logic captures the word at the next falling reference edge
+        self.captures = falls[np.searchsorted(falls, self.samples)]
+
+    def bit(self, name, at):
+        return int(np.interp(at, self.time, self.waves[name]) > self.half)
+
+    def word(self, at):
+        phases = sum(self.bit(f'ph{i}', at) << i for i in range(7))
+        count_a = sum(self.bit(f'cnta{i}', at) << i for i in range(7))
+        count_b = sum(self.bit(f'cntb{i}', at) << i for i in range(7))
+        return phases, count_a, count_b
+
+    def decode(self, phase):
+        """Increments, states and bad reads against the ring's phase at each sample.
+
+        A read is bad when its word is not a thermometer code, when it can't be decoded once
+        the bank offset is known, or when its increment is off the ring's own by more than
+        TOLERANCE states.
+        """
+        decoder = Decoder()
+        self.increments, self.states, self.phases, self.bad = [], [], [], set()
+        self.learned_at = None
+        for k, at in enumerate(self.captures):
+            phases, count_a, count_b = self.word(at)
+            try:
+                self.states.append(ring_state(phases))
+                increment = decoder.step(phases, count_a, count_b)
+            except ValueError:
+                decoder.phase = None
+                self.states.append(None)
+                self.increments.append(None)
+                self.phases.append(None)
+                self.bad.add(k)
+                continue
+            self.increments.append(increment)
+            self.phases.append(decoder.phase)
+            if self.learned_at is None:
+                if decoder.offset_valid:
+                    self.learned_at = k
+                continue
+            if np.isnan(phase[k - 1]):
+                raise BenchError(f'the ring has no phase at sample {k - 1}')
+            if increment is None or abs(wrapped(increment - (phase[k] - phase[k - 1]))) > TOLERANCE:
+                self.bad.add(k)
+        if self.learned_at is None:
+            raise BenchError('no sample allowed the bank offset to be learned')
+        self.offset = decoder.offset
+
+
+def analyse(time, waves):
+    half = np.median(waves['ref'][waves['ref'] > 0.5 * waves['ref'].max()]) / 2
+    reads = Reads(time, waves, half)
+    total = sum(SAMPLES.values())
+    if len(reads.samples) != total:
+        raise BenchError(f'{len(reads.samples)} sample edges of {total}: the run is truncated')
+    segment = np.rint(np.interp(reads.samples, time, waves['segment'])).astype(int)
+    picks = {name: np.flatnonzero(segment == number) for number, name in enumerate(SEGMENTS)}
+    for name, count in SAMPLES.items():
+        if len(picks[name]) != count:
+            raise BenchError(f'segment {name} has {len(picks[name])} samples, not {count}')
+
+    rising, falling = ring_edges(time, waves, half, reads.samples[0] - T_REF, time[-1])
+    phase = ring_phase(rising, falling, reads.samples)
+    reads.decode(phase)
+    if reads.learned_at >= picks['slow'][0] - 1:
+        raise BenchError('the bank offset was not learned in the lead-in')
+
+    # ring periods in each mode, from the p0 rises between two reads
+    def period(first, last):
+        p0 = rising[0][(rising[0] > reads.samples[first]) & (rising[0] < reads.samples[last])]
+        if len(p0) < 2:
+            raise BenchError(f'no whole ring period between samples {first} and {last}')
+        return (p0[-1] - p0[0]) / (len(p0) - 1)
+
+    # Slow calibration over its cycles, which start once the bias has settled, and the fast one
+    # between its two reads. Those come 10 ns apart, so the fast increment is scaled to T_ref.
+    slow, setpoint, fast = picks['slow'], picks['setpoint'], picks['fast']
+    slow_period, fast_period = period(slow[0], slow[-1]), period(fast[0], fast[1])
+    slow_exact = STATES * T_REF / slow_period
+    gain_exact = STATES * T_REF / fast_period - slow_exact
+
+    def decoded(first, last):
+        values = reads.increments[first + 1:last + 1]
+        if any(value is None for value in values) or any(k in reads.bad for k in range(first, last + 1)):
+            raise BenchError(f'a bad read between samples {first} and {last}')
+        return float(np.mean(values))
+
+    slow_count = decoded(slow[0] - 1, slow[-1])
+    interval = reads.samples[fast[1]] - reads.samples[fast[0]]
+    gain = decoded(fast[0], fast[1]) * T_REF / interval - slow_count
+    if not gain > 0 or not gain_exact > 0:
+        raise BenchError(f'G_full = {gain} is not positive')
+
+    # Set-point over the windows after the first SETTLE; the increment that ends at a read holds
+    # the window opened at the read before. Both ends are read with the ring slow since the
+    # window before them, so their phases in proportion to time give the long-run mean.
+    steady = setpoint[SETTLE + 1:]
+    ends = reads.samples[[steady[0] - 1, steady[-1]]]
+    decoded(steady[0] - 1, steady[-1])
+    setpoint_exact = np.diff(period_phase(rising[0], slow_period, ends))[0] / len(steady)
+
+    # the window at the PFD's inputs, in the cycles that the set-point span holds
+    windows = steady - 1
+    div_rises = edges(time, waves['div'], half, 'rising')
+    true_ps = []
+    for k in windows:
+        following = div_rises[(div_rises > reads.samples[k]) & (div_rises < reads.samples[k] + T_REF / 2)]
+        if len(following) != 1:
+            raise BenchError(f'set-point cycle {k} has {len(following)} divider edges')
+        true_ps.append((following[0] - reads.samples[k]) * 1e12)
+    true_ps = float(np.mean(true_ps))
+    reported_ps = (setpoint_exact - slow_exact) / gain_exact * T_REF * 1e12
+
+    # fast-mode state widths between the two fast reads
+    try:
+        linearity = ring_linearity(*ring_edges(time, waves, half, *reads.samples[fast]))
+    except WaveformError as error:
+        raise BenchError(f'fast-mode ring edges: {error}') from None
 
     return {
-        'b_counts': slow_count, 'g_full_counts': gain, 'lsb_ps': T_REF / gain * 1e12,
         'static_phase_error_ps': true_ps - reported_ps, 'setpoint_window_ps': true_ps,
-        'dnl_lsb': linearity.dnl, 'bad_reads': len(set(bad)), 'lead_in_samples': learned_at + 1,
-        'fast_stage_ps': linearity.lsb * 1e12, 'slow_stage_ps': slow_state * 1e12,
-        'slow_fast_ratio': slow_state / linearity.lsb, 'power_mw': power * 1e3,
-        'walk_states_slow': len(walk_states['walk_slow']), 'walk_states_fast': len(walk_states['walk_fast']),
-        'sign_setpoint_ones': set_signs,
-        'sign_lead_1ns': lead_signs[len(lead_signs) // 2 - 1], 'sign_lead_100ps': lead_signs[-1],
+        'b_counts': slow_count, 'g_full_counts': gain, 'lsb_ps': T_REF / gain * 1e12,
+        'dnl_lsb': linearity.dnl, 'fast_state_ps': fast_period / STATES * 1e12,
+        'slow_state_ps': slow_period / STATES * 1e12,
+        'bad_reads': len(reads.bad), 'lead_sign': reads.bit('sgn', reads.captures[picks['lead'][-1]]),
     }
 
 
-def main():
-    time, waves = load(os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'tdc_words.txt'))
-    figures = analyse(time, waves)
+def show(figures):
     for name, value in figures.items():
         print(f'{name} = {value:.4g}' if isinstance(value, float) else f'{name} = {value}')
+
+
+def main():
+    try:
+        time, waves = load(os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'tdc_words.txt'), COLUMNS)
+        figures = analyse(time, waves)
+    except BenchError as error:
+        print(f'tdc_post: {error}', file=sys.stderr)
+        sys.exit(1)
+    show(figures)
 
 
 if __name__ == '__main__':
