@@ -46,6 +46,9 @@ TRAN_OPTIONS = ".option method=trap klu trtol=1"
 # Device bypass saves about a third of the CPU of the runs without the transistor DCO and moved
 # no TDC read in the calibration run at tt, but it slowed the 800 MHz DCO by about 9%.
 FRONT_END_OPTIONS = TRAN_OPTIONS + " bypass=1"
+# Where gmin and source stepping both fail (the whole loop at ff), ngspice falls back to a
+# transient operating point that by default runs 10 us of the oscillating loop. 2 ns is enough.
+OPERATING_POINT = "optran 1 1 1 100p 2n 0"
 
 HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
 
@@ -353,6 +356,7 @@ def calibrate_tdc(run):
         FRONT_END_OPTIONS,
         ".control",
         "set num_threads=1",
+        OPERATING_POINT,
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
         "meas tran t_in when v(ref_in)={vdd/2} rise=1",
         "meas tran t_out when v(ref)={vdd/2} rise=1",
@@ -541,6 +545,7 @@ def settling_run(run, dco, tdc, gains):
         FRONT_END_OPTIONS,
         ".control",
         "set num_threads=1",
+        OPERATING_POINT,
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
     lines += edge_measures("tr", "v(ref)", SETTLE_CYCLES)
@@ -594,6 +599,7 @@ def ten_cycle_deck(run, title, vvp, ref_start, stop, measures):
         TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
+        OPERATING_POINT,
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
     ]
     return lines + measures + [".endc"]
@@ -613,12 +619,13 @@ def ten_cycle_run(run, dco, tdc, gains):
         folder.mkdir(parents=True, exist_ok=True)
 
     vvp = compile_logic(folders["ten_align"], "loop_logic_probe", logic_parameters(dco, tdc, gains))
-    align_stop = (ALIGN_EDGES + 0.3) * T_REF
+    # the DCO starts later at ss, so the run leaves a period to spare
+    align_stop = (ALIGN_EDGES + 1.3) * T_REF
     lines = ten_cycle_deck(run, "Ten-cycle run, divider edges before the reference starts", vvp,
                            ref_start=10, stop=align_stop,
                            measures=edge_measures("td", "v(div_a)", ALIGN_EDGES))
     _, values = ngspice(run, "ten_align", lines)
-    divs = edge_times(values, "td")
+    divs = edge_times(values, "td")[:ALIGN_EDGES]
     if len(divs) < ALIGN_EDGES:
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
     period = (divs[-1] - divs[-3]) / 2

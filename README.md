@@ -93,7 +93,8 @@ with low R and C) and every row of the specification.
 | Bench | What it runs |
 |---|---|
 | dco | the DCO with a kit-inverter load equal to mmd and div2, every band at fine 0 and 1023, at -40 and 125 C |
-| tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point, a divider-first window, and sample instants walked across slow and fast ring periods |
+| tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point and a divider-first window, at every corner and in 10 mismatch samples at tt |
+| tdc_walk | the same front end with the sample instant walked across all 14 ring states in slow and in divider-lead mode, each walk with a carry through bits 0 to 6 |
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
 | refrx, bias, pfd, mmd | one block each, for the project's own rows |
 | loop | the block fits at the corner, the settling run and the ten-cycle run (below) |
@@ -103,21 +104,31 @@ with low R and C) and every row of the specification.
 A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
 to the transistor DCO at that corner (the band that puts 800 MHz nearest mid fine, f at five fine codes,
-scaled by one point measured with the real mmd and div2 as load) and measures B and G_full with the
-transistor front end in a short calibration run.
+scaled by one point measured with the real mmd and div2 as load), measures B and G_full with the
+transistor front end in a calibration run (twelve slow cycles, then four fast), and sets the PI gains from
+the plant gain g_p = G_full K / f that these give, for kp g_p = 0.12 and ki g_p = 0.0012.
 
 - The settling run has refrx, bias, pfd, tdc_core and tdc_count as transistors, the RTL in ngspice's
-  d_cosim through Icarus, and the fitted DCO and divider in Verilog. The logic runs ten reference cycles
-  before the divider's first edge, so that it has learned the TDC's bank offset, and then the divider
-  starts about 1 ns after the set-point and runs 64 cycles. It passes when the mean phase error over 16 cycles
-  settles within 20 ps of its final value and holds there for at least 12 more cycles.
+  d_cosim through Icarus, and the fitted DCO and divider in Verilog. The divider's first edge comes 1 ns
+  after the set-point, and the run lasts 200 reference cycles. It passes when the mean phase error over 16
+  cycles settles within 20 ps of its final value at least 32 cycles before the end, and that final value
+  lies within 50 ps of the set-point, so a loop that never acts fails.
 - The ten-cycle run has every analog block as transistors, the ADC clock tree as load and the RTL in
-  d_cosim. It places the divider 200 ps late at the third reference edge, runs sixteen cycles in all, and
-  passes when every decoded increment is within 3 counts of B + G_full dt / T_ref for the window it holds
-  (the right count) and fine rises and the error shrinks (a correction of the right sign).
+  d_cosim. A first run with the reference held low finds the divider's steady period and edges, because
+  the DCO's bias takes about four reference periods to settle from the operating point, and the preset
+  fine is corrected to 800 MHz. The reference is then placed with the divider 200 ps late, and after three
+  warm cycles ten cycles are judged. The count is right when every word is readable, the RTL's own reads
+  (logged from the logic) equal the bench's decode within 3 counts, and each increment lies within 3
+  counts of B + G_full dt / T_ref for its window. The correction has the right sign when the divider's
+  drift a cycle follows the drift that the fine codes should give (a fitted slope of at least one half)
+  and, over the run, pushes the divider toward the set-point. The DCO runs about 0.2% slower once the
+  reference and the TDC run than with the reference held low, so the divider drifts from the first cycle
+  and the error alone does not show the correction.
 
 `locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
-from the ten-cycle run. The two runs go to two ngspice processes at once, one core each.
+from the ten-cycle run. The two runs go to two ngspice processes at once, one core each, and the first
+failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses
+`trtol=1`, and the runs without the transistor DCO also use device bypass (doc/failures.md says why).
 
 What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
 analog configuration, the planted faults, the start-up sequencer and calibrations, and the crossings
