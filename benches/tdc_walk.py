@@ -37,7 +37,7 @@ SLOW_FIRST, SLOW_LAST = 50.0, 140.0
 CLEAR, RELEASE, OPEN, CLOSE = 143.0, 146.0, 149.0, 163.0
 CYCLE, WINDOW, PROBES = 4.0, 1.0, 4
 SHORTEST, LONGEST = 0.45, 1.9
-GAP = 4.0
+GAP = 3.5
 
 # Fast reads step on by 0.8 of a state, so that an error of a few tenths of a state in the ring
 # model can repeat a state but never skip one, and 19 of them cover 15 states.
