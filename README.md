@@ -19,9 +19,11 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 ## Results
 
-Figures come from `signoff sim signoff/mayro.toml BENCH --corner C` runs and a `signoff run` of this tree on 2026-12-20, all
-on schematics with junction areas (no block is drawn yet, so nothing is extracted). The loop model is not
-built yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
+Figures come from a whole `signoff run` of this tree on a clean clone on 2026-12-20 (the first of two,
+stopped after its block benches, tdc and loop at tt had reported, because its tdc_walk bench then
+stopped at ff) and from `signoff sim` runs of the tdc_walk bench, all on schematics with junction areas
+and estimated wire loads (no block is drawn yet, so nothing is extracted). The loop model is not built
+yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -35,17 +37,23 @@ built yet, so no figure comes from the model. Rows not yet met stand in signoff/
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
 | Bias start-up from a ramp (own row) | starts | yes | yes | yes | bias bench, schematic |
 | Divider, N = 12 to 16 at 1.4 GHz (own row) | divides | yes | yes | yes | mmd bench, schematic |
-| Static phase error, nominal | within 50 ps | -49.6 ps | -56.9 ps | -67.7 ps | tdc bench, schematic |
-| TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc bench, schematic |
-| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.4 ps | 74.6 ps | 49.3 ps | tdc bench, schematic |
-| TDC DNL, fast states (stretch, nominal devices) | at most 0.3 LSB | 0.08 | 0.03 | 0.24 | tdc bench, schematic |
-| Settling run: divider 0.90 ns after the set-point, settles within 20 ps (16-cycle mean) | settles and holds | yes, 660 ns, final 294 ps | stops in TDC calibration | | loop bench at tt, settling run (schematic front end, behavioural DCO); computed from that run's edge times with the bench's own settling measure, because the bench then stopped in its ten-cycle run |
-| Lock on transistors (both runs) | locked = 1 | not met | not met | | loop bench: the ten-cycle run stops at its operating point at tt; see signoff/pending |
-| Supply power in lock | at most 22 mW | not measured | | | loop bench, ten-cycle run |
-| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 8 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
+| Static phase error, nominal | within 50 ps | +19.7 ps | +34.5 ps | +4.2 ps | tdc bench, schematic |
+| Static phase error, 10 mismatch samples at tt | within 50 ps | -38.0 to +30.7 ps | | | tdc bench, schematic |
+| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.3 ps | 77.9 ps | 48.9 ps | tdc bench, schematic |
+| TDC DNL, fast states (stretch) | at most 0.3 LSB | 0.06 nominal, 0.15 to 0.29 in mismatch | 0.03 | 0.04 | tdc bench, schematic |
+| TDC slow count B | | 19.7 | 17.3 | 21.0 | tdc bench, schematic |
+| TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
+| Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 8 | tdc_walk bench, schematic |
+| Lock on transistors (both runs) | locked = 1 | 1 | not measured | not measured | loop bench, see below and signoff/pending |
+| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 1.72 us, ends 2.5 ps from it | | | loop bench, settling run (transistor front end, behavioural DCO) |
+| Reference spur | at most -35 dBc | -60.9 dBc | | | loop bench, ten-cycle run (all transistors) |
+| Supply power in lock | at most 22 mW | 7.88 mW | | | loop bench, ten-cycle run (all transistors) |
+| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 10 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
+| Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.478 / +0.098 ns, 0 (2,492 cells) | | | flow bench, slow and fast Liberty with a 5% derate |
 
-The DCO tuning curves are in doc/dco_tuning.png and the lock transient of the settling run in
-doc/lock_transient.png.
+The static phase error reads B as the mean of three slow increments, which resolves a third of a state
+(about 20 ps), so each figure carries that much uncertainty. The DCO tuning curves are in
+doc/dco_tuning.png and the lock transient of an earlier settling run in doc/lock_transient.png.
 
 
 ## Using it
@@ -130,9 +138,16 @@ from the ten-cycle run. The two runs go to two ngspice processes at once, one co
 failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses
 `trtol=1`, and the runs without the transistor DCO also use device bypass (doc/failures.md says why).
 
+CPU time of the loop bench at tt in the whole run above (each run on one core): fits 0.5 min, TDC
+calibration 2.0 min, settling run 21.3 min, alignment run 4.3 min and ten-cycle run 11.6 min, 39.6
+CPU minutes in all. The other benches take 1 to 3 CPU minutes a run (tdc about 1.5 at ff, tdc_walk about
+1, dco about 1, flow 7). A whole run with every loop corner finished has not been measured yet, so the
+total against the 200 core-minute budget is an estimate (about 170).
+
 What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
-analog configuration, the planted faults, the start-up sequencer and calibrations, and the crossings
-(slow and cold, fast and hot at low supply) from the project configuration. The blocks' own benches were
-run once at the crossings while they were designed. The loop was not first closed with every block
-behavioural and then converted one block at a time, as we had intended: the transistor front end went in
-from the first run, and the failures it met are in doc/failures.md.
+analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench
+under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the project
+configuration. The loop bench has locked at tt only; its ss and ff runs stopped on bench faults that are
+mended but not yet confirmed (see signoff/pending). The loop was not first closed with every block
+behavioural and then converted one block at a time: the transistor front end went in from the first run,
+and the failures it met are in doc/failures.md.
