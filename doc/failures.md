@@ -56,6 +56,16 @@ does not meet the same problem twice.
 - **Start-up word not a thermometer code.** The first slow increment was unreadable, so the benches now
   have lead-in cycles before the calibration windows.
 
+- **The slow mode made the loop's settling run too costly to simulate** at B about 78: 200 cycles took
+  about 25 CPU minutes. The slow mirrors now run at 0.65 of the bias diode (B about 20 at tt), and the
+  counter's bits 1 to 6 became static C2MOS toggle flops with clocked keepers, so they hold through the
+  longer clock-low halves at 125 C. The larger circuit ate most of the saving, and device bypass in the
+  front-end runs brought the settling run to about 21 CPU minutes at tt.
+- **The walk's slow reads reached only 13 of the 14 states at ff** with reads at least 4 ns apart, and the
+  bench stopped. Reads 3.5 ns apart reach all 14 at tt, ss and ff.
+- **The divider-lead walk reads only 8 of the 14 states at ff**, against 14 at tt and ss. It is open in
+  signoff/pending.
+
 ## Reference receiver, bias and PFD
 
 - **PFD windows under 100 ps disappeared** in the first window logic (NOR, compound gate, NAND), with an
