@@ -155,8 +155,9 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        ring periods and lose their state, so B reads 304 instead of 80.
      - serious
      - Static flops for counter bits 1 to 6 of both banks.
-     - The ``tdc`` and ``tdc_walk`` benches at ss (125 C) in CI, and the
-       ``tdc`` bench run once at ff, 1.71 V and 125 C outside CI.
+     - The ``tdc`` and ``tdc_walk`` benches at ss (125 C) in CI. The crossing
+       itself (ff, 1.71 V, 125 C) has not been run again, and stands in
+       ``signoff/pending`` as ``tdc_hot_low_supply``.
    * - 2
      - With the bias block feeding the DCO instead of a kit resistor, the
        least fine span is 7.5 to 10.1% against the 12% the band plan needs.
