@@ -181,7 +181,8 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - Decode tests in ``tests/test_tdc.py`` (B = 58.3, late counter bits,
        reads 14 x 2^i states high and low), the logic bench's stream case
        against the reference decode, the ``tdc_walk`` bench over all 14
-       states, and the loop bench at ss.
+       states, and the loop bench's TDC calibration at ss, which now learns
+       the offset.
    * - 5
      - The static phase error misses at every corner (-49.6 ps at tt, -56.9
        ps at ss, -67.7 ps at ff).
