@@ -19,10 +19,9 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 ## Results
 
-Figures come from a whole `signoff run` of this tree on a clean clone on 2026-12-20 (the first of two,
-stopped after its block benches, tdc and loop at tt had reported, because its tdc_walk bench then
-stopped at ff) and from `signoff sim` runs of the tdc_walk bench, all on schematics with junction areas
-and estimated wire loads (no block is drawn yet, so nothing is extracted). The loop model is not built
+Figures come from a whole `signoff run` of this tree on a clean clone on 2026-12-20 (`.ci/run`, ending
+SIGNOFF OPEN with every miss in signoff/pending), all on schematics with junction areas and estimated wire
+loads (no block is drawn yet, so nothing is extracted). The loop model is not built
 yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
@@ -44,9 +43,9 @@ yet, so no figure comes from the model. Rows not yet met stand in signoff/pendin
 | TDC slow count B | | 19.7 | 17.3 | 21.0 | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 8 | tdc_walk bench, schematic |
-| Lock on transistors (both runs) | locked = 1 | 1 | not measured | not measured | loop bench, see below and signoff/pending |
-| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 1.72 us, ends 2.5 ps from it | | | loop bench, settling run (transistor front end, behavioural DCO) |
-| Reference spur | at most -35 dBc | -60.9 dBc | | | loop bench, ten-cycle run (all transistors) |
+| Lock on transistors (both runs) | locked = 1 | 1 | 1 | not measured | loop bench, see below and signoff/pending |
+| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 1.72 us, ends 2.5 ps from it | 2.28 us, ends -12.5 ps from it | | loop bench, settling run (transistor front end, behavioural DCO) |
+| Reference spur | at most -35 dBc | -60.9 dBc | -64.2 dBc | | loop bench, ten-cycle run (all transistors) |
 | Supply power in lock | at most 22 mW | 7.88 mW | | | loop bench, ten-cycle run (all transistors) |
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 10 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.478 / +0.098 ns, 0 (2,492 cells) | | | flow bench, slow and fast Liberty with a 5% derate |
@@ -138,16 +137,14 @@ from the ten-cycle run. The two runs go to two ngspice processes at once, one co
 failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses
 `trtol=1`, and the runs without the transistor DCO also use device bypass (doc/failures.md says why).
 
-CPU time of the loop bench at tt in the whole run above (each run on one core): fits 0.5 min, TDC
-calibration 2.0 min, settling run 21.3 min, alignment run 4.3 min and ten-cycle run 11.6 min, 39.6
-CPU minutes in all. The other benches take 1 to 3 CPU minutes a run (tdc about 1.5 at ff, tdc_walk about
-1, dco about 1, flow 7). A whole run with every loop corner finished has not been measured yet, so the
-total against the 200 core-minute budget is an estimate (about 170).
+The whole run above took 36.5 minutes on 8 cores and 184 CPU minutes (10,964 s user and 75 s system,
+printed by `make test`), inside the 200 core-minute budget. The loop bench took 47.5 CPU minutes at tt
+(fits 0.5, TDC calibration 2.8, settling run 24.2, alignment run 6.5, ten-cycle run 13.5), 42.5 at ss and
+18.3 at ff, where it stopped. The flow took 7 minutes, and every other bench 1 to 3 CPU minutes a run.
 
 What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
 analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench
 under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the project
-configuration. The loop bench has locked at tt only; its ss and ff runs stopped on bench faults that are
-mended but not yet confirmed (see signoff/pending). The loop was not first closed with every block
+configuration. The loop bench locks at tt and ss, and stops at ff (see signoff/pending). The loop was not first closed with every block
 behavioural and then converted one block at a time: the transistor front end went in from the first run,
 and the failures it met are in doc/failures.md.
