@@ -23,6 +23,11 @@ N_DIV = 16
 F_TARGET_MHZ = 800.0
 SETTLE_CYCLES = 200
 TEN_CYCLES = 10
+# Cycles of the ten-cycle run before the judged ones. The operating point holds the preset codes,
+# so the DCO runs at its steady rate from the start. But after reset the logic has neither a
+# previous word nor the bank offset, and its first valid read was of the increment ending at the
+# third reference edge at tt and the fourth at ss. The bench's decode read 32 to 33 for the first
+# increment against 24 to 28 after it, so the first cycles are not judged either way.
 WARM_CYCLES = 3
 STEP_SETTLING = 1e-9
 STEP_TEN = 200e-12
@@ -32,7 +37,7 @@ HOLD_CYCLES = 32
 COUNT_TOLERANCE = 3
 # the RTL registers, and logs, the read of reference edge j at the falling edge after edge j + 1
 RTL_LAG = 1.5
-# divider edges measured before the ten-cycle run, the last two for the steady period
+# divider edges of the DCO alone before the ten-cycle run, the last two for the steady period
 ALIGN_EDGES = 5
 
 # loop gains against the plant gain g_p, in LSB of drift a cycle for each fine code
@@ -42,7 +47,11 @@ KI_TARGET = 0.0012
 # agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
 # step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
 MAX_STEP = "100p"
-TRAN_OPTIONS = ".option method=trap klu trtol=1"
+# A 1 Tohm shunt on every node (under 2 pA) gives the floating nodes of the dynamic flops a DC
+# path. Without it the operating point of the whole loop at ff failed gmin and source stepping,
+# and the transient fallback started the bias block near zero current, so the DCO ran 12% slow for
+# the first 100 ns.
+TRAN_OPTIONS = ".option method=trap klu trtol=1 rshunt=1e12"
 # Device bypass saves about a third of the CPU of the runs without the transistor DCO and moved
 # no TDC read in the calibration run at tt, but it slowed the 800 MHz DCO by about 9%.
 FRONT_END_OPTIONS = TRAN_OPTIONS + " bypass=1"
@@ -358,10 +367,13 @@ def calibrate_tdc(run):
         "set num_threads=1",
         OPERATING_POINT,
         f"tran 2p {stop:.6e} 0 {MAX_STEP}",
+        "meas tran t_src when v(refsrc)={vdd/2} rise=1",
         "meas tran t_in when v(ref_in)={vdd/2} rise=1",
         "meas tran t_out when v(ref)={vdd/2} rise=1",
         "let receiver_ps = (t_out - t_in) * 1e12",
         "echo \"receiver_ps = $&receiver_ps\"",
+        "let source_ps = (t_out - t_src) * 1e12",
+        "echo \"source_ps = $&source_ps\"",
     ]
     lines += word_measures(captures)
     lines += [".endc"]
@@ -373,11 +385,14 @@ def calibrate_tdc(run):
     fast = [d for d in increments[CAL_SLOW + 2:] if d is not None]
     if len(slow) < CAL_SLOW // 2 or len(fast) < CAL_FAST // 2:
         raise BenchError(f"TDC calibration read too few words: {len(slow)} slow, {len(fast)} fast")
-    if "receiver_ps" not in values:
+    if "receiver_ps" not in values or "source_ps" not in values:
         raise BenchError("reference receiver delay was not measured")
     count_b = sum(slow) / len(slow)
     g_full = sum(fast) / len(fast) - count_b
+    # The runs place reference edges from the source, whose mid-swing comes about 100 ps before
+    # the pad's because of the source resistance and pad capacitance.
     return {"b": count_b, "g_full": g_full, "receiver_delay": values["receiver_ps"] * 1e-12,
+            "source_delay": values["source_ps"] * 1e-12,
             "lsb": T_REF / g_full, "slow": slow, "fast": fast}
 
 
@@ -517,7 +532,7 @@ def settling_run(run, dco, tdc, gains):
     vdd = run["vdd"]
     ref_start = 5e-9
     stop = ref_start + (SETTLE_CYCLES + 0.5) * T_REF
-    ref_edge = ref_start + 0.5e-9 + tdc["receiver_delay"]
+    ref_edge = ref_start + 0.5e-9 + tdc["source_delay"]
     # the bridge and kit buffer add about 90 ps to the divider path
     first_edge = ref_edge + SET_POINT + STEP_SETTLING - 90e-12
     folder = run["dir"] / "settling"
@@ -542,6 +557,8 @@ def settling_run(run, dco, tdc, gains):
         kit_buffer("cal_fast_b", "cal_fast_a"),
         kit_buffer("cal_slow_b", "cal_slow_a"),
         "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+        # the bridges give half supply at the operating point; the logic's outputs start low
+        ".ic v(div_a)=0 v(cal_fast_a)=0 v(cal_slow_a)=0",
         FRONT_END_OPTIONS,
         ".control",
         "set num_threads=1",
@@ -568,21 +585,16 @@ CODES = ([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reverse
          + [f"n{i}" for i in reversed(range(5))])
 
 
-def ten_cycle_deck(run, title, vvp, ref_start, stop, measures):
-    lines = deck_head(run, title)
-    lines += front_end(run, ref_start)
-    lines += bridges(run, ["clk_ref_a", "clk_div_a"] + WORD)
+def code_levels(run, band, fine):
+    """The voltage of each code bit that the logic drives, for the preset band and fine."""
+    levels = dict(bits("band", 5, band) + bits("fine", 10, fine) + bits("n", 5, N_DIV))
+    return [(name, run["vdd"] * levels[name]) for name in CODES]
+
+
+def dco_side(vdd):
+    """The DCO and what it drives, as the ten-cycle run holds them; the codes arrive on <name>_b."""
+    lines = [kit_buffer(f"{name}_b", name, "sky130_fd_sc_hd__buf_1") for name in CODES]
     lines += [
-        "alogic [clk_ref_a_d clk_div_a_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
-        + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] logic_model",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
-        "abridge_out [" + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] ["
-        + " ".join(f"{name}_b" for name in CODES) + " cal_fast_b cal_slow_b] bridge_out",
-    ]
-    lines += [kit_buffer(f"{name}_b", name, "sky130_fd_sc_hd__buf_1") for name in CODES]
-    lines += [
-        kit_buffer("cal_fast_b", "cal_fast_a"),
-        kit_buffer("cal_slow_b", "cal_slow_a"),
         "xdco " + " ".join(CODES[:15]) + " ibias_dco dco_out vdd vss dco",
         "xmmd dco_out " + " ".join(CODES[15:]) + " div_a vdd vss mmd",
         kit_buffer("div_a", "clk_div_a"),
@@ -596,6 +608,41 @@ def ten_cycle_deck(run, title, vvp, ref_start, stop, measures):
         "ctree_out tree_out vss 50f",
         # kick the DCO ring off its balance point
         ".ic v(xdco.ring1)=0",
+    ]
+    # The divider's flops have more than one state at the operating point, and which one the
+    # solver finds depends on the rest of the deck: the first ten-cycle run's divider started
+    # half a division away from the alignment run's. Each flop starts with its q low.
+    flops = ["t1", "e1", "t2", "e2", "t3", "e3", "t4", "e4", "r1", "r2", "r3"]
+    outputs = {"t": ("t{}", "tb{}"), "e": ("e{}", "eb{}"), "r": ("r{}", "rb{}")}
+    levels = []
+    for flop in flops:
+        qn, q = (name.format(flop[1]) for name in outputs[flop[0]])
+        levels += [f"v(xmmd.{qn})={vdd:g}", f"v(xmmd.{q})=0"]
+    lines += [".ic " + " ".join(levels)]
+    return lines
+
+
+def ten_cycle_deck(run, title, vvp, ref_start, stop, measures, band, fine):
+    lines = deck_head(run, title)
+    lines += front_end(run, ref_start)
+    lines += bridges(run, ["clk_ref_a", "clk_div_a"] + WORD)
+    lines += [
+        "alogic [clk_ref_a_d clk_div_a_d " + " ".join(f"{name}_d" for name in WORD) + "] ["
+        + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] logic_model",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
+        "abridge_out [" + " ".join(f"{name}_d" for name in CODES) + " cal_fast_d cal_slow_d] ["
+        + " ".join(f"{name}_b" for name in CODES) + " cal_fast_b cal_slow_b] bridge_out",
+        kit_buffer("cal_fast_b", "cal_fast_a"),
+        kit_buffer("cal_slow_b", "cal_slow_a"),
+    ]
+    lines += dco_side(run["vdd"])
+    # The bridges give half supply at the operating point, and an operating point with every
+    # code at half supply starts the DCO's fine DAC bias away from its steady value (about
+    # 100 ns to settle at tt). The logic holds the preset codes from time zero, so the operating
+    # point is found with them on the code buffers' outputs.
+    lines += [".ic " + " ".join(f"v({name})={level:g}" for name, level in code_levels(run, band, fine))]
+    lines += [".ic v(cal_fast_a)=0 v(cal_slow_a)=0"]
+    lines += [
         TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
@@ -605,29 +652,42 @@ def ten_cycle_deck(run, title, vvp, ref_start, stop, measures):
     return lines + measures + [".endc"]
 
 
+def dco_align(run, dco, fine):
+    """Divider edges of the transistor DCO and its loads alone, at the preset codes.
+
+    The fit loads the DCO with inverters and measures it 10 to 20 cycles after it starts, so it
+    misses the DCO under the ten-cycle run's load by up to 1.4%. This run holds the same DCO,
+    dividers, output path and code buffers as the ten-cycle run, with the same time-step
+    control, and leaves out the front end, whose only tie to the DCO is the bias block's mirror
+    gate. It costs about a fifth of a cycle of the whole deck.
+    """
+    lines = deck_head(run, "DCO and its loads at the preset codes, as the ten-cycle run holds them")
+    lines += [
+        "xbias ibias_dco ibias_tdc vdd vss bias",
+        "xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
+    ]
+    lines += [f"v{name} {name}_b 0 {level:g}" for name, level in code_levels(run, dco["band"], fine)]
+    lines += dco_side(run["vdd"])
+    stop = (ALIGN_EDGES + 1.3) * T_REF
+    lines += [TRAN_OPTIONS, ".control", "set num_threads=1", OPERATING_POINT,
+              f"tran 2p {stop:.6e} 0 {MAX_STEP}"]
+    lines += edge_measures("td", "v(div_a)", ALIGN_EDGES)
+    lines += [".endc"]
+    _, values = ngspice(run, "dco_align", lines)
+    divs = edge_times(values, "td")[:ALIGN_EDGES]
+    if len(divs) < ALIGN_EDGES:
+        raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {stop * 1e9:.0f} ns")
+    return divs
+
+
 def ten_cycle_run(run, dco, tdc, gains):
     """Every analog block on transistors, started in lock with the divider 200 ps late.
 
-    The DCO's bias takes about four reference periods to settle from the operating point, and the
-    fit misses the loaded DCO by up to 1.4%, so a first run with the reference held low measures
-    the divider's steady period and edges. The preset fine is then corrected to 800 MHz, the
-    divider edges are moved by the period change, and the reference is placed against them.
+    The DCO and its loads alone first give the divider's steady period at the fitted fine. The
+    preset fine is corrected to 800 MHz, the divider edges are moved by the period change, and
+    the reference is placed against the second of them.
     """
-    vdd = run["vdd"]
-    folders = {name: run["dir"] / name for name in ("ten_align", "ten_cycle")}
-    for folder in folders.values():
-        folder.mkdir(parents=True, exist_ok=True)
-
-    vvp = compile_logic(folders["ten_align"], "loop_logic_probe", logic_parameters(dco, tdc, gains))
-    # the DCO starts later at ss, so the run leaves a period to spare
-    align_stop = (ALIGN_EDGES + 1.3) * T_REF
-    lines = ten_cycle_deck(run, "Ten-cycle run, divider edges before the reference starts", vvp,
-                           ref_start=10, stop=align_stop,
-                           measures=edge_measures("td", "v(div_a)", ALIGN_EDGES))
-    _, values = ngspice(run, "ten_align", lines)
-    divs = edge_times(values, "td")[:ALIGN_EDGES]
-    if len(divs) < ALIGN_EDGES:
-        raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {align_stop * 1e9:.0f} ns")
+    divs = dco_align(run, dco, dco["fine"])
     period = (divs[-1] - divs[-3]) / 2
     f_loaded = N_DIV / period / 1e6
     if abs(f_loaded / F_TARGET_MHZ - 1) > 0.02:
@@ -642,7 +702,7 @@ def ten_cycle_run(run, dco, tdc, gains):
     # reference edges that lead divider edge 2, and every one after it, by the set-point plus 200 ps
     anchor = divs[1] + 2 * (new_period - period)
     first_ref = anchor - SET_POINT - STEP_TEN
-    ref_start = first_ref - 0.5e-9 - tdc["receiver_delay"]
+    ref_start = first_ref - 0.5e-9 - tdc["source_delay"]
     # one more edge and its falling edge bring the RTL's read of the last word into its log
     edges = WARM_CYCLES + TEN_CYCLES + 2
     stop = first_ref + (WARM_CYCLES + TEN_CYCLES + RTL_LAG + 0.2) * T_REF
@@ -654,22 +714,23 @@ def ten_cycle_run(run, dco, tdc, gains):
     measures += word_measures(captures)
     measures += [
         f"meas tran supply_current avg i(vdd) from={measure_from:.6e} to={stop:.6e}",
-        "let power_mw = -supply_current * {vdd} * 1e3".replace("{vdd}", str(vdd)),
+        "let power_mw = -supply_current * {vdd} * 1e3".replace("{vdd}", str(run["vdd"])),
         "echo \"power_mw = $&power_mw\"",
     ]
-    vvp = compile_logic(folders["ten_cycle"], "loop_logic_probe",
-                        dict(logic_parameters(dco, tdc, gains), FINE=fine))
+    folder = run["dir"] / "ten_cycle"
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = compile_logic(folder, "loop_logic_probe", dict(logic_parameters(dco, tdc, gains), FINE=fine))
     lines = ten_cycle_deck(run, "Ten-cycle run, every analog block on transistors", vvp,
-                           ref_start=ref_start, stop=stop, measures=measures)
+                           ref_start=ref_start, stop=stop, measures=measures, band=dco["band"], fine=fine)
     _, values = ngspice(run, "ten_cycle", lines)
     if "power_mw" not in values:
         raise BenchError("supply power of the ten-cycle run was not measured")
     errors = phase_errors(values)
-    words = words_from(values, edges, vdd)
-    codes = read_log(folders["ten_cycle"] / "codes.log", 3)
-    reads = read_log(folders["ten_cycle"] / "reads.log", 4)
+    words = words_from(values, edges, run["vdd"])
+    codes = read_log(folder / "codes.log", 3)
+    reads = read_log(folder / "reads.log", 4)
     return {"reads": reads, "period": period, "f_loaded": f_loaded, "fine": fine, "slope_mhz": gains["slope_mhz"],
-            "errors": errors, "words": words,
+            "errors": errors, "words": words, "predicted_div": anchor,
             "increments": decode(words), "codes": codes, "power_mw": values["power_mw"],
             "adc_edges": edge_times(values, "ta"), "captures": captures, "first_ref": first_ref}
 
@@ -729,6 +790,9 @@ def judge_ten_cycles(ten, tdc):
     if len(stepped) < TEN_CYCLES:
         raise BenchError(f"the ten-cycle run paired only {len(stepped)} edges after the step")
     first_error = stepped[0][1] - SET_POINT
+    # the divider edge that the alignment run predicted, against the one measured
+    start = min(ten["errors"], key=lambda pair: abs(pair[0] - ten["first_ref"]))
+    div_offset = start[0] + start[1] - ten.get("predicted_div", start[0] + start[1])
     last_error = stepped[-1][1] - SET_POINT
 
     # The DCO under the front end's load runs some tenths of a percent off the frequency
@@ -752,6 +816,7 @@ def judge_ten_cycles(ten, tdc):
     return {"right_count": right_count, "checked": checked, "unreadable": unreadable,
             "disagree": disagree, "worst_count_error": worst, "right_sign": right_sign,
             "first_error": first_error, "last_error": last_error, "response": response,
+            "div_offset": div_offset,
             "fine_max": max(fines) if fines else -1, "fine_min": min(fines) if fines else -1}
 
 
@@ -808,7 +873,7 @@ def main():
     print("block fits at this corner (schematic):")
     print(f"  preset band {dco['band']}, fine {dco['fine']}, fit points {dco['points']}")
     print(f"  TDC B {tdc['b']:.2f}, G_full {tdc['g_full']:.2f}, LSB {tdc['lsb'] * 1e12:.1f} ps, "
-          f"receiver delay {tdc['receiver_delay'] * 1e12:.1f} ps")
+          f"receiver delay {tdc['receiver_delay'] * 1e12:.1f} ps ({tdc['source_delay'] * 1e12:.1f} ps from the source)")
     print(f"  plant gain {gains['plant']:.4f} LSB a code ({gains['slope_mhz'] * 1e3:.1f} kHz a code), "
           f"kp {gains['kp_value']:.4g} (kp g_p {gains['kp_value'] * gains['plant']:.3f}), "
           f"ki {gains['ki_value']:.4g} (ki g_p {gains['ki_value'] * gains['plant']:.5f})")
@@ -816,7 +881,8 @@ def main():
     print(f"  initial error {settling['initial'] * 1e12:.1f} ps from the set-point, "
           f"final {(settling['final'] - SET_POINT) * 1e12:.1f} ps from it, settled and held {settled}")
     print(f"ten-cycle run (every analog block on transistors, {WARM_CYCLES} warm cycles):")
-    print(f"  loaded DCO at the fitted fine {dco['fine']}: {ten['f_loaded']:.2f} MHz, preset fine {ten['fine']}")
+    print(f"  loaded DCO at the fitted fine {dco['fine']}: {ten['f_loaded']:.2f} MHz, preset fine {ten['fine']}, "
+          f"first divider edge {verdict['div_offset'] * 1e12:.1f} ps from the alignment run's prediction")
     print(f"  first error {verdict['first_error'] * 1e12:.1f} ps, last {verdict['last_error'] * 1e12:.1f} ps, "
           f"drift against the fine codes' drift {verdict['response']}, "
           f"increments checked {verdict['checked']}, unreadable {verdict['unreadable']}, "

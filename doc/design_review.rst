@@ -221,8 +221,10 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The ten-cycle run's ``.ic`` sat inside ``.control`` and was ignored,
        and its reset source left the logic unknown at the operating point.
      - serious
-     - The ``.ic`` is above ``.control``, and the Verilog bench top asserts
-       reset at time zero.
+     - The ``.ic`` is above ``.control``, the Verilog bench top asserts
+       reset at time zero, and the operating point holds the preset codes
+       on the code buffers' outputs, because the bridges give half supply
+       there.
      - Row ``lock_typical`` (loop bench at tt).
    * - 10
      - Wire loads were nearly absent, and an extracted ring runs at 0.45 to

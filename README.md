@@ -121,21 +121,23 @@ the plant gain g_p = G_full K / f that these give, for kp g_p = 0.12 and ki g_p 
   cycles settles within 20 ps of its final value at least 32 cycles before the end, and that final value
   lies within 50 ps of the set-point, so a loop that never acts fails.
 - The ten-cycle run has every analog block as transistors, the ADC clock tree as load and the RTL in
-  d_cosim. A first run with the reference held low finds the divider's steady period and edges, because
-  the DCO's bias takes about four reference periods to settle from the operating point, and the preset
-  fine is corrected to 800 MHz. The reference is then placed with the divider 200 ps late, and after three
-  warm cycles ten cycles are judged. The count is right when every word is readable, the RTL's own reads
-  (logged from the logic) equal the bench's decode within 3 counts, and each increment lies within 3
-  counts of B + G_full dt / T_ref for its window. The correction has the right sign when the divider's
-  drift a cycle follows the drift that the fine codes should give (a fitted slope of at least one half)
-  and, over the run, pushes the divider toward the set-point. The DCO runs about 0.2% slower once the
-  reference and the TDC run than with the reference held low, so the divider drifts from the first cycle
-  and the error alone does not show the correction.
+  d_cosim. A run of the transistor DCO with its dividers, output path and code buffers alone first
+  finds the divider's steady period and edges at the fitted fine, and the preset fine is corrected to
+  800 MHz. The operating point holds the preset codes, so the DCO runs at its steady rate from the
+  start. The reference is then placed with the divider 200 ps late, and after three cycles (after reset
+  the logic has no previous word and no bank offset, and its first valid read came at the third or
+  fourth reference edge) ten cycles are judged. The count is right when every word
+  is readable, the RTL's own reads (logged from the logic) equal the bench's decode within 3 counts, and
+  each increment lies within 3 counts of B + G_full dt / T_ref for its window. The correction has the
+  right sign when the divider's drift a cycle follows the drift that the fine codes should give (a
+  fitted slope of at least one half) and, over the run, pushes the divider toward the set-point.
 
 `locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
 from the ten-cycle run. The two runs go to two ngspice processes at once, one core each, and the first
 failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses
-`trtol=1`, and the runs without the transistor DCO also use device bypass (doc/failures.md says why).
+`trtol=1` and a 1 Tohm shunt on every node, and the runs without the transistor DCO also use device
+bypass (doc/failures.md says why). What each part of the bench costs, and the time-step options that
+were tried and not taken, are in doc/attempts/loop_bench_time.md.
 
 The whole run above took 36.5 minutes on 8 cores and 184 CPU minutes (10,964 s user and 75 s system,
 printed by `make test`), inside the 200 core-minute budget. The loop bench took 47.5 CPU minutes at tt

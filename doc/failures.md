@@ -151,6 +151,23 @@ does not meet the same problem twice.
   the preset fine, and judges the correction from how the drift follows the fine codes rather than from the
   error alone.
 
+- **The ten-cycle run's DCO started 1.4% fast and drifted for about 100 ns.** The bridges from the
+  logic give half supply at the operating point, so the DCO's operating point had every code bit at half
+  supply, and the fine DAC's reference diode (0.42 um wide, a few uA) took about 100 ns to come back once
+  the codes reached their levels. Three warm cycles and a whole-deck alignment run were spent on it. The
+  operating point now holds each code buffer's output at its preset level.
+- **The loop's operating point failed at ff.** Gmin and source stepping both failed on the whole loop
+  (each half alone converged), and the transient fallback started the bias block near zero current, so
+  the DCO ran 12% slow for the first 100 ns and the alignment run ended early. A 1 Tohm shunt on every
+  node (`rshunt`, under 2 pA) gives the dynamic flops' floating nodes a DC path, and the operating
+  point now converges by gmin stepping.
+- **The divider started half a division apart in two decks.** The divider's flops have more than one
+  state at the operating point, and the solver found a different one in the alignment run than in the
+  ten-cycle run, so the reference was placed 10 ns off. Each flop now starts with its q low in both.
+- **The reference was placed 100 ps late.** The runs placed the reference edge from the receiver's delay
+  measured at the pad, but the 50 ohm source into the 2 pF pad adds about 100 ps before it. The
+  calibration run now measures the delay from the source as well, and both runs place edges with it.
+
 ## Benches
 
 - **A failed `meas` kept its old value** and would have printed a stale figure. Every measure is set to a
