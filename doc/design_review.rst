@@ -187,9 +187,14 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The static phase error misses at every corner (-49.6 ps at tt, -56.9
        ps at ss, -67.7 ps at ff).
      - serious
-     - Third attempt not made yet.
-     - Rows ``static_phase_error`` and ``static_phase_error_corners``, both
-       in ``signoff/pending``.
+     - Third attempt, the TDC's second cut (a slow mode near B = 20,
+       regenerating phase buffers, static upper counter bits, wire loads).
+       The review's fix, fast and fastb through paths of equal depth, was
+       not made as such. doc/attempts/static_phase_error.md has the three
+       attempts.
+     - Rows ``static_phase_error`` and ``static_phase_error_corners``, met:
+       +19.7, +34.5 and +4.2 ps at tt, ss and ff, and -38.0 to +30.7 ps in
+       the 10 mismatch samples at tt.
    * - 6
      - The RTL's fixed reset gains leave 31 degrees of margin at tt and are
        unstable at ff.

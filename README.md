@@ -43,10 +43,10 @@ yet, so no figure comes from the model. Rows not yet met stand in signoff/pendin
 | TDC slow count B | | 19.7 | 17.3 | 21.0 | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 8 | tdc_walk bench, schematic |
-| Lock on transistors (both runs) | locked = 1 | 1 | 1 | not measured | loop bench, see below and signoff/pending |
-| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 1.72 us, ends 2.5 ps from it | 2.28 us, ends -12.5 ps from it | | loop bench, settling run (transistor front end, behavioural DCO) |
-| Reference spur | at most -35 dBc | -60.9 dBc | -64.2 dBc | | loop bench, ten-cycle run (all transistors) |
-| Supply power in lock | at most 22 mW | 7.88 mW | | | loop bench, ten-cycle run (all transistors) |
+| Lock on transistors (both runs) | locked = 1 | 1 | 1 | 0 (settling run, see signoff/pending) | loop bench, see below |
+| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.66 us, ends +6.2 ps from it | 1.50 us, ends -24.4 ps from it | does not hold within 20 ps, ends -33.8 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
+| Reference spur | at most -35 dBc | -67.3 dBc | -77.7 dBc | -65.2 dBc | loop bench, ten-cycle run (all transistors) |
+| Supply power in lock | at most 22 mW | 7.87 mW | 6.95 mW | 9.15 mW | loop bench, ten-cycle run (all transistors) |
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 10 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.478 / +0.098 ns, 0 (2,492 cells) | | | flow bench, slow and fast Liberty with a 5% derate |
 
@@ -139,14 +139,17 @@ failure ends both. The bench prints the CPU time of every run it makes. Every lo
 bypass (doc/failures.md says why). What each part of the bench costs, and the time-step options that
 were tried and not taken, are in doc/attempts/loop_bench_time.md.
 
-The whole run above took 36.5 minutes on 8 cores and 184 CPU minutes (10,964 s user and 75 s system,
-printed by `make test`), inside the 200 core-minute budget. The loop bench took 47.5 CPU minutes at tt
-(fits 0.5, TDC calibration 2.8, settling run 24.2, alignment run 6.5, ten-cycle run 13.5), 42.5 at ss and
-18.3 at ff, where it stopped. The flow took 7 minutes, and every other bench 1 to 3 CPU minutes a run.
+The whole run above took 33 minutes on 8 cores and 157 CPU minutes (9,358 s user and 71 s system,
+printed by `make test`), inside the 200 core-minute budget. The loop bench took 38.7 CPU minutes at tt
+(fits 0.5, TDC calibration 1.8, settling run 22.3, DCO alignment 0.8, ten-cycle run 13.4), 31.3 at ss and
+45.0 at ff, with every bench sharing the eight cores. Run alone, with two warm cycles fewer and without
+the node shunt, it took 30.4 at tt and 25.6 at ss (doc/attempts/loop_bench_time.md). The flow took 6
+minutes of wall time.
 
 What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
 analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench
 under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the project
-configuration. The loop bench locks at tt and ss, and stops at ff (see signoff/pending). The loop was not first closed with every block
-behavioural and then converted one block at a time: the transistor front end went in from the first run,
-and the failures it met are in doc/failures.md.
+configuration. The loop bench locks at tt and ss; at ff its settling run does not hold within 20 ps
+(see signoff/pending). The loop was not first closed with every block behavioural and then converted one
+block at a time: the transistor front end went in from the first run, and the failures it met are in
+doc/failures.md.

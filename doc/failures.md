@@ -164,6 +164,11 @@ does not meet the same problem twice.
 - **The divider started half a division apart in two decks.** The divider's flops have more than one
   state at the operating point, and the solver found a different one in the alignment run than in the
   ten-cycle run, so the reference was placed 10 ns off. Each flop now starts with its q low in both.
+- **At ff the settling run never holds within 20 ps.** The loop ends in a limit cycle of about 25
+  reference cycles, with fine walking between 443 and 446 and the error between -72 and +7 ps, so the
+  16-cycle mean swings from -4 to -47 ps. The TDC's LSB is 47 ps there and each fine code moves the
+  divider 5 ps a cycle (199 kHz a code, twice the plan's 100 kHz), and the simulation has no noise to
+  dither the TDC's quantiser. Not mended yet: lock_corners stays pending.
 - **The reference was placed 100 ps late.** The runs placed the reference edge from the receiver's delay
   measured at the pad, but the 50 ohm source into the 2 pF pad adds about 100 ps before it. The
   calibration run now measures the delay from the source as well, and both runs place edges with it.

@@ -4,15 +4,17 @@ The first loop issue asks for at most 23 minutes of one core for a loop bench ru
 table gives the loop 30 minutes a run (fits 5, a 200-cycle settling run 20 at about 6 s a cycle, the
 ten-cycle run 5). The whole sign-off run must stay within 200 core-minutes. All figures are CPU minutes
 that the loop bench printed for its own ngspice runs, at tt unless named, on schematics. Attempt 1 is
-the last landed sign-off run, with eight benches sharing eight cores; attempt 3 is `signoff sim` of the
-loop bench alone at tt and at ss, two runs at once, with one warm cycle (the bench now keeps three,
-because at ss the logic's first valid read came at the fourth edge, which adds about 1.4 minutes).
+the last landed sign-off run before this one, with eight benches sharing eight cores. Attempt 3 was run
+twice: by `signoff sim` of the loop bench alone at tt and at ss, two runs at once, with one warm cycle,
+and in the whole sign-off run, with three warm cycles (at ss the logic's first valid read came at the
+fourth edge) and the node shunt that the ff operating point needs.
 
 | Attempt | What changed | Fits | TDC calibration | Settling run | Ten-cycle path | Whole bench |
 |---|---|---|---|---|---|---|
 | 1 | The two runs of the first landing: a full-deck alignment run with the reference held low, then three warm and ten judged cycles | 0.5 | 2.8 | 24.2 | 20.0 (alignment 6.5, run 13.5) | 47.5 (ss 42.5) |
 | 2 | The settling run's time-step control (below) | | | no option taken | | |
-| 3 | The ten-cycle path rebuilt: codes held at the operating point, the alignment on the DCO and its loads alone (one warm cycle) | 0.5 | 1.6 (ss 1.2) | 18.2 (ss 15.3) | 10.2 (alignment 0.8, run 9.4; ss 0.7 and 8.1) | 30.4 (ss 25.6) |
+| 3 | The ten-cycle path rebuilt: codes held at the operating point, the alignment on the DCO and its loads alone, one warm cycle, run alone | 0.5 | 1.6 (ss 1.2) | 18.2 (ss 15.3) | 10.2 (alignment 0.8, run 9.4; ss 0.7 and 8.1) | 30.4 (ss 25.6) |
+| 3, in the sign-off run | As 3, with three warm cycles and a node shunt, every bench sharing eight cores | 0.5 | 1.8 (ss 1.4, ff 2.1) | 22.3 (ss 17.8, ff 26.6) | 14.2 (ss 11.6, ff 15.8) | 38.7 (ss 31.3, ff 45.0) |
 
 ## Attempt 2: the settling run's time-step control
 
@@ -70,4 +72,5 @@ a cycle), which the plan's own estimate (20 minutes at about 6 s a cycle) also p
 minutes for the whole bench. With the fits and calibration (3.3 minutes) and a ten-cycle run of at least
 13 full-deck cycles (about 9 minutes at 42 s a cycle), the bench cannot come within 23 minutes without
 looser tolerances, which attempt 2 shows to move the reference edge by more than the numerical error we
-accept. The row stays in signoff/pending with its best figure.
+accept. The row stays in signoff/pending with its best figure: 30.4 CPU minutes at tt and 25.6 at ss run
+alone, 38.7, 31.3 and 45.0 at tt, ss and ff in the whole sign-off run (157 CPU minutes for the whole run).
