@@ -139,12 +139,14 @@ failure ends both. The bench prints the CPU time of every run it makes. Every lo
 bypass (doc/failures.md says why). What each part of the bench costs, and the time-step options that
 were tried and not taken, are in doc/attempts/loop_bench_time.md.
 
-The whole run above took 33 minutes on 8 cores and 157 CPU minutes (9,358 s user and 71 s system,
-printed by `make test`), inside the 200 core-minute budget. The loop bench took 38.7 CPU minutes at tt
+The whole run above took 38.8 minutes on 8 cores and 202 CPU minutes (12,053 s user and 88 s system,
+printed by `make test`), with other simulations sharing the machine. The run before it, of the same tree
+but for the pending list and with the same figures, took 33 minutes and 157 CPU minutes with the machine
+to itself, inside the 200 core-minute budget. In that run the loop bench took 38.7 CPU minutes at tt
 (fits 0.5, TDC calibration 1.8, settling run 22.3, DCO alignment 0.8, ten-cycle run 13.4), 31.3 at ss and
-45.0 at ff, with every bench sharing the eight cores. Run alone, with two warm cycles fewer and without
-the node shunt, it took 30.4 at tt and 25.6 at ss (doc/attempts/loop_bench_time.md). The flow took 6
-minutes of wall time.
+45.0 at ff, with every bench sharing the eight cores (45.3, 39.5 and 51.2 in the last run). Run alone,
+with two warm cycles fewer and without the node shunt, it took 30.4 at tt and 25.6 at ss
+(doc/attempts/loop_bench_time.md). The flow took 6 minutes of wall time.
 
 What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
 analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench

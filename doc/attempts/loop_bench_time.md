@@ -15,6 +15,7 @@ fourth edge) and the node shunt that the ff operating point needs.
 | 2 | The settling run's time-step control (below) | | | no option taken | | |
 | 3 | The ten-cycle path rebuilt: codes held at the operating point, the alignment on the DCO and its loads alone, one warm cycle, run alone | 0.5 | 1.6 (ss 1.2) | 18.2 (ss 15.3) | 10.2 (alignment 0.8, run 9.4; ss 0.7 and 8.1) | 30.4 (ss 25.6) |
 | 3, in the sign-off run | As 3, with three warm cycles and a node shunt, every bench sharing eight cores | 0.5 | 1.8 (ss 1.4, ff 2.1) | 22.3 (ss 17.8, ff 26.6) | 14.2 (ss 11.6, ff 15.8) | 38.7 (ss 31.3, ff 45.0) |
+| 3, in a later sign-off run | The same tree, with other simulations on the machine as well | | | | | 45.3 (ss 39.5, ff 51.2) |
 
 ## Attempt 2: the settling run's time-step control
 
@@ -32,6 +33,8 @@ ideal supply, so any spread is the simulator's.
 | itl4 40 | 71.7 | 7565 (1990) | unchanged |
 | newtrunc | 78.8 | 7565 (1990) | unchanged (the same points) |
 | abstol 1e-10, vntol 1e-5 | 73.1 | 7536 (1967) | -7.4, -8.1, +0.1 ps |
+| 50 ps maximum step (run later, with other simulations on the machine) | 84.1 | 8180 (1611) | -7.0, -5.8, -5.4 ps |
+| 70 ps maximum step (the same) | 86.1 | 7772 (1824) | -7.8, -6.5, -7.6 ps |
 | 200 ps maximum step | 83.5 | 7577 (2177) | -10.4, -9.6, -1.8 ps |
 | 500 ps maximum step | 89.6 | 7660 (2269) | -10.4, -4.5, -8.6 ps |
 | Gear, order 2 | 100.3 | 11356 (3312) | -11.2, -7.9, -9.0 ps |
