@@ -1,0 +1,248 @@
+"""Time-domain loop, one reference cycle a step, with the RTL's decode and filter in integers."""
+
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy
+
+from .parameters import T_REF, ParameterError
+
+FRACTION = 14
+WIDTH = 24
+INTEGRATOR_MAX = (1 << WIDTH) - 1
+# sample k moves fine at edge k + 3
+LOGIC_DELAY = 3
+SETTLE_WINDOW = 16
+SETTLE_BAND = 20e-12
+HOLD_CYCLES = 32
+LOCK_BAND = 50e-12
+
+
+def filter_step(integrator, error, mantissa, shift):
+    """The RTL's gain term on the integrator, in 2^-14 codes, clamped to the fine range."""
+    reach = 1 << (WIDTH - shift)
+    if mantissa and (error >= reach or error < -reach):
+        return 0 if error < 0 else INTEGRATOR_MAX
+    return min(max(integrator + mantissa * error * (1 << shift), 0), INTEGRATOR_MAX)
+
+
+class PhaseDetector:
+    """Tri-state PFD and switched ring: the ring runs G_full faster while one input leads."""
+
+    def __init__(self, slow_count, fast_gain, ring_start):
+        self.slow_rate = slow_count / T_REF
+        self.fast_rate = fast_gain / T_REF
+        self.ring_start = ring_start
+        self.up = False
+        self.down = False
+        self.opened = 0.0
+        self.window_time = 0.0
+
+    def position(self, time):
+        """Ring phase in states."""
+        fast = self.window_time + (time - self.opened if self.up != self.down else 0.0)
+        return self.ring_start + self.slow_rate * time + self.fast_rate * fast
+
+    def reference(self, time):
+        self.up, self.down = self._edge(time, self.up, self.down)
+
+    def divider(self, time):
+        self.down, self.up = self._edge(time, self.down, self.up)
+
+    def _edge(self, time, own, other):
+        """New (own, other) states: an edge closes the other input's window or opens its own."""
+        if other:
+            self.window_time += time - self.opened
+            return False, False
+        if not own:
+            self.opened = time
+        return True, False
+
+
+@dataclass
+class Trace:
+    reference: list = field(default_factory=list)
+    divider: list = field(default_factory=list)
+    band: list = field(default_factory=list)
+    fine: list = field(default_factory=list)
+    increment: list = field(default_factory=list)
+    error: list = field(default_factory=list)
+    good: list = field(default_factory=list)
+
+    def phase_errors(self):
+        """Divider minus nearest reference edge, one a reference edge from the first divider edge."""
+        references = numpy.array(self.reference)
+        pairs = []
+        for edge in self.divider:
+            k = int(round(edge / T_REF))
+            if 0 <= k < len(references):
+                pairs.append((references[k], edge - references[k]))
+        return pairs
+
+
+class Loop:
+    """The loop from a set of codes and a starting phase.
+
+    The filter can be held (open loop), and band and fine can be loaded at any
+    reference edge, as the sequencer does through the registers.
+    """
+
+    def __init__(self, corner, phase_error, ring_start=0.37, first_read=2, noise_seed=None):
+        self.corner = corner
+        self.oscillator = corner.oscillator
+        self.converter = corner.converter
+        if not abs(phase_error) < T_REF / 2:
+            raise ParameterError(f"starting phase error {phase_error} s is not within half a reference period")
+        self.detector = PhaseDetector(self.converter.slow_count, self.converter.fast_gain, ring_start)
+        self.band = corner.band
+        self.fine = corner.fine
+        self.integrator = corner.fine << FRACTION
+        self.filtered = corner.fine
+        self.pending = deque([corner.fine] * LOGIC_DELAY)
+        self.band_next = corner.band
+        self.closed = True
+        self.first_read = first_read
+        self.previous_phase = None
+        self.reject = False
+        self.k = 0
+        self.trace = Trace()
+        self.rng = numpy.random.default_rng(noise_seed) if noise_seed is not None else None
+        self.frequency_jitter = self._frequency_jitter() if self.rng is not None else 0.0
+
+        # DCO cycles left before the first divider edge
+        first_edge = phase_error
+        frequency = self.oscillator.frequency(self.band, self.fine)
+        if first_edge >= 0:
+            self.remaining = first_edge * frequency
+        else:
+            self.remaining = 0.0
+            self.detector.divider(first_edge)
+            self.trace.divider.append(first_edge)
+            self.remaining = self.oscillator.divide + first_edge * frequency
+
+    def _frequency_jitter(self):
+        """Relative frequency noise a cycle for the DCO's white FM (thermal) noise."""
+        noise = self.corner.noise
+        f0 = self.oscillator.divide / T_REF
+        thermal = 10 ** (noise.dco_dbc_hz / 10) / (1 + noise.flicker_corner_hz / noise.offset_hz)
+        level = thermal * noise.offset_hz ** 2 / f0 ** 2
+        # a thermal floor L(f) = level f0^2 / f^2 is a random walk of level T in time each cycle
+        return math.sqrt(level * T_REF) / T_REF
+
+    # sequencer hooks
+
+    def open(self):
+        self.closed = False
+
+    def close(self):
+        self.closed = True
+
+    def load(self, fine=None, band=None):
+        """A register load: the codes take effect at the next reference edge, the integrator restarts."""
+        if fine is not None:
+            if not 0 <= fine <= 1023:
+                raise ParameterError(f"fine {fine} is outside 0 to 1023")
+            self.integrator = fine << FRACTION
+            self.filtered = fine
+            self.pending = deque([fine] * LOGIC_DELAY)
+        if band is not None:
+            self.oscillator._band(band)
+            self.band_next = band
+
+    # one cycle
+
+    def step(self):
+        k = self.k
+        time = k * T_REF
+
+        # rising edge k: outputs, then the TDC sample
+        self.fine = self.pending.popleft()
+        self.band = self.band_next
+        position = self.detector.position(time)
+        sign = self.detector.down
+        self.detector.reference(time)
+        self.trace.reference.append(time)
+        self.trace.band.append(self.band)
+        self.trace.fine.append(self.fine)
+        self._decode(k, math.floor(position), sign)
+        self.pending.append(self.filtered)
+
+        # DCO and divider through the cycle
+        frequency = self.oscillator.frequency(self.band, self.fine)
+        if self.rng is not None:
+            frequency *= 1 + self.frequency_jitter * self.rng.standard_normal()
+        now, end = time, time + T_REF
+        while now + self.remaining / frequency < end:
+            now += self.remaining / frequency
+            self.remaining = float(self.oscillator.divide)
+            self.detector.divider(now)
+            self.trace.divider.append(now)
+        self.remaining -= (end - now) * frequency
+        self.k += 1
+
+    def _decode(self, k, phase, sign):
+        converter = self.converter
+        valid = self.previous_phase is not None and k >= self.first_read
+        increment = phase - self.previous_phase if self.previous_phase is not None else 0
+        self.previous_phase = phase
+
+        difference = 16 * increment - converter.slow_code
+        in_range = -32 <= difference <= 16 * converter.fast_code + 32
+        good = valid and in_range and not self.reject
+        self.reject = valid and not in_range and not self.reject
+        error = (-difference if sign else difference) - converter.setpoint_code
+
+        self.trace.increment.append(increment)
+        self.trace.error.append(error / 16)
+        self.trace.good.append(good)
+        if good and self.closed:
+            kp, ki = self.corner.kp, self.corner.ki
+            self.filtered = filter_step(self.integrator, error, kp.mantissa, kp.shift) >> FRACTION
+            self.integrator = filter_step(self.integrator, error, ki.mantissa, ki.shift)
+
+    def run(self, cycles):
+        for _ in range(cycles):
+            self.step()
+        return self.trace
+
+
+@dataclass(frozen=True)
+class Settling:
+    initial: float
+    final: float
+    settle: float | None
+    held: bool
+    near: bool
+    means: list
+
+    @property
+    def settled(self):
+        return self.held and self.near
+
+
+def settling(trace, setpoint=T_REF / 64):
+    """The loop bench's judge: the 16-cycle mean error settles within 20 ps of its final value,
+    holds there for the last 32 cycles, and ends within 50 ps of the set-point."""
+    pairs = trace.phase_errors()
+    if len(pairs) < 3 * SETTLE_WINDOW:
+        raise ParameterError(f"only {len(pairs)} cycles of phase error")
+    values = numpy.array([error for _, error in pairs])
+    means = numpy.convolve(values, numpy.ones(SETTLE_WINDOW) / SETTLE_WINDOW, "valid")
+    final = means[-1]
+    outside = numpy.nonzero(numpy.abs(means - final) > SETTLE_BAND)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    settle = None
+    if first < len(means):
+        settle = pairs[first + SETTLE_WINDOW - 1][0] - pairs[0][0]
+    duration = pairs[-1][0] - pairs[0][0]
+    held = settle is not None and settle <= duration - HOLD_CYCLES * T_REF
+    return Settling(float(values[0] - setpoint), float(final - setpoint), settle, held,
+                    bool(abs(final - setpoint) <= LOCK_BAND), means.tolist())
+
+
+def step_response(corner, step=1e-9, cycles=200, **options):
+    """The settling run: the first divider edge 1 ns after the set-point."""
+    loop = Loop(corner, T_REF / 64 + step, **options)
+    trace = loop.run(cycles)
+    return trace, settling(trace)
