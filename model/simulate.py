@@ -165,7 +165,7 @@ class Loop:
         self.trace.reference.append(time)
         self.trace.band.append(self.band)
         self.trace.fine.append(self.fine)
-        self._decode(k, math.floor(position), sign)
+        self._decode(k, self._increment(position), sign)
         self.pending.append(self.filtered)
 
         # DCO and divider through the cycle
@@ -181,11 +181,17 @@ class Loop:
         self.remaining -= (end - now) * frequency
         self.k += 1
 
-    def _decode(self, k, phase, sign):
-        converter = self.converter
-        valid = self.previous_phase is not None and k >= self.first_read
-        increment = phase - self.previous_phase if self.previous_phase is not None else 0
+    def _increment(self, position):
+        """D, the whole ring states since the last sample, or None for the first sample."""
+        phase = math.floor(position)
+        increment = None if self.previous_phase is None else phase - self.previous_phase
         self.previous_phase = phase
+        return increment
+
+    def _decode(self, k, increment, sign):
+        converter = self.converter
+        valid = increment is not None and k >= self.first_read
+        increment = increment or 0
 
         difference = 16 * increment - converter.slow_code
         in_range = -32 <= difference <= 16 * converter.fast_code + 32
