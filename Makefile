@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
+MODEL_CASE ?= tests/cases/tt.toml
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
@@ -10,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist schematics loop logic flow pytest signoff test plots clean
+.PHONY: all netlist schematics loop model logic flow pytest signoff test plots clean
 
 all: netlist
 
@@ -33,6 +34,9 @@ schematics:
 
 loop: netlist
 	signoff sim signoff/mayro.toml loop --corner $(CORNER)
+
+model:
+	$(PYTHON) -m model $(MODEL_CASE)
 
 logic:
 	$(PYTHON) benches/logic.py
@@ -58,6 +62,7 @@ plots: netlist
 	signoff sim signoff/mayro.toml dco --corner tt
 	signoff sim signoff/mayro.toml loop --corner tt
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/loop_noise.py $(MODEL_CASE)
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ def main(argv=None):
         return 1
 
     converter = corner.converter
-    print(f"corner {corner.name}: B {converter.slow_count:.2f}, G_full {converter.fast_gain:.1f} "
+    print(f"model at corner {corner.name}: B {converter.slow_count:.2f}, G_full {converter.fast_gain:.1f} "
           f"(LSB {converter.lsb * 1e12:.1f} ps), band {corner.band}, fine {corner.fine}, "
           f"K {corner.fine_gain / 1e3:.1f} kHz a code")
     print(f"  g_p {values['plant_gain']:.4f} LSB a code, kp {corner.kp.value:.4g} "

@@ -202,9 +202,6 @@ class Corner:
         """g_p, LSB of drift a cycle for each fine code."""
         return self.converter.fast_gain * self.fine_gain / (self.oscillator.divide * F_REF)
 
-    def with_gains(self, kp, ki):
-        return Corner(self.name, self.oscillator, self.converter, self.band, self.fine, kp, ki, self.noise)
-
 
 def _table(data, name):
     if name not in data or not isinstance(data[name], dict):

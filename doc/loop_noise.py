@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Phase noise of the ADC clock by source, from the loop model (writes doc/loop_noise.png)."""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import noise, parameters  # noqa: E402
+from model.parameters import F_REF  # noqa: E402
+
+LABELS = {"dco": "DCO device noise", "tdc": "TDC quantisation", "fine": "fine-code step"}
+
+
+def main():
+    case = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "tests" / "cases" / "tt.toml"
+    corner = parameters.load(case)
+    f = noise.offsets()
+    spectra = noise.timing_spectra(corner, f)
+    estimate = noise.jitter(corner)
+
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    f0 = corner.oscillator.divide * F_REF
+    free = 2 * noise.dco_free_running(corner.noise, f) / (2 * 3.141592653589793 * f0) ** 2
+    axis.semilogx(f, noise.adc_phase_noise_dbc(corner, free), color="0.6", linewidth=0.8,
+                  linestyle="--", label="DCO free-running")
+    for name, spectrum in spectra.items():
+        label = f"{LABELS[name]}, {estimate.parts[name] * 1e12:.1f} ps"
+        axis.semilogx(f, noise.adc_phase_noise_dbc(corner, spectrum), linewidth=1.0, label=label)
+    total = sum(spectra.values())
+    axis.semilogx(f, noise.adc_phase_noise_dbc(corner, total), color="k", linewidth=1.2,
+                  label=f"total, {estimate.total * 1e12:.1f} ps rms")
+    axis.set_xlim(f[0], f[-1])
+    axis.set_ylim(-150, -80)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at 400 MHz (dBc/Hz)")
+    axis.set_title(f"ADC clock phase noise at {corner.name}, model estimate", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6.5, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "loop_noise.png")
+
+
+if __name__ == "__main__":
+    main()

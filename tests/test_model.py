@@ -1,0 +1,267 @@
+"""Loop model: transfers, time-domain loop, jitter estimate and parameter checks."""
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from model import noise, parameters, simulate
+from model.parameters import T_REF, Gain, Oscillator, ParameterError
+from model.transfer import Transfer
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# bandwidth row: 2 MHz +-30%, peaking at most 1.5 dB
+BANDWIDTH_LOW, BANDWIDTH_HIGH, PEAKING_MAX = 1.4e6, 2.6e6, 1.5
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return parameters.load(CASES / "tt.toml")
+
+
+# transfers
+
+def test_first_order_loop_by_hand():
+    """No delay and a proportional filter on the DCO's integrator: H = g / (z - 1 + g)."""
+    g = 0.12
+    loop = Transfer(plant=1.0, kp=g, ki=0.0, delay=0, overlap=0.0)
+    cos_w = (1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g))
+    bandwidth = math.acos(cos_w) / (2 * math.pi * T_REF)
+    margin = 90 - math.degrees(math.asin(g / 2))
+    assert loop.bandwidth() == pytest.approx(bandwidth, rel=1e-3)
+    assert bandwidth == pytest.approx(1.019e6, rel=1e-3)
+    assert loop.phase_margin_deg() == pytest.approx(margin, abs=0.05)
+    assert loop.peaking_db() == pytest.approx(0.0, abs=1e-6)
+
+
+def test_plan_timing_gives_plan_figures():
+    """Fine three cycles after the edge whose phase it reads: about 2.0 MHz, 61 degrees, 0.65 dB."""
+    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012, delay=3, overlap=0.0)
+    assert loop.bandwidth() == pytest.approx(1.99e6, rel=0.03)
+    assert loop.phase_margin_deg() == pytest.approx(61, abs=1)
+    assert loop.peaking_db() == pytest.approx(0.65, abs=0.05)
+
+
+def test_rtl_timing_adds_a_cycle():
+    """The window of edge k is sampled at k + 1 and moves fine at k + 4."""
+    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
+    assert loop.delay == 4
+    assert loop.bandwidth() == pytest.approx(2.24e6, rel=0.02)
+    assert loop.phase_margin_deg() == pytest.approx(54.4, abs=1)
+
+
+@pytest.mark.parametrize("error", [-0.10, +0.10])
+def test_gain_error_keeps_bandwidth_in_row(error):
+    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012).scaled(1 + error)
+    assert loop.kp * loop.plant == pytest.approx(0.12 * (1 + error))
+    assert BANDWIDTH_LOW <= loop.bandwidth() <= BANDWIDTH_HIGH
+    assert loop.peaking_db() <= PEAKING_MAX
+
+
+def test_bandwidth_follows_gain_both_ways():
+    low = Transfer(plant=1.0, kp=0.108, ki=0.00108).bandwidth()
+    high = Transfer(plant=1.0, kp=0.132, ki=0.00132).bandwidth()
+    assert low < 2.24e6 < high
+
+
+def test_unstable_loop_is_refused():
+    loop = Transfer(plant=1.0, kp=1.0, ki=0.01)
+    assert not loop.stable()
+    with pytest.raises(ParameterError, match="unstable"):
+        loop.bandwidth()
+
+
+# time-domain loop
+
+def test_filter_step_matches_rtl_arithmetic():
+    assert simulate.filter_step(512 << 14, 16, 8, 8) == (512 << 14) + 8 * 16 * 256
+    assert simulate.filter_step(0, -5, 8, 8) == 0
+    assert simulate.filter_step((1 << 24) - 10, 5, 8, 8) == (1 << 24) - 1
+    # e 2^shift past the window clamps by the sign of e whatever the integrator holds
+    assert simulate.filter_step(512 << 14, 1 << 10, 1, 15) == (1 << 24) - 1
+    assert simulate.filter_step(512 << 14, -(1 << 10) - 1, 1, 15) == 0
+    assert simulate.filter_step(512 << 14, 1 << 10, 0, 15) == 512 << 14
+
+
+def test_fine_moves_four_edges_after_the_window(tt):
+    loop = simulate.Loop(tt, T_REF / 64 + 1e-9, first_read=1)
+    trace = loop.run(8)
+    assert trace.fine[:4] == [400] * 4
+    assert trace.fine[4] > 400
+    errors = [error for _, error in trace.phase_errors()]
+    full = -(trace.fine[4] - 400) * tt.plant_gain * tt.converter.lsb
+    # edge 4 comes 1.31 ns after the code moves, so it already carries that share of the drift
+    assert errors[4] - errors[3] == pytest.approx(full * errors[3] / T_REF, rel=0.03)
+    assert errors[5] - errors[4] == pytest.approx(full, rel=0.02)
+
+
+def test_step_response_settles_at_tt(tt):
+    trace, result = simulate.step_response(tt)
+    errors = numpy.array([error for _, error in trace.phase_errors()])
+    assert result.initial == pytest.approx(1e-9, abs=1e-12)
+    assert result.settled
+    assert 1.0e-6 < result.settle < 3.0e-6
+    # the transistor settling run at tt undershot by 135 ps
+    assert -170e-12 < errors.min() - T_REF / 64 < -100e-12
+
+
+def test_lead_reads_negative(tt):
+    loop = simulate.Loop(tt, -500e-12, first_read=1)
+    trace = loop.run(3)
+    expected = -500e-12 / tt.converter.lsb - tt.converter.setpoint_code / 16
+    assert trace.good[1] and trace.error[1] == pytest.approx(expected, abs=1.5)
+
+
+def test_open_loop_holds_fine(tt):
+    loop = simulate.Loop(tt, T_REF / 64 + 1e-9)
+    loop.open()
+    trace = loop.run(20)
+    assert set(trace.fine) == {400}
+    loop.load(fine=432)
+    loop.step()
+    assert trace.fine[-1] == 432
+
+
+def test_bad_band_is_refused(tt):
+    loop = simulate.Loop(tt, 0.0)
+    with pytest.raises(ParameterError, match="band 3"):
+        loop.load(band=3)
+
+
+# jitter estimate
+
+class Unity:
+    """A loop that passes everything, so the spectra are the sources themselves."""
+
+    def closed_loop(self, f):
+        return numpy.ones_like(f)
+
+    def dco_to_output(self, f):
+        return numpy.ones_like(f)
+
+    def fine_to_output(self, f):
+        return numpy.zeros_like(f)
+
+
+def test_dco_noise_integral_by_hand(tt):
+    corner = parameters.Corner("hand", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp, tt.ki,
+                               parameters.Noise(-97.0, 1e6, 0.0))
+    f1, f2, f0 = 1e6, 20e6, 800e6
+    level = 10 ** -9.7
+    expected = math.sqrt(2 * level * 1e12 * (1 / f1 - 1 / f2)) / (2 * math.pi * f0)
+    result = noise.jitter(corner, Unity(), low=f1, high=f2)
+    assert result.parts["dco"] == pytest.approx(expected, rel=0.01)
+
+
+def test_shaped_quantisation_against_time_domain():
+    """Full-band variance of the loop's divider phase against a recursion with random q."""
+    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
+    rng = numpy.random.default_rng(3)
+    count = 1 << 16
+    q = rng.uniform(-0.5, 0.5, count + 1)
+    x = numpy.zeros(count)
+    codes = numpy.zeros(count + 8)
+    integrator = 0.0
+    for k in range(1, count - 1):
+        error = x[k - 1] + q[k + 1] - q[k]
+        codes[k + 3] = integrator + loop.kp * error
+        integrator += loop.ki * error
+        x[k + 1] = x[k] - codes[k] * (1 - loop.overlap) - codes[k + 1] * loop.overlap
+    f = numpy.linspace(100.0, 0.5 / T_REF, 200001)
+    z = numpy.exp(2j * numpy.pi * f * T_REF)
+    spectrum = 2 * T_REF / 12 * numpy.abs(1 - 1 / z) ** 2 * numpy.abs(loop.closed_loop(f)) ** 2
+    assert x[1000:].var() == pytest.approx(numpy.trapezoid(spectrum, f), rel=0.08)
+
+
+def test_tdc_term_at_90_ps_lsb(tt):
+    """A 90 ps LSB, first-order shaped, in a loop near 2 MHz: about 3 ps."""
+    converter = parameters.Converter(19.5, T_REF / 90e-12)
+    corner = parameters.Corner("lsb90", tt.oscillator, converter, tt.band, tt.fine, tt.kp, tt.ki)
+    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
+    assert noise.jitter(corner, loop).parts["tdc"] == pytest.approx(2.93e-12, rel=0.05)
+
+
+def test_jitter_parts_at_tt(tt):
+    result = noise.jitter(tt)
+    assert set(result.parts) == {"dco", "tdc", "fine"}
+    assert result.total == pytest.approx(math.sqrt(sum(v ** 2 for v in result.parts.values())))
+    assert 1e-12 < result.parts["tdc"] < 3e-12
+    assert result.parts["fine"] > result.parts["tdc"]
+
+
+# parameters
+
+def test_cubic_fit_gives_fine_gain():
+    coefficients = (700e6, 160e6, 20e6, -10e6)
+
+    def f(code):
+        x = code / 1023
+        return sum(c * x ** i for i, c in enumerate(coefficients))
+
+    oscillator = Oscillator.from_points({22: [(code, f(code)) for code in (0, 256, 512, 768, 1023)]})
+    x = 400 / 1023
+    slope = (160e6 + 2 * 20e6 * x - 3 * 10e6 * x ** 2) / 1023
+    assert oscillator.gain(22, 400) == pytest.approx(slope, rel=1e-6)
+    assert f(oscillator.lock_fine(22)) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_plant_gain_at_tt(tt):
+    assert tt.plant_gain == pytest.approx(334.5 * 143.2e3 / 800e6)
+    assert tt.kp.value * tt.plant_gain == pytest.approx(0.1198, abs=5e-4)
+    assert tt.ki.value * tt.plant_gain == pytest.approx(0.00117, abs=2e-5)
+
+
+@pytest.mark.parametrize("mantissa, shift, message", [
+    (9, 16, "shift"), (9, -1, "shift"), (16, 7, "mantissa"), (-3, 7, "mantissa"), (9.5, 7, "whole"),
+])
+def test_gain_codes_out_of_range(mantissa, shift, message):
+    with pytest.raises(ParameterError, match=message):
+        Gain(mantissa, shift)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"plant": -0.06, "kp": 2.0, "ki": 0.02}, "plant"),
+    ({"plant": 0.06, "kp": -2.0, "ki": 0.02}, "kp"),
+    ({"plant": 0.06, "kp": 2.0, "ki": -0.02}, "ki"),
+])
+def test_negative_gains_refused(options, message):
+    with pytest.raises(ParameterError, match=message):
+        Transfer(**options)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bad_negative_gain.toml", "fine gain must be positive"),
+    ("bad_shift.toml", "gain shift must lie within 0 to 15, got 16"),
+    ("bad_missing_filter.toml", r"missing \[filter\]"),
+])
+def test_bad_parameter_files(name, message):
+    with pytest.raises(ParameterError, match=message):
+        parameters.load(CASES / name)
+
+
+def test_divider_and_codes_out_of_range():
+    with pytest.raises(ParameterError, match="divider N"):
+        Oscillator.linear(22, 400, 143.2e3, divide=17)
+    with pytest.raises(ParameterError, match="slow count"):
+        parameters.Converter(0.0, 334.5)
+    with pytest.raises(ParameterError, match="band must lie within 0 to 31, got 40"):
+        Oscillator.linear(40, 400, 143.2e3)
+
+
+def test_command_prints_figures():
+    result = subprocess.run([sys.executable, "-m", "model", str(CASES / "tt.toml")], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    names = {line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line}
+    assert {"bandwidth_mhz", "peaking_db", "jitter_ps", "step_settle_ns"} <= names
+
+
+def test_command_fails_on_bad_file():
+    result = subprocess.run([sys.executable, "-m", "model", str(CASES / "bad_shift.toml")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "shift" in result.stderr and " = " not in result.stdout
