@@ -69,7 +69,10 @@ that part.
      - serious
      - The DCO must reach -97 dBc/Hz at 1 MHz with a flicker corner at or
        below 300 kHz, and the TDC term is budgeted at 4.5 ps.
-     - Not covered yet: the loop model is not built.
+     - ``make model`` gives the jitter estimate with its parts by source, and
+       ``tests/test_model.py`` checks the shaped TDC term against a
+       time-domain run. The model bench and measured DCO noise are not
+       built yet.
    * - 7
      - The loop delay is two reference cycles, not one and a half, which
        moves the bandwidth by about 16% in a model that assumes 1.5.
@@ -77,7 +80,9 @@ that part.
      - The logic captures the word on the falling reference edge and
        changes the codes on the next rising edge, and the model will use
        exactly this timing.
-     - The RTL timing is in the logic bench's closed-loop case. The
+     - The RTL timing is in the logic bench's closed-loop case, and the loop
+       model runs the PFD on the edges with fine moving four cycles after
+       the window's reference edge (``tests/test_model.py``). The
        model-against-transistor comparison is not covered yet.
    * - 8
      - The CI time budget left out the faults and the drawn block.
@@ -263,5 +268,6 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        gain error over it.
      - serious
      - kp g_p = 0.12 and ki g_p = 0.0012.
-     - The loop bench's preset gains. The model test at plus and minus 10%
-       gain error is not covered yet.
+     - The loop bench's preset gains, and ``tests/test_model.py`` at plus and
+       minus 10% gain error. With the RTL's timing the targets give 2.24
+       MHz, and 2.67 MHz at a 16% gain error (doc/failures.md).

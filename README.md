@@ -21,8 +21,9 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 Figures come from a whole `signoff run` of this tree on a clean clone on 2026-12-20 (`.ci/run`, ending
 SIGNOFF OPEN with every miss in signoff/pending), all on schematics with junction areas and estimated wire
-loads (no block is drawn yet, so nothing is extracted). The loop model is not built
-yet, so no figure comes from the model. Rows not yet met stand in signoff/pending with their reasons.
+loads (no block is drawn yet, so nothing is extracted). No figure in the table comes from the loop
+model, because the model bench that feeds it from the block benches is not built yet. Rows not yet met
+stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -54,6 +55,11 @@ The static phase error reads B as the mean of three slow increments, which resol
 (about 20 ps), so each figure carries that much uncertainty. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of an earlier settling run in doc/lock_transient.png.
 
+The loop model (model/, `make model`) run by hand on the tt figures of the loop bench gives 2.24 MHz,
+0.82 dB of peaking, 54.6 degrees of margin and an estimated 8.0 ps of jitter, with the DCO's noise taken
+at its budget target rather than measured. doc/loop_model.md has these figures, how they compare with
+the plan's, and the phase noise by source in doc/loop_noise.png.
+
 
 ## Using it
 
@@ -67,7 +73,8 @@ make test              # unit tests, then `signoff run` on every configuration i
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
 The leaf schematics are written by the scripts in xschem/generate/ (`make schematics`), which hold every
 device size with its reason, so a size is changed there and not in the .sch file. `make logic` runs the
-cocotb bench of the logic, `make flow` the OpenROAD flow, and `make plots` remakes the PNG plots in doc/.
+cocotb bench of the logic, `make flow` the OpenROAD flow, `make model` the loop model at one corner
+(`MODEL_CASE=tests/cases/tt.toml` by default), and `make plots` remakes the PNG plots in doc/.
 
 The project needs these tools on the path: ngspice (with XSPICE and d_cosim), xschem, Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with
@@ -84,6 +91,7 @@ yet met and every part not yet built.
 | spice/ | hand SPICE above the leaves, one block a file |
 | rtl/ | SystemVerilog of the logic |
 | benches/ | ngspice decks and bench scripts |
+| model/ | the sampled z-domain loop model |
 | measure/ | phase error, duty cycle, spur and TDC measurement code |
 | flow/ | OpenROAD configuration and constraints |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -146,7 +154,7 @@ printed by `make test`), inside the 200 core-minute budget. The loop bench took 
 the node shunt, it took 30.4 at tt and 25.6 at ss (doc/attempts/loop_bench_time.md). The flow took 6
 minutes of wall time.
 
-What has not been run: the loop model and every model row, jitter estimates, the drawn TDC and its
+What has not been run: the model bench and so every model row, jitter from measured DCO noise, the drawn TDC and its
 analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench
 under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the project
 configuration. The loop bench locks at tt and ss; at ff its settling run does not hold within 20 ps

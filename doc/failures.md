@@ -173,6 +173,21 @@ does not meet the same problem twice.
   measured at the pad, but the 50 ohm source into the 2 pF pad adds about 100 ps before it. The
   calibration run now measures the delay from the source as well, and both runs place edges with it.
 
+## Loop model
+
+- **The plan's loop gains counted one cycle of delay too few.** The figures of 2.0 MHz, 61 degrees and
+  0.65 dB at kp g_p = 0.12 assume that fine moves three cycles after the edge whose phase it reads. The
+  window of edge k is sampled at edge k + 1, so the RTL moves fine at edge k + 4, and the same gains
+  give 2.24 MHz, 54 degrees and 0.84 dB, and 2.67 MHz with 1.51 dB at a 16% gain error, over both
+  limits. The transistor settling run at tt shows the four cycles. Not mended yet: the loop bench's
+  targets are unchanged, and kp g_p = 0.11 with ki g_p = 0.0011 would give 1.99 MHz and at most
+  2.42 MHz and 1.03 dB over a 16% gain error (doc/loop_model.md).
+- **The model does not show the ff limit cycle.** At the ff codes the noise-free model settles with a
+  ripple of about 20 ps from the two quantisers, where the transistor run cycled from -72 to +7 ps
+  over about 25 cycles. A TDC quantiser without its residue gives the same period in the model, so
+  the TDC's shaping near the lock point is the first suspect. Open until the ff run's reads are looked
+  at.
+
 ## Benches
 
 - **A failed `meas` kept its old value** and would have printed a stale figure. Every measure is set to a
