@@ -48,16 +48,6 @@ class Gain:
     def value(self):
         return self.mantissa * 2.0 ** (self.shift - 10)
 
-    @classmethod
-    def nearest(cls, target):
-        """The code nearest a gain in codes an LSB, with the mantissa normalised to 8 to 15."""
-        _positive("gain", target)
-        codes = [cls(m, s) for s in range(16) for m in range(8, 16)]
-        best = min(codes, key=lambda code: abs(math.log(code.value / target)))
-        if abs(math.log(best.value / target)) > math.log(1.07):
-            raise ParameterError(f"gain {target:.4g} is outside the register's range")
-        return best
-
 
 @dataclass(frozen=True)
 class Oscillator:
@@ -100,19 +90,19 @@ class Oscillator:
         slope = gain_hz * (FINE_CODES - 1)
         return cls({band: (f_lock - slope * lock_fine / (FINE_CODES - 1), slope, 0.0, 0.0)}, divide)
 
-    def _band(self, band):
+    def coefficients(self, band):
         if band not in self.bands:
             raise ParameterError(f"band {band} is not in the DCO's table ({sorted(self.bands)})")
         return self.bands[band]
 
     def frequency(self, band, fine):
-        c = self._band(band)
+        c = self.coefficients(band)
         x = fine / (FINE_CODES - 1)
         return c[0] + x * (c[1] + x * (c[2] + x * c[3]))
 
     def gain(self, band, fine):
         """K in Hz a fine code."""
-        c = self._band(band)
+        c = self.coefficients(band)
         x = fine / (FINE_CODES - 1)
         return (c[1] + x * (2 * c[2] + x * 3 * c[3])) / (FINE_CODES - 1)
 
@@ -191,7 +181,7 @@ class Corner:
 
     def __post_init__(self):
         _code("fine", self.fine, 0, FINE_CODES - 1)
-        self.oscillator._band(self.band)
+        self.oscillator.coefficients(self.band)
 
     @property
     def fine_gain(self):

@@ -88,6 +88,8 @@ class Loop:
     reference edge, as the sequencer does through the registers.
     """
 
+    # The ring's starting phase only shifts the quantisation pattern. After reset the RTL's first
+    # good read in the loop bench is the sample at edge 2, so earlier samples do not reach the filter.
     def __init__(self, corner, phase_error, ring_start=0.37, first_read=2, noise_seed=None):
         self.corner = corner
         self.oscillator = corner.oscillator
@@ -110,16 +112,13 @@ class Loop:
         self.rng = numpy.random.default_rng(noise_seed) if noise_seed is not None else None
         self.frequency_jitter = self._frequency_jitter() if self.rng is not None else 0.0
 
-        # DCO cycles left before the first divider edge
-        first_edge = phase_error
+        # DCO cycles left before the first divider edge, which may come before reference edge 0
         frequency = self.oscillator.frequency(self.band, self.fine)
-        if first_edge >= 0:
-            self.remaining = first_edge * frequency
-        else:
-            self.remaining = 0.0
-            self.detector.divider(first_edge)
-            self.trace.divider.append(first_edge)
-            self.remaining = self.oscillator.divide + first_edge * frequency
+        if phase_error < 0:
+            self.detector.divider(phase_error)
+            self.trace.divider.append(phase_error)
+            phase_error += self.oscillator.divide / frequency
+        self.remaining = phase_error * frequency
 
     def _frequency_jitter(self):
         """Relative frequency noise a cycle for the DCO's white FM (thermal) noise."""
@@ -147,7 +146,7 @@ class Loop:
             self.filtered = fine
             self.pending = deque([fine] * LOGIC_DELAY)
         if band is not None:
-            self.oscillator._band(band)
+            self.oscillator.coefficients(band)
             self.band_next = band
 
     # one cycle

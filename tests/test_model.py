@@ -127,6 +127,33 @@ def test_open_loop_holds_fine(tt):
     assert trace.fine[-1] == 432
 
 
+def test_band_step_in_open_loop():
+    """Band 23 runs 1% faster, so after the step the divider edge drifts early."""
+    codes = (0, 256, 512, 768, 1023)
+    points = {band: [(code, scale * (700e6 + 200e6 * code / 1023)) for code in codes]
+              for band, scale in ((22, 1.0), (23, 1.01))}
+    oscillator = Oscillator.from_points(points)
+    corner = parameters.Corner("bands", oscillator, parameters.Converter(19.5, 334.5), 22, 512,
+                               Gain(8, 8), Gain(10, 1))
+    loop = simulate.Loop(corner, T_REF / 64)
+    loop.open()
+    loop.run(10)
+    loop.load(band=23)
+    trace = loop.run(10)
+    assert trace.band[9] == 22 and trace.band[10] == 23
+    errors = [error for _, error in trace.phase_errors()]
+    f_low = oscillator.frequency(22, 512)
+    assert errors[9] - errors[8] == pytest.approx(16 / f_low - T_REF, abs=1e-15)
+    assert errors[12] - errors[11] == pytest.approx(16 / (1.01 * f_low) - T_REF, abs=1e-15)
+
+
+def test_cubic_points_from_file():
+    """The loop bench's band 22 fit at tt gave 143.2 kHz a code at fine 403."""
+    corner = parameters.load(CASES / "tt_points.toml")
+    assert corner.fine_gain == pytest.approx(143.2e3, rel=1e-3)
+    assert corner.oscillator.lock_fine(22) == pytest.approx(402.7, abs=0.1)
+
+
 def test_bad_band_is_refused(tt):
     loop = simulate.Loop(tt, 0.0)
     with pytest.raises(ParameterError, match="band 3"):
