@@ -154,6 +154,18 @@ def test_cubic_points_from_file():
     assert corner.oscillator.lock_fine(22) == pytest.approx(402.7, abs=0.1)
 
 
+def test_dco_noise_in_time_domain(tt):
+    """Open loop: the divider edge walks by L(f) f^2 / f0^2 x T_ref in variance each cycle."""
+    loop = simulate.Loop(tt, T_REF / 64, noise_seed=7)
+    loop.open()
+    errors = numpy.array([error for _, error in loop.run(4000).phase_errors()])
+    thermal = 10 ** -9.7 / 1.3 * (1e6 / 800e6) ** 2
+    assert numpy.diff(errors).var() == pytest.approx(thermal * T_REF, rel=0.1)
+    again = simulate.Loop(tt, T_REF / 64, noise_seed=7)
+    again.open()
+    assert again.run(50).divider == loop.trace.divider[:len(again.trace.divider)]
+
+
 def test_bad_band_is_refused(tt):
     loop = simulate.Loop(tt, 0.0)
     with pytest.raises(ParameterError, match="band 3"):

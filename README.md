@@ -55,7 +55,7 @@ The static phase error reads B as the mean of three slow increments, which resol
 (about 20 ps), so each figure carries that much uncertainty. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of an earlier settling run in doc/lock_transient.png.
 
-The loop model (model/, `make model`) run by hand on the tt figures of the loop bench gives 2.24 MHz,
+The loop model (model/, `make model`) at the tt figures of the loop bench gives 2.24 MHz,
 0.82 dB of peaking, 54.6 degrees of margin and an estimated 8.0 ps of jitter, with the DCO's noise taken
 at its budget target rather than measured. doc/loop_model.md has these figures, how they compare with
 the plan's, and the phase noise by source in doc/loop_noise.png.

@@ -140,8 +140,8 @@ K doubled) and with the LSB (-31 to +8 ps with the LSB four times larger).
 A TDC that loses its residue, so that each cycle is quantised alone, gives a cycle of 20 to 25
 periods at the ff LSB, as in the transistor run, but only 30 to 45 ps peak to peak, and a 94 ps LSB
 gives 85 ps. So the transistor loop most likely lacks part of the first-order shaping near its lock
-point, or holds reads there, and the ff run's logs of words and reads should show which. The study is
-a scratch script and is not part of the model.
+point, or holds reads there, and the ff run's logs of words and reads should show which. The
+unshaped TDC was a one-off change to the model's read and is not kept in it.
 
 ## What is not modelled
 
