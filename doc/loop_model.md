@@ -123,6 +123,12 @@ run's first five cycles (404.5, against its preset 403) the model undershoots by
 cycle-by-cycle difference from the run is 62 ps, 6.2% of the step. This is a check against one run's
 log, because the model bench and its `step_error_pct` are not built yet.
 
+With the DCO at its budget target, the DCO term is 7.2 ps against the budget's 6.5 ps, because the
+transfer from the DCO to the output rises 4.5 dB above unity between 1 and 3 MHz. The fine-code term is
+2.9 ps against 1.5 ps, because the step is 143 kHz and not 100 kHz. The three parts add to 8.0 ps, and
+with the budget's terms for the TDC ring, the reference path and the dividers (1.5, 2 and 2 ps) to about
+8.6 ps, against the 15 ps limit and the 11 ps stretch row.
+
 For a 90 ps LSB in a 2 MHz loop, the review of the plan put the shaped TDC term at about 4 ps. The model
 gives 2.9 ps, and a time-domain run of the same loop with random q gives the same variance, so the
 review's figure is about the square root of two high.
