@@ -156,10 +156,10 @@ to itself, inside the 200 core-minute budget. In that run the loop bench took 38
 with two warm cycles fewer and without the node shunt, it took 30.4 at tt and 25.6 at ss
 (doc/attempts/loop_bench_time.md). The flow took 6 minutes of wall time.
 
-What has not been run: the model bench and so every model row, jitter from measured DCO noise, the drawn TDC and its
-analog configuration, the planted faults, the start-up sequencer and calibrations, the tdc_walk bench
-under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the project
-configuration. The loop bench locks at tt and ss; at ff its settling run does not hold within 20 ps
-(see signoff/pending). The loop was not first closed with every block behavioural and then converted one
-block at a time: the transistor front end went in from the first run, and the failures it met are in
+What has not been run: the model bench and so every model row, jitter from measured DCO noise, the drawn
+TDC and its analog configuration, the planted faults, the start-up sequencer and calibrations, the
+tdc_walk bench under mismatch, and the crossings (slow and cold, fast and hot at low supply) from the
+project configuration. The loop bench locks at tt and ss; at ff its settling run does not hold within 20
+ps (see signoff/pending). The loop was not first closed with every block behavioural and then converted
+one block at a time: the transistor front end went in from the first run, and the failures it met are in
 doc/failures.md.
