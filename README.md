@@ -147,8 +147,9 @@ failure ends both. The bench prints the CPU time of every run it makes. Every lo
 bypass (doc/failures.md says why). What each part of the bench costs, and the time-step options that
 were tried and not taken, are in doc/attempts/loop_bench_time.md.
 
-The whole run above took 38.8 minutes on 8 cores and 202 CPU minutes (12,053 s user and 88 s system,
-printed by `make test`), with other simulations sharing the machine. The run before it, of the same tree
+The last whole run, on this tree with the loop model, took 34.4 minutes on 8 cores and 186 CPU minutes
+(11,065 s user and 79 s system, printed by `make test`), inside the 200 core-minute budget, with the same
+figures. A run before it took 38.8 minutes and 202 CPU minutes with other simulations sharing the machine. The run before it, of the same tree
 but for the pending list and with the same figures, took 33 minutes and 157 CPU minutes with the machine
 to itself, inside the 200 core-minute budget. In that run the loop bench took 38.7 CPU minutes at tt
 (fits 0.5, TDC calibration 1.8, settling run 22.3, DCO alignment 0.8, ten-cycle run 13.4), 31.3 at ss and
