@@ -153,7 +153,7 @@ figures. A run before it took 38.8 minutes and 202 CPU minutes with other simula
 but for the pending list and with the same figures, took 33 minutes and 157 CPU minutes with the machine
 to itself, inside the 200 core-minute budget. In that run the loop bench took 38.7 CPU minutes at tt
 (fits 0.5, TDC calibration 1.8, settling run 22.3, DCO alignment 0.8, ten-cycle run 13.4), 31.3 at ss and
-45.0 at ff, with every bench sharing the eight cores (45.3, 39.5 and 51.2 in the last run). Run alone,
+45.0 at ff, with every bench sharing the eight cores (45.3, 39.5 and 51.2 in the shared run, 42.9, 36.8 and 46.5 in the last one). Run alone,
 with two warm cycles fewer and without the node shunt, it took 30.4 at tt and 25.6 at ss
 (doc/attempts/loop_bench_time.md). The flow took 6 minutes of wall time.
 
