@@ -612,13 +612,9 @@ def dco_side(vdd):
     # The divider's flops have more than one state at the operating point, and which one the
     # solver finds depends on the rest of the deck: the first ten-cycle run's divider started
     # half a division away from the alignment run's. Each flop starts with its q low.
-    flops = ["t1", "e1", "t2", "e2", "t3", "e3", "t4", "e4", "r1", "r2", "r3"]
-    outputs = {"t": ("t{}", "tb{}"), "e": ("e{}", "eb{}"), "r": ("r{}", "rb{}")}
-    levels = []
-    for flop in flops:
-        qn, q = (name.format(flop[1]) for name in outputs[flop[0]])
-        levels += [f"v(xmmd.{qn})={vdd:g}", f"v(xmmd.{q})=0"]
-    lines += [".ic " + " ".join(levels)]
+    outputs = [("t1", "tb1"), ("e1", "eb1"), ("t2", "tb2"), ("e2", "eb2"), ("t3", "tb3"), ("e3", "eb3"),
+               ("t4", "tb4"), ("e4", "eb4"), ("r1", "rb1"), ("r2", "rb2"), ("r3", "rb3")]
+    lines += [".ic " + " ".join(f"v(xmmd.{qn})={vdd:g} v(xmmd.{q})=0" for qn, q in outputs)]
     return lines
 
 
@@ -726,11 +722,14 @@ def ten_cycle_run(run, dco, tdc, gains):
     if "power_mw" not in values:
         raise BenchError("supply power of the ten-cycle run was not measured")
     errors = phase_errors(values)
+    # the divider edge that the alignment run predicted, against the one measured
+    ref, error = min(errors, key=lambda pair: abs(pair[0] - first_ref))
+    first_div = ref + error
     words = words_from(values, edges, run["vdd"])
     codes = read_log(folder / "codes.log", 3)
     reads = read_log(folder / "reads.log", 4)
     return {"reads": reads, "period": period, "f_loaded": f_loaded, "fine": fine, "slope_mhz": gains["slope_mhz"],
-            "errors": errors, "words": words, "predicted_div": anchor,
+            "errors": errors, "words": words, "div_offset": first_div - anchor,
             "increments": decode(words), "codes": codes, "power_mw": values["power_mw"],
             "adc_edges": edge_times(values, "ta"), "captures": captures, "first_ref": first_ref}
 
@@ -790,9 +789,6 @@ def judge_ten_cycles(ten, tdc):
     if len(stepped) < TEN_CYCLES:
         raise BenchError(f"the ten-cycle run paired only {len(stepped)} edges after the step")
     first_error = stepped[0][1] - SET_POINT
-    # the divider edge that the alignment run predicted, against the one measured
-    start = min(ten["errors"], key=lambda pair: abs(pair[0] - ten["first_ref"]))
-    div_offset = start[0] + start[1] - ten.get("predicted_div", start[0] + start[1])
     last_error = stepped[-1][1] - SET_POINT
 
     # The DCO under the front end's load runs some tenths of a percent off the frequency
@@ -816,7 +812,6 @@ def judge_ten_cycles(ten, tdc):
     return {"right_count": right_count, "checked": checked, "unreadable": unreadable,
             "disagree": disagree, "worst_count_error": worst, "right_sign": right_sign,
             "first_error": first_error, "last_error": last_error, "response": response,
-            "div_offset": div_offset,
             "fine_max": max(fines) if fines else -1, "fine_min": min(fines) if fines else -1}
 
 
@@ -882,7 +877,7 @@ def main():
           f"final {(settling['final'] - SET_POINT) * 1e12:.1f} ps from it, settled and held {settled}")
     print(f"ten-cycle run (every analog block on transistors, {WARM_CYCLES} warm cycles):")
     print(f"  loaded DCO at the fitted fine {dco['fine']}: {ten['f_loaded']:.2f} MHz, preset fine {ten['fine']}, "
-          f"first divider edge {verdict['div_offset'] * 1e12:.1f} ps from the alignment run's prediction")
+          f"first divider edge {ten['div_offset'] * 1e12:.1f} ps from the alignment run's prediction")
     print(f"  first error {verdict['first_error'] * 1e12:.1f} ps, last {verdict['last_error'] * 1e12:.1f} ps, "
           f"drift against the fine codes' drift {verdict['response']}, "
           f"increments checked {verdict['checked']}, unreadable {verdict['unreadable']}, "
