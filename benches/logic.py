@@ -9,16 +9,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+# the package goes first, because Icarus reads the files in order
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (path.name != "mayro_pkg.sv", path.name))
+
+# the cases that drive the loop from the register codes run in preset mode
+DEFAULT_BUILD = {"PRESET_MODE": 1}
+SEQUENCER_CASE = "start_up_follows_model"
 
 # a second build with codes away from the defaults, for the preset case only
 PRESET_BUILD = {
-    "parameters": {"N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
+    "parameters": {"PRESET_MODE": 1, "N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
     "expect": {"EXPECT_N": "13", "EXPECT_BAND": "9", "EXPECT_FINE": "301"},
 }
 
 
-def run_cocotb(runner, name, parameters, extra_env, testcase=None):
+def run_cocotb(runner, name, parameters, extra_env, testcase=None, test_filter=None):
     build_dir = BUILD / name
     runner.build(
         sources=SOURCES,
@@ -34,6 +39,7 @@ def run_cocotb(runner, name, parameters, extra_env, testcase=None):
         build_dir=build_dir,
         test_dir=build_dir,
         testcase=testcase,
+        test_filter=test_filter,
         seed=1,
         extra_env=extra_env,
         results_xml=str(build_dir / "results.xml"),
@@ -71,15 +77,16 @@ def main():
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    results = run_cocotb(runner, "default", {}, {})
+    results = run_cocotb(runner, "default", DEFAULT_BUILD, {}, test_filter=f"^(?!.*{SEQUENCER_CASE})")
+    results += run_cocotb(runner, "sequencer", {}, {}, testcase=SEQUENCER_CASE)
     results += [
         (f"{name} (second build)", passed, time)
         for name, passed, time in run_cocotb(runner, "preset", PRESET_BUILD["parameters"],
                                              PRESET_BUILD["expect"],
                                              testcase="preset_codes_after_reset")
     ]
-    if len(results) < 10:
-        sys.exit(f"expected 10 cocotb results, got {len(results)}")
+    if len(results) < 11:
+        sys.exit(f"expected 11 cocotb results, got {len(results)}")
     unknown, bits = run_reset_test()
 
     for name, passed, time in results:

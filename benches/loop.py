@@ -473,7 +473,8 @@ def slow_count_code(count_b):
 
 
 def compile_logic(folder, top, parameters):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    rtl = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (path.name != "mayro_pkg.sv", path.name))
+    sources = [str(path) for path in rtl]
     sources += [str(ROOT / "benches" / name) for name in ("loop_dco_model.v", "loop_logic_probe.v")]
     if top != "loop_logic_probe":
         sources.append(str(ROOT / "benches" / f"{top}.v"))

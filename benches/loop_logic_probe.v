@@ -38,6 +38,7 @@ module loop_logic_probe #(
     end
 
     mayro_logic #(
+        .PRESET_MODE (1),
         .BAND_RESET (BAND),
         .FINE_RESET (FINE),
         .SLOW_COUNT_RESET (SLOW_COUNT),
@@ -51,7 +52,7 @@ module loop_logic_probe #(
         .clk_ref (clk_ref), .clk_div (clk_div), .rst_n (rst_n),
         .tdc_cnta (tdc_cnta), .tdc_cntb (tdc_cntb), .tdc_ph (tdc_ph), .tdc_sgn (tdc_sgn),
         .band (band), .fine (fine), .n (n), .cal_fast (cal_fast), .cal_slow (cal_slow),
-        .lock (), .cal_fail (),
+        .filt_fast (), .lock (), .cal_fail (),
         .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (4'd0), .pwdata (16'd0), .prdata ()
     );
 

@@ -23,7 +23,7 @@ set_timing_derate -late 1.05
 set tdc_word [get_ports {tdc_cnta[*] tdc_cntb[*] tdc_ph[*] tdc_sgn}]
 set bus_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set reset [get_ports rst_n]
-set analog_outputs [get_ports {band[*] fine[*] n[*] cal_fast cal_slow lock cal_fail}]
+set analog_outputs [get_ports {band[*] fine[*] n[*] cal_fast cal_slow filt_fast lock cal_fail}]
 set bus_outputs [get_ports {prdata[*]}]
 
 # Drivers and loads

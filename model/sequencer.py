@@ -1,8 +1,8 @@
 """The loop from reset: plant, decode, PI filter and the start-up sequencer, one reference cycle a step.
 
-The logic follows the RTL modules mayro_sequencer, mayro_tdc_decode, mayro_pi_filter and
-mayro_frequency_counter register by register, on the reference's falling edge, so the cycle
-counts below are the RTL's. A change there must be made here too.
+Logic follows mayro_sequencer, mayro_tdc_decode, mayro_pi_filter and mayro_frequency_counter
+register by register on the reference's falling edge, and takes every constant from mayro_pkg,
+so the cycle counts here are the RTL's. The lockstep case of the logic bench compares the two.
 """
 
 import copy
@@ -11,71 +11,19 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from . import constants as C
 from .parameters import T_REF, Gain, ParameterError
 from .simulate import FRACTION, dither, filter_step
 
-# Register reset values (mayro_logic parameters and the register block)
-RESET_BAND = 16
-RESET_FINE = 512
-RESET_SLOW_COUNT = 2000
-RESET_FAST_GAIN = 375
-RESET_SETPOINT = RESET_FAST_GAIN // 4
-RESET_KP = Gain(12, 6)
-RESET_KI = Gain(8, 0)
-
-# mayro_sequencer step lengths
-START_CYCLES = 50
-SEARCH_WAIT = 8
-SEARCH_COUNT = 64
-SEARCH_BITS = 5
-FIRST_CYCLES = 256
-SETTLE_CYCLES = 150
-TRACK_LIMIT = 1500
-BLANK_CYCLES = 128
-BAND_STEP = 224
-BAND_STEPS = 2
-
-# TDC calibration timer: cal_slow, cal_fast, the two sums and the decisions
-CAL_SLOW_END = 71
-CAL_FAST_START = 35
-CAL_FAST_END = 67
-SLOW_SUM = (4, 36)
-FAST_SUM = (38, 71)
-CAL_SWITCH = 36
-CAL_DECIDE = 73
-CAL_TRIES = 2
-FAST_GAIN_LEAST = 128
-
-# gain calibration timer and limits
-GAIN_STEP = 32
-GAIN_STEP_CYCLES = 16
-GAIN_SUM = (6, 38)
-GAIN_ADD = (14, 30)
-GAIN_WAIT_LIMIT = 511
-GAIN_TRIES = 2
-QUIET_SUM = 512
-STILL_CHANGE = 128
-PLANT_LEAST = 1049
-PLANT_MOST = 16384
-KP_NUMERATOR = 8053064
-KI_NUMERATOR = 5153960
-DIVIDE_CYCLES = 23
-
-# lock detector and track
-LOCK_WINDOW = 16
-LOCK_WINDOWS = 4
-REJECTED_LIMIT = 4
-AT_END_LIMIT = 16
-REFRESH_PERIOD = 256
-REFRESH_RANGE = 64
-REFRESH_SHIFT = 2
-
-# decode
+RESET_BAND = C.RESET_BAND
+RESET_FINE = C.RESET_FINE
+REFRESH_PERIOD = C.REFRESH_PERIOD
+SLOW_BITS = 11 + C.REFRESH_FRACTION
+COARSE_END = 2 * (C.SEARCH_WAIT + C.COARSE_COUNT)
 RING_MODULUS = 14 * 128
-NARROW_RANGE = 128
 
-START, CALIBRATE, SEARCH, FIRST_LOCK, GAIN, SETTLE, TRACK = range(1, 8)
-STATE_NAMES = {START: "start", CALIBRATE: "TDC calibration", SEARCH: "band search",
+START, CALIBRATE, SEARCH, COARSE, FIRST_LOCK, GAIN, SETTLE, TRACK = range(8)
+STATE_NAMES = {START: "start", CALIBRATE: "TDC calibration", SEARCH: "band search", COARSE: "coarse gain",
                FIRST_LOCK: "first lock", GAIN: "gain calibration", SETTLE: "settle", TRACK: "track"}
 
 
@@ -84,26 +32,50 @@ def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-def gain_code(value, for_ki):
-    """mayro_sequencer's gain_code: a 13-bit quotient as (mantissa, shift), the mantissa rounded."""
-    shift = 0
-    for i in range(4, 13):
-        if (value >> i) & 1:
-            shift = i - 3
-    offset = 6 if for_ki else 0
-    shift = max(shift, offset)
-    half = ((value << 1) >> shift) & 0x1F
-    rounded = ((half + 1) >> 1) & 0x1F
+def code_gain(code):
+    """A gain code {shift, mantissa} as a Gain."""
+    return Gain(code & 0xF, code >> 4)
+
+
+def filter_gains(code):
+    """kp and the ki that mayro_logic derives from one code, kp x (5/8) x 2^-6 in the KI register's form."""
+    mantissa, shift = code & 0xF, code >> 4
+    if shift >= 6:
+        return Gain(mantissa, shift), Gain((5 * mantissa + 4) >> 3, shift - 6)
+    return Gain(mantissa, shift), Gain((5 * mantissa + 8) >> 4, 0)
+
+
+def quotient_code(quotient):
+    """The sequencer's rounding of a 13-bit quotient to {shift, mantissa}, by left shifts from shift 9."""
+    exponent = 9
+    while not quotient >> 12 & 1 and exponent:
+        quotient = (quotient << 1) & 0x1FFF
+        exponent -= 1
+    rounded = (quotient >> 9) + (quotient >> 8 & 1)
     if rounded & 0x10:
-        return Gain(8, shift + 1 - offset)
-    return Gain(rounded & 0xF, shift - offset)
+        return ((exponent + 1) << 4) | 8
+    return (exponent << 4) | rounded
 
 
-def calibrated_gains(plant_sum):
-    """The gain codes that the restoring division gives for S = 65536 g_p."""
-    kp = gain_code((KP_NUMERATOR // plant_sum) & 0x1FFF, False)
-    ki = gain_code((KI_NUMERATOR // plant_sum) & 0x1FFF, True)
-    return kp, ki
+def calibrated_gain(plant_sum):
+    """The gain code that the restoring division gives for S = 65536 g_p."""
+    return quotient_code((C.KP_NUMERATOR // plant_sum) & 0x1FFF)
+
+
+def coarse_pick(product):
+    """Reset gain code and table index for P = 98304 g_p."""
+    if product < C.COARSE_LIMIT_LOW:
+        return C.RESET_GAIN_WEAK, 2
+    if product < C.COARSE_LIMIT_HIGH:
+        return C.RESET_GAIN_MIDDLE, 1
+    return C.RESET_GAIN_STRONG, 0
+
+
+def setpoint_of(fast):
+    return (fast + C.SETPOINT_ROUND) >> C.SETPOINT_SHIFT
+
+
+RESET_SETPOINT = setpoint_of(C.RESET_FAST_GAIN)
 
 
 class Logic:
@@ -113,14 +85,16 @@ class Logic:
         # decode
         self.word = None
         self.word_forced = False
-        self.previous_phase = None
+        self.state_previous = 0
+        self.phase_previous = 0
+        self.phase_valid = False
+        self.offset_learned = False
         self.increment = 0
         self.increment_valid = False
         self.good = False
         self.forced_read = False
         self.reject = False
         self.error = 0
-        self.cal_slow_previous = False
 
         # filter
         self.integrator = RESET_FINE << FRACTION
@@ -133,51 +107,75 @@ class Logic:
 
         # sequencer
         self.state = START
-        self.error_held = 0
         self.timer = 0
+        self.error_held = 0
+        self.sum = 0
         self.tries = 0
+        self.refusals = 0
         self.steps = 0
+        self.windows = 0
         self.search_bit = 0
         self.count_start = 0
-        self.sum = 0
+        self.count_previous = 0
         self.read_failed = False
+        self.coarse_index = 1
+        self.reset_gain = C.RESET_GAIN_MIDDLE
+        self.gain_good = C.RESET_GAIN_MIDDLE
+        self.gain = C.RESET_GAIN_MIDDLE
         self.center = 0
-        self.checking = False
-        self.measuring = False
         self.fine_sum = 0
         self.window_previous = 0
+        self.measuring = False
+        self.checking = False
         self.first_measure = 0
-        self.kp_good = RESET_KP
-        self.ki_good = RESET_KI
-        self.divide_count = 0
         self.dividing = False
-        self.divide_ki = False
-        self.blank = BLANK_CYCLES
+        self.normalising = False
+        self.divide_count = 0
+        self.remainder = 0
+        self.quotient = 0
+        self.exponent = 0
+        self.blank = C.BLANK_CYCLES
         self.window = 0
         self.window_full = False
         self.good_windows = 0
         self.rejected = 0
         self.at_end = 0
         self.refresh = 0
+        self.slow_fine = C.RESET_SLOW_COUNT << C.REFRESH_FRACTION
+        self.dither = 0
+        self.slow_count = C.RESET_SLOW_COUNT
+        self.fast_gain = C.RESET_FAST_GAIN
         self.band = RESET_BAND
-        self.cal_fast = False
-        self.cal_slow = False
-        self.lock = False
-        self.cal_fail = False
-        self.slow_count = RESET_SLOW_COUNT
-        self.fast_gain = RESET_FAST_GAIN
-        self.setpoint = RESET_SETPOINT
-        self.kp = RESET_KP
-        self.ki = RESET_KI
         self.loop_closed = False
         self.filter_restart = False
-        self.filter_preset = 0
+        self.filter_preset = RESET_FINE
+        self.cal_fast = False
+        self.cal_slow = False
+        self.forced = False
+        self.filt_fast = False
+        self.lock = False
+        self.cal_fail = False
+
+        # register inputs
+        self.band_override = False
+        self.band_setting = 0
+        self.gain_override = False
+        self.gain_setting = 0
 
         # what the sequencer measured, for the report
         self.plant_sums = []
+        self.coarse_product = None
         self.tdc_calibration = None
         self.band_steps = 0
         self.lock_cycle = None
+
+    @property
+    def setpoint(self):
+        return setpoint_of(self.fast_gain)
+
+    @property
+    def calibrated_slow(self):
+        return self.slow_fine >> C.REFRESH_FRACTION
 
     # one falling edge
 
@@ -187,32 +185,39 @@ class Logic:
         self._filter(old)
         self._sequence(old, cycle)
         self.word = (phase, sign)
-        self.word_forced = old.cal_slow_previous
-        self.cal_slow_previous = old.cal_slow
+        self.word_forced = old.forced
         self.count_first = edges & 0xFF
         self.count = old.count_first
 
     def _decode(self, old):
-        """mayro_tdc_decode on an ideal ring: every word is a thermometer code read from the right bank."""
+        """mayro_tdc_decode on words read right: the ring state S' = P mod 14 picks the bank."""
         if old.word is None:
             return
         phase, sign = old.word
-        valid = old.previous_phase is not None
-        self.previous_phase = phase
-        increment = (phase - old.previous_phase) % RING_MODULUS if valid else 0
-        if valid:
+        state = phase % 14
+        bank_a = 4 <= state <= 10
+        learn = 2 <= state <= 5 or 9 <= state <= 12
+        valid = bank_a or learn or old.offset_learned
+        if learn:
+            self.offset_learned = True
+        self.state_previous = state
+        self.phase_previous = phase
+        self.phase_valid = valid
+        increment = (phase - old.phase_previous) % RING_MODULUS
+        increment_valid = valid and old.phase_valid
+        if increment_valid:
             self.increment = increment & 0x7FF
-        self.increment_valid = valid
+        self.increment_valid = increment_valid
+        setpoint = old.setpoint
         difference = 16 * (increment & 0x7FF) - old.slow_count
-        in_range = -32 <= difference <= 16 * old.fast_gain + 32
-        scaled = 16 * (increment & 0x7FF)
-        narrow = old.lock
-        accepted = in_range and (not narrow or abs(scaled - old.slow_count - old.setpoint) <= NARROW_RANGE)
-        self.good = valid and accepted and not old.reject and not old.word_forced
+        wide = -C.WIDE_MARGIN <= difference <= 16 * old.fast_gain + C.WIDE_MARGIN
+        narrow = old.state == TRACK
+        in_range = wide and (not narrow or abs(difference - setpoint) <= C.NARROW_RANGE)
+        self.good = increment_valid and in_range and not old.reject and not old.word_forced
         self.forced_read = old.word_forced
-        self.reject = valid and not accepted and not old.reject
+        self.reject = increment_valid and not in_range and not old.reject
         lag = -difference if sign else difference
-        self.error = lag - old.setpoint
+        self.error = lag - setpoint
 
     def _filter(self, old):
         """mayro_pi_filter: a restart loads the preset, a good read steps both terms."""
@@ -221,45 +226,77 @@ class Logic:
             self.residue = 0
             self.fine = old.filter_preset
         elif old.loop_closed and old.good:
-            self.integrator = filter_step(old.integrator, old.error, old.ki.mantissa, old.ki.shift)
-            self.fine, self.residue = dither(old.integrator, old.residue, old.error, old.kp.mantissa, old.kp.shift)
+            kp, ki = filter_gains(old.gain)
+            self.integrator = filter_step(old.integrator, old.error, ki.mantissa, ki.shift)
+            self.fine, self.residue = dither(old.integrator, old.residue, old.error, kp.mantissa, kp.shift)
 
     def _sequence(self, old, cycle):
         integral = old.integrator >> FRACTION
-        error_now = old.error_held
-        if old.good:
-            error_now = max(-32768, min(32767, old.error))
+        error_now = max(-32768, min(32767, old.error)) if old.good else old.error_held
+        slow_whole = old.slow_fine >> C.REFRESH_FRACTION
 
-        subtract = old.state == GAIN and old.measuring and not GAIN_ADD[0] <= old.timer < GAIN_ADD[1]
+        # shared adder
+        negate = False
+        operand = error_now
         if old.state == CALIBRATE:
-            addend = 16 * old.increment
-        else:
-            addend = -error_now if subtract else error_now
-        sum_next = signed(old.sum + addend, 21)
+            negate = old.timer >= C.FAST_SUM_END
+            operand = slow_whole if negate else 16 * old.increment
+        elif old.state == COARSE:
+            operand = old.fast_gain
+        elif old.state == GAIN:
+            negate = old.measuring and not C.GAIN_ADD_START <= old.timer < C.GAIN_ADD_END
+        sum_next = signed(old.sum + (-operand if negate else operand), 21)
 
+        # fine code against its ends
         fine_pinned = old.fine >> 7 in (0, 7)
         fine_high = bool(old.fine >> 9) if fine_pinned else bool(integral >> 9)
         fine_near_end = integral >> 7 in (0, 7) or fine_pinned
         fine_at_end = integral in (0, 1023)
-        stepped_fine = (integral + (-BAND_STEP if fine_high else BAND_STEP)) & 0x3FF
+        stepped_fine = (integral + (-C.BAND_STEP if fine_high else C.BAND_STEP)) & 0x3FF
         stepped_band = (old.band + (1 if fine_high else -1)) & 0x1F
         band_blocked = old.band == 31 if fine_high else old.band == 0
 
-        window_magnitude = abs(old.sum)
-        window_quiet = window_magnitude <= QUIET_SUM
-        window_loud = window_magnitude > 16 * old.fast_gain
-        window_change = signed(signed(old.sum, 16) - old.window_previous, 16)
+        # window sums
+        window_quiet = -C.QUIET_SUM <= old.sum <= C.QUIET_SUM
+        window_loud = abs(old.sum) > 16 * old.fast_gain
+        window_change = signed(old.sum - old.window_previous, 16)
+        still_limit = C.STILL_CHANGE << old.coarse_index
+        still = -still_limit <= window_change <= still_limit
         detecting = old.state == TRACK and old.blank == 0
         lost = old.lock and ((old.window == 0 and old.window_full and window_loud)
-                             or old.at_end == AT_END_LIMIT or old.rejected == REJECTED_LIMIT)
+                             or old.at_end == C.AT_END_LIMIT or old.rejected == C.REJECTED_LIMIT)
+
+        # frequency counts
+        count_delta = (old.count - old.count_start) & 0xFF
+        count_step = (count_delta - old.count_previous) & 0xFF
+
+        # refresh read against B, in 2^-10 states
+        slow_step = ((old.increment & 0x7F) << 10) - old.slow_fine
+        slow_in_range = -(8 << 10) < slow_step < (8 << 10) and not old.increment >> 7
+        slow_clipped = max(-(1 << 10), min(1 << 10, slow_step))
+
+        # division step
+        numerator_bit = C.KP_NUMERATOR >> (12 - old.divide_count) & 1 if old.divide_count <= 12 else 0
+        trial = ((old.remainder << 1) | numerator_bit) - old.first_measure
+        picked_gain, picked_index = coarse_pick(old.sum)
+        first = old.first_measure
+        tolerance = (first >> 4) + (first >> 5) + (first >> 8) + (first >> 9)
+        check_error = old.sum - first
 
         self.timer = (old.timer + 1) & 0x7FF
         self.error_held = error_now
         self.filter_restart = False
         self.cal_fast = False
         self.cal_slow = False
+        self.forced = old.cal_slow
         if old.blank:
             self.blank = old.blank - 1
+
+        # B with its fraction dithered into the decode's sixteenths
+        fraction_mask = (1 << C.REFRESH_FRACTION) - 1
+        total = old.dither + (old.slow_fine & fraction_mask)
+        self.dither = total & fraction_mask
+        self.slow_count = (slow_whole + (total >> C.REFRESH_FRACTION)) & 0x7FF
 
         # lock detector
         if detecting:
@@ -268,14 +305,14 @@ class Logic:
             if old.window == 15:
                 self.window_full = True
             if old.window == 0 and old.window_full:
-                if window_quiet and old.good_windows != LOCK_WINDOWS:
+                if window_quiet and old.good_windows != C.LOCK_WINDOWS:
                     self.good_windows = old.good_windows + 1
                 elif not window_quiet:
                     self.good_windows = 0
-                if window_quiet and old.good_windows == LOCK_WINDOWS - 1:
+                if window_quiet and old.good_windows == C.LOCK_WINDOWS - 1:
                     self.lock = True
             if not old.good and not old.forced_read:
-                self.rejected = min(old.rejected + 1, REJECTED_LIMIT)
+                self.rejected = min(old.rejected + 1, C.REJECTED_LIMIT)
             else:
                 self.rejected = 0
         else:
@@ -284,60 +321,74 @@ class Logic:
             self.good_windows = 0
             self.rejected = 0
         if fine_at_end and old.loop_closed:
-            self.at_end = min(old.at_end + 1, AT_END_LIMIT)
+            self.at_end = min(old.at_end + 1, C.AT_END_LIMIT)
         else:
             self.at_end = 0
 
-        # slow-count refresh
+        # refresh of B: one forced slow cycle a period
         if old.lock and not lost:
             self.refresh = (old.refresh + 1) & 0xFF
-            self.cal_slow = old.refresh == REFRESH_PERIOD - 1
-            slow_step = 16 * old.increment - old.slow_count
-            if old.forced_read and old.increment_valid and -REFRESH_RANGE < slow_step < REFRESH_RANGE:
-                self.slow_count = (old.slow_count + (slow_step >> REFRESH_SHIFT)) & 0x7FF
+            self.cal_slow = old.refresh == C.REFRESH_PERIOD - 1
+            if old.forced_read and old.increment_valid and slow_in_range:
+                self.slow_fine = (old.slow_fine + (slow_clipped >> C.REFRESH_WEIGHT_SHIFT)) & ((1 << SLOW_BITS) - 1)
         else:
             self.refresh = 0
 
         state = old.state
         if state == START:
             self.band = RESET_BAND
-            self.slow_count = RESET_SLOW_COUNT
-            self.fast_gain = RESET_FAST_GAIN
-            self.setpoint = RESET_SETPOINT
-            self.kp, self.ki = RESET_KP, RESET_KI
+            self.slow_fine = C.RESET_SLOW_COUNT << C.REFRESH_FRACTION
+            self.fast_gain = C.RESET_FAST_GAIN
             self.loop_closed = False
             self.filter_restart = True
             self.filter_preset = RESET_FINE
+            self.filt_fast = True
             self.tries = 0
             self.steps = 0
             self.sum = 0
             self.read_failed = False
-            if old.timer == START_CYCLES:
+            boundary = old.timer & 0x1F == 0
+            if boundary:
+                self.count_start = old.count
+                self.count_previous = count_delta
+                self.windows = min(old.windows + 1, 2)
+            agreed = boundary and old.windows == 2 and count_step in (0, 1, 0xFF)
+            if agreed or old.timer == C.START_LIMIT:
+                if old.timer == C.START_LIMIT:
+                    self.cal_fail = True
+                self.filt_fast = False
+                self.windows = 0
                 self.timer = 0
                 self.state = CALIBRATE
 
         elif state == CALIBRATE:
             self.filter_restart = True
-            self.cal_slow = old.timer < CAL_SLOW_END
-            self.cal_fast = CAL_FAST_START <= old.timer < CAL_FAST_END
-            if SLOW_SUM[0] <= old.timer < SLOW_SUM[1] or FAST_SUM[0] <= old.timer < FAST_SUM[1]:
+            self.cal_slow = old.timer < C.CAL_SLOW_END
+            self.cal_fast = C.CAL_FAST_START <= old.timer < C.CAL_FAST_END
+            if old.timer == 0:
+                self.slow_fine = 0
+            if C.SLOW_SUM_START <= old.timer < C.SLOW_SUM_END:
+                self.slow_fine = (old.slow_fine + ((old.increment & 0x7F) << 5)) & ((1 << SLOW_BITS) - 1)
+                if not old.increment_valid or old.increment >> 7:
+                    self.read_failed = True
+            if old.timer == C.SLOW_SUM_END:
+                self.sum = 256
+                if old.slow_fine < C.SLOW_COUNT_LEAST << C.REFRESH_FRACTION:
+                    self.read_failed = True
+            if C.FAST_SUM_START <= old.timer < C.FAST_SUM_END:
                 self.sum = sum_next
                 if not old.increment_valid or old.increment >> 10:
                     self.read_failed = True
-            slow_total = (old.sum >> 5) & 0x7FF
-            if old.timer == CAL_SWITCH:
-                if old.sum < 1024 or old.sum > 65535:
-                    self.read_failed = True
-                self.slow_count = slow_total
-                self.sum = signed(256 - 32 * slow_total - slow_total, 21)
-            if old.timer == CAL_DECIDE:
+            if C.FAST_SUM_END <= old.timer < C.CAL_DECIDE:
+                self.sum = sum_next
+            if old.timer == C.CAL_DECIDE:
                 self.timer = 0
                 self.sum = 0
                 self.read_failed = False
                 fast = (old.sum >> 9) & 0x7FF
-                if old.read_failed or old.sum < 0 or (old.sum >> 19) & 1 or fast < FAST_GAIN_LEAST:
-                    self.slow_count = RESET_SLOW_COUNT
-                    if old.tries == CAL_TRIES or not old.read_failed:
+                if old.read_failed or old.sum < 0 or (old.sum >> 19) & 1 or fast < C.FAST_GAIN_LEAST:
+                    self.slow_fine = C.RESET_SLOW_COUNT << C.REFRESH_FRACTION
+                    if old.tries == C.CAL_TRIES or not old.read_failed:
                         self.cal_fail = True
                         self.tries = 0
                         self.state = SEARCH
@@ -345,41 +396,70 @@ class Logic:
                         self.tries = old.tries + 1
                 else:
                     self.fast_gain = fast
-                    self.setpoint = (fast + 2) >> 2
                     self.tries = 0
                     self.state = SEARCH
-                    self.tdc_calibration = (old.slow_count, fast)
+                    self.tdc_calibration = (old.slow_fine >> C.REFRESH_FRACTION, fast)
 
         elif state == SEARCH:
             self.loop_closed = False
             self.filter_restart = True
             self.filter_preset = RESET_FINE
             if old.timer == 0 and old.search_bit == 0:
-                self.band = 1 << (SEARCH_BITS - 1)
-                self.search_bit = SEARCH_BITS
-            elif old.timer == SEARCH_WAIT:
+                self.band = 1 << (C.SEARCH_BITS - 1)
+                self.search_bit = C.SEARCH_BITS
+                if old.band_override:
+                    self.band = old.band_setting
+                    self.search_bit = 0
+                    self.state = COARSE
+            elif old.timer == C.SEARCH_WAIT:
                 self.count_start = old.count
-            elif old.timer == SEARCH_WAIT + SEARCH_COUNT:
+            elif old.timer == C.SEARCH_WAIT + C.SEARCH_COUNT:
                 self.timer = 0
                 band = old.band
-                if (old.count - old.count_start) & 0xFF > SEARCH_COUNT:
-                    band &= ~(1 << (old.search_bit - 1))
-                if old.search_bit == 1:
-                    self.search_bit = 0
-                    self.state = FIRST_LOCK
-                else:
+                if count_delta > C.SEARCH_COUNT:
+                    band &= ~(1 << (old.search_bit - 1)) & 0x1F
+                if old.search_bit != 1:
                     band |= 1 << (old.search_bit - 2)
-                    self.search_bit = old.search_bit - 1
                 self.band = band
+                self.search_bit = old.search_bit - 1
+                if old.search_bit == 1:
+                    self.state = COARSE
+
+        elif state == COARSE:
+            self.loop_closed = False
+            self.filter_restart = True
+            self.filter_preset = C.COARSE_LOW_FINE if old.timer < C.SEARCH_WAIT + C.COARSE_COUNT else C.COARSE_HIGH_FINE
+            if old.timer in (C.SEARCH_WAIT, 2 * C.SEARCH_WAIT + C.COARSE_COUNT):
+                self.count_start = old.count
+            if old.timer == C.SEARCH_WAIT + C.COARSE_COUNT:
+                self.count_previous = count_delta
+            if old.timer == COARSE_END:
+                self.count_previous = count_step
+                self.sum = 0
+            if old.timer > COARSE_END:
+                if old.count_previous == 0 or old.count_previous >> 7:
+                    self.timer = 0
+                    self.state = FIRST_LOCK
+                    self.coarse_product = old.sum
+                    if old.count_previous >> 7 or old.sum == 0:
+                        self.cal_fail = True
+                        self.reset_gain = self.gain_good = C.RESET_GAIN_MIDDLE
+                        self.coarse_index = 1
+                    else:
+                        self.reset_gain = self.gain_good = picked_gain
+                        self.coarse_index = picked_index
+                else:
+                    self.sum = sum_next
+                    self.count_previous = old.count_previous - 1
 
         elif state == FIRST_LOCK:
-            self.kp, self.ki = RESET_KP, RESET_KI
+            self.gain = old.reset_gain
             self.loop_closed = True
-            if old.timer == FIRST_CYCLES:
+            if old.timer == C.FIRST_CYCLES or old.at_end == C.AT_END_LIMIT:
                 self.timer = 0
                 if fine_near_end:
                     self.loop_closed = False
-                    if old.steps == BAND_STEPS or band_blocked:
+                    if old.steps == C.BAND_STEPS or band_blocked:
                         self.steps = 0
                         self.state = SEARCH
                     else:
@@ -393,20 +473,24 @@ class Logic:
                     self.checking = False
                     self.measuring = False
                     self.tries = 0
+                    self.refusals = 0
                     self.sum = 0
                     self.read_failed = False
                     self.state = GAIN
+                    if old.gain_override:
+                        self.gain_good = old.gain_setting
+                        self.state = SETTLE
 
         elif state == GAIN:
-            self._gain(old, error_now, sum_next, window_quiet, window_change)
+            self._gain(old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, check_error)
 
         elif state == SETTLE:
-            self.kp, self.ki = old.kp_good, old.ki_good
+            self.gain = old.gain_good
             self.loop_closed = True
             if old.timer == 0:
                 self.lock = False
-                self.blank = BLANK_CYCLES
-            if old.timer == SETTLE_CYCLES:
+                self.blank = C.BLANK_CYCLES
+            if old.timer == C.SETTLE_CYCLES:
                 self.timer = 0
                 self.state = TRACK
 
@@ -415,12 +499,12 @@ class Logic:
                 self.timer = 0
                 if self.lock_cycle is None:
                     self.lock_cycle = cycle
-            if lost or (not old.lock and old.timer == TRACK_LIMIT) or old.at_end == AT_END_LIMIT:
+            if lost or (not old.lock and old.timer == C.TRACK_LIMIT) or old.at_end == C.AT_END_LIMIT:
                 self.lock = False
                 self.lock_cycle = None
                 self.timer = 0
                 self.state = FIRST_LOCK
-                if fine_near_end and old.steps != BAND_STEPS and not band_blocked:
+                if fine_near_end and old.steps != C.BAND_STEPS and not band_blocked:
                     self.steps = old.steps + 1
                     self.band = stepped_band
                     self.filter_restart = True
@@ -434,9 +518,9 @@ class Logic:
         if state != TRACK:
             self.lock = False
             if state != SETTLE:
-                self.blank = BLANK_CYCLES
+                self.blank = C.BLANK_CYCLES
 
-    def _gain(self, old, error_now, sum_next, window_quiet, window_change):
+    def _gain(self, old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, check_error):
         if not old.measuring:
             self.loop_closed = True
             start = old.timer & 0xF == 0
@@ -444,79 +528,88 @@ class Logic:
             self.sum = error_now if start else sum_next
             if start:
                 self.window_previous = signed(old.sum, 16)
-            if (start and old.timer >> 5 and not old.dividing and not old.divide_ki and window_quiet
-                    and -STILL_CHANGE <= window_change <= STILL_CHANGE):
+            if (start and old.timer >> 5 and not old.dividing and not old.normalising
+                    and window_quiet and still):
                 self.center = (old.fine_sum >> 4) & 0x3FF
                 self.measuring = True
                 self.sum = 0
                 self.read_failed = False
                 self.timer = 0
-            elif old.timer == GAIN_WAIT_LIMIT:
+            elif old.timer == C.GAIN_WAIT_LIMIT:
                 self.timer = 0
                 self.tries = (old.tries + 1) & 3
-                if old.tries == GAIN_TRIES:
+                if old.tries == C.GAIN_TRIES:
                     self.cal_fail = True
                     self.state = SETTLE
         else:
-            offsets = {0: -GAIN_STEP, GAIN_STEP_CYCLES: GAIN_STEP, 2 * GAIN_STEP_CYCLES: 0}
+            offsets = {0: -C.GAIN_STEP, C.GAIN_STEP_CYCLES: C.GAIN_STEP, 2 * C.GAIN_STEP_CYCLES: 0}
             if old.timer in offsets:
                 self.loop_closed = False
                 self.filter_restart = True
                 self.filter_preset = (old.center + offsets[old.timer]) & 0x3FF
-            if GAIN_SUM[0] <= old.timer < GAIN_SUM[1]:
+            if C.GAIN_SUM_START <= old.timer < C.GAIN_SUM_END:
                 self.sum = sum_next
                 if not old.good:
                     self.read_failed = True
-
-        if old.measuring and old.timer == GAIN_SUM[1]:
-            self.measuring = False
-            self.loop_closed = True
-            self.filter_restart = True
-            self.filter_preset = old.center
-            self.timer = 0
-            self.plant_sums.append(old.sum)
-            if not old.checking:
+            if old.timer == C.GAIN_SUM_END:
+                self.measuring = False
+                self.loop_closed = True
+                self.filter_restart = True
+                self.filter_preset = old.center
+                self.timer = 0
+                self.plant_sums.append(old.sum)
                 if old.read_failed:
                     self.tries = (old.tries + 1) & 3
-                    if old.tries == GAIN_TRIES:
+                    if old.tries == C.GAIN_TRIES:
                         self.cal_fail = True
                         self.state = SETTLE
-                elif not PLANT_LEAST <= old.sum <= PLANT_MOST:
-                    self.cal_fail = True
-                    self.state = SETTLE
+                elif old.sum <= 0:
+                    self.refusals = (old.refusals + 1) & 3
+                    if old.refusals == C.GAIN_REFUSALS:
+                        self.cal_fail = True
+                        self.state = SETTLE
+                elif not old.checking:
+                    if not C.PLANT_LEAST <= old.sum <= C.PLANT_MOST:
+                        self.cal_fail = True
+                        self.state = SETTLE
+                    else:
+                        self.first_measure = old.sum & 0x7FFF
+                        self.dividing = True
+                        self.divide_count = 0
+                        self.remainder = C.KP_NUMERATOR >> 13
+                        self.quotient = 0
                 else:
-                    self.first_measure = old.sum & 0x7FFF
-                    self.checking = True
-            else:
-                self.checking = False
-                first = old.first_measure
-                tolerance = (first >> 4) + (first >> 5) + (first >> 8) + (first >> 9)
-                if not old.read_failed and abs(old.sum - first) <= tolerance:
-                    self.cal_fail = False
-                    self.dividing = True
-                    self.divide_ki = False
-                    self.divide_count = 0
-                elif old.tries == GAIN_TRIES:
-                    self.cal_fail = True
-                    self.state = SETTLE
-                else:
-                    self.tries = (old.tries + 1) & 3
+                    self.checking = False
+                    if -tolerance <= check_error <= tolerance:
+                        self.gain_good = old.gain
+                        self.cal_fail = False
+                        self.state = SETTLE
+                    elif old.tries == C.GAIN_TRIES:
+                        self.cal_fail = True
+                        self.state = SETTLE
+                    else:
+                        self.tries = (old.tries + 1) & 3
+                        self.gain = old.reset_gain
 
-        # kp and then ki, one quotient bit a cycle
+        # one quotient bit a cycle, then a left shift a cycle until the top bit is set
         if old.dividing:
-            self.divide_count = old.divide_count + 1
-            if old.divide_count == DIVIDE_CYCLES - 1:
-                self.divide_count = 0
-                self.divide_ki = True
-                self.dividing = not old.divide_ki
-        kp, ki = calibrated_gains(old.first_measure) if old.first_measure else (old.kp_good, old.ki_good)
-        if old.dividing and old.divide_count == 0 and old.divide_ki:
-            self.kp_good = kp
-        if not old.dividing and old.divide_ki:
-            self.ki_good = ki
-            self.divide_ki = False
-            self.timer = 0
-            self.state = SETTLE
+            negative = trial < 0
+            self.remainder = (((old.remainder << 1) | numerator_bit) if negative else trial) & 0xFFFF
+            self.quotient = ((old.quotient << 1) | (not negative)) & 0x1FFF
+            self.divide_count = (old.divide_count + 1) & 0xF
+            if old.divide_count == C.DIVIDE_CYCLES - 1:
+                self.dividing = False
+                self.normalising = True
+                self.exponent = 9
+        if old.normalising:
+            if old.quotient >> 12 & 1 or old.exponent == 0:
+                self.normalising = False
+                rounded = (old.quotient >> 9) + (old.quotient >> 8 & 1)
+                self.gain = ((old.exponent + 1) << 4) | 8 if rounded & 0x10 else (old.exponent << 4) | rounded
+                self.checking = True
+            else:
+                self.quotient = (old.quotient << 1) & 0x1FFF
+                self.exponent = old.exponent - 1
 
 
 class Plant:
@@ -646,7 +739,8 @@ class Startup:
 
     @property
     def gains(self):
-        return self.logic.kp_good, self.logic.ki_good
+        """kp and ki of the gain code that track uses."""
+        return filter_gains(self.logic.gain_good)
 
 
 def nearest_errors(reference, divider):

@@ -5,9 +5,11 @@
 // take the next whole cycle and are registered on falling edge k + 3/2, the PI
 // filter takes the cycle after that up to falling edge k + 5/2, and band and
 // fine are copied to the outputs on rising edge k + 3, so fine answers exactly
-// three reference cycles after the edge it measured.
+// three reference cycles after the edge it measured. The sequencer runs from
+// reset unless preset mode holds it, and then the loop runs from the register
+// codes alone.
 module mayro_logic #(
-  parameter int PRESET_MODE = 1,
+  parameter int PRESET_MODE = 0,
   parameter int N_RESET = 16,
   parameter int BAND_RESET = 16,
   parameter int FINE_RESET = 512,
@@ -33,6 +35,7 @@ module mayro_logic #(
   output logic [4:0]  n,
   output logic        cal_fast,
   output logic        cal_slow,
+  output logic        filt_fast,
   output logic        lock,
   output logic        cal_fail,
 
@@ -49,6 +52,8 @@ module mayro_logic #(
   logic        preset_mode;
   logic        loop_enable;
   logic        load;
+  logic        band_override;
+  logic        gain_override;
   logic [4:0]  band_setting;
   logic [9:0]  fine_preset;
   logic [10:0] slow_count;
@@ -74,13 +79,33 @@ module mayro_logic #(
   logic signed [16:0] error;
   logic signed [15:0] error_readback;
   logic [9:0]  fine_filtered;
+  logic [9:0]  integral;
+  logic        forced_read;
   logic        started;
+  logic [7:0]  count;
 
-  // outputs for later work
-  assign cal_fast = 1'b0;
-  assign cal_slow = 1'b0;
-  assign lock     = 1'b0;
-  assign cal_fail = 1'b0;
+  logic [2:0]  sequence_state;
+  logic [4:0]  sequence_band;
+  logic        loop_closed;
+  logic        sequence_restart;
+  logic [9:0]  sequence_preset;
+  logic [7:0]  gain;
+  logic [10:0] sequence_slow;
+  logic [10:0] calibrated_slow;
+  logic [10:0] sequence_fast;
+  logic [15:0] sequence_setpoint;
+  logic        narrow;
+  logic        forced;
+
+  logic [10:0] decode_slow;
+  logic [10:0] decode_fast;
+  logic signed [15:0] decode_setpoint;
+  logic [3:0]  filter_kp_mantissa;
+  logic [3:0]  filter_kp_shift;
+  logic [3:0]  filter_ki_mantissa;
+  logic [3:0]  filter_ki_shift;
+  logic [3:0]  derived_ki_mantissa;
+  logic [3:0]  derived_ki_shift;
 
   mayro_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -109,6 +134,61 @@ module mayro_logic #(
       ki_shift_copy    <= ki_shift;
     end
 
+  mayro_frequency_counter frequency_counter (
+    .clk_ref (clk_ref),
+    .clk_div (clk_div),
+    .rst_n   (reset_n),
+    .count   (count)
+  );
+
+  mayro_sequencer sequencer (
+    .clk             (clk_ref),
+    .rst_n           (reset_n),
+    .hold            (preset_mode),
+    .count           (count),
+    .increment       (increment),
+    .increment_valid (increment_valid),
+    .good            (good),
+    .forced_read     (forced_read),
+    .error           (error),
+    .integral        (integral),
+    .fine            (fine_filtered),
+    .band_override   (band_override),
+    .band_setting    (band_setting),
+    .gain_override   (gain_override),
+    .gain_setting    ({kp_shift, kp_mantissa}),
+    .state           (sequence_state),
+    .band            (sequence_band),
+    .loop_closed     (loop_closed),
+    .filter_restart  (sequence_restart),
+    .filter_preset   (sequence_preset),
+    .gain            (gain),
+    .slow_count      (sequence_slow),
+    .calibrated_slow (calibrated_slow),
+    .fast_gain       (sequence_fast),
+    .setpoint        (sequence_setpoint),
+    .narrow          (narrow),
+    .cal_fast        (cal_fast),
+    .cal_slow        (cal_slow),
+    .forced          (forced),
+    .filt_fast       (filt_fast),
+    .lock            (lock),
+    .cal_fail        (cal_fail)
+  );
+
+  // Until the filter takes one gain code for both terms, ki comes from the
+  // sequencer's code as kp x (5/8) x 2^-6, rounded to the KI register's form.
+  assign derived_ki_mantissa = gain[7:4] >= 4'd6 ? 4'((5 * gain[3:0] + 4) >> 3) : 4'((5 * gain[3:0] + 8) >> 4);
+  assign derived_ki_shift    = gain[7:4] >= 4'd6 ? gain[7:4] - 4'd6 : 4'd0;
+
+  assign decode_slow        = preset_mode ? slow_count_copy : sequence_slow;
+  assign decode_fast        = preset_mode ? fast_gain_copy : sequence_fast;
+  assign decode_setpoint    = preset_mode ? setpoint_copy : sequence_setpoint;
+  assign filter_kp_mantissa = preset_mode ? kp_mantissa_copy : gain[3:0];
+  assign filter_kp_shift    = preset_mode ? kp_shift_copy : gain[7:4];
+  assign filter_ki_mantissa = preset_mode ? ki_mantissa_copy : derived_ki_mantissa;
+  assign filter_ki_shift    = preset_mode ? ki_shift_copy : derived_ki_shift;
+
   mayro_tdc_decode decode (
     .clk             (clk_ref),
     .rst_n           (reset_n),
@@ -116,12 +196,15 @@ module mayro_logic #(
     .count_a         (tdc_cnta),
     .count_b         (tdc_cntb),
     .sgn             (tdc_sgn),
-    .slow_count      (slow_count_copy),
-    .fast_gain       (fast_gain_copy),
-    .setpoint        (setpoint_copy),
+    .slow_count      (decode_slow),
+    .fast_gain       (decode_fast),
+    .setpoint        (decode_setpoint),
+    .narrow          (narrow && !preset_mode),
+    .forced          (forced),
     .increment       (increment),
     .increment_valid (increment_valid),
     .good            (good),
+    .forced_read     (forced_read),
     .offset_learned  (offset_learned),
     .error           (error)
   );
@@ -133,16 +216,17 @@ module mayro_logic #(
   ) filter (
     .clk         (clk_ref),
     .rst_n       (reset_n),
-    .enable      (preset_mode && loop_enable),
-    .restart     (load),
+    .enable      (loop_enable && (preset_mode || loop_closed)),
+    .restart     (preset_mode ? load : sequence_restart),
     .good        (good),
-    .preset      (fine_preset),
+    .preset      (preset_mode ? fine_preset : sequence_preset),
     .error       (error),
-    .kp_mantissa (kp_mantissa_copy),
-    .kp_shift    (kp_shift_copy),
-    .ki_mantissa (ki_mantissa_copy),
-    .ki_shift    (ki_shift_copy),
-    .fine        (fine_filtered)
+    .kp_mantissa (filter_kp_mantissa),
+    .kp_shift    (filter_kp_shift),
+    .ki_mantissa (filter_ki_mantissa),
+    .ki_shift    (filter_ki_shift),
+    .fine        (fine_filtered),
+    .integral    (integral)
   );
 
   // outputs
@@ -151,7 +235,7 @@ module mayro_logic #(
       band <= 5'(BAND_RESET);
       fine <= 10'(FINE_RESET);
     end else begin
-      band <= band_setting;
+      band <= preset_mode ? band_setting : sequence_band;
       fine <= fine_filtered;
     end
 
@@ -192,6 +276,8 @@ module mayro_logic #(
     .preset_mode    (preset_mode),
     .loop_enable    (loop_enable),
     .load           (load),
+    .band_override  (band_override),
+    .gain_override  (gain_override),
     .n              (n),
     .band           (band_setting),
     .fine_preset    (fine_preset),
@@ -204,6 +290,11 @@ module mayro_logic #(
     .setpoint       (setpoint),
     .lock           (lock),
     .cal_fail       (cal_fail),
+    .state          (sequence_state),
+    .band_now       (band),
+    .calibrated_slow(calibrated_slow),
+    .calibrated_fast(sequence_fast),
+    .gain           (gain),
     .offset_learned (offset_learned),
     .bad_read       (started && !good),
     .fine           (fine),

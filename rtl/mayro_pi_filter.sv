@@ -32,7 +32,8 @@ module mayro_pi_filter #(
   input  logic [3:0]         kp_shift,
   input  logic [3:0]         ki_mantissa,
   input  logic [3:0]         ki_shift,
-  output logic [9:0]         fine
+  output logic [9:0]         fine,
+  output logic [9:0]         integral
 );
 
   localparam int FRACTION = 14;
@@ -89,6 +90,7 @@ module mayro_pi_filter #(
                               reach(error, ki_mantissa, ki_shift));
   assign proportional_clamped = clamp(proportional, proportional_reach);
   assign fine = proportional_clamped[WIDTH-1:FRACTION];
+  assign integral = integrator[WIDTH-1:FRACTION];
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin

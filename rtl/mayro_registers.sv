@@ -2,9 +2,11 @@
 
 // Register block on a simple APB-style bus clocked by clk_ref. Writes land on
 // the access phase. Read data is registered in the setup phase, so prdata
-// comes from a flop and has no path from the bus inputs.
+// comes from a flop and has no path from the bus inputs. While the sequencer
+// runs (preset mode off), BAND, SLOW, FAST and KP read back the codes it is
+// using, and STATUS carries its state.
 module mayro_registers #(
-  parameter int PRESET_MODE = 1,
+  parameter int PRESET_MODE = 0,
   parameter int N_RESET = 16,
   parameter int BAND_RESET = 16,
   parameter int FINE_RESET = 512,
@@ -29,6 +31,8 @@ module mayro_registers #(
   output logic               preset_mode,
   output logic               loop_enable,
   output logic               load,
+  output logic               band_override,
+  output logic               gain_override,
   output logic [4:0]         n,
   output logic [4:0]         band,
   output logic [9:0]         fine_preset,
@@ -42,6 +46,11 @@ module mayro_registers #(
 
   input  logic               lock,
   input  logic               cal_fail,
+  input  logic [2:0]         state,
+  input  logic [4:0]         band_now,
+  input  logic [10:0]        calibrated_slow,
+  input  logic [10:0]        calibrated_fast,
+  input  logic [7:0]         gain,
   input  logic               offset_learned,
   input  logic               bad_read,
   input  logic [9:0]         fine,
@@ -75,6 +84,8 @@ module mayro_registers #(
       preset_mode <= PRESET_MODE != 0;
       loop_enable <= 1'b1;
       load        <= 1'b0;
+      band_override <= 1'b0;
+      gain_override <= 1'b0;
       n           <= 5'(N_RESET);
       band        <= 5'(BAND_RESET);
       fine_preset <= 10'(FINE_RESET);
@@ -90,8 +101,10 @@ module mayro_registers #(
       if (write)
         case (paddr)
           CONTROL: begin
-            preset_mode <= pwdata[0];
-            loop_enable <= pwdata[1];
+            preset_mode   <= pwdata[0];
+            loop_enable   <= pwdata[1];
+            band_override <= pwdata[3];
+            gain_override <= pwdata[4];
           end
           DIVIDER:  n           <= pwdata[4:0];
           BAND:     band        <= pwdata[4:0];
@@ -117,16 +130,16 @@ module mayro_registers #(
   // read data
   always_comb
     case (paddr)
-      CONTROL:   read_value = {14'd0, loop_enable, preset_mode};
+      CONTROL:   read_value = {11'd0, gain_override, band_override, 1'b0, loop_enable, preset_mode};
       DIVIDER:   read_value = {11'd0, n};
-      BAND:      read_value = {11'd0, band};
+      BAND:      read_value = {11'd0, preset_mode ? band : band_now};
       FINE_SET:  read_value = {6'd0, fine_preset};
-      SLOW:      read_value = {5'd0, slow_count};
-      FAST:      read_value = {5'd0, fast_gain};
-      KP:        read_value = {8'd0, kp_shift, kp_mantissa};
+      SLOW:      read_value = {5'd0, preset_mode ? slow_count : calibrated_slow};
+      FAST:      read_value = {5'd0, preset_mode ? fast_gain : calibrated_fast};
+      KP:        read_value = {8'd0, preset_mode ? {kp_shift, kp_mantissa} : gain};
       KI:        read_value = {8'd0, ki_shift, ki_mantissa};
       SETPOINT:  read_value = setpoint;
-      STATUS:    read_value = {bad_count, 5'd0, offset_learned, cal_fail, lock};
+      STATUS:    read_value = {bad_count, 2'd0, state, offset_learned, cal_fail, lock};
       FINE_NOW:  read_value = {6'd0, fine};
       INCREMENT: read_value = {5'd0, increment};
       ERROR:     read_value = error;

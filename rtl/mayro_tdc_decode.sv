@@ -5,8 +5,12 @@
 // the decode, the range check and the error settle in the whole cycle that
 // follows, into the registers on the next falling edge. A read is good when
 // its word is a thermometer code with a valid predecessor, D lies within
-// B - 2 to B + G_full + 2, and the read before it did not fail that range.
-module mayro_tdc_decode (
+// B - 2 to B + G_full + 2 (in track, within B + set-point plus or minus 8),
+// the read before it did not fail that range, and its cycle was not a forced
+// slow one.
+module mayro_tdc_decode
+  import mayro_pkg::*;
+(
   input  logic               clk,
   input  logic               rst_n,
   input  logic [6:0]         ph,
@@ -16,9 +20,12 @@ module mayro_tdc_decode (
   input  logic [10:0]        slow_count,
   input  logic [10:0]        fast_gain,
   input  logic signed [15:0] setpoint,
+  input  logic               narrow,
+  input  logic               forced,
   output logic [10:0]        increment,
   output logic               increment_valid,
   output logic               good,
+  output logic               forced_read,
   output logic               offset_learned,
   output logic signed [16:0] error
 );
@@ -35,6 +42,7 @@ module mayro_tdc_decode (
   logic [6:0]  word_count_a;
   logic [6:0]  word_count_b;
   logic        word_sgn;
+  logic        word_forced;
 
   logic        thermometer;
   logic [3:0]  state;
@@ -57,7 +65,9 @@ module mayro_tdc_decode (
   logic [11:0] increment_now;
   logic        increment_valid_now;
   logic signed [15:0] difference;
+  logic        wide;
   logic        in_range;
+  logic signed [16:0] from_setpoint;
   logic signed [15:0] lag;
 
   // capture
@@ -67,11 +77,13 @@ module mayro_tdc_decode (
       word_count_a <= '0;
       word_count_b <= '0;
       word_sgn     <= 1'b0;
+      word_forced  <= 1'b0;
     end else begin
       word_ph      <= ph;
       word_count_a <= count_a;
       word_count_b <= count_b;
       word_sgn     <= sgn;
+      word_forced  <= forced;
     end
 
   // ring state S' since bank A's edge
@@ -110,7 +122,9 @@ module mayro_tdc_decode (
   // B is held in sixteenths of a state, because a whole-state B would move the lock point by
   // up to half an LSB.
   assign difference = $signed({1'b0, increment_now[10:0], 4'd0}) - $signed({5'd0, slow_count});
-  assign in_range   = difference >= -16'sd32 && 17'(difference) <= $signed({2'b00, fast_gain, 4'd0}) + 17'sd32;
+  assign wide       = difference >= -16'sd32 && 17'(difference) <= $signed({2'b00, fast_gain, 4'd0}) + 17'sd32;
+  assign from_setpoint = 17'(difference) - 17'(setpoint);
+  assign in_range   = wide && (!narrow || (from_setpoint >= -17'(NARROW_RANGE) && from_setpoint <= 17'(NARROW_RANGE)));
   assign lag        = word_sgn ? -difference : difference;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -123,6 +137,7 @@ module mayro_tdc_decode (
       increment       <= '0;
       increment_valid <= 1'b0;
       good            <= 1'b0;
+      forced_read     <= 1'b0;
       reject          <= 1'b0;
       error           <= '0;
     end else begin
@@ -136,7 +151,8 @@ module mayro_tdc_decode (
       if (increment_valid_now)
         increment <= increment_now[10:0];
       increment_valid <= increment_valid_now;
-      good            <= increment_valid_now && in_range && !reject;
+      good            <= increment_valid_now && in_range && !reject && !word_forced;
+      forced_read     <= word_forced;
 
       // The read after one out of range shares its bad phase, so it is
       // rejected too, but it does not reject the read after itself.

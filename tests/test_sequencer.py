@@ -2,10 +2,12 @@
 
 import pytest
 
-from model import sequencer
+from measure.settling import settle_cycle
+from model import constants, sequencer
 from model.parameters import T_REF, Converter
+from model.transfer import Transfer
 
-# B, G_full, band and fine at 800 MHz, kHz a code and band ratio, from the loop bench's fits
+# B, G_full, band and fine at 800 MHz, kHz a code and band ratio
 CORNERS = {
     "ss": (17.33, 259.3, 26, 358, 99.5, 1.053),
     "tt": (19.50, 334.5, 22, 403, 143.2, 1.040),
@@ -28,24 +30,64 @@ class Bands:
         return fast_gain * self.step * self.ratio ** (band - self.band) / 800e6
 
 
-def start(name, phase=0.5, cycles=2000, **options):
+def start(name, phase=0.5, cycles=2000, khz_scale=1.0, **options):
     slow, fast, band, fine, khz, ratio = CORNERS[name]
-    oscillator = Bands(band, fine, khz, ratio, **options)
+    oscillator = Bands(band, fine, khz * khz_scale, ratio, **options)
     startup = sequencer.Startup(oscillator, Converter(slow, fast), divider_phase=phase)
     return startup, startup.run(cycles), oscillator
 
 
-def test_gain_codes_land_near_their_targets():
+def test_package_reader_fails_on_a_line_it_cannot_parse(tmp_path):
+    package = tmp_path / "package.sv"
+    package.write_text("package p;\n  localparam int A = 3;\n  localparam int B = A + 1;\nendpackage\n")
+    with pytest.raises(constants.ConstantError, match="cannot parse"):
+        constants.read(package)
+    package.write_text("package p;\n  localparam int A = 8'h8C;\n  localparam int C = 12;\nendpackage\n")
+    assert constants.read(package) == {"A": 0x8C, "C": 12}
+    with pytest.raises(constants.ConstantError):
+        constants.read(tmp_path / "missing.sv")
+
+
+def test_gain_codes_land_near_their_target():
     for plant in (0.016, 0.03, 0.0599, 0.106, 0.16, 0.25):
-        kp, ki = sequencer.calibrated_gains(round(65536 * plant))
-        assert kp.value * plant == pytest.approx(0.12, rel=0.0625)
-        assert ki.value * plant == pytest.approx(0.0012, rel=0.0625)
+        kp = sequencer.code_gain(sequencer.calibrated_gain(round(65536 * plant)))
+        assert kp.value * plant == pytest.approx(0.11, rel=0.0625)
 
 
-def test_gain_code_rounds_up_to_the_next_shift():
+def test_quotient_rounds_up_to_the_next_shift():
     # 31.9 rounds to a mantissa of 16, which is 8 at the next shift
-    assert sequencer.gain_code(31, False).value == pytest.approx(31 / 1024, rel=0.04)
-    assert sequencer.gain_code(0b11111, False) == sequencer.gain_code(32, False)
+    assert sequencer.quotient_code(0b11111) == sequencer.quotient_code(32) == (2 << 4) | 8
+    assert sequencer.quotient_code(9) == 9
+    assert sequencer.code_gain(sequencer.quotient_code(1000)).value == pytest.approx(1000 / 1024, rel=0.04)
+
+
+def test_ki_follows_kp_by_five_eighths_of_a_sixty_fourth():
+    for code in (0x8C, 0x7A, 0x68, 0x5F, 0x98):
+        kp, ki = sequencer.filter_gains(code)
+        assert ki.value / kp.value == pytest.approx(5 / 8 / 64, rel=0.12)
+
+
+@pytest.mark.parametrize("code, low, high", [
+    (constants.RESET_GAIN_WEAK, 0.0, constants.COARSE_LIMIT_LOW / 98304),
+    (constants.RESET_GAIN_MIDDLE, constants.COARSE_LIMIT_LOW / 98304, constants.COARSE_LIMIT_HIGH / 98304),
+    (constants.RESET_GAIN_STRONG, constants.COARSE_LIMIT_HIGH / 98304, 1.0),
+])
+def test_each_reset_gain_code_holds_45_degrees_over_its_part(code, low, high):
+    # the part runs from half the lowest corner's g_p to twice the highest's, and 10% past each
+    # limit for the coarse count's error
+    low = max(low, 0.5 * 0.041) / 1.1
+    high = min(high, 2 * 0.123) * 1.1
+    kp, ki = sequencer.filter_gains(code)
+    for plant in (low, (low * high) ** 0.5, high):
+        transfer = Transfer(plant, kp.value, ki.value)
+        assert transfer.stable()
+        assert transfer.phase_margin_deg() >= 45, f"code {code:#x} at g_p {plant:.4f}"
+
+
+def test_coarse_table_picks_by_product():
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_LOW - 1)[0] == constants.RESET_GAIN_WEAK
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_LOW)[0] == constants.RESET_GAIN_MIDDLE
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_HIGH)[0] == constants.RESET_GAIN_STRONG
 
 
 @pytest.mark.parametrize("name", ["ss", "tt", "ff"])
@@ -58,15 +100,15 @@ def test_start_up_calibrates_and_locks(name):
     slow_code, fast_code = logic.tdc_calibration
     assert abs(slow_code / 16 - slow) <= 0.25
     assert abs(fast_code - fast) <= 0.01 * fast
-    assert abs(logic.setpoint - logic.fast_gain / 4) <= 1
+    assert logic.setpoint == (logic.fast_gain + 2) // 4
 
     band = trace.bands[-1]
     plant = oscillator.plant_gain(band, fast)
+    assert logic.coarse_product / 98304 == pytest.approx(plant, rel=0.12)
     for measured in logic.plant_sums:
-        assert measured / 65536 == pytest.approx(plant, rel=0.03)
-    kp, ki = startup.gains
-    assert kp.value * plant == pytest.approx(0.12, rel=0.1)
-    assert ki.value * plant == pytest.approx(0.0012, rel=0.1)
+        assert measured / 65536 == pytest.approx(plant, rel=0.05)
+    kp, _ = startup.gains
+    assert kp.value * plant == pytest.approx(0.11, rel=0.1)
 
     # locked T_ref / 64 late within one LSB over the last 256 cycles
     late = trace.errors[-256:]
@@ -77,39 +119,44 @@ def test_steps_come_in_the_rtl_order():
     _, trace, _ = start("tt")
     entered = [trace.entered(state) for state in sorted(sequencer.STATE_NAMES)]
     assert entered[0] == 0
-    assert entered[1] == sequencer.START_CYCLES
     assert all(later > earlier for earlier, later in zip(entered, entered[1:]))
+    # the start step ends on the third 32-cycle boundary at the earliest
+    assert entered[1] >= 2 * constants.START_WINDOW
 
 
 def test_band_search_from_whole_counts():
-    # 800 MHz falls between bands: the search must end on a band that reaches it from fine 512
-    # within one band of the nearest
+    # 800 MHz falls between bands: the search must end within one band of the nearest
     startup, trace, oscillator = start("tt", scale=1.019)
-    search_end = trace.entered(sequencer.FIRST_LOCK)
+    search_end = trace.entered(sequencer.COARSE)
     band = trace.bands[search_end + 1]
     nearest = min(range(32), key=lambda b: abs(oscillator.frequency(b, 512) - 800e6))
     assert abs(band - nearest) <= 1
 
 
 def test_band_step_when_fine_runs_near_an_end():
-    # Band 27 runs 0.3% above 800 MHz at fine 512, so its 64-cycle count reads 64 or 65 by the
-    # divider's phase. Here it reads 65, the search takes band 26, which needs fine near 917,
-    # and first lock steps the band up.
-    startup, trace, _ = start("ss", phase=0.7, scale=0.935, cycles=3000)
-    search_end = trace.entered(sequencer.FIRST_LOCK)
-    assert trace.bands[search_end + 1] == 26
+    # With the DCO 6.5% slow and this divider phase, the search's band leaves fine within an
+    # eighth of an end after first lock, and one band step brings it back towards the middle.
+    startup, trace, _ = start("ss", phase=0.2, scale=0.935, cycles=3000)
     assert startup.logic.band_steps == 1
-    assert trace.bands[-1] == 27
+    assert startup.logic.lock_cycle is not None
+    assert 128 <= trace.fines[-1] <= 895
+
+
+@pytest.mark.parametrize("name", ["ss", "tt", "ff"])
+@pytest.mark.parametrize("khz_scale", [0.5, 2.0])
+def test_locks_at_half_and_twice_the_fine_gain(name, khz_scale):
+    startup, trace, _ = start(name, cycles=2500, khz_scale=khz_scale)
+    assert not startup.logic.cal_fail
     assert startup.logic.lock_cycle is not None
 
 
-def test_weak_plant_fails_calibration_and_keeps_reset_gains():
+def test_weak_plant_fails_calibration_and_keeps_the_reset_code():
     # 24 kHz a code gives g_p = 0.010, below the accepted 0.016
     slow, fast, band, fine, _, ratio = CORNERS["tt"]
     startup = sequencer.Startup(Bands(band, 512, 24.0, ratio), Converter(slow, fast))
-    startup.run(2500)
+    startup.run(3000)
     assert startup.logic.cal_fail
-    assert startup.gains == (sequencer.RESET_KP, sequencer.RESET_KI)
+    assert startup.logic.gain_good == startup.logic.reset_gain == constants.RESET_GAIN_WEAK
 
 
 def test_narrow_ring_fails_tdc_calibration():
@@ -117,4 +164,19 @@ def test_narrow_ring_fails_tdc_calibration():
     startup = sequencer.Startup(Bands(22, 403, 143.2, 1.04), Converter(19.5, 100.0))
     startup.run(300)
     assert startup.logic.cal_fail
-    assert startup.logic.fast_gain == sequencer.RESET_FAST_GAIN
+    assert startup.logic.fast_gain == constants.RESET_FAST_GAIN
+
+
+@pytest.mark.parametrize("name", ["ss", "tt", "ff"])
+def test_settling_does_not_grow_with_the_run(name):
+    # one refresh moves B by at most a 64th of a state, so the settled mean holds
+    slow, fast, band, fine, khz, ratio = CORNERS[name]
+    settles = []
+    for cycles in (3000, 10000):
+        startup = sequencer.Startup(Bands(band, fine, khz, ratio), Converter(slow, fast), divider_phase=0.35)
+        trace = startup.run(cycles)
+        final, cycle, _ = settle_cycle(trace.errors, 20e-12, final_cycles=2 * constants.REFRESH_PERIOD)
+        assert abs(final - T_REF / 64) <= 50e-12
+        settles.append(cycle * T_REF)
+    assert settles[0] < 40e-6
+    assert abs(settles[1] - settles[0]) <= 1e-6

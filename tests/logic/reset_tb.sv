@@ -17,16 +17,16 @@ module reset_tb;
   logic [4:0]  band;
   logic [9:0]  fine;
   logic [4:0]  n;
-  logic        cal_fast, cal_slow, lock, cal_fail;
+  logic        cal_fast, cal_slow, filt_fast, lock, cal_fail;
   logic [15:0] prdata;
 
-  logic [39:0] outputs;
-  logic [39:0] unknown = '0;
+  logic [40:0] outputs;
+  logic [40:0] unknown = '0;
   int          count;
 
   mayro_logic dut (.*);
 
-  assign outputs = {band, fine, n, cal_fast, cal_slow, lock, cal_fail, prdata};
+  assign outputs = {band, fine, n, cal_fast, cal_slow, filt_fast, lock, cal_fail, prdata};
 
   always #(PERIOD / 2) clk_ref = !clk_ref;
 
@@ -46,15 +46,15 @@ module reset_tb;
     repeat (16) begin
       @(clk_ref);
       #(PERIOD / 4);
-      for (int i = 0; i < 40; i++)
+      for (int i = 0; i < 41; i++)
         if ($isunknown(outputs[i]))
           unknown[i] = 1'b1;
     end
 
     count = 0;
-    for (int i = 0; i < 40; i++)
+    for (int i = 0; i < 41; i++)
       count += unknown[i];
-    $display("output_bits = %0d", 40);
+    $display("output_bits = %0d", 41);
     $display("unknown_outputs = %0d", count);
     $finish;
   end

@@ -4,11 +4,15 @@ import math
 import os
 import random
 
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from measure.tdc_decode import Decoder, Reader
+from model import parameters, sequencer
 from model.simulate import dither
 from tdc_model import FAST_GAIN, LSB_PS, SLOW_COUNT, STATES, T_REF_PS, Plant, Ring, phase_word
 
@@ -356,7 +360,7 @@ async def register_block(dut):
         got = await read(dut, address)
         assert got == value, f"register {address:#x} resets to {got:#x}, expected {value:#x}"
 
-    await write(dut, CONTROL, 0b00)
+    await write(dut, CONTROL, 0b01)
     rng = random.Random(14)
     widths = {DIVIDER: 5, BAND: 5, FINE_SET: 10, SLOW: 11, FAST: 11, KP: 8, KI: 8, SETPOINT: 16}
     written = {}
@@ -368,7 +372,7 @@ async def register_block(dut):
         assert got == value, f"register {address:#x} reads {got:#x}, expected {value:#x}"
     assert int(dut.n.value) == written[DIVIDER]
     assert int(dut.band.value) == written[BAND]
-    assert await read(dut, CONTROL) == 0b00
+    assert await read(dut, CONTROL) == 0b01
 
     # read-only registers ignore writes
     await write(dut, FINE_NOW, 0x155)
@@ -576,3 +580,100 @@ async def closed_loop_settles(dut):
     assert abs(errors[0] - 1000) < 1
     assert worst_mean < 20.0
     assert worst < LSB_PS
+
+
+CASES = Path(__file__).resolve().parent.parent / "cases"
+
+
+class Bands:
+    """A DCO with bands 4% apart and a straight fine line through a corner's lock point."""
+
+    divide = 16
+    ratio = 1.04
+
+    def __init__(self, corner):
+        self.band = corner.band
+        self.fine = corner.fine
+        self.step = corner.fine_gain
+        self.centre = corner.oscillator.frequency(corner.band, corner.fine)
+
+    def frequency(self, band, fine):
+        return self.ratio ** (band - self.band) * (self.centre + self.step * (fine - self.fine))
+
+
+async def divider_pulses(dut, times_ps):
+    for time_ps in times_ps:
+        await Timer(time_ps - get_sim_time("ps"), unit="ps")
+        dut.clk_div.value = 1
+        await Timer(2, unit="ns")
+        dut.clk_div.value = 0
+
+
+@cocotb.test()
+async def start_up_follows_model(dut):
+    """From reset to track at each corner, the sequencer beside model.sequencer.Logic, cycle by cycle.
+
+    The model's plant gives the ring phase and the divider edges, which reach the RTL as TDC
+    words and clk_div pulses. After every falling edge the state, band, fine and gain code must
+    agree, and so must lock, cal_fail and the calibration outputs.
+    """
+    cocotb.start_soon(Clock(dut.clk_ref, 20, unit="ns").start())
+    cycles = 2500
+    names = ("state", "band", "fine", "gain", "lock", "cal_fail", "cal_fast", "cal_slow", "filt_fast")
+    for name, divider_phase, ring_start in (("ss", 0.35, 0.8), ("tt", 0.6, 0.1), ("ff", 0.1, 0.37)):
+        corner = parameters.load(CASES / f"dco_cut2_{name}.toml")
+        startup = sequencer.Startup(Bands(corner), corner.converter, divider_phase, ring_start)
+        logic = startup.logic
+
+        dut.rst_n.value = 0
+        dut.clk_div.value = 0
+        for signal in ("tdc_cnta", "tdc_cntb", "tdc_ph", "tdc_sgn", "psel", "penable", "pwrite", "paddr",
+                       "pwdata"):
+            getattr(dut, signal).value = 0
+        for _ in range(3):
+            await RisingEdge(dut.clk_ref)
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 1
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await Timer(1, unit="ps")
+            if int(dut.reset_n.value):
+                break
+        origin_ps = get_sim_time("ps") - 1
+
+        # The words and divider edges of cycle k + 1 are set up just after falling edge k.
+        async def next_cycle():
+            edges = len(startup.plant.divider_edges)
+            startup.step()
+            phase, sign = logic.word
+            ring = Ring(start=phase + 1.5, bank_a=0, bank_b=77, lag_ps=0.0)
+            drive(dut, (*ring.word(0.0), int(sign)))
+            times = [origin_ps + round(t * 1e12) for t in startup.plant.divider_edges[edges:]]
+            cocotb.start_soon(divider_pulses(dut, times))
+
+        mismatches = 0
+        await next_cycle()
+        for k in range(cycles):
+            await FallingEdge(dut.clk_ref)
+            await Timer(1, unit="ns")
+            rtl = {
+                "state": int(dut.sequencer.state.value), "band": int(dut.sequencer.band.value),
+                "fine": int(dut.fine_filtered.value), "gain": int(dut.sequencer.gain.value),
+                "lock": int(dut.lock.value), "cal_fail": int(dut.cal_fail.value),
+                "cal_fast": int(dut.cal_fast.value), "cal_slow": int(dut.cal_slow.value),
+                "filt_fast": int(dut.filt_fast.value),
+            }
+            model = {key: int(getattr(logic, key)) for key in names}
+            if rtl != model:
+                mismatches += 1
+                if mismatches <= 5:
+                    dut._log.error("%s cycle %d: rtl %s, model %s", name, k, rtl, model)
+            if k < cycles - 1:
+                await next_cycle()
+
+        trace = startup.trace
+        entered = {sequencer.STATE_NAMES[state]: trace.entered(state) for state in sequencer.STATE_NAMES}
+        dut._log.info("%s: steps entered at %s, lock at cycle %s, band %d, gain code %#04x, cal_fail %d",
+                      name, entered, logic.lock_cycle, logic.band, logic.gain_good, logic.cal_fail)
+        assert mismatches == 0, f"{name}: {mismatches} cycles differ"
+        assert logic.lock_cycle is not None and not logic.cal_fail
