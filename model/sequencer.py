@@ -71,6 +71,11 @@ def coarse_pick(product):
     return C.RESET_GAIN_STRONG, 0
 
 
+def ones(value):
+    """Ones' complement magnitude, -x - 1 for negative x, as the RTL takes it."""
+    return ~value if value < 0 else value
+
+
 def setpoint_of(fast):
     return (fast + C.SETPOINT_ROUND) >> C.SETPOINT_SHIFT
 
@@ -108,7 +113,6 @@ class Logic:
         # sequencer
         self.state = START
         self.timer = 0
-        self.error_held = 0
         self.sum = 0
         self.tries = 0
         self.refusals = 0
@@ -134,13 +138,9 @@ class Logic:
         self.remainder = 0
         self.quotient = 0
         self.exponent = 0
-        self.blank = C.BLANK_CYCLES
-        self.window = 0
-        self.window_full = False
         self.good_windows = 0
         self.rejected = 0
         self.at_end = 0
-        self.refresh = 0
         self.slow_fine = C.RESET_SLOW_COUNT << C.REFRESH_FRACTION
         self.dither = 0
         self.slow_count = C.RESET_SLOW_COUNT
@@ -217,7 +217,8 @@ class Logic:
         self.forced_read = old.word_forced
         self.reject = increment_valid and not in_range and not old.reject
         lag = -difference if sign else difference
-        self.error = lag - setpoint
+        if self.good:
+            self.error = lag - setpoint
 
     def _filter(self, old):
         """mayro_pi_filter: a restart loads the preset, a good read steps both terms."""
@@ -232,7 +233,7 @@ class Logic:
 
     def _sequence(self, old, cycle):
         integral = old.integrator >> FRACTION
-        error_now = max(-32768, min(32767, old.error)) if old.good else old.error_held
+        error_now = max(-32768, min(32767, old.error))
         slow_whole = old.slow_fine >> C.REFRESH_FRACTION
 
         # shared adder
@@ -257,13 +258,14 @@ class Logic:
         band_blocked = old.band == 31 if fine_high else old.band == 0
 
         # window sums
-        window_quiet = -C.QUIET_SUM <= old.sum <= C.QUIET_SUM
-        window_loud = abs(old.sum) > 16 * old.fast_gain
+        magnitude = ones(old.sum)
+        window_quiet = magnitude < C.QUIET_SUM
+        window_loud = magnitude >> 4 > old.fast_gain
         window_change = signed(old.sum - old.window_previous, 16)
-        still_limit = C.STILL_CHANGE << old.coarse_index
-        still = -still_limit <= window_change <= still_limit
-        detecting = old.state == TRACK and old.blank == 0
-        lost = old.lock and ((old.window == 0 and old.window_full and window_loud)
+        still = ones(window_change) >> old.coarse_index < C.STILL_CHANGE
+        detecting = old.state == TRACK
+        window_start = old.timer & 0xF == 0
+        lost = old.lock and ((window_start and old.timer >> 4 and window_loud)
                              or old.at_end == C.AT_END_LIMIT or old.rejected == C.REJECTED_LIMIT)
 
         # frequency counts
@@ -272,25 +274,20 @@ class Logic:
 
         # refresh read against B, in 2^-10 states
         slow_step = ((old.increment & 0x7F) << 10) - old.slow_fine
-        slow_in_range = -(8 << 10) < slow_step < (8 << 10) and not old.increment >> 7
-        slow_clipped = max(-(1 << 10), min(1 << 10, slow_step))
+        slow_in_range = -(8 << 10) <= slow_step < (8 << 10) and not old.increment >> 7
+        slow_clipped = max(-(1 << 10), min((1 << 10) - 1, slow_step))
 
         # division step
-        numerator_bit = C.KP_NUMERATOR >> (12 - old.divide_count) & 1 if old.divide_count <= 12 else 0
+        numerator_bit = C.KP_NUMERATOR >> old.divide_count & 1
         trial = ((old.remainder << 1) | numerator_bit) - old.first_measure
         picked_gain, picked_index = coarse_pick(old.sum)
-        first = old.first_measure
-        tolerance = (first >> 4) + (first >> 5) + (first >> 8) + (first >> 9)
-        check_error = old.sum - first
+        tolerance = (old.first_measure >> 4) + (old.first_measure >> 5)
 
         self.timer = (old.timer + 1) & 0x7FF
-        self.error_held = error_now
         self.filter_restart = False
         self.cal_fast = False
         self.cal_slow = False
         self.forced = old.cal_slow
-        if old.blank:
-            self.blank = old.blank - 1
 
         # B with its fraction dithered into the decode's sixteenths
         fraction_mask = (1 << C.REFRESH_FRACTION) - 1
@@ -300,11 +297,8 @@ class Logic:
 
         # lock detector
         if detecting:
-            self.window = (old.window + 1) & 0xF
-            self.sum = error_now if old.window == 0 else sum_next
-            if old.window == 15:
-                self.window_full = True
-            if old.window == 0 and old.window_full:
+            self.sum = error_now if window_start else sum_next
+            if window_start and old.timer >> 4:
                 if window_quiet and old.good_windows != C.LOCK_WINDOWS:
                     self.good_windows = old.good_windows + 1
                 elif not window_quiet:
@@ -316,8 +310,6 @@ class Logic:
             else:
                 self.rejected = 0
         else:
-            self.window = 0
-            self.window_full = False
             self.good_windows = 0
             self.rejected = 0
         if fine_at_end and old.loop_closed:
@@ -327,12 +319,9 @@ class Logic:
 
         # refresh of B: one forced slow cycle a period
         if old.lock and not lost:
-            self.refresh = (old.refresh + 1) & 0xFF
-            self.cal_slow = old.refresh == C.REFRESH_PERIOD - 1
+            self.cal_slow = old.timer & 0xFF == C.REFRESH_PERIOD - 1
             if old.forced_read and old.increment_valid and slow_in_range:
                 self.slow_fine = (old.slow_fine + (slow_clipped >> C.REFRESH_WEIGHT_SHIFT)) & ((1 << SLOW_BITS) - 1)
-        else:
-            self.refresh = 0
 
         state = old.state
         if state == START:
@@ -457,6 +446,7 @@ class Logic:
             self.loop_closed = True
             if old.timer == C.FIRST_CYCLES or old.at_end == C.AT_END_LIMIT:
                 self.timer = 0
+                self.at_end = 0
                 if fine_near_end:
                     self.loop_closed = False
                     if old.steps == C.BAND_STEPS or band_blocked:
@@ -482,27 +472,26 @@ class Logic:
                         self.state = SETTLE
 
         elif state == GAIN:
-            self._gain(old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, check_error)
+            self._gain(old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, magnitude)
 
         elif state == SETTLE:
             self.gain = old.gain_good
             self.loop_closed = True
             if old.timer == 0:
                 self.lock = False
-                self.blank = C.BLANK_CYCLES
             if old.timer == C.SETTLE_CYCLES:
                 self.timer = 0
                 self.state = TRACK
 
         elif state == TRACK:
             if old.lock:
-                self.timer = 0
                 if self.lock_cycle is None:
                     self.lock_cycle = cycle
             if lost or (not old.lock and old.timer == C.TRACK_LIMIT) or old.at_end == C.AT_END_LIMIT:
                 self.lock = False
                 self.lock_cycle = None
                 self.timer = 0
+                self.at_end = 0
                 self.state = FIRST_LOCK
                 if fine_near_end and old.steps != C.BAND_STEPS and not band_blocked:
                     self.steps = old.steps + 1
@@ -514,13 +503,11 @@ class Logic:
                     self.steps = 0
                     self.state = SEARCH
 
-        # every deliberate step clears lock and blanks the detector
+        # every deliberate step clears lock
         if state != TRACK:
             self.lock = False
-            if state != SETTLE:
-                self.blank = C.BLANK_CYCLES
 
-    def _gain(self, old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, check_error):
+    def _gain(self, old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, magnitude):
         if not old.measuring:
             self.loop_closed = True
             start = old.timer & 0xF == 0
@@ -532,7 +519,7 @@ class Logic:
                     and window_quiet and still):
                 self.center = (old.fine_sum >> 4) & 0x3FF
                 self.measuring = True
-                self.sum = 0
+                self.sum = ~old.first_measure if old.checking else 0
                 self.read_failed = False
                 self.timer = 0
             elif old.timer == C.GAIN_WAIT_LIMIT:
@@ -557,13 +544,13 @@ class Logic:
                 self.filter_restart = True
                 self.filter_preset = old.center
                 self.timer = 0
-                self.plant_sums.append(old.sum)
+                self.plant_sums.append(old.sum + old.first_measure + 1 if old.checking else old.sum)
                 if old.read_failed:
                     self.tries = (old.tries + 1) & 3
                     if old.tries == C.GAIN_TRIES:
                         self.cal_fail = True
                         self.state = SETTLE
-                elif old.sum <= 0:
+                elif not old.checking and old.sum <= 0:
                     self.refusals = (old.refusals + 1) & 3
                     if old.refusals == C.GAIN_REFUSALS:
                         self.cal_fail = True
@@ -575,12 +562,12 @@ class Logic:
                     else:
                         self.first_measure = old.sum & 0x7FFF
                         self.dividing = True
-                        self.divide_count = 0
+                        self.divide_count = C.DIVIDE_CYCLES - 1
                         self.remainder = C.KP_NUMERATOR >> 13
                         self.quotient = 0
                 else:
                     self.checking = False
-                    if -tolerance <= check_error <= tolerance:
+                    if magnitude <= tolerance:
                         self.gain_good = old.gain
                         self.cal_fail = False
                         self.state = SETTLE
@@ -596,8 +583,8 @@ class Logic:
             negative = trial < 0
             self.remainder = (((old.remainder << 1) | numerator_bit) if negative else trial) & 0xFFFF
             self.quotient = ((old.quotient << 1) | (not negative)) & 0x1FFF
-            self.divide_count = (old.divide_count + 1) & 0xF
-            if old.divide_count == C.DIVIDE_CYCLES - 1:
+            self.divide_count = (old.divide_count - 1) & 0xF
+            if old.divide_count == 0:
                 self.dividing = False
                 self.normalising = True
                 self.exponent = 9

@@ -239,18 +239,17 @@ module mayro_logic #(
       fine <= fine_filtered;
     end
 
-  // Read-back holds the error of the last good read, and bad reads are
-  // counted from the first good one.
+  // The decode holds the error of the last good read. Bad reads are counted
+  // from the first good one.
+  assign error_readback = error > 17'sd32767  ? 16'sh7FFF
+                        : error < -17'sd32768 ? 16'sh8000
+                        : error[15:0];
+
   always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) begin
-      started        <= 1'b0;
-      error_readback <= '0;
-    end else if (good) begin
-      started        <= 1'b1;
-      error_readback <= error > 17'sd32767  ? 16'sh7FFF
-                      : error < -17'sd32768 ? 16'sh8000
-                      : error[15:0];
-    end
+    if (!reset_n)
+      started <= 1'b0;
+    else if (good)
+      started <= 1'b1;
 
   mayro_registers #(
     .PRESET_MODE       (PRESET_MODE),

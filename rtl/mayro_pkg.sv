@@ -76,7 +76,6 @@ package mayro_pkg;
   // settle, track and lock detection
   localparam int SETTLE_CYCLES = 150;
   localparam int TRACK_LIMIT = 1500;
-  localparam int BLANK_CYCLES = 128;
   localparam int LOCK_WINDOW = 16;
   localparam int LOCK_WINDOWS = 4;
   localparam int REJECTED_LIMIT = 4;

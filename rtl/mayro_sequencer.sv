@@ -58,7 +58,6 @@ module mayro_sequencer
   localparam int COARSE_END = 2 * (SEARCH_WAIT + COARSE_COUNT);
 
   logic [10:0] timer;
-  logic signed [15:0] error_held;
   logic signed [20:0] sum;
   logic [1:0]  tries;
   logic [1:0]  refusals;
@@ -83,22 +82,24 @@ module mayro_sequencer
   logic [15:0] remainder;
   logic [12:0] quotient;
   logic [3:0]  exponent;
-  logic [7:0]  blank;
-  logic [3:0]  window;
-  logic        window_full;
   logic [2:0]  good_windows;
   logic [2:0]  rejected;
   logic [4:0]  at_end;
-  logic [7:0]  refresh;
   logic [SLOW_BITS-1:0] slow_fine;
   logic [REFRESH_FRACTION-1:0] dither;
 
   // held error
   logic signed [15:0] error_now;
-  assign error_now = !good ? error_held
-                   : error > 17'sd32767 ? 16'sh7FFF
+  assign error_now = error > 17'sd32767 ? 16'sh7FFF
                    : error < -17'sd32768 ? 16'sh8000
                    : error[15:0];
+
+  // operations on the wide registers
+  typedef enum logic [2:0] {SUM_KEEP, SUM_NEXT, SUM_ZERO, SUM_CHECK, SUM_ROUND, SUM_WINDOW} sum_op_t;
+  typedef enum logic [2:0] {SLOW_KEEP, SLOW_RESET, SLOW_ZERO, SLOW_READ, SLOW_STEP} slow_op_t;
+  sum_op_t     sum_op;
+  slow_op_t    slow_op;
+  logic        timer_clear;
 
   // shared adder
   logic [10:0] slow_whole;
@@ -145,19 +146,22 @@ module mayro_sequencer
   logic        window_quiet;
   logic        window_loud;
   logic signed [15:0] window_change;
-  logic [8:0]  still_limit;
   logic        still;
   logic        detecting;
   logic        lost;
 
-  assign window_quiet  = sum >= -21'sd512 && sum <= 21'sd512;
-  assign window_loud   = sum > $signed({6'd0, fast_gain, 4'd0}) || sum < -$signed({6'd0, fast_gain, 4'd0});
+  // Magnitudes are taken as ones' complements, -x - 1 for negative x, to save
+  // the increment.
+  logic [20:0] magnitude;
+  logic [15:0] change_magnitude;
+  assign magnitude     = sum ^ {21{sum[20]}};
+  assign window_quiet  = magnitude < 21'(QUIET_SUM);
+  assign window_loud   = magnitude[20:4] > 17'(fast_gain);
   assign window_change = sum[15:0] - window_previous;
-  assign still_limit   = 9'(STILL_CHANGE) << coarse_index;
-  assign still         = window_change >= -$signed({7'd0, still_limit})
-                      && window_change <= $signed({7'd0, still_limit});
-  assign detecting     = state == TRACK && blank == 8'd0;
-  assign lost          = lock && ((window == 4'd0 && window_full && window_loud)
+  assign change_magnitude = window_change ^ {16{window_change[15]}};
+  assign still         = (change_magnitude >> coarse_index) < 16'(STILL_CHANGE);
+  assign detecting     = state == TRACK;
+  assign lost          = lock && ((timer[3:0] == 4'd0 && timer[10:4] != 7'd0 && window_loud)
                                   || at_end == 5'(AT_END_LIMIT) || rejected == 3'(REJECTED_LIMIT));
 
   // frequency counts
@@ -171,19 +175,18 @@ module mayro_sequencer
   logic signed [SLOW_BITS+1:0] slow_clipped;
   logic        slow_in_range;
   assign slow_step     = $signed({2'b00, increment[6:0], 10'd0}) - $signed({2'b00, slow_fine});
-  assign slow_in_range = slow_step > -$signed((SLOW_BITS+2)'(8 << 10))
-                      && slow_step < $signed((SLOW_BITS+2)'(8 << 10))
+  // within -8 to +8 states less one step, then clipped to -1 to +1 state less one step
+  assign slow_in_range = (slow_step[SLOW_BITS+1:13] == '0 || slow_step[SLOW_BITS+1:13] == '1)
                       && increment[10:7] == 4'd0;
-  assign slow_clipped  = slow_step > $signed((SLOW_BITS+2)'(1 << 10)) ? (SLOW_BITS+2)'(1 << 10)
-                       : slow_step < -$signed((SLOW_BITS+2)'(1 << 10)) ? -(SLOW_BITS+2)'(1 << 10)
-                       : slow_step;
+  assign slow_clipped  = slow_step[SLOW_BITS+1:10] == '0 || slow_step[SLOW_BITS+1:10] == '1 ? slow_step
+                       : slow_step[SLOW_BITS+1] ? -(SLOW_BITS+2)'(1 << 10) : (SLOW_BITS+2)'((1 << 10) - 1);
 
   // division step and rounding of the quotient to a gain code
   logic [16:0] trial;
   logic        numerator_bit;
   logic [4:0]  rounded;
   logic [7:0]  quotient_code;
-  assign numerator_bit = KP_NUMERATOR[12 - divide_count];
+  assign numerator_bit = KP_NUMERATOR[divide_count];
   assign trial         = {remainder, numerator_bit} - {2'b00, first_measure};
   assign rounded       = {1'b0, quotient[12:9]} + 5'(quotient[8]);
   assign quotient_code = rounded[4] ? {exponent + 4'd1, 4'd8} : {exponent, rounded[3:0]};
@@ -203,17 +206,488 @@ module mayro_sequencer
       picked_index = 2'd0;
     end
 
-  // check within 10% of the first measurement
+  // The check measurement starts from minus the first, and must end within
+  // 3/32 of it.
   logic [14:0] tolerance;
-  logic signed [20:0] check_error;
-  assign tolerance   = (first_measure >> 4) + (first_measure >> 5) + (first_measure >> 8) + (first_measure >> 9);
-  assign check_error = sum - $signed({6'd0, first_measure});
+  assign tolerance   = (first_measure >> 4) + (first_measure >> 5);
+
+  logic [2:0]         state_d;
+  logic [10:0] timer_d;
+  logic signed [20:0] sum_d;
+  logic [1:0]  tries_d;
+  logic [1:0]  refusals_d;
+  logic [1:0]  steps_d;
+  logic [1:0]  windows_d;
+  logic [2:0]  search_bit_d;
+  logic [7:0]  count_start_d;
+  logic [7:0]  count_previous_d;
+  logic read_failed_d;
+  logic [1:0]  coarse_index_d;
+  logic [7:0]  reset_gain_d;
+  logic [7:0]  gain_good_d;
+  logic [7:0]         gain_d;
+  logic [9:0]  center_d;
+  logic [13:0] fine_sum_d;
+  logic signed [15:0] window_previous_d;
+  logic measuring_d;
+  logic checking_d;
+  logic [14:0] first_measure_d;
+  logic dividing_d;
+  logic normalising_d;
+  logic [3:0]  divide_count_d;
+  logic [15:0] remainder_d;
+  logic [12:0] quotient_d;
+  logic [3:0]  exponent_d;
+  logic [2:0]  good_windows_d;
+  logic [2:0]  rejected_d;
+  logic [4:0]  at_end_d;
+  logic [SLOW_BITS-1:0] slow_fine_d;
+  logic [REFRESH_FRACTION-1:0] dither_d;
+  logic [10:0]        slow_count_d;
+  logic [10:0]        fast_gain_d;
+  logic [4:0]         band_d;
+  logic loop_closed_d;
+  logic filter_restart_d;
+  logic [9:0]         filter_preset_d;
+  logic cal_fast_d;
+  logic cal_slow_d;
+  logic forced_d;
+  logic filt_fast_d;
+  logic lock_d;
+  logic cal_fail_d;
+
+  always_comb begin
+    state_d = state;
+    timer_d = timer;
+    sum_d = sum;
+    tries_d = tries;
+    refusals_d = refusals;
+    steps_d = steps;
+    windows_d = windows;
+    search_bit_d = search_bit;
+    count_start_d = count_start;
+    count_previous_d = count_previous;
+    read_failed_d = read_failed;
+    coarse_index_d = coarse_index;
+    reset_gain_d = reset_gain;
+    gain_good_d = gain_good;
+    gain_d = gain;
+    center_d = center;
+    fine_sum_d = fine_sum;
+    window_previous_d = window_previous;
+    measuring_d = measuring;
+    checking_d = checking;
+    first_measure_d = first_measure;
+    dividing_d = dividing;
+    normalising_d = normalising;
+    divide_count_d = divide_count;
+    remainder_d = remainder;
+    quotient_d = quotient;
+    exponent_d = exponent;
+    good_windows_d = good_windows;
+    rejected_d = rejected;
+    at_end_d = at_end;
+    slow_fine_d = slow_fine;
+    dither_d = dither;
+    slow_count_d = slow_count;
+    fast_gain_d = fast_gain;
+    band_d = band;
+    loop_closed_d = loop_closed;
+    filter_restart_d = filter_restart;
+    filter_preset_d = filter_preset;
+    cal_fast_d = cal_fast;
+    cal_slow_d = cal_slow;
+    forced_d = forced;
+    filt_fast_d = filt_fast;
+    lock_d = lock;
+    cal_fail_d = cal_fail;
+    sum_op = SUM_KEEP;
+    timer_clear = 1'b0;
+    slow_op = SLOW_KEEP;
+    if (hold) begin
+      state_d = START;
+      windows_d = '0;
+      loop_closed_d = 1'b0;
+      cal_fast_d = 1'b0;
+      cal_slow_d = 1'b0;
+      forced_d = 1'b0;
+      filt_fast_d = 1'b0;
+      lock_d = 1'b0;
+      timer_clear = 1'b1;
+    end else begin
+      filter_restart_d = 1'b0;
+      cal_fast_d       = 1'b0;
+      cal_slow_d       = 1'b0;
+      forced_d         = cal_slow;
+
+      // B with its fraction dithered into the decode's sixteenths
+      {slow_count_d, dither_d} = {slow_fine[SLOW_BITS-1:REFRESH_FRACTION], dither}
+                            + {11'd0, slow_fine[REFRESH_FRACTION-1:0]};
+
+      // lock detector
+      if (detecting) begin
+        sum_op = SUM_WINDOW;
+        if (timer[3:0] == 4'd0 && timer[10:4] != 7'd0) begin
+          if (window_quiet && good_windows != 3'(LOCK_WINDOWS))
+            good_windows_d = good_windows + 3'd1;
+          else if (!window_quiet)
+            good_windows_d = '0;
+          if (window_quiet && good_windows == 3'(LOCK_WINDOWS - 1))
+            lock_d = 1'b1;
+        end
+        if (!good && !forced_read)
+          rejected_d = rejected == 3'(REJECTED_LIMIT) ? rejected : rejected + 3'd1;
+        else
+          rejected_d = '0;
+      end else begin
+        good_windows_d = '0;
+        rejected_d     = '0;
+      end
+      if (fine_at_end && loop_closed)
+        at_end_d = at_end == 5'(AT_END_LIMIT) ? at_end : at_end + 5'd1;
+      else
+        at_end_d = '0;
+
+      // refresh of B: one forced slow cycle a period
+      if (lock && !lost) begin
+        cal_slow_d = timer[7:0] == 8'(REFRESH_PERIOD - 1);
+        if (forced_read && increment_valid && slow_in_range)
+          slow_op = SLOW_STEP;
+      end
+
+      case (state)
+        START: begin
+          band_d          = 5'(RESET_BAND);
+          slow_op = SLOW_RESET;
+          fast_gain_d     = 11'(RESET_FAST_GAIN);
+          loop_closed_d   = 1'b0;
+          filter_restart_d = 1'b1;
+          filter_preset_d = 10'(RESET_FINE);
+          filt_fast_d     = 1'b1;
+          tries_d         = '0;
+          steps_d         = '0;
+          sum_op           = SUM_ZERO;
+          read_failed_d   = 1'b0;
+          if (timer[4:0] == 5'd0) begin
+            count_start_d    = count;
+            count_previous_d = count_delta;
+            windows_d        = windows == 2'd2 ? windows : windows + 2'd1;
+          end
+          if ((timer[4:0] == 5'd0 && windows == 2'd2 && (count_step == 8'd0 || count_step == 8'd1
+                                                         || count_step == 8'hFF))
+              || timer == 11'(START_LIMIT)) begin
+            if (timer == 11'(START_LIMIT))
+              cal_fail_d = 1'b1;
+            filt_fast_d = 1'b0;
+            windows_d   = '0;
+            timer_clear     = 1'b1;
+            state_d     = CALIBRATE;
+          end
+        end
+
+        CALIBRATE: begin
+          filter_restart_d = 1'b1;
+          cal_slow_d       = timer < 11'(CAL_SLOW_END);
+          cal_fast_d       = timer >= 11'(CAL_FAST_START) && timer < 11'(CAL_FAST_END);
+          if (timer == 11'd0)
+            slow_op = SLOW_ZERO;
+          if (timer >= 11'(SLOW_SUM_START) && timer < 11'(SLOW_SUM_END)) begin
+            slow_op = SLOW_READ;
+            if (!increment_valid || increment[10:7] != 4'd0)
+              read_failed_d = 1'b1;
+          end
+          if (timer == 11'(SLOW_SUM_END)) begin
+            sum_op = SUM_ROUND;
+            if (slow_fine < SLOW_BITS'(SLOW_COUNT_LEAST << REFRESH_FRACTION))
+              read_failed_d = 1'b1;
+          end
+          if (timer >= 11'(FAST_SUM_START) && timer < 11'(FAST_SUM_END)) begin
+            sum_op = SUM_NEXT;
+            if (!increment_valid || increment[10])
+              read_failed_d = 1'b1;
+          end
+          if (timer >= 11'(FAST_SUM_END) && timer < 11'(CAL_DECIDE))
+            sum_op = SUM_NEXT;
+          if (timer == 11'(CAL_DECIDE)) begin
+            timer_clear       = 1'b1;
+            sum_op         = SUM_ZERO;
+            read_failed_d = 1'b0;
+            if (read_failed || sum < 0 || sum[19] || sum[19:9] < 11'(FAST_GAIN_LEAST)) begin
+              slow_op = SLOW_RESET;
+              if (tries == 2'(CAL_TRIES) || !read_failed) begin
+                cal_fail_d = 1'b1;
+                tries_d    = '0;
+                state_d    = SEARCH;
+              end else
+                tries_d = tries + 2'd1;
+            end else begin
+              fast_gain_d = sum[19:9];
+              tries_d     = '0;
+              state_d     = SEARCH;
+            end
+          end
+        end
+
+        SEARCH: begin
+          loop_closed_d    = 1'b0;
+          filter_restart_d = 1'b1;
+          filter_preset_d  = 10'(RESET_FINE);
+          if (timer == 11'd0 && search_bit == 3'd0) begin
+            band_d       = 5'(1 << (SEARCH_BITS - 1));
+            search_bit_d = 3'(SEARCH_BITS);
+            if (band_override) begin
+              band_d       = band_setting;
+              search_bit_d = '0;
+              state_d      = COARSE;
+            end
+          end else if (timer == 11'(SEARCH_WAIT))
+            count_start_d = count;
+          else if (timer == 11'(SEARCH_WAIT + SEARCH_COUNT)) begin
+            timer_clear = 1'b1;
+            band_d  = (count_delta > 8'(SEARCH_COUNT) ? band & ~(5'd1 << (search_bit - 3'd1)) : band)
+                   | (search_bit == 3'd1 ? 5'd0 : 5'd1 << (search_bit - 3'd2));
+            search_bit_d = search_bit - 3'd1;
+            if (search_bit == 3'd1)
+              state_d = COARSE;
+          end
+        end
+
+        // Two counts at fine 128 and 896, then P = G_full x their difference
+        // by repeated addition, which picks the reset gain code.
+        COARSE: begin
+          loop_closed_d    = 1'b0;
+          filter_restart_d = 1'b1;
+          filter_preset_d  = timer < 11'(SEARCH_WAIT + COARSE_COUNT) ? 10'(COARSE_LOW_FINE)
+                                                                   : 10'(COARSE_HIGH_FINE);
+          if (timer == 11'(SEARCH_WAIT) || timer == 11'(2 * SEARCH_WAIT + COARSE_COUNT))
+            count_start_d = count;
+          if (timer == 11'(SEARCH_WAIT + COARSE_COUNT))
+            count_previous_d = count_delta;
+          if (timer == 11'(COARSE_END)) begin
+            count_previous_d = count_step;
+            sum_op            = SUM_ZERO;
+          end
+          if (timer > 11'(COARSE_END)) begin
+            if (count_previous == 8'd0 || count_previous[7]) begin
+              timer_clear = 1'b1;
+              state_d = FIRST_LOCK;
+              if (count_previous[7] || sum == 21'sd0) begin
+                cal_fail_d     = 1'b1;
+                reset_gain_d   = 8'(RESET_GAIN_MIDDLE);
+                gain_good_d    = 8'(RESET_GAIN_MIDDLE);
+                coarse_index_d = 2'd1;
+              end else begin
+                reset_gain_d   = picked_gain;
+                gain_good_d    = picked_gain;
+                coarse_index_d = picked_index;
+              end
+            end else begin
+              sum_op            = SUM_NEXT;
+              count_previous_d = count_previous - 8'd1;
+            end
+          end
+        end
+
+        FIRST_LOCK: begin
+          gain_d        = reset_gain;
+          loop_closed_d = 1'b1;
+          if (timer == 11'(FIRST_CYCLES) || at_end == 5'(AT_END_LIMIT)) begin
+            timer_clear  = 1'b1;
+            at_end_d = '0;
+            if (fine_near_end) begin
+              loop_closed_d = 1'b0;
+              if (steps == 2'(BAND_STEPS) || band_blocked) begin
+                steps_d = '0;
+                state_d = SEARCH;
+              end else begin
+                steps_d          = steps + 2'd1;
+                band_d           = stepped_band;
+                filter_restart_d = 1'b1;
+                filter_preset_d  = stepped_fine;
+              end
+            end else begin
+              steps_d       = '0;
+              checking_d    = 1'b0;
+              measuring_d   = 1'b0;
+              tries_d       = '0;
+              refusals_d    = '0;
+              sum_op         = SUM_ZERO;
+              read_failed_d = 1'b0;
+              state_d       = GAIN;
+              if (gain_override) begin
+                gain_good_d = gain_setting;
+                state_d     = SETTLE;
+              end
+            end
+          end
+        end
+
+        GAIN: begin
+          if (!measuring) begin
+            loop_closed_d = 1'b1;
+            fine_sum_d    = timer[3:0] == 4'd0 ? 14'(fine) : fine_sum + 14'(fine);
+            sum_op        = SUM_WINDOW;
+            if (timer[3:0] == 4'd0)
+              window_previous_d = sum[15:0];
+            if (timer[3:0] == 4'd0 && timer[10:5] != 6'd0 && !dividing && !normalising
+                && window_quiet && still) begin
+              center_d      = fine_sum[13:4];
+              measuring_d   = 1'b1;
+              sum_op        = SUM_ZERO;
+              if (checking)
+                sum_op = SUM_CHECK;
+              read_failed_d = 1'b0;
+              timer_clear       = 1'b1;
+            end else if (timer == 11'(GAIN_WAIT_LIMIT)) begin
+              timer_clear = 1'b1;
+              tries_d = tries + 2'd1;
+              if (tries == 2'(GAIN_TRIES)) begin
+                cal_fail_d = 1'b1;
+                state_d    = SETTLE;
+              end
+            end
+          end else begin
+            if (timer == 11'd0 || timer == 11'(GAIN_STEP_CYCLES) || timer == 11'(2 * GAIN_STEP_CYCLES)) begin
+              loop_closed_d    = 1'b0;
+              filter_restart_d = 1'b1;
+              filter_preset_d  = timer == 11'd0 ? center - 10'(GAIN_STEP)
+                              : timer == 11'(GAIN_STEP_CYCLES) ? center + 10'(GAIN_STEP) : center;
+            end
+            if (timer >= 11'(GAIN_SUM_START) && timer < 11'(GAIN_SUM_END)) begin
+              sum_op = SUM_NEXT;
+              if (!good)
+                read_failed_d = 1'b1;
+            end
+            if (timer == 11'(GAIN_SUM_END)) begin
+              measuring_d      = 1'b0;
+              loop_closed_d    = 1'b1;
+              filter_restart_d = 1'b1;
+              filter_preset_d  = center;
+              timer_clear          = 1'b1;
+              if (read_failed) begin
+                tries_d = tries + 2'd1;
+                if (tries == 2'(GAIN_TRIES)) begin
+                  cal_fail_d = 1'b1;
+                  state_d    = SETTLE;
+                end
+              end else if (!checking && (sum[20] || sum == 21'sd0)) begin
+                refusals_d = refusals + 2'd1;
+                if (refusals == 2'(GAIN_REFUSALS)) begin
+                  cal_fail_d = 1'b1;
+                  state_d    = SETTLE;
+                end
+              end else if (!checking) begin
+                if (sum < 21'(PLANT_LEAST) || sum > 21'(PLANT_MOST)) begin
+                  cal_fail_d = 1'b1;
+                  state_d    = SETTLE;
+                end else begin
+                  first_measure_d = sum[14:0];
+                  dividing_d      = 1'b1;
+                  divide_count_d  = 4'(DIVIDE_CYCLES - 1);
+                  remainder_d     = 16'(KP_NUMERATOR >> 13);
+                  quotient_d      = '0;
+                end
+              end else begin
+                checking_d = 1'b0;
+                if (magnitude <= 21'(tolerance)) begin
+                  gain_good_d = gain;
+                  cal_fail_d  = 1'b0;
+                  state_d     = SETTLE;
+                end else if (tries == 2'(GAIN_TRIES)) begin
+                  cal_fail_d = 1'b1;
+                  state_d    = SETTLE;
+                end else begin
+                  tries_d = tries + 2'd1;
+                  gain_d  = reset_gain;
+                end
+              end
+            end
+          end
+
+          // one quotient bit a cycle, then a left shift a cycle until the top bit is set
+          if (dividing) begin
+            remainder_d    = trial[16] ? {remainder[14:0], numerator_bit} : trial[15:0];
+            quotient_d     = {quotient[11:0], !trial[16]};
+            divide_count_d = divide_count - 4'd1;
+            if (divide_count == 4'd0) begin
+              dividing_d    = 1'b0;
+              normalising_d = 1'b1;
+              exponent_d    = 4'd9;
+            end
+          end
+          if (normalising) begin
+            if (quotient[12] || exponent == 4'd0) begin
+              normalising_d = 1'b0;
+              gain_d        = quotient_code;
+              checking_d    = 1'b1;
+            end else begin
+              quotient_d = quotient << 1;
+              exponent_d = exponent - 4'd1;
+            end
+          end
+        end
+
+        SETTLE: begin
+          gain_d        = gain_good;
+          loop_closed_d = 1'b1;
+          if (timer == 11'd0)
+            lock_d = 1'b0;
+          if (timer == 11'(SETTLE_CYCLES)) begin
+            timer_clear = 1'b1;
+            state_d = TRACK;
+          end
+        end
+
+        TRACK: begin
+          if (lost || (!lock && timer == 11'(TRACK_LIMIT)) || at_end == 5'(AT_END_LIMIT)) begin
+            lock_d   = 1'b0;
+            timer_clear  = 1'b1;
+            at_end_d = '0;
+            state_d  = FIRST_LOCK;
+            if (fine_near_end && steps != 2'(BAND_STEPS) && !band_blocked) begin
+              steps_d          = steps + 2'd1;
+              band_d           = stepped_band;
+              filter_restart_d = 1'b1;
+              filter_preset_d  = stepped_fine;
+            end else if (fine_near_end) begin
+              steps_d = '0;
+              state_d = SEARCH;
+            end
+          end
+        end
+
+        default: state_d = START;
+      endcase
+
+      // every deliberate step clears lock
+      if (state != TRACK)
+        lock_d = 1'b0;
+    end
+
+    timer_d = timer_clear ? 11'd0 : timer + 11'd1;
+
+    case (sum_op)
+      SUM_NEXT:   sum_d = sum_next;
+      SUM_ZERO:   sum_d = '0;
+      SUM_CHECK:  sum_d = ~21'(first_measure);
+      SUM_ROUND:  sum_d = 21'sd256;
+      SUM_WINDOW: sum_d = timer[3:0] == 4'd0 ? 21'(error_now) : sum_next;
+      default:    sum_d = sum;
+    endcase
+
+    case (slow_op)
+      SLOW_RESET: slow_fine_d = SLOW_BITS'(RESET_SLOW_COUNT) << REFRESH_FRACTION;
+      SLOW_ZERO:  slow_fine_d = '0;
+      SLOW_READ:  slow_fine_d = slow_fine + SLOW_BITS'({increment[6:0], 5'd0});
+      SLOW_STEP:  slow_fine_d = slow_fine + SLOW_BITS'(slow_clipped >>> REFRESH_WEIGHT_SHIFT);
+      default:    slow_fine_d = slow_fine;
+    endcase
+  end
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       state           <= START;
       timer           <= '0;
-      error_held      <= '0;
       sum             <= '0;
       tries           <= '0;
       refusals        <= '0;
@@ -239,13 +713,9 @@ module mayro_sequencer
       remainder       <= '0;
       quotient        <= '0;
       exponent        <= '0;
-      blank           <= 8'(BLANK_CYCLES);
-      window          <= '0;
-      window_full     <= 1'b0;
       good_windows    <= '0;
       rejected        <= '0;
       at_end          <= '0;
-      refresh         <= '0;
       slow_fine       <= SLOW_BITS'(RESET_SLOW_COUNT) << REFRESH_FRACTION;
       dither          <= '0;
       slow_count      <= 11'(RESET_SLOW_COUNT);
@@ -260,378 +730,51 @@ module mayro_sequencer
       filt_fast       <= 1'b0;
       lock            <= 1'b0;
       cal_fail        <= 1'b0;
-    end else if (hold) begin
-      state       <= START;
-      timer       <= '0;
-      windows     <= '0;
-      loop_closed <= 1'b0;
-      cal_fast    <= 1'b0;
-      cal_slow    <= 1'b0;
-      forced      <= 1'b0;
-      filt_fast   <= 1'b0;
-      lock        <= 1'b0;
     end else begin
-      timer          <= timer + 11'd1;
-      error_held     <= error_now;
-      filter_restart <= 1'b0;
-      cal_fast       <= 1'b0;
-      cal_slow       <= 1'b0;
-      forced         <= cal_slow;
-      if (blank != 8'd0)
-        blank <= blank - 8'd1;
-
-      // B with its fraction dithered into the decode's sixteenths
-      {slow_count, dither} <= {slow_fine[SLOW_BITS-1:REFRESH_FRACTION], dither}
-                            + {11'd0, slow_fine[REFRESH_FRACTION-1:0]};
-
-      // lock detector
-      if (detecting) begin
-        window <= window + 4'd1;
-        sum    <= window == 4'd0 ? 21'(error_now) : sum_next;
-        if (window == 4'd15)
-          window_full <= 1'b1;
-        if (window == 4'd0 && window_full) begin
-          if (window_quiet && good_windows != 3'(LOCK_WINDOWS))
-            good_windows <= good_windows + 3'd1;
-          else if (!window_quiet)
-            good_windows <= '0;
-          if (window_quiet && good_windows == 3'(LOCK_WINDOWS - 1))
-            lock <= 1'b1;
-        end
-        if (!good && !forced_read)
-          rejected <= rejected == 3'(REJECTED_LIMIT) ? rejected : rejected + 3'd1;
-        else
-          rejected <= '0;
-      end else begin
-        window       <= '0;
-        window_full  <= 1'b0;
-        good_windows <= '0;
-        rejected     <= '0;
-      end
-      if (fine_at_end && loop_closed)
-        at_end <= at_end == 5'(AT_END_LIMIT) ? at_end : at_end + 5'd1;
-      else
-        at_end <= '0;
-
-      // refresh of B: one forced slow cycle a period
-      if (lock && !lost) begin
-        refresh  <= refresh + 8'd1;
-        cal_slow <= refresh == 8'(REFRESH_PERIOD - 1);
-        if (forced_read && increment_valid && slow_in_range)
-          slow_fine <= slow_fine + SLOW_BITS'(slow_clipped >>> REFRESH_WEIGHT_SHIFT);
-      end else
-        refresh <= '0;
-
-      case (state)
-        START: begin
-          band          <= 5'(RESET_BAND);
-          slow_fine     <= SLOW_BITS'(RESET_SLOW_COUNT) << REFRESH_FRACTION;
-          fast_gain     <= 11'(RESET_FAST_GAIN);
-          loop_closed   <= 1'b0;
-          filter_restart <= 1'b1;
-          filter_preset <= 10'(RESET_FINE);
-          filt_fast     <= 1'b1;
-          tries         <= '0;
-          steps         <= '0;
-          sum           <= '0;
-          read_failed   <= 1'b0;
-          if (timer[4:0] == 5'd0) begin
-            count_start    <= count;
-            count_previous <= count_delta;
-            windows        <= windows == 2'd2 ? windows : windows + 2'd1;
-          end
-          if ((timer[4:0] == 5'd0 && windows == 2'd2 && (count_step == 8'd0 || count_step == 8'd1
-                                                         || count_step == 8'hFF))
-              || timer == 11'(START_LIMIT)) begin
-            if (timer == 11'(START_LIMIT))
-              cal_fail <= 1'b1;
-            filt_fast <= 1'b0;
-            windows   <= '0;
-            timer     <= '0;
-            state     <= CALIBRATE;
-          end
-        end
-
-        CALIBRATE: begin
-          filter_restart <= 1'b1;
-          cal_slow       <= timer < 11'(CAL_SLOW_END);
-          cal_fast       <= timer >= 11'(CAL_FAST_START) && timer < 11'(CAL_FAST_END);
-          if (timer == 11'd0)
-            slow_fine <= '0;
-          if (timer >= 11'(SLOW_SUM_START) && timer < 11'(SLOW_SUM_END)) begin
-            slow_fine <= slow_fine + SLOW_BITS'({increment[6:0], 5'd0});
-            if (!increment_valid || increment[10:7] != 4'd0)
-              read_failed <= 1'b1;
-          end
-          if (timer == 11'(SLOW_SUM_END)) begin
-            sum <= 21'sd256;
-            if (slow_fine < SLOW_BITS'(SLOW_COUNT_LEAST << REFRESH_FRACTION))
-              read_failed <= 1'b1;
-          end
-          if (timer >= 11'(FAST_SUM_START) && timer < 11'(FAST_SUM_END)) begin
-            sum <= sum_next;
-            if (!increment_valid || increment[10])
-              read_failed <= 1'b1;
-          end
-          if (timer >= 11'(FAST_SUM_END) && timer < 11'(CAL_DECIDE))
-            sum <= sum_next;
-          if (timer == 11'(CAL_DECIDE)) begin
-            timer       <= '0;
-            sum         <= '0;
-            read_failed <= 1'b0;
-            if (read_failed || sum < 0 || sum[19] || sum[19:9] < 11'(FAST_GAIN_LEAST)) begin
-              slow_fine <= SLOW_BITS'(RESET_SLOW_COUNT) << REFRESH_FRACTION;
-              if (tries == 2'(CAL_TRIES) || !read_failed) begin
-                cal_fail <= 1'b1;
-                tries    <= '0;
-                state    <= SEARCH;
-              end else
-                tries <= tries + 2'd1;
-            end else begin
-              fast_gain <= sum[19:9];
-              tries     <= '0;
-              state     <= SEARCH;
-            end
-          end
-        end
-
-        SEARCH: begin
-          loop_closed    <= 1'b0;
-          filter_restart <= 1'b1;
-          filter_preset  <= 10'(RESET_FINE);
-          if (timer == 11'd0 && search_bit == 3'd0) begin
-            band       <= 5'(1 << (SEARCH_BITS - 1));
-            search_bit <= 3'(SEARCH_BITS);
-            if (band_override) begin
-              band       <= band_setting;
-              search_bit <= '0;
-              state      <= COARSE;
-            end
-          end else if (timer == 11'(SEARCH_WAIT))
-            count_start <= count;
-          else if (timer == 11'(SEARCH_WAIT + SEARCH_COUNT)) begin
-            timer <= '0;
-            band  <= (count_delta > 8'(SEARCH_COUNT) ? band & ~(5'd1 << (search_bit - 3'd1)) : band)
-                   | (search_bit == 3'd1 ? 5'd0 : 5'd1 << (search_bit - 3'd2));
-            search_bit <= search_bit - 3'd1;
-            if (search_bit == 3'd1)
-              state <= COARSE;
-          end
-        end
-
-        // Two counts at fine 128 and 896, then P = G_full x their difference
-        // by repeated addition, which picks the reset gain code.
-        COARSE: begin
-          loop_closed    <= 1'b0;
-          filter_restart <= 1'b1;
-          filter_preset  <= timer < 11'(SEARCH_WAIT + COARSE_COUNT) ? 10'(COARSE_LOW_FINE)
-                                                                   : 10'(COARSE_HIGH_FINE);
-          if (timer == 11'(SEARCH_WAIT) || timer == 11'(2 * SEARCH_WAIT + COARSE_COUNT))
-            count_start <= count;
-          if (timer == 11'(SEARCH_WAIT + COARSE_COUNT))
-            count_previous <= count_delta;
-          if (timer == 11'(COARSE_END)) begin
-            count_previous <= count_step;
-            sum            <= '0;
-          end
-          if (timer > 11'(COARSE_END)) begin
-            if (count_previous == 8'd0 || count_previous[7]) begin
-              timer <= '0;
-              state <= FIRST_LOCK;
-              if (count_previous[7] || sum == 21'sd0) begin
-                cal_fail     <= 1'b1;
-                reset_gain   <= 8'(RESET_GAIN_MIDDLE);
-                gain_good    <= 8'(RESET_GAIN_MIDDLE);
-                coarse_index <= 2'd1;
-              end else begin
-                reset_gain   <= picked_gain;
-                gain_good    <= picked_gain;
-                coarse_index <= picked_index;
-              end
-            end else begin
-              sum            <= sum_next;
-              count_previous <= count_previous - 8'd1;
-            end
-          end
-        end
-
-        FIRST_LOCK: begin
-          gain        <= reset_gain;
-          loop_closed <= 1'b1;
-          if (timer == 11'(FIRST_CYCLES) || at_end == 5'(AT_END_LIMIT)) begin
-            timer <= '0;
-            if (fine_near_end) begin
-              loop_closed <= 1'b0;
-              if (steps == 2'(BAND_STEPS) || band_blocked) begin
-                steps <= '0;
-                state <= SEARCH;
-              end else begin
-                steps          <= steps + 2'd1;
-                band           <= stepped_band;
-                filter_restart <= 1'b1;
-                filter_preset  <= stepped_fine;
-              end
-            end else begin
-              steps       <= '0;
-              checking    <= 1'b0;
-              measuring   <= 1'b0;
-              tries       <= '0;
-              refusals    <= '0;
-              sum         <= '0;
-              read_failed <= 1'b0;
-              state       <= GAIN;
-              if (gain_override) begin
-                gain_good <= gain_setting;
-                state     <= SETTLE;
-              end
-            end
-          end
-        end
-
-        GAIN: begin
-          if (!measuring) begin
-            loop_closed <= 1'b1;
-            fine_sum    <= timer[3:0] == 4'd0 ? 14'(fine) : fine_sum + 14'(fine);
-            sum         <= timer[3:0] == 4'd0 ? 21'(error_now) : sum_next;
-            if (timer[3:0] == 4'd0)
-              window_previous <= sum[15:0];
-            if (timer[3:0] == 4'd0 && timer[10:5] != 6'd0 && !dividing && !normalising
-                && window_quiet && still) begin
-              center      <= fine_sum[13:4];
-              measuring   <= 1'b1;
-              sum         <= '0;
-              read_failed <= 1'b0;
-              timer       <= '0;
-            end else if (timer == 11'(GAIN_WAIT_LIMIT)) begin
-              timer <= '0;
-              tries <= tries + 2'd1;
-              if (tries == 2'(GAIN_TRIES)) begin
-                cal_fail <= 1'b1;
-                state    <= SETTLE;
-              end
-            end
-          end else begin
-            if (timer == 11'd0 || timer == 11'(GAIN_STEP_CYCLES) || timer == 11'(2 * GAIN_STEP_CYCLES)) begin
-              loop_closed    <= 1'b0;
-              filter_restart <= 1'b1;
-              filter_preset  <= timer == 11'd0 ? center - 10'(GAIN_STEP)
-                              : timer == 11'(GAIN_STEP_CYCLES) ? center + 10'(GAIN_STEP) : center;
-            end
-            if (timer >= 11'(GAIN_SUM_START) && timer < 11'(GAIN_SUM_END)) begin
-              sum <= sum_next;
-              if (!good)
-                read_failed <= 1'b1;
-            end
-            if (timer == 11'(GAIN_SUM_END)) begin
-              measuring      <= 1'b0;
-              loop_closed    <= 1'b1;
-              filter_restart <= 1'b1;
-              filter_preset  <= center;
-              timer          <= '0;
-              if (read_failed) begin
-                tries <= tries + 2'd1;
-                if (tries == 2'(GAIN_TRIES)) begin
-                  cal_fail <= 1'b1;
-                  state    <= SETTLE;
-                end
-              end else if (sum <= 21'sd0) begin
-                refusals <= refusals + 2'd1;
-                if (refusals == 2'(GAIN_REFUSALS)) begin
-                  cal_fail <= 1'b1;
-                  state    <= SETTLE;
-                end
-              end else if (!checking) begin
-                if (sum < 21'(PLANT_LEAST) || sum > 21'(PLANT_MOST)) begin
-                  cal_fail <= 1'b1;
-                  state    <= SETTLE;
-                end else begin
-                  first_measure <= sum[14:0];
-                  dividing      <= 1'b1;
-                  divide_count  <= '0;
-                  remainder     <= 16'(KP_NUMERATOR >> 13);
-                  quotient      <= '0;
-                end
-              end else begin
-                checking <= 1'b0;
-                if (check_error >= -$signed({6'd0, tolerance}) && check_error <= $signed({6'd0, tolerance})) begin
-                  gain_good <= gain;
-                  cal_fail  <= 1'b0;
-                  state     <= SETTLE;
-                end else if (tries == 2'(GAIN_TRIES)) begin
-                  cal_fail <= 1'b1;
-                  state    <= SETTLE;
-                end else begin
-                  tries <= tries + 2'd1;
-                  gain  <= reset_gain;
-                end
-              end
-            end
-          end
-
-          // one quotient bit a cycle, then a left shift a cycle until the top bit is set
-          if (dividing) begin
-            remainder    <= trial[16] ? {remainder[14:0], numerator_bit} : trial[15:0];
-            quotient     <= {quotient[11:0], !trial[16]};
-            divide_count <= divide_count + 4'd1;
-            if (divide_count == 4'(DIVIDE_CYCLES - 1)) begin
-              dividing    <= 1'b0;
-              normalising <= 1'b1;
-              exponent    <= 4'd9;
-            end
-          end
-          if (normalising) begin
-            if (quotient[12] || exponent == 4'd0) begin
-              normalising <= 1'b0;
-              gain        <= quotient_code;
-              checking    <= 1'b1;
-            end else begin
-              quotient <= quotient << 1;
-              exponent <= exponent - 4'd1;
-            end
-          end
-        end
-
-        SETTLE: begin
-          gain        <= gain_good;
-          loop_closed <= 1'b1;
-          if (timer == 11'd0) begin
-            lock  <= 1'b0;
-            blank <= 8'(BLANK_CYCLES);
-          end
-          if (timer == 11'(SETTLE_CYCLES)) begin
-            timer <= '0;
-            state <= TRACK;
-          end
-        end
-
-        TRACK: begin
-          if (lock)
-            timer <= '0;
-          if (lost || (!lock && timer == 11'(TRACK_LIMIT)) || at_end == 5'(AT_END_LIMIT)) begin
-            lock  <= 1'b0;
-            timer <= '0;
-            state <= FIRST_LOCK;
-            if (fine_near_end && steps != 2'(BAND_STEPS) && !band_blocked) begin
-              steps          <= steps + 2'd1;
-              band           <= stepped_band;
-              filter_restart <= 1'b1;
-              filter_preset  <= stepped_fine;
-            end else if (fine_near_end) begin
-              steps <= '0;
-              state <= SEARCH;
-            end
-          end
-        end
-
-        default: state <= START;
-      endcase
-
-      // every deliberate step clears lock and blanks the detector
-      if (state != TRACK) begin
-        lock <= 1'b0;
-        if (state != SETTLE)
-          blank <= 8'(BLANK_CYCLES);
-      end
+      state <= state_d;
+      timer <= timer_d;
+      sum <= sum_d;
+      tries <= tries_d;
+      refusals <= refusals_d;
+      steps <= steps_d;
+      windows <= windows_d;
+      search_bit <= search_bit_d;
+      count_start <= count_start_d;
+      count_previous <= count_previous_d;
+      read_failed <= read_failed_d;
+      coarse_index <= coarse_index_d;
+      reset_gain <= reset_gain_d;
+      gain_good <= gain_good_d;
+      gain <= gain_d;
+      center <= center_d;
+      fine_sum <= fine_sum_d;
+      window_previous <= window_previous_d;
+      measuring <= measuring_d;
+      checking <= checking_d;
+      first_measure <= first_measure_d;
+      dividing <= dividing_d;
+      normalising <= normalising_d;
+      divide_count <= divide_count_d;
+      remainder <= remainder_d;
+      quotient <= quotient_d;
+      exponent <= exponent_d;
+      good_windows <= good_windows_d;
+      rejected <= rejected_d;
+      at_end <= at_end_d;
+      slow_fine <= slow_fine_d;
+      dither <= dither_d;
+      slow_count <= slow_count_d;
+      fast_gain <= fast_gain_d;
+      band <= band_d;
+      loop_closed <= loop_closed_d;
+      filter_restart <= filter_restart_d;
+      filter_preset <= filter_preset_d;
+      cal_fast <= cal_fast_d;
+      cal_slow <= cal_slow_d;
+      forced <= forced_d;
+      filt_fast <= filt_fast_d;
+      lock <= lock_d;
+      cal_fail <= cal_fail_d;
     end
 
   assign setpoint        = 16'((12'(fast_gain) + 12'(SETPOINT_ROUND)) >> SETPOINT_SHIFT);

@@ -158,7 +158,9 @@ module mayro_tdc_decode
       // rejected too, but it does not reject the read after itself.
       reject <= increment_valid_now && !in_range && !reject;
 
-      error <= 17'(lag) - 17'(setpoint);
+      // the error of the last good read is held through bad ones
+      if (increment_valid_now && in_range && !reject && !word_forced)
+        error <= 17'(lag) - 17'(setpoint);
     end
 
 endmodule
