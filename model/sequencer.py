@@ -105,6 +105,7 @@ class Logic:
         self.integrator = RESET_FINE << FRACTION
         self.residue = 0
         self.fine = RESET_FINE
+        self.filter_gain = C.RESET_GAIN_MIDDLE
 
         # frequency counter synchroniser
         self.count_first = 0
@@ -183,6 +184,7 @@ class Logic:
         old = copy.copy(self)
         self._decode(old)
         self._filter(old)
+        self.filter_gain = old.gain
         self._sequence(old, cycle)
         self.word = (phase, sign)
         self.word_forced = old.forced
@@ -227,7 +229,7 @@ class Logic:
             self.residue = 0
             self.fine = old.filter_preset
         elif old.loop_closed and old.good:
-            kp, ki = filter_gains(old.gain)
+            kp, ki = filter_gains(old.filter_gain)
             self.integrator = filter_step(old.integrator, old.error, ki.mantissa, ki.shift)
             self.fine, self.residue = dither(old.integrator, old.residue, old.error, kp.mantissa, kp.shift)
 

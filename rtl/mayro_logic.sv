@@ -69,8 +69,10 @@ module mayro_logic #(
   logic signed [15:0] setpoint_copy;
   logic [3:0]  kp_mantissa_copy;
   logic [3:0]  kp_shift_copy;
-  logic [3:0]  ki_mantissa_copy;
-  logic [3:0]  ki_shift_copy;
+  logic        preset_mode_copy;
+  logic        band_override_copy;
+  logic        gain_override_copy;
+  logic [4:0]  band_setting_copy;
 
   logic [10:0] increment;
   logic        increment_valid;
@@ -122,16 +124,20 @@ module mayro_logic #(
       setpoint_copy    <= '0;
       kp_mantissa_copy <= '0;
       kp_shift_copy    <= '0;
-      ki_mantissa_copy <= '0;
-      ki_shift_copy    <= '0;
+      preset_mode_copy   <= PRESET_MODE != 0;
+      band_override_copy <= 1'b0;
+      gain_override_copy <= 1'b0;
+      band_setting_copy  <= 5'(BAND_RESET);
     end else begin
       slow_count_copy  <= slow_count;
       fast_gain_copy   <= fast_gain;
       setpoint_copy    <= setpoint;
       kp_mantissa_copy <= kp_mantissa;
       kp_shift_copy    <= kp_shift;
-      ki_mantissa_copy <= ki_mantissa;
-      ki_shift_copy    <= ki_shift;
+      preset_mode_copy   <= preset_mode;
+      band_override_copy <= band_override;
+      gain_override_copy <= gain_override;
+      band_setting_copy  <= band_setting;
     end
 
   mayro_frequency_counter frequency_counter (
@@ -144,7 +150,7 @@ module mayro_logic #(
   mayro_sequencer sequencer (
     .clk             (clk_ref),
     .rst_n           (reset_n),
-    .hold            (preset_mode),
+    .hold            (preset_mode_copy),
     .count           (count),
     .increment       (increment),
     .increment_valid (increment_valid),
@@ -153,10 +159,10 @@ module mayro_logic #(
     .error           (error),
     .integral        (integral),
     .fine            (fine_filtered),
-    .band_override   (band_override),
-    .band_setting    (band_setting),
-    .gain_override   (gain_override),
-    .gain_setting    ({kp_shift, kp_mantissa}),
+    .band_override   (band_override_copy),
+    .band_setting    (band_setting_copy),
+    .gain_override   (gain_override_copy),
+    .gain_setting    ({kp_shift_copy, kp_mantissa_copy}),
     .state           (sequence_state),
     .band            (sequence_band),
     .loop_closed     (loop_closed),
@@ -181,13 +187,28 @@ module mayro_logic #(
   assign derived_ki_mantissa = gain[7:4] >= 4'd6 ? 4'((5 * gain[3:0] + 4) >> 3) : 4'((5 * gain[3:0] + 8) >> 4);
   assign derived_ki_shift    = gain[7:4] >= 4'd6 ? gain[7:4] - 4'd6 : 4'd0;
 
-  assign decode_slow        = preset_mode ? slow_count_copy : sequence_slow;
-  assign decode_fast        = preset_mode ? fast_gain_copy : sequence_fast;
-  assign decode_setpoint    = preset_mode ? setpoint_copy : sequence_setpoint;
-  assign filter_kp_mantissa = preset_mode ? kp_mantissa_copy : gain[3:0];
-  assign filter_kp_shift    = preset_mode ? kp_shift_copy : gain[7:4];
-  assign filter_ki_mantissa = preset_mode ? ki_mantissa_copy : derived_ki_mantissa;
-  assign filter_ki_shift    = preset_mode ? ki_shift_copy : derived_ki_shift;
+  assign decode_slow        = preset_mode_copy ? slow_count_copy : sequence_slow;
+  assign decode_fast        = preset_mode_copy ? fast_gain_copy : sequence_fast;
+  assign decode_setpoint    = preset_mode_copy ? setpoint_copy : sequence_setpoint;
+  // The filter's gains are registered, so its paths start at flops as they
+  // do in preset mode; the sequencer's code reaches the filter a cycle later.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      filter_kp_mantissa <= 4'(KP_MANTISSA_RESET);
+      filter_kp_shift    <= 4'(KP_SHIFT_RESET);
+      filter_ki_mantissa <= 4'(KI_MANTISSA_RESET);
+      filter_ki_shift    <= 4'(KI_SHIFT_RESET);
+    end else if (preset_mode) begin
+      filter_kp_mantissa <= kp_mantissa;
+      filter_kp_shift    <= kp_shift;
+      filter_ki_mantissa <= ki_mantissa;
+      filter_ki_shift    <= ki_shift;
+    end else begin
+      filter_kp_mantissa <= gain[3:0];
+      filter_kp_shift    <= gain[7:4];
+      filter_ki_mantissa <= derived_ki_mantissa;
+      filter_ki_shift    <= derived_ki_shift;
+    end
 
   mayro_tdc_decode decode (
     .clk             (clk_ref),
@@ -199,7 +220,7 @@ module mayro_logic #(
     .slow_count      (decode_slow),
     .fast_gain       (decode_fast),
     .setpoint        (decode_setpoint),
-    .narrow          (narrow && !preset_mode),
+    .narrow          (narrow && !preset_mode_copy),
     .forced          (forced),
     .increment       (increment),
     .increment_valid (increment_valid),
@@ -216,10 +237,10 @@ module mayro_logic #(
   ) filter (
     .clk         (clk_ref),
     .rst_n       (reset_n),
-    .enable      (loop_enable && (preset_mode || loop_closed)),
-    .restart     (preset_mode ? load : sequence_restart),
+    .enable      (loop_enable && (preset_mode_copy || loop_closed)),
+    .restart     (preset_mode_copy ? load : sequence_restart),
     .good        (good),
-    .preset      (preset_mode ? fine_preset : sequence_preset),
+    .preset      (preset_mode_copy ? fine_preset : sequence_preset),
     .error       (error),
     .kp_mantissa (filter_kp_mantissa),
     .kp_shift    (filter_kp_shift),

@@ -27,7 +27,7 @@ package mayro_pkg;
   localparam int NARROW_RANGE = 128;
   localparam int FAST_GAIN_LEAST = 128;
   localparam int SLOW_COUNT_LEAST = 32;
-  localparam int PLANT_LEAST = 1049;
+  localparam int PLANT_LEAST = 918;
   localparam int PLANT_MOST = 16384;
 
   // start

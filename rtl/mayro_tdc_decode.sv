@@ -67,7 +67,8 @@ module mayro_tdc_decode
   logic signed [15:0] difference;
   logic        wide;
   logic        in_range;
-  logic signed [16:0] from_setpoint;
+  logic signed [16:0] narrow_low;
+  logic signed [16:0] narrow_high;
   logic signed [15:0] lag;
 
   // capture
@@ -123,8 +124,10 @@ module mayro_tdc_decode
   // up to half an LSB.
   assign difference = $signed({1'b0, increment_now[10:0], 4'd0}) - $signed({5'd0, slow_count});
   assign wide       = difference >= -16'sd32 && 17'(difference) <= $signed({2'b00, fast_gain, 4'd0}) + 17'sd32;
-  assign from_setpoint = 17'(difference) - 17'(setpoint);
-  assign in_range   = wide && (!narrow || (from_setpoint >= -17'(NARROW_RANGE) && from_setpoint <= 17'(NARROW_RANGE)));
+  // The narrow bounds come from registers alone, so they are ready long before D.
+  assign narrow_low  = 17'(setpoint) - 17'(NARROW_RANGE);
+  assign narrow_high = 17'(setpoint) + 17'(NARROW_RANGE);
+  assign in_range   = wide && (!narrow || (17'(difference) >= narrow_low && 17'(difference) <= narrow_high));
   assign lag        = word_sgn ? -difference : difference;
 
   always_ff @(negedge clk or negedge rst_n)

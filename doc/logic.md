@@ -1,0 +1,185 @@
+# Loop logic
+
+The loop logic (rtl/) is synthesised SystemVerilog clocked by the 50 MHz reference. It decodes the TDC
+word into the phase increment D and the error, runs the PI filter that sets the DCO's fine code, and
+brings the loop up from reset with a sequencer that calibrates the TDC, picks a band, sets the loop gain
+and watches lock. Only the frequency counter runs on the divider clock.
+
+| Module | Does |
+|---|---|
+| mayro_logic | top level, reset synchroniser, preset-mode selection, output flops |
+| mayro_tdc_decode | word capture, bank choice, D, range checks, error against the set-point |
+| mayro_pi_filter | proportional and integral terms, dither of the fine code's fraction |
+| mayro_sequencer | start-up steps, lock detection, refresh of B |
+| mayro_frequency_counter | 8-bit Gray counter on `clk_div`, two-flop synchroniser |
+| mayro_registers | register bus |
+| mayro_pkg | every constant of the logic |
+
+## Timing
+
+The TDC's transistors sample the word at reference rising edge k, and we capture it on the falling edge
+after. From there every path has a whole cycle: the decode registers D and the error on the next falling
+edge, the filter registers its terms on the falling edge after that, and band and fine go out on the
+rising edge k + 3. The window measured at edge k is sampled at edge k + 1, so the DCO answers four cycles
+after the edge whose phase error it corrects. The sequencer's registers are on the falling edge too and
+read the decode's and the filter's registers a whole cycle after they change. The register bus and the
+output flops are on the rising edge.
+
+The frequency counter's Gray code changes one bit per divider edge, so the falling-edge synchroniser
+reads either the old or the new count, never a mixture. A count is the difference of two synchronised
+samples taken a fixed number of cycles apart, modulo 256.
+
+## Constants
+
+rtl/mayro_pkg.sv holds the reset codes, the reset gain table, the set-point rule, the range limits, the
+step lengths, the cycle limits and the refresh period and weight. The Python model reads the same file
+through model/constants.py, which accepts only `localparam int NAME = value;` lines with a decimal or a
+sized literal and stops on any other `localparam` line, so an expression in the package fails the model
+instead of being misread.
+
+## Ports
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| clk_ref | 1 | in | reference clock, 50 MHz |
+| clk_div | 1 | in | divider output, clocks the frequency counter only |
+| rst_n | 1 | in | asynchronous reset, released through a two-flop synchroniser |
+| tdc_cnta, tdc_cntb | 7, 7 | in | counter banks A and B |
+| tdc_ph | 7 | in | sampled ring phases |
+| tdc_sgn | 1 | in | 1 when the divider edge came first |
+| band | 5 | out | DCO capacitor band |
+| fine | 10 | out | DCO fine code |
+| n | 5 | out | divider modulus |
+| cal_fast, cal_slow | 1, 1 | out | hold the TDC ring fast or slow |
+| filt_fast | 1 | out | shorts the DCO's gate filter and drives it hard, high through the start step |
+| lock | 1 | out | loop locked |
+| cal_fail | 1 | out | a calibration failed or ran out of cycles |
+| psel, penable, pwrite | 1 | in | bus control |
+| paddr | 4 | in | register address |
+| pwdata, prdata | 16, 16 | in, out | bus data, read data from a flop |
+
+## Registers
+
+Writes land in the access phase. While preset mode is off, the sequencer runs and BAND, SLOW, FAST and
+KP read back the codes it is using. While it is on, the sequencer is held in its start state and the
+loop runs from the register codes, as the transistor loop benches need (they start near lock).
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | PRESET_MODE | preset mode |
+| | | 1 | 1 | loop enable |
+| | | 2 | 0 | write 1 to load FINE_SET into the filter (preset mode) |
+| | | 3 | 0 | band override: the sequencer skips the search and takes BAND |
+| | | 4 | 0 | gain override: the sequencer skips the gain calibration and takes KP |
+| 0x1 | DIVIDER | 4:0 | 16 | n |
+| 0x2 | BAND | 4:0 | 16 | preset band; reads the band in use while the sequencer runs |
+| 0x3 | FINE_SET | 9:0 | 512 | preset fine code |
+| 0x4 | SLOW | 10:0 | 2000 | B in sixteenths of a state; reads the calibrated B while the sequencer runs |
+| 0x5 | FAST | 10:0 | 375 | G_full in states; reads the calibrated G_full while the sequencer runs |
+| 0x6 | KP | 7:0 | 0x9C | gain code, shift in 7:4 and mantissa in 3:0; reads the code in use while the sequencer runs |
+| 0x7 | KI | 7:0 | 0x5C | integral gain code, preset mode only |
+| 0x8 | SETPOINT | 15:0 | 93 | set-point in sixteenths of an LSB, preset mode only |
+| 0x9 | STATUS | 0 | | lock |
+| | | 1 | | cal_fail |
+| | | 2 | | bank offset learned |
+| | | 5:3 | | sequencer state (table below) |
+| | | 15:8 | | bad reads since the first good one, saturating; any write clears it |
+| 0xA | FINE_NOW | 9:0 | | fine code at the output |
+| 0xB | INCREMENT | 10:0 | | D of the last valid read |
+| 0xC | ERROR | 15:0 | | error of the last good read, saturated |
+
+The reset values of the preset registers are parameters of mayro_logic. A gain is
+mantissa x 2^(shift - 10) codes per LSB. Until the filter takes one code for both terms, the sequencer's
+code drives kp, and ki is formed from it as kp x (5/8) x 2^-6 in the KI register's form.
+
+## Start-up
+
+The sequencer's timer counts the cycles of each step and restarts at every step change. One 21-bit
+adder serves every sum (the TDC calibration, the coarse gain's product, the gain measurements and the
+lock windows), so each step uses the adder in its own way.
+
+| State | Step | What happens | Cycles | Limit, and what follows |
+|---|---|---|---|---|
+| 0 | start | band 16, fine 512, `filt_fast` high; a divider count every 32 cycles | 64 at the least, 64 to 96 in the corner runs | ends when two counts in a row agree within one; 1023 cycles, then `cal_fail` and on |
+| 1 | TDC calibration | `cal_slow` for cycles 0 to 70, `cal_fast` for 35 to 66; B from 32 slow reads, G_full from 33 reads less 33 B | 105 | a bad read repeats it, twice at most; a B under 2 states or G_full under 128 or over 1023 sets `cal_fail` and keeps the reset B and G_full |
+| 2 | band search | five decisions, each from a 64-cycle count 8 cycles after the band is set, at fine 512 | 365 | fixed |
+| 3 | coarse gain | 128-cycle counts at fine 128 and 896, then P = G_full x their difference by repeated addition | 273 plus the difference | a difference of zero or less sets `cal_fail` and takes the middle reset code |
+| 4 | first lock | loop closed on the reset gain code | 257 | fine within an eighth of an end, or at an end for 16 cycles, steps the band; a third step, or a step past band 0 or 31, restarts the search |
+| 5 | gain calibration | waits for a still window, then fine down 32 and up 32 with the loop open for 16 cycles each; divides; checks with a second measurement | about 100 to 600 | three tries of at most 512 cycles each, four refusals; then `cal_fail` and the last good code |
+| 6 | settle | loop on the calibrated code | 151 | fixed |
+| 7 | track | lock detection, narrow range, refresh of B | | 1500 cycles without lock, or a loss of lock, returns to first lock (with a band step when fine is near an end) |
+
+The start step ends on a 32-cycle boundary, so the DCO's filtered gate has settled to within one count
+in 32 cycles (0.5% at 800 MHz) before the TDC calibration and the band search read anything.
+
+In the TDC calibration, `cal_slow` and `cal_fast` each come from one falling-edge flop. `cal_slow` holds
+the ring slow through the whole step, so every end point is read with the ring slow, and `cal_fast`
+lies high for exactly 32 cycles inside it. The slow sum accumulates 32 D << 5 straight into B's
+register, which holds B with six fraction bits below a sixteenth (B in 2^-10 states). The fast sum
+starts at 256 for rounding, adds 33 x 16 D and then subtracts the new B in sixteenths 33 times, which
+leaves 512 G_full. The set-point follows as (G_full + 2) >> 2 sixteenths, which is G_full / 64 LSB.
+
+The band search starts at band 16 and decides one bit per step from the top: a count over 64 clears the
+bit. The coarse gain then measures the fine DAC's own slope, because the search's counts measure the
+capacitor step. P = G_full x (count at 896 - count at 128) is 98304 g_p, and it picks the reset gain code:
+
+| P | g_p | Reset code | kp | kp g_p over the part |
+|---|---|---|---|---|
+| under 3932 | under 0.04 | 0x8C | 3.0 | 0.062 at 0.0205, 0.12 at 0.04 |
+| 3932 to 9829 | 0.04 to 0.1 | 0x7A | 1.25 | 0.05 to 0.125 |
+| 9830 and over | 0.1 and over | 0x68 | 0.5 | 0.05 at 0.1, 0.123 at 0.246 |
+
+Each code holds at least 45 degrees of phase margin with the four-cycle delay over its part from half the
+lowest corner's g_p (0.0205) to twice the highest's (0.246), and 10% past each limit for the coarse
+count's error (tests/test_sequencer.py checks this with model/transfer.py). The still test of the gain
+calibration is scaled by the same table: its limit on the change between windows is 64 sixteenths for the
+strong code, 128 for the middle one and 256 for the weak one, close to 1/g_p.
+
+The gain calibration measures S = 65536 g_p from the error over 32 reads, subtracting the first 8,
+adding the middle 16 and subtracting the last 8, so a constant error and a straight drift cancel. It
+waits for a window whose sum is within 2 LSB of zero on average and whose change from the last window
+passes the still test. S of zero or less is refused and does not count as a try. S outside 918 to
+16384 (g_p 0.014 to 0.25) sets `cal_fail`. Otherwise a restoring division gives the 13-bit quotient
+7381975 / S (kp = 0.11 / g_p in 1/1024 codes) one bit a cycle, and left shifts round it to a 4-bit
+mantissa and a shift. The loop then runs on the new code, and a second measurement must come within
+3/32 of the first, or the try is repeated from the reset code.
+
+## Lock and track
+
+Lock detection runs in track only. The settle step before it lasts 151 cycles on the calibrated code,
+longer than the 128-cycle blank that every deliberate step needs, and every path into track passes
+through it. Lock is declared when four 16-cycle windows in a row have a mean error within 2 LSB. It is
+lost when a window's mean exceeds T_ref / 16 (G_full / 16 LSB), when fine sits at an end for 16 cycles,
+or when four reads in a row are rejected. In track the decode accepts D only within B + set-point plus
+or minus 8 states, so any misread (at least 14 states off) is rejected at once.
+
+While locked, the sequencer forces one slow cycle every 256 cycles. Its `cal_slow` is raised on the
+falling edge half a cycle before the sample edge that opens the cycle and lowered on the falling edge
+half a cycle after it, so none of that cycle's window runs fast. The decode marks the read of that cycle
+as forced, the filter and the lock detector skip it, and the sequencer averages it into B if it lies
+within 8 states of B: the difference in 2^-10 states is clipped to plus or minus one state and added
+with a weight of 1/64. One update then moves B by at most 1/64 of a state, and the lock point by at most
+1.4 ps at a 90 ps LSB. The decode works in sixteenths, so B's six lower fraction bits are dithered into
+it by a first-order accumulator, and the mean B that the decode sees is the full-precision value.
+
+## Model and verification
+
+model/sequencer.py follows mayro_sequencer, mayro_tdc_decode, mayro_pi_filter and
+mayro_frequency_counter register by register, with every constant from the package. The logic bench's
+case `start_up_follows_model` runs both from reset to track at the three corners of the DCO's second cut
+(tests/cases/dco_cut2_ss.toml, _tt, _ff), with the model's plant giving the ring phase and the divider
+edges to both, and compares state, band, fine, gain code, lock, cal_fail, cal_fast, cal_slow and
+filt_fast after every falling edge for 2,500 cycles.
+
+In that case (model and RTL, bands 4% apart, a straight fine line through each corner's lock point):
+
+| | ss | tt | ff |
+|---|---|---|---|
+| TDC calibration entered, cycle | 64 | 96 | 96 |
+| track entered, cycle | 1471 | 1617 | 1772 |
+| lock, cycle | 1537 | 1683 | 1838 |
+| final band, gain code | 25, 0x8B | 21, 0x7F | 15, 0x6F |
+
+tests/test_sequencer.py runs the model alone: lock and calibration at every corner, at half and twice
+the fine gain, the band step, a weak plant that must fail calibration, a narrow ring that must fail the
+TDC calibration, and settling at 3,000 and 10,000 cycles, which must agree within 1 us.
