@@ -260,17 +260,18 @@ module mayro_logic #(
       fine <= fine_filtered;
     end
 
-  // The decode holds the error of the last good read. Bad reads are counted
-  // from the first good one.
-  assign error_readback = error > 17'sd32767  ? 16'sh7FFF
-                        : error < -17'sd32768 ? 16'sh8000
-                        : error[15:0];
-
+  // Read-back takes the error that the decode holds from its last good read.
+  // Bad reads are counted from the first good one.
   always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n)
-      started <= 1'b0;
-    else if (good)
-      started <= 1'b1;
+    if (!reset_n) begin
+      started        <= 1'b0;
+      error_readback <= '0;
+    end else begin
+      started        <= started || good;
+      error_readback <= error > 17'sd32767  ? 16'sh7FFF
+                      : error < -17'sd32768 ? 16'sh8000
+                      : error[15:0];
+    end
 
   mayro_registers #(
     .PRESET_MODE       (PRESET_MODE),

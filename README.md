@@ -215,9 +215,9 @@ search reaches it (fine 512 for a band the search only reads, five fine codes an
 where the loop closes), one point with mmd and div2 as load that scales the DCO and checks that the
 divider divides by 16, and B and G_full from a shorter run of the loop bench's calibration (six slow
 reads and two fast, where the loop bench takes twelve and three). It then runs the model
-from reset for 3,000 cycles from four starting phases, through the steps of the start-up sequencer (the
-RTL module mayro_sequencer, which is not in this tree's rtl/ yet): TDC calibration, band search from
-64-cycle whole counts, first lock, gain calibration, settle and track. `bandwidth_mhz` and `peaking_db`
+from reset for 3,000 cycles from four starting phases, through the steps of the start-up sequencer, which
+follows the RTL module mayro_sequencer register by register: start, TDC calibration, band search from
+64-cycle whole counts, coarse gain, first lock, gain calibration, settle and track (doc/logic.md). `bandwidth_mhz` and `peaking_db`
 come from the closed-loop transfer with the gain codes that the model's own gain calibration made, and
 `settle_us` is the time from reset until every 16-cycle mean phase error stays within 20 ps of its final
 value (the mean of the last 512 cycles), the latest of the four starts. `jitter_ps` is an estimate: the DCO's
@@ -253,8 +253,8 @@ This ngspice build reports `rusage totalcputime` as elapsed time, which matched 
 runs with more simulations on the machine. dco_noise has no row of its own: the model bench calls it once
 a corner (41 to 46 s).
 
-What has not been run: the drawn TDC and its analog configuration, the planted faults, the start-up
-sequencer and calibrations in the RTL (the model bench runs them on the model), the tdc_walk bench under
+What has not been run: the drawn TDC and its analog configuration, the planted faults, the model bench
+and the whole run on the RTL sequencer now in rtl/, the tdc_walk bench under
 mismatch, and some crossings
 (signoff/pending, crossings). The loop was not first closed with every block behavioural and then
 converted one block at a time: the transistor front end went in from the first run, and the failures it

@@ -159,27 +159,18 @@ unshaped TDC was a one-off change to the model's read and is not kept in it.
 
 model/sequencer.py runs the plant, the decode, the PI filter, the frequency counter and the start-up
 sequencer together, register by register on the reference's falling edge, as the RTL modules
-mayro_tdc_decode, mayro_pi_filter, mayro_frequency_counter and mayro_sequencer do. Every cycle count and
-limit of the sequencer (the step lengths, the calibration timers, the accepted ranges, the gain
-numerators and the lock rules) is a named constant at the top of that file, so a change in the RTL is
-made there once. The plant is the tri-state PFD and the switched ring of the time-domain loop, with
-cal_slow holding the ring slow and cal_fast holding it fast from the falling edge that sets them. The
-DCO must answer f(band, fine) for any band the sequencer reaches.
+mayro_tdc_decode, mayro_pi_filter, mayro_frequency_counter and mayro_sequencer do. It takes every cycle
+count and limit (the step lengths, the calibration timers, the accepted ranges, the reset gain table,
+the gain numerator and the lock rules) from the RTL's package rtl/mayro_pkg.sv through
+model/constants.py, and keeps no copy of its own. The plant is the tri-state PFD and the switched ring
+of the time-domain loop, with cal_slow holding the ring slow and cal_fast holding it fast from the
+falling edge that sets them. The DCO must answer f(band, fine) for any band the sequencer reaches. The
+logic bench's case `start_up_follows_model` compares the model with the RTL after every falling edge;
+doc/logic.md describes the steps, their cycle counts and the registers.
 
-The sequencer's steps run in this order:
-
-| Step | What the model does |
-|---|---|
-| start | band 16, fine 512, reset gains, 50 cycles |
-| TDC calibration | B from 32 slow reads and G_full from 33 reads around 32 fast periods, the RTL's sums and checks |
-| band search | five decisions, each from the whole count of divider edges over 64 cycles through the two-flop synchroniser |
-| first lock | 256 cycles on the reset gains, then a band step if fine or the integrator is within an eighth of an end |
-| gain calibration | wait for a still 16-cycle window, fine down 32 and up 32 with the loop open, S = D1 - D2, checked by a second round, kp and ki from the restoring division's quotients |
-| settle | 150 cycles on the calibrated gains |
-| track | lock detection, track range and the slow-count refresh |
-
-The decode reads an ideal ring, so it never misreads and never needs the bank offset. Only the first
-read after reset is invalid.
+The decode reads words that are read right, so it never misreads. It follows the RTL's bank choice: a
+read is valid in bank A's states, where the bank offset is learned, or anywhere once the offset is
+known, and an increment needs two valid reads in a row.
 
 ## Model bench
 
@@ -241,8 +232,9 @@ moves B by a quarter of it, so the lock point wanders by about 11 ps rms at tt. 
 16-cycle mean then leaves 20 ps of its final mean depends on the start's path: the run before this one,
 whose filter kept the clamped sum's fraction as the residue, gave 45.6 us for the start at phase 0.6 at
 tt from the same fits, and an earlier fit gave 48.7 us. The settling row is met at every corner in this
-run, but its margin at tt rests on that path, and a sixteenth weight for the refresh, with four more
-fraction bits, is on the logic branch with the sequencer. The failure notes have the figures without
+run, but its margin at tt rests on that path. The sequencer now in rtl/ clips each forced read to one
+state and adds it to B with a weight of 1/64, so one update moves the lock point by at most 1.4 ps at a
+90 ps LSB; the figures above are from the refresh before it. The failure notes have the figures without
 the refresh.
 
 ## What is not modelled
