@@ -64,11 +64,11 @@ def calibrated_gain(plant_sum):
 
 def coarse_pick(product):
     """Reset gain code and table index for P = 98304 g_p."""
-    if product < C.COARSE_LIMIT_LOW:
-        return C.RESET_GAIN_WEAK, 2
-    if product < C.COARSE_LIMIT_HIGH:
-        return C.RESET_GAIN_MIDDLE, 1
-    return C.RESET_GAIN_STRONG, 0
+    index = sum(product >= limit for limit in (C.COARSE_LIMIT_1, C.COARSE_LIMIT_2, C.COARSE_LIMIT_3))
+    return RESET_GAINS[index], index
+
+
+RESET_GAINS = (C.RESET_GAIN_0, C.RESET_GAIN_1, C.RESET_GAIN_2, C.RESET_GAIN_3)
 
 
 def ones(value):
@@ -105,7 +105,7 @@ class Logic:
         self.integrator = RESET_FINE << FRACTION
         self.residue = 0
         self.fine = RESET_FINE
-        self.filter_gain = C.RESET_GAIN_MIDDLE
+        self.filter_gain = C.RESET_GAIN_1
 
         # frequency counter synchroniser
         self.count_first = 0
@@ -124,9 +124,9 @@ class Logic:
         self.count_previous = 0
         self.read_failed = False
         self.coarse_index = 1
-        self.reset_gain = C.RESET_GAIN_MIDDLE
-        self.gain_good = C.RESET_GAIN_MIDDLE
-        self.gain = C.RESET_GAIN_MIDDLE
+        self.reset_gain = C.RESET_GAIN_1
+        self.gain_good = C.RESET_GAIN_1
+        self.gain = C.RESET_GAIN_1
         self.center = 0
         self.fine_sum = 0
         self.window_previous = 0
@@ -264,7 +264,7 @@ class Logic:
         window_quiet = magnitude < C.QUIET_SUM
         window_loud = magnitude >> 4 > old.fast_gain
         window_change = signed(old.sum - old.window_previous, 16)
-        still = ones(window_change) >> old.coarse_index < C.STILL_CHANGE
+        still = ones(window_change) >> (3 - old.coarse_index) < C.STILL_CHANGE
         detecting = old.state == TRACK
         window_start = old.timer & 0xF == 0
         lost = old.lock and ((window_start and old.timer >> 4 and window_loud)
@@ -419,7 +419,12 @@ class Logic:
         elif state == COARSE:
             self.loop_closed = False
             self.filter_restart = True
-            self.filter_preset = C.COARSE_LOW_FINE if old.timer < C.SEARCH_WAIT + C.COARSE_COUNT else C.COARSE_HIGH_FINE
+            if old.timer < C.SEARCH_WAIT + C.COARSE_COUNT:
+                self.filter_preset = C.COARSE_LOW_FINE
+            elif old.timer <= COARSE_END:
+                self.filter_preset = C.COARSE_HIGH_FINE
+            else:
+                self.filter_preset = RESET_FINE
             if old.timer in (C.SEARCH_WAIT, 2 * C.SEARCH_WAIT + C.COARSE_COUNT):
                 self.count_start = old.count
             if old.timer == C.SEARCH_WAIT + C.COARSE_COUNT:
@@ -434,7 +439,7 @@ class Logic:
                     self.coarse_product = old.sum
                     if old.count_previous >> 7 or old.sum == 0:
                         self.cal_fail = True
-                        self.reset_gain = self.gain_good = C.RESET_GAIN_MIDDLE
+                        self.reset_gain = self.gain_good = C.RESET_GAIN_1
                         self.coarse_index = 1
                     else:
                         self.reset_gain = self.gain_good = picked_gain

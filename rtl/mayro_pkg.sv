@@ -9,14 +9,17 @@ package mayro_pkg;
   localparam int RESET_FAST_GAIN = 330;
 
   // The reset gain code is picked by the coarse plant gain P = G_full x (count at
-  // fine 896 - count at fine 128), which is 98304 g_p. Each code holds 45 degrees
-  // of phase margin with the four-cycle delay over its part of g_p, 10% beyond
-  // the limits included. Codes are {shift, mantissa}.
-  localparam int COARSE_LIMIT_LOW = 3932;
-  localparam int COARSE_LIMIT_HIGH = 9830;
-  localparam int RESET_GAIN_WEAK = 8'h8C;
-  localparam int RESET_GAIN_MIDDLE = 8'h7A;
-  localparam int RESET_GAIN_STRONG = 8'h68;
+  // fine 896 - count at fine 128), which is 98304 g_p: entry i where P lies at or
+  // above i of the three limits. Each code holds 45 degrees of phase margin with
+  // the four-cycle delay over its part of g_p, 10% beyond the limits included.
+  // Codes are {shift, mantissa}.
+  localparam int COARSE_LIMIT_1 = 2949;
+  localparam int COARSE_LIMIT_2 = 5898;
+  localparam int COARSE_LIMIT_3 = 11796;
+  localparam int RESET_GAIN_0 = 8'h99;
+  localparam int RESET_GAIN_1 = 8'h89;
+  localparam int RESET_GAIN_2 = 8'h79;
+  localparam int RESET_GAIN_3 = 8'h68;
 
   // set-point, (G_full + 2) >> 2 in sixteenths of an LSB, which is G_full / 64 LSB
   localparam int SETPOINT_ROUND = 2;

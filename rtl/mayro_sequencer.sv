@@ -159,7 +159,7 @@ module mayro_sequencer
   assign window_loud   = magnitude[20:4] > 17'(fast_gain);
   assign window_change = sum[15:0] - window_previous;
   assign change_magnitude = window_change ^ {16{window_change[15]}};
-  assign still         = (change_magnitude >> coarse_index) < 16'(STILL_CHANGE);
+  assign still         = (change_magnitude >> (2'd3 - coarse_index)) < 16'(STILL_CHANGE);
   assign detecting     = state == TRACK;
   assign lost          = lock && ((timer[3:0] == 4'd0 && timer[10:4] != 7'd0 && window_loud)
                                   || at_end == 5'(AT_END_LIMIT) || rejected == 3'(REJECTED_LIMIT));
@@ -194,17 +194,15 @@ module mayro_sequencer
   // coarse gain table
   logic [7:0]  picked_gain;
   logic [1:0]  picked_index;
-  always_comb
-    if (sum < 21'(COARSE_LIMIT_LOW)) begin
-      picked_gain  = 8'(RESET_GAIN_WEAK);
-      picked_index = 2'd2;
-    end else if (sum < 21'(COARSE_LIMIT_HIGH)) begin
-      picked_gain  = 8'(RESET_GAIN_MIDDLE);
-      picked_index = 2'd1;
-    end else begin
-      picked_gain  = 8'(RESET_GAIN_STRONG);
-      picked_index = 2'd0;
-    end
+  always_comb begin
+    picked_index = 2'(sum >= 21'(COARSE_LIMIT_1)) + 2'(sum >= 21'(COARSE_LIMIT_2)) + 2'(sum >= 21'(COARSE_LIMIT_3));
+    case (picked_index)
+      2'd0:    picked_gain = 8'(RESET_GAIN_0);
+      2'd1:    picked_gain = 8'(RESET_GAIN_1);
+      2'd2:    picked_gain = 8'(RESET_GAIN_2);
+      default: picked_gain = 8'(RESET_GAIN_3);
+    endcase
+  end
 
   // The check measurement starts from minus the first, and must end within
   // 3/32 of it.
@@ -457,8 +455,9 @@ module mayro_sequencer
         COARSE: begin
           loop_closed_d    = 1'b0;
           filter_restart_d = 1'b1;
+          // fine goes back to the middle once the second count is taken
           filter_preset_d  = timer < 11'(SEARCH_WAIT + COARSE_COUNT) ? 10'(COARSE_LOW_FINE)
-                                                                   : 10'(COARSE_HIGH_FINE);
+                           : timer <= 11'(COARSE_END) ? 10'(COARSE_HIGH_FINE) : 10'(RESET_FINE);
           if (timer == 11'(SEARCH_WAIT) || timer == 11'(2 * SEARCH_WAIT + COARSE_COUNT))
             count_start_d = count;
           if (timer == 11'(SEARCH_WAIT + COARSE_COUNT))
@@ -473,8 +472,8 @@ module mayro_sequencer
               state_d = FIRST_LOCK;
               if (count_previous[7] || sum == 21'sd0) begin
                 cal_fail_d     = 1'b1;
-                reset_gain_d   = 8'(RESET_GAIN_MIDDLE);
-                gain_good_d    = 8'(RESET_GAIN_MIDDLE);
+                reset_gain_d   = 8'(RESET_GAIN_1);
+                gain_good_d    = 8'(RESET_GAIN_1);
                 coarse_index_d = 2'd1;
               end else begin
                 reset_gain_d   = picked_gain;
@@ -698,9 +697,9 @@ module mayro_sequencer
       count_previous  <= '0;
       read_failed     <= 1'b0;
       coarse_index    <= 2'd1;
-      reset_gain      <= 8'(RESET_GAIN_MIDDLE);
-      gain_good       <= 8'(RESET_GAIN_MIDDLE);
-      gain            <= 8'(RESET_GAIN_MIDDLE);
+      reset_gain      <= 8'(RESET_GAIN_1);
+      gain_good       <= 8'(RESET_GAIN_1);
+      gain            <= 8'(RESET_GAIN_1);
       center          <= '0;
       fine_sum        <= '0;
       window_previous <= '0;

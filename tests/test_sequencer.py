@@ -67,27 +67,28 @@ def test_ki_follows_kp_by_five_eighths_of_a_sixty_fourth():
         assert ki.value / kp.value == pytest.approx(5 / 8 / 64, rel=0.12)
 
 
-@pytest.mark.parametrize("code, low, high", [
-    (constants.RESET_GAIN_WEAK, 0.0, constants.COARSE_LIMIT_LOW / 98304),
-    (constants.RESET_GAIN_MIDDLE, constants.COARSE_LIMIT_LOW / 98304, constants.COARSE_LIMIT_HIGH / 98304),
-    (constants.RESET_GAIN_STRONG, constants.COARSE_LIMIT_HIGH / 98304, 1.0),
-])
-def test_each_reset_gain_code_holds_45_degrees_over_its_part(code, low, high):
-    # the part runs from half the lowest corner's g_p to twice the highest's, and 10% past each
+LIMITS = [0.0] + [limit / 98304 for limit in (constants.COARSE_LIMIT_1, constants.COARSE_LIMIT_2,
+                                               constants.COARSE_LIMIT_3)] + [1.0]
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_each_reset_gain_code_holds_45_degrees_over_its_part(index):
+    # the parts run from half the lowest corner's g_p to twice the highest's, and 10% past each
     # limit for the coarse count's error
-    low = max(low, 0.5 * 0.041) / 1.1
-    high = min(high, 2 * 0.123) * 1.1
-    kp, ki = sequencer.filter_gains(code)
+    low = max(LIMITS[index], 0.5 * 0.041) / 1.1
+    high = min(LIMITS[index + 1], 2 * 0.123) * 1.1
+    kp, ki = sequencer.filter_gains(sequencer.RESET_GAINS[index])
     for plant in (low, (low * high) ** 0.5, high):
         transfer = Transfer(plant, kp.value, ki.value)
         assert transfer.stable()
-        assert transfer.phase_margin_deg() >= 45, f"code {code:#x} at g_p {plant:.4f}"
+        assert transfer.phase_margin_deg() >= 45, f"entry {index} at g_p {plant:.4f}"
 
 
 def test_coarse_table_picks_by_product():
-    assert sequencer.coarse_pick(constants.COARSE_LIMIT_LOW - 1)[0] == constants.RESET_GAIN_WEAK
-    assert sequencer.coarse_pick(constants.COARSE_LIMIT_LOW)[0] == constants.RESET_GAIN_MIDDLE
-    assert sequencer.coarse_pick(constants.COARSE_LIMIT_HIGH)[0] == constants.RESET_GAIN_STRONG
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_1 - 1) == (constants.RESET_GAIN_0, 0)
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_1) == (constants.RESET_GAIN_1, 1)
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_3 - 1) == (constants.RESET_GAIN_2, 2)
+    assert sequencer.coarse_pick(10 * constants.COARSE_LIMIT_3) == (constants.RESET_GAIN_3, 3)
 
 
 @pytest.mark.parametrize("name", ["ss", "tt", "ff"])
@@ -156,7 +157,7 @@ def test_weak_plant_fails_calibration_and_keeps_the_reset_code():
     startup = sequencer.Startup(Bands(band, 512, 24.0, ratio), Converter(slow, fast))
     startup.run(3000)
     assert startup.logic.cal_fail
-    assert startup.logic.gain_good == startup.logic.reset_gain == constants.RESET_GAIN_WEAK
+    assert startup.logic.gain_good == startup.logic.reset_gain == constants.RESET_GAIN_0
 
 
 def test_narrow_ring_fails_tdc_calibration():

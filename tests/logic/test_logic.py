@@ -591,10 +591,10 @@ class Bands:
     divide = 16
     ratio = 1.04
 
-    def __init__(self, corner):
+    def __init__(self, corner, gain_scale=1.0):
         self.band = corner.band
         self.fine = corner.fine
-        self.step = corner.fine_gain
+        self.step = corner.fine_gain * gain_scale
         self.centre = corner.oscillator.frequency(corner.band, corner.fine)
 
     def frequency(self, band, fine):
@@ -615,14 +615,22 @@ async def start_up_follows_model(dut):
 
     The model's plant gives the ring phase and the divider edges, which reach the RTL as TDC
     words and clk_div pulses. After every falling edge the state, band, fine and gain code must
-    agree, and so must lock, cal_fail and the calibration outputs.
+    agree, and so must lock, cal_fail and the calibration outputs. The last start has half the
+    fine gain at tt and a G_full of 130, so g_p is 0.0114, below what the gain calibration accepts:
+    it must set cal_fail and keep the reset code, and its first lock steps the band.
     """
     cocotb.start_soon(Clock(dut.clk_ref, 20, unit="ns").start())
     cycles = 2500
     names = ("state", "band", "fine", "gain", "lock", "cal_fail", "cal_fast", "cal_slow", "filt_fast")
-    for name, divider_phase, ring_start in (("ss", 0.35, 0.8), ("tt", 0.6, 0.1), ("ff", 0.1, 0.37)):
+    starts = [("ss", 0.35, 0.8, 1.0, None), ("tt", 0.6, 0.1, 1.0, None), ("ff", 0.1, 0.37, 1.0, None),
+              ("tt", 0.6, 0.1, 0.5, 130.0)]
+    for name, divider_phase, ring_start, gain_scale, fast_gain in starts:
         corner = parameters.load(CASES / f"dco_cut2_{name}.toml")
-        startup = sequencer.Startup(Bands(corner), corner.converter, divider_phase, ring_start)
+        converter = corner.converter
+        if fast_gain is not None:
+            converter = parameters.Converter(converter.slow_count, fast_gain)
+        weak = fast_gain is not None
+        startup = sequencer.Startup(Bands(corner, gain_scale), converter, divider_phase, ring_start)
         logic = startup.logic
 
         dut.rst_n.value = 0
@@ -673,7 +681,11 @@ async def start_up_follows_model(dut):
 
         trace = startup.trace
         entered = {sequencer.STATE_NAMES[state]: trace.entered(state) for state in sequencer.STATE_NAMES}
-        dut._log.info("%s: steps entered at %s, lock at cycle %s, band %d, gain code %#04x, cal_fail %d",
-                      name, entered, logic.lock_cycle, logic.band, logic.gain_good, logic.cal_fail)
+        dut._log.info("%s%s: steps entered at %s, lock at cycle %s, band %d after %d steps, gain code %#04x, "
+                      "cal_fail %d", name, " weak" if weak else "", entered, logic.lock_cycle, logic.band,
+                      logic.band_steps, logic.gain_good, logic.cal_fail)
         assert mismatches == 0, f"{name}: {mismatches} cycles differ"
-        assert logic.lock_cycle is not None and not logic.cal_fail
+        assert logic.lock_cycle is not None
+        assert logic.cal_fail == weak
+        if weak:
+            assert logic.gain_good == logic.reset_gain and logic.band_steps >= 1
