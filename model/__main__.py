@@ -15,7 +15,7 @@ def figures(corner, cycles=200):
     return {
         "plant_gain": corner.plant_gain,
         "kp_gp": corner.kp.value * corner.plant_gain,
-        "ki_gp": corner.ki.value * corner.plant_gain,
+        "ki_gp": corner.kp.integral * corner.plant_gain,
         "bandwidth_mhz": transfer.bandwidth() / 1e6,
         "peaking_db": transfer.peaking_db(),
         "phase_margin_deg": transfer.phase_margin_deg(),
@@ -46,7 +46,7 @@ def main(argv=None):
           f"(LSB {converter.lsb * 1e12:.1f} ps), band {corner.band}, fine {corner.fine}, "
           f"K {corner.fine_gain / 1e3:.1f} kHz a code")
     print(f"  g_p {values['plant_gain']:.4f} LSB a code, kp {corner.kp.value:.4g} "
-          f"(kp g_p {values['kp_gp']:.4f}), ki {corner.ki.value:.4g} (ki g_p {values['ki_gp']:.5f})")
+          f"(kp g_p {values['kp_gp']:.4f}), ki {corner.kp.integral:.4g} (ki g_p {values['ki_gp']:.5f})")
     noise_parameters = corner.noise
     print(f"  jitter is an estimate from DCO phase noise of {noise_parameters.dco_dbc_hz:.1f} dBc/Hz at "
           f"{noise_parameters.offset_hz / 1e6:g} MHz with a {noise_parameters.flicker_corner_hz / 1e3:g} kHz "

@@ -11,6 +11,8 @@ T_REF = 20e-9
 F_REF = 1.0 / T_REF
 FINE_CODES = 1024
 BANDS = 32
+# ki against kp, (5/8) 2^-6
+INTEGRAL_RATIO = 5 / 512
 
 
 class ParameterError(ValueError):
@@ -35,7 +37,8 @@ def _code(name, value, low, high):
 
 @dataclass(frozen=True)
 class Gain:
-    """A filter gain as the RTL holds it, mantissa x 2^(shift - 10) codes an LSB."""
+    """The filter's gain code as the KP register holds it: kp is mantissa x 2^(shift - 10) codes an
+    LSB, and ki follows from it."""
 
     mantissa: int
     shift: int
@@ -47,6 +50,10 @@ class Gain:
     @property
     def value(self):
         return self.mantissa * 2.0 ** (self.shift - 10)
+
+    @property
+    def integral(self):
+        return self.value * INTEGRAL_RATIO
 
 
 @dataclass(frozen=True)
@@ -176,7 +183,6 @@ class Corner:
     band: int
     fine: int
     kp: Gain
-    ki: Gain
     noise: Noise = field(default_factory=Noise)
 
     def __post_init__(self):
@@ -229,10 +235,13 @@ def from_dict(data, name="corner"):
         gain = _key(dco, "dco", "fine_gain_hz")
         oscillator = Oscillator.linear(band, dco.get("lock_fine", fine), gain, divide)
     converter = Converter(_key(tdc, "tdc", "slow_count"), _key(tdc, "tdc", "fast_gain"))
+    # one gain code sets both terms, so a separate integral gain is refused
+    unknown = sorted(set(gains) - {"kp_mantissa", "kp_shift"})
+    if unknown:
+        raise ParameterError(f"[filter] takes kp_mantissa and kp_shift alone, not {', '.join(unknown)}")
     kp = Gain(_key(gains, "filter", "kp_mantissa"), _key(gains, "filter", "kp_shift"))
-    ki = Gain(_key(gains, "filter", "ki_mantissa"), _key(gains, "filter", "ki_shift"))
     try:
         noise = Noise(**data.get("noise", {}))
     except TypeError as error:
         raise ParameterError(f"[noise]: {error}") from None
-    return Corner(name, oscillator, converter, band, fine, kp, ki, noise)
+    return Corner(name, oscillator, converter, band, fine, kp, noise)

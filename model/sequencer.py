@@ -21,7 +21,6 @@ RESET_SLOW_COUNT = 2000
 RESET_FAST_GAIN = 375
 RESET_SETPOINT = RESET_FAST_GAIN // 4
 RESET_KP = Gain(12, 6)
-RESET_KI = Gain(8, 0)
 
 # mayro_sequencer step lengths
 START_CYCLES = 50
@@ -57,8 +56,7 @@ QUIET_SUM = 512
 STILL_CHANGE = 128
 PLANT_LEAST = 1049
 PLANT_MOST = 16384
-KP_NUMERATOR = 8053064
-KI_NUMERATOR = 5153960
+KP_NUMERATOR = 7381975
 DIVIDE_CYCLES = 23
 
 # lock detector and track
@@ -84,26 +82,22 @@ def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-def gain_code(value, for_ki):
+def gain_code(value):
     """mayro_sequencer's gain_code: a 13-bit quotient as (mantissa, shift), the mantissa rounded."""
     shift = 0
     for i in range(4, 13):
         if (value >> i) & 1:
             shift = i - 3
-    offset = 6 if for_ki else 0
-    shift = max(shift, offset)
     half = ((value << 1) >> shift) & 0x1F
     rounded = ((half + 1) >> 1) & 0x1F
     if rounded & 0x10:
-        return Gain(8, shift + 1 - offset)
-    return Gain(rounded & 0xF, shift - offset)
+        return Gain(8, shift + 1)
+    return Gain(rounded & 0xF, shift)
 
 
-def calibrated_gains(plant_sum):
-    """The gain codes that the restoring division gives for S = 65536 g_p."""
-    kp = gain_code((KP_NUMERATOR // plant_sum) & 0x1FFF, False)
-    ki = gain_code((KI_NUMERATOR // plant_sum) & 0x1FFF, True)
-    return kp, ki
+def calibrated_gain(plant_sum):
+    """The gain code that the restoring division gives for S = 65536 g_p, kp g_p = 0.11."""
+    return gain_code((KP_NUMERATOR // plant_sum) & 0x1FFF)
 
 
 class Logic:
@@ -148,10 +142,8 @@ class Logic:
         self.window_previous = 0
         self.first_measure = 0
         self.kp_good = RESET_KP
-        self.ki_good = RESET_KI
         self.divide_count = 0
         self.dividing = False
-        self.divide_ki = False
         self.blank = BLANK_CYCLES
         self.window = 0
         self.window_full = False
@@ -168,7 +160,6 @@ class Logic:
         self.fast_gain = RESET_FAST_GAIN
         self.setpoint = RESET_SETPOINT
         self.kp = RESET_KP
-        self.ki = RESET_KI
         self.loop_closed = False
         self.filter_restart = False
         self.filter_preset = 0
@@ -221,7 +212,7 @@ class Logic:
             self.residue = 0
             self.fine = old.filter_preset
         elif old.loop_closed and old.good:
-            self.integrator = filter_step(old.integrator, old.error, old.ki.mantissa, old.ki.shift)
+            self.integrator = filter_step(old.integrator, old.error, old.kp.mantissa, old.kp.shift)
             self.fine, self.residue = dither(old.integrator, old.residue, old.error, old.kp.mantissa, old.kp.shift)
 
     def _sequence(self, old, cycle):
@@ -304,7 +295,7 @@ class Logic:
             self.slow_count = RESET_SLOW_COUNT
             self.fast_gain = RESET_FAST_GAIN
             self.setpoint = RESET_SETPOINT
-            self.kp, self.ki = RESET_KP, RESET_KI
+            self.kp = RESET_KP
             self.loop_closed = False
             self.filter_restart = True
             self.filter_preset = RESET_FINE
@@ -373,7 +364,7 @@ class Logic:
                 self.band = band
 
         elif state == FIRST_LOCK:
-            self.kp, self.ki = RESET_KP, RESET_KI
+            self.kp = RESET_KP
             self.loop_closed = True
             if old.timer == FIRST_CYCLES:
                 self.timer = 0
@@ -401,7 +392,7 @@ class Logic:
             self._gain(old, error_now, sum_next, window_quiet, window_change)
 
         elif state == SETTLE:
-            self.kp, self.ki = old.kp_good, old.ki_good
+            self.kp = old.kp_good
             self.loop_closed = True
             if old.timer == 0:
                 self.lock = False
@@ -444,7 +435,7 @@ class Logic:
             self.sum = error_now if start else sum_next
             if start:
                 self.window_previous = signed(old.sum, 16)
-            if (start and old.timer >> 5 and not old.dividing and not old.divide_ki and window_quiet
+            if (start and old.timer >> 5 and not old.dividing and window_quiet
                     and -STILL_CHANGE <= window_change <= STILL_CHANGE):
                 self.center = (old.fine_sum >> 4) & 0x3FF
                 self.measuring = True
@@ -494,7 +485,6 @@ class Logic:
                 if not old.read_failed and abs(old.sum - first) <= tolerance:
                     self.cal_fail = False
                     self.dividing = True
-                    self.divide_ki = False
                     self.divide_count = 0
                 elif old.tries == GAIN_TRIES:
                     self.cal_fail = True
@@ -502,21 +492,15 @@ class Logic:
                 else:
                     self.tries = (old.tries + 1) & 3
 
-        # kp and then ki, one quotient bit a cycle
+        # one gain code, one quotient bit a cycle
         if old.dividing:
             self.divide_count = old.divide_count + 1
             if old.divide_count == DIVIDE_CYCLES - 1:
                 self.divide_count = 0
-                self.divide_ki = True
-                self.dividing = not old.divide_ki
-        kp, ki = calibrated_gains(old.first_measure) if old.first_measure else (old.kp_good, old.ki_good)
-        if old.dividing and old.divide_count == 0 and old.divide_ki:
-            self.kp_good = kp
-        if not old.dividing and old.divide_ki:
-            self.ki_good = ki
-            self.divide_ki = False
-            self.timer = 0
-            self.state = SETTLE
+                self.dividing = False
+                self.kp_good = calibrated_gain(old.first_measure)
+                self.timer = 0
+                self.state = SETTLE
 
 
 class Plant:
@@ -645,8 +629,8 @@ class Startup:
         return self.trace
 
     @property
-    def gains(self):
-        return self.logic.kp_good, self.logic.ki_good
+    def gain(self):
+        return self.logic.kp_good
 
 
 def nearest_errors(reference, divider):

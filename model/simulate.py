@@ -8,9 +8,13 @@ import numpy
 
 from .parameters import T_REF, ParameterError
 
-FRACTION = 14
-WIDTH = 24
-INTEGRATOR_MAX = (1 << WIDTH) - 1
+# integrator fraction bits, and the proportional sum's, whose fraction is the dither's residue
+FRACTION = 23
+RESIDUE = 14
+INTEGRATOR_MAX = (1 << (FRACTION + 10)) - 1
+PROPORTIONAL_MAX = (1 << (RESIDUE + 10)) - 1
+ERROR_LIMIT = 1 << 12
+WINDOW = 1 << (RESIDUE + 10)
 # sample k moves fine at edge k + 3
 LOGIC_DELAY = 3
 SETTLE_WINDOW = 16
@@ -19,32 +23,25 @@ HOLD_CYCLES = 32
 LOCK_BAND = 50e-12
 
 
-def reach(error, mantissa, shift):
-    """-1 or +1 where the gain term alone takes the sum out of the fine range, else 0."""
-    limit = 1 << (WIDTH - shift)
-    if mantissa and (error >= limit or error < -limit):
-        return -1 if error < 0 else 1
-    return 0
-
-
-def clamp(total, beyond=0):
-    """A sum in 2^-14 codes clamped to the fine range, or to the end that reach gives."""
-    if beyond:
-        return 0 if beyond < 0 else INTEGRATOR_MAX
-    return min(max(total, 0), INTEGRATOR_MAX)
+def gain_term(error, mantissa, shift):
+    """mayro_pi_filter's shared product, kp e in 2^-14 codes: the error saturated to 12 bits and a
+    sign, times the mantissa, shifted, and held within +-1024 codes."""
+    saturated = min(max(error, -ERROR_LIMIT), ERROR_LIMIT - 1)
+    return min(max((mantissa * saturated) << shift, -WINDOW), WINDOW - 1)
 
 
 def filter_step(integrator, error, mantissa, shift):
-    """The RTL's gain term on the integrator, in 2^-14 codes, clamped to the fine range."""
-    return clamp(integrator + mantissa * error * (1 << shift), reach(error, mantissa, shift))
+    """The integrator in 2^-23 codes after one good read: ki e is five times kp e at 2^-23 codes,
+    and the sum is clamped to the fine range."""
+    return min(max(integrator + 5 * gain_term(error, mantissa, shift), 0), INTEGRATOR_MAX)
 
 
 def dither(integrator, residue, error, mantissa, shift):
-    """mayro_pi_filter's error-feedback dither: the last residue enters the proportional sum, whose
-    fraction is the next residue, clamped or not, and whose clamped whole codes are the fine code.
-    Returns (fine, residue)."""
-    total = integrator + residue + mantissa * error * (1 << shift)
-    return clamp(total, reach(error, mantissa, shift)) >> FRACTION, total & ((1 << FRACTION) - 1)
+    """mayro_pi_filter's error-feedback dither: the integrator to 2^-14 codes, the last residue and kp e
+    make the proportional sum, whose fraction is the next residue, clamped or not, and whose clamped
+    whole codes are the fine code. Returns (fine, residue)."""
+    total = (integrator >> (FRACTION - RESIDUE)) + residue + gain_term(error, mantissa, shift)
+    return min(max(total, 0), PROPORTIONAL_MAX) >> RESIDUE, total & ((1 << RESIDUE) - 1)
 
 
 class PhaseDetector:
@@ -225,9 +222,9 @@ class Loop:
         self.trace.error.append(error / 16)
         self.trace.good.append(good)
         if good and self.closed:
-            kp, ki = self.corner.kp, self.corner.ki
-            self.filtered, self.residue = dither(self.integrator, self.residue, error, kp.mantissa, kp.shift)
-            self.integrator = filter_step(self.integrator, error, ki.mantissa, ki.shift)
+            gain = self.corner.kp
+            self.filtered, self.residue = dither(self.integrator, self.residue, error, gain.mantissa, gain.shift)
+            self.integrator = filter_step(self.integrator, error, gain.mantissa, gain.shift)
 
     def run(self, cycles):
         for _ in range(cycles):

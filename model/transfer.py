@@ -40,7 +40,7 @@ class Transfer:
 
     @classmethod
     def of(cls, corner, **options):
-        return cls(corner.plant_gain, corner.kp.value, corner.ki.value, **options)
+        return cls(corner.plant_gain, corner.kp.value, corner.kp.integral, **options)
 
     def scaled(self, factor):
         """The same codes with the plant gain off by a factor, as a calibration error gives."""

@@ -15,8 +15,6 @@ module mayro_logic #(
   parameter int FAST_GAIN_RESET = 375,
   parameter int KP_MANTISSA_RESET = 12,
   parameter int KP_SHIFT_RESET = 9,
-  parameter int KI_MANTISSA_RESET = 12,
-  parameter int KI_SHIFT_RESET = 5,
   parameter int SETPOINT_RESET = FAST_GAIN_RESET / 4
 ) (
   input  logic        clk_ref,
@@ -55,8 +53,6 @@ module mayro_logic #(
   logic [10:0] fast_gain;
   logic [3:0]  kp_mantissa;
   logic [3:0]  kp_shift;
-  logic [3:0]  ki_mantissa;
-  logic [3:0]  ki_shift;
   logic signed [15:0] setpoint;
 
   logic [10:0] slow_count_copy;
@@ -64,8 +60,6 @@ module mayro_logic #(
   logic signed [15:0] setpoint_copy;
   logic [3:0]  kp_mantissa_copy;
   logic [3:0]  kp_shift_copy;
-  logic [3:0]  ki_mantissa_copy;
-  logic [3:0]  ki_shift_copy;
 
   logic [10:0] increment;
   logic        increment_valid;
@@ -97,16 +91,12 @@ module mayro_logic #(
       setpoint_copy    <= '0;
       kp_mantissa_copy <= '0;
       kp_shift_copy    <= '0;
-      ki_mantissa_copy <= '0;
-      ki_shift_copy    <= '0;
     end else begin
       slow_count_copy  <= slow_count;
       fast_gain_copy   <= fast_gain;
       setpoint_copy    <= setpoint;
       kp_mantissa_copy <= kp_mantissa;
       kp_shift_copy    <= kp_shift;
-      ki_mantissa_copy <= ki_mantissa;
-      ki_shift_copy    <= ki_shift;
     end
 
   mayro_tdc_decode decode (
@@ -138,10 +128,8 @@ module mayro_logic #(
     .good        (good),
     .preset      (fine_preset),
     .error       (error),
-    .kp_mantissa (kp_mantissa_copy),
-    .kp_shift    (kp_shift_copy),
-    .ki_mantissa (ki_mantissa_copy),
-    .ki_shift    (ki_shift_copy),
+    .mantissa    (kp_mantissa_copy),
+    .shift       (kp_shift_copy),
     .fine        (fine_filtered)
   );
 
@@ -177,8 +165,6 @@ module mayro_logic #(
     .FAST_GAIN_RESET   (FAST_GAIN_RESET),
     .KP_MANTISSA_RESET (KP_MANTISSA_RESET),
     .KP_SHIFT_RESET    (KP_SHIFT_RESET),
-    .KI_MANTISSA_RESET (KI_MANTISSA_RESET),
-    .KI_SHIFT_RESET    (KI_SHIFT_RESET),
     .SETPOINT_RESET    (SETPOINT_RESET)
   ) registers (
     .clk            (clk_ref),
@@ -199,8 +185,6 @@ module mayro_logic #(
     .fast_gain      (fast_gain),
     .kp_mantissa    (kp_mantissa),
     .kp_shift       (kp_shift),
-    .ki_mantissa    (ki_mantissa),
-    .ki_shift       (ki_shift),
     .setpoint       (setpoint),
     .lock           (lock),
     .cal_fail       (cal_fail),

@@ -12,8 +12,6 @@ module mayro_registers #(
   parameter int FAST_GAIN_RESET = 375,
   parameter int KP_MANTISSA_RESET = 12,
   parameter int KP_SHIFT_RESET = 9,
-  parameter int KI_MANTISSA_RESET = 12,
-  parameter int KI_SHIFT_RESET = 5,
   parameter int SETPOINT_RESET = 93
 ) (
   input  logic               clk,
@@ -36,8 +34,6 @@ module mayro_registers #(
   output logic [10:0]        fast_gain,
   output logic [3:0]         kp_mantissa,
   output logic [3:0]         kp_shift,
-  output logic [3:0]         ki_mantissa,
-  output logic [3:0]         ki_shift,
   output logic signed [15:0] setpoint,
 
   input  logic               lock,
@@ -56,7 +52,6 @@ module mayro_registers #(
   localparam logic [3:0] SLOW       = 4'h4;
   localparam logic [3:0] FAST       = 4'h5;
   localparam logic [3:0] KP         = 4'h6;
-  localparam logic [3:0] KI         = 4'h7;
   localparam logic [3:0] SETPOINT   = 4'h8;
   localparam logic [3:0] STATUS     = 4'h9;
   localparam logic [3:0] FINE_NOW   = 4'hA;
@@ -82,8 +77,6 @@ module mayro_registers #(
       fast_gain   <= 11'(FAST_GAIN_RESET);
       kp_mantissa <= 4'(KP_MANTISSA_RESET);
       kp_shift    <= 4'(KP_SHIFT_RESET);
-      ki_mantissa <= 4'(KI_MANTISSA_RESET);
-      ki_shift    <= 4'(KI_SHIFT_RESET);
       setpoint    <= 16'(SETPOINT_RESET);
     end else begin
       load <= write && paddr == CONTROL && pwdata[2];
@@ -99,7 +92,6 @@ module mayro_registers #(
           SLOW:     slow_count  <= pwdata[10:0];
           FAST:     fast_gain   <= pwdata[10:0];
           KP:       {kp_shift, kp_mantissa} <= pwdata[7:0];
-          KI:       {ki_shift, ki_mantissa} <= pwdata[7:0];
           SETPOINT: setpoint    <= pwdata;
           default: ;
         endcase
@@ -124,7 +116,6 @@ module mayro_registers #(
       SLOW:      read_value = {5'd0, slow_count};
       FAST:      read_value = {5'd0, fast_gain};
       KP:        read_value = {8'd0, kp_shift, kp_mantissa};
-      KI:        read_value = {8'd0, ki_shift, ki_mantissa};
       SETPOINT:  read_value = setpoint;
       STATUS:    read_value = {bad_count, 5'd0, offset_learned, cal_fail, lock};
       FINE_NOW:  read_value = {6'd0, fine};

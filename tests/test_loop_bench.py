@@ -65,7 +65,7 @@ FIRST_REF = 40e-9
 SLOPE_MHZ = 0.143
 
 
-def ten_cycle(step=200e-12, gain=0.12, sign=1, preset=600, drift=35e-12):
+def ten_cycle(step=200e-12, gain=0.11, sign=1, preset=600, drift=35e-12):
     """A DCO that drifts the divider `drift` later a cycle at the preset, and a PI loop on it."""
     edges = loop.WARM_CYCLES + loop.TEN_CYCLES + 2
     lsb = T_REF / G_FULL
@@ -77,7 +77,7 @@ def ten_cycle(step=200e-12, gain=0.12, sign=1, preset=600, drift=35e-12):
         fine = preset
         if k >= 3:
             measured = (errors[k - 3][1] - loop.SET_POINT) / lsb
-            integral += gain / 100 / plant * measured
+            integral += gain * 5 / 512 / plant * measured
             fine = preset + sign * round(gain / plant * measured + integral)
         fines.append(fine)
         error += drift - (fine - preset) * SLOPE_MHZ / loop.F_TARGET_MHZ * T_REF
@@ -140,6 +140,19 @@ def test_gain_codes():
     assert abs(mantissa * 2.0 ** (shift - 10) / 0.0293 - 1) < 0.07
     with pytest.raises(loop.BenchError):
         loop.gain_code(1e-6)
+
+
+def test_one_gain_code_from_the_plant():
+    # 143.2 kHz a code and G_full 334.5 give g_p = 0.0599, so kp = 1.84 codes an LSB, coded as 15 x 2^-3
+    dco = {"coefficients": (700.0, 0.1432 * 1023, 0.0, 0.0), "fine": 400}
+    gains = loop.loop_gains(dco, {"g_full": 334.5})
+    assert gains["plant"] == pytest.approx(0.05988, rel=1e-3)
+    assert gains["kp"] == (15, 7)
+    assert gains["kp_value"] * gains["plant"] == pytest.approx(0.1123, abs=5e-4)
+    assert gains["ki_value"] == gains["kp_value"] * 5 / 512
+    assert "KI_MANTISSA" not in loop.logic_parameters({"band": 22, "fine": 400}, {"b": 19.5, "g_full": 334.5}, gains)
+    with pytest.raises(loop.BenchError):
+        loop.loop_gains({"coefficients": (800.0, -10.0, 0.0, 0.0), "fine": 400}, {"g_full": 334.5})
 
 
 def test_code_log_allows_unknown_only_before_reset(tmp_path):

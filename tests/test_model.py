@@ -18,6 +18,14 @@ CASES = ROOT / "tests" / "cases"
 # bandwidth row: 2 MHz +-30%, peaking at most 1.5 dB
 BANDWIDTH_LOW, BANDWIDTH_HIGH, PEAKING_MAX = 1.4e6, 2.6e6, 1.5
 
+# the calibrated loop: kp g_p = 0.11, ki g_p = 0.11 (5/8) 2^-6
+KP_TARGET = 0.11
+KI_TARGET = KP_TARGET * 5 / 512
+
+
+def calibrated(**options):
+    return Transfer(plant=1.0, kp=KP_TARGET, ki=KI_TARGET, **options)
+
 
 @pytest.fixture(scope="module")
 def tt():
@@ -48,25 +56,43 @@ def test_plan_timing_gives_plan_figures():
 
 
 def test_rtl_timing_adds_a_cycle():
-    """The window of edge k is sampled at k + 1 and moves fine at k + 4."""
+    """The window of edge k is sampled at k + 1 and moves fine at k + 4. The three-cycle gains
+    then give 2.24 MHz and 54.4 degrees."""
     loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
     assert loop.delay == 4
     assert loop.bandwidth() == pytest.approx(2.24e6, rel=0.02)
     assert loop.phase_margin_deg() == pytest.approx(54.4, abs=1)
 
 
-@pytest.mark.parametrize("error", [-0.10, +0.10])
+def test_calibrated_gains_give_plan_figures():
+    """kp g_p = 0.11 with ki from the fixed ratio: 1.99 MHz, 56.5 degrees and 0.80 dB."""
+    loop = calibrated()
+    assert loop.ki == pytest.approx(0.11 * 0.0098, rel=0.01)
+    assert loop.bandwidth() == pytest.approx(1.99e6, rel=0.01)
+    assert loop.phase_margin_deg() == pytest.approx(56.5, abs=0.5)
+    assert loop.peaking_db() == pytest.approx(0.80, abs=0.05)
+
+
+@pytest.mark.parametrize("error", [-0.16, -0.10, +0.10, +0.16])
 def test_gain_error_keeps_bandwidth_in_row(error):
-    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012).scaled(1 + error)
-    assert loop.kp * loop.plant == pytest.approx(0.12 * (1 + error))
+    loop = calibrated().scaled(1 + error)
+    assert loop.kp * loop.plant == pytest.approx(KP_TARGET * (1 + error))
     assert BANDWIDTH_LOW <= loop.bandwidth() <= BANDWIDTH_HIGH
     assert loop.peaking_db() <= PEAKING_MAX
 
 
+def test_gain_error_span_at_16_percent():
+    """1.51 to 2.42 MHz with at most 1.03 dB over a 16% gain error."""
+    low, high = calibrated().scaled(0.84), calibrated().scaled(1.16)
+    assert low.bandwidth() == pytest.approx(1.51e6, rel=0.01)
+    assert high.bandwidth() == pytest.approx(2.42e6, rel=0.01)
+    assert max(low.peaking_db(), high.peaking_db()) == pytest.approx(1.01, abs=0.03)
+
+
 def test_bandwidth_follows_gain_both_ways():
-    low = Transfer(plant=1.0, kp=0.108, ki=0.00108).bandwidth()
-    high = Transfer(plant=1.0, kp=0.132, ki=0.00132).bandwidth()
-    assert low < 2.24e6 < high
+    low = calibrated().scaled(0.9).bandwidth()
+    high = calibrated().scaled(1.1).bandwidth()
+    assert low < calibrated().bandwidth() < high
 
 
 def test_unstable_loop_is_refused():
@@ -79,13 +105,37 @@ def test_unstable_loop_is_refused():
 # time-domain loop
 
 def test_filter_step_matches_rtl_arithmetic():
-    assert simulate.filter_step(512 << 14, 16, 8, 8) == (512 << 14) + 8 * 16 * 256
+    middle = 512 << 23
+    # kp = 2 codes an LSB, so one LSB of error (16) adds ki e = 2 x 5/512 codes
+    assert (simulate.filter_step(middle, 16, 8, 8) - middle) / 2 ** 23 == 2 * 5 / 512
+    assert simulate.filter_step(middle, -16, 8, 8) == middle - 5 * 8 * 16 * 256
     assert simulate.filter_step(0, -5, 8, 8) == 0
-    assert simulate.filter_step((1 << 24) - 10, 5, 8, 8) == (1 << 24) - 1
-    # e 2^shift past the window clamps by the sign of e whatever the integrator holds
-    assert simulate.filter_step(512 << 14, 1 << 10, 1, 15) == (1 << 24) - 1
-    assert simulate.filter_step(512 << 14, -(1 << 10) - 1, 1, 15) == 0
-    assert simulate.filter_step(512 << 14, 1 << 10, 0, 15) == 512 << 14
+    assert simulate.filter_step((1 << 33) - 10, 5, 8, 8) == (1 << 33) - 1
+    # the smallest step, 5 x 2^-23 codes, is kept
+    assert simulate.filter_step(middle, 1, 1, 0) == middle + 5
+    assert simulate.filter_step(middle, -1, 1, 0) == middle - 5
+    # the error saturates at 256 LSB, -4096 to 4095
+    assert simulate.filter_step(middle, 5000, 1, 0) == middle + 5 * 4095
+    assert simulate.filter_step(middle, -5000, 1, 0) == middle - 5 * 4096
+    assert simulate.filter_step(middle, 4000, 1, 0) == middle + 5 * 4000
+    # kp e past +-1024 codes is held there, so the integral step is 10 codes
+    assert simulate.filter_step(middle, 2047, 15, 15) == middle + 5 * ((1 << 24) - 1)
+    assert simulate.filter_step(middle, -1, 1, 15) == middle - 5 * (1 << 15)
+    assert simulate.filter_step(middle, -2048, 2, 13) == middle - 5 * (1 << 24)
+    assert simulate.filter_step(middle, 1 << 10, 0, 15) == middle
+
+
+def test_dither_matches_rtl_arithmetic():
+    middle = 512 << 23
+    # kp e of one code, and a residue that stays as the fraction
+    assert simulate.dither(middle, 0x2000, 8, 8, 8) == (513, 0x2000)
+    # the integrator enters to 2^-14 codes
+    assert simulate.dither(middle + (3 << 9) + 511, 5, 1, 1, 0) == (512, 9)
+    assert simulate.dither(middle, 0, -16, 8, 8) == (510, 0)
+    # clamped at both ends, the residue is the unclamped sum's fraction
+    assert simulate.dither(0, 0, 2047, 15, 15) == (1023, (1 << 14) - 1)
+    assert simulate.dither(1023 << 23, 0, -2048, 15, 15) == (0, 0)
+    assert simulate.dither(0, 7, -16, 8, 8) == (0, 7)
 
 
 def test_fine_moves_four_edges_after_the_window(tt):
@@ -134,7 +184,7 @@ def test_band_step_in_open_loop():
               for band, scale in ((22, 1.0), (23, 1.01))}
     oscillator = Oscillator.from_points(points)
     corner = parameters.Corner("bands", oscillator, parameters.Converter(19.5, 334.5), 22, 512,
-                               Gain(8, 8), Gain(10, 1))
+                               Gain(8, 8))
     loop = simulate.Loop(corner, T_REF / 64)
     loop.open()
     loop.run(10)
@@ -188,7 +238,7 @@ class Unity:
 
 
 def test_dco_noise_integral_by_hand(tt):
-    corner = parameters.Corner("hand", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp, tt.ki,
+    corner = parameters.Corner("hand", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp,
                                parameters.Noise(-97.0, 1e6, 0.0))
     f1, f2, f0 = 1e6, 20e6, 800e6
     level = 10 ** -9.7
@@ -199,7 +249,7 @@ def test_dco_noise_integral_by_hand(tt):
 
 def test_shaped_quantisation_against_time_domain():
     """Full-band variance of the loop's divider phase against a recursion with random q."""
-    loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
+    loop = calibrated()
     rng = numpy.random.default_rng(3)
     count = 1 << 16
     q = rng.uniform(-0.5, 0.5, count + 1)
@@ -220,7 +270,7 @@ def test_shaped_quantisation_against_time_domain():
 def test_tdc_term_at_90_ps_lsb(tt):
     """A 90 ps LSB, first-order shaped, in a loop near 2 MHz: about 3 ps."""
     converter = parameters.Converter(19.5, T_REF / 90e-12)
-    corner = parameters.Corner("lsb90", tt.oscillator, converter, tt.band, tt.fine, tt.kp, tt.ki)
+    corner = parameters.Corner("lsb90", tt.oscillator, converter, tt.band, tt.fine, tt.kp)
     loop = Transfer(plant=1.0, kp=0.12, ki=0.0012)
     assert noise.jitter(corner, loop).parts["tdc"] == pytest.approx(2.93e-12, rel=0.05)
 
@@ -251,8 +301,8 @@ def test_cubic_fit_gives_fine_gain():
 
 def test_plant_gain_at_tt(tt):
     assert tt.plant_gain == pytest.approx(334.5 * 143.2e3 / 800e6)
-    assert tt.kp.value * tt.plant_gain == pytest.approx(0.1198, abs=5e-4)
-    assert tt.ki.value * tt.plant_gain == pytest.approx(0.00117, abs=2e-5)
+    assert tt.kp.value * tt.plant_gain == pytest.approx(0.1123, abs=5e-4)
+    assert tt.kp.integral * tt.plant_gain == pytest.approx(0.001097, abs=2e-6)
 
 
 @pytest.mark.parametrize("mantissa, shift, message", [
@@ -277,6 +327,7 @@ def test_negative_gains_refused(options, message):
     ("bad_negative_gain.toml", "fine gain must be positive"),
     ("bad_shift.toml", "gain shift must lie within 0 to 15, got 16"),
     ("bad_missing_filter.toml", r"missing \[filter\]"),
+    ("bad_integral_gain.toml", "kp_mantissa and kp_shift alone, not ki_mantissa, ki_shift"),
 ])
 def test_bad_parameter_files(name, message):
     with pytest.raises(ParameterError, match=message):

@@ -3,7 +3,7 @@
 import pytest
 
 from model import sequencer
-from model.parameters import T_REF, Converter
+from model.parameters import T_REF, Converter, Gain
 
 # B, G_full, band and fine at 800 MHz, kHz a code and band ratio, from the loop bench's fits
 CORNERS = {
@@ -37,15 +37,20 @@ def start(name, phase=0.5, cycles=2000, **options):
 
 def test_gain_codes_land_near_their_targets():
     for plant in (0.016, 0.03, 0.0599, 0.106, 0.16, 0.25):
-        kp, ki = sequencer.calibrated_gains(round(65536 * plant))
-        assert kp.value * plant == pytest.approx(0.12, rel=0.0625)
-        assert ki.value * plant == pytest.approx(0.0012, rel=0.0625)
+        gain = sequencer.calibrated_gain(round(65536 * plant))
+        assert gain.value * plant == pytest.approx(0.11, rel=0.0625)
+        assert gain.integral * plant == pytest.approx(0.11 * 5 / 512, rel=0.0625)
+
+
+def test_gain_code_by_hand():
+    # g_p = 0.0599 gives a quotient of 7381975 // 3926 = 1880, 14.7 x 2^7, rounded to 15 x 2^7
+    assert sequencer.calibrated_gain(3926) == Gain(15, 7)
 
 
 def test_gain_code_rounds_up_to_the_next_shift():
     # 31.9 rounds to a mantissa of 16, which is 8 at the next shift
-    assert sequencer.gain_code(31, False).value == pytest.approx(31 / 1024, rel=0.04)
-    assert sequencer.gain_code(0b11111, False) == sequencer.gain_code(32, False)
+    assert sequencer.gain_code(31).value == pytest.approx(31 / 1024, rel=0.04)
+    assert sequencer.gain_code(0b11111) == sequencer.gain_code(32)
 
 
 @pytest.mark.parametrize("name", ["ss", "tt", "ff"])
@@ -64,9 +69,9 @@ def test_start_up_calibrates_and_locks(name):
     plant = oscillator.plant_gain(band, fast)
     for measured in logic.plant_sums:
         assert measured / 65536 == pytest.approx(plant, rel=0.03)
-    kp, ki = startup.gains
-    assert kp.value * plant == pytest.approx(0.12, rel=0.1)
-    assert ki.value * plant == pytest.approx(0.0012, rel=0.1)
+    gain = startup.gain
+    assert gain.value * plant == pytest.approx(0.11, rel=0.1)
+    assert gain.integral == gain.value * 5 / 512
 
     # locked T_ref / 64 late within one LSB over the last 256 cycles
     late = trace.errors[-256:]
@@ -109,7 +114,7 @@ def test_weak_plant_fails_calibration_and_keeps_reset_gains():
     startup = sequencer.Startup(Bands(band, 512, 24.0, ratio), Converter(slow, fast))
     startup.run(2500)
     assert startup.logic.cal_fail
-    assert startup.gains == (sequencer.RESET_KP, sequencer.RESET_KI)
+    assert startup.gain == sequencer.RESET_KP
 
 
 def test_narrow_ring_fails_tdc_calibration():

@@ -9,7 +9,5 @@ slow_count = 19.50
 fast_gain = 334.5
 
 [filter]
-kp_mantissa = 8
+kp_mantissa = 15
 kp_shift = 16
-ki_mantissa = 10
-ki_shift = 1

@@ -1,5 +1,5 @@
 # ff, the DCO's second cut: band, lock fine and fine step from the loop bench's DCO fit, TDC
-# from the tdc bench before the cut, gains for kp g_p = 0.12 and ki g_p = 0.0012, DCO noise
+# from the tdc bench before the cut, the gain code for kp g_p = 0.11, DCO noise
 # from the dco_noise bench (all schematic)
 corner = "ff"
 
@@ -14,10 +14,8 @@ slow_count = 21.0
 fast_gain = 409.0
 
 [filter]
-kp_mantissa = 8
-kp_shift = 7
-ki_mantissa = 10
-ki_shift = 0
+kp_mantissa = 14
+kp_shift = 6
 
 [noise]
 dco_dbc_hz = -73.23

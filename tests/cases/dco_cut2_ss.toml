@@ -1,5 +1,5 @@
 # ss, the DCO's second cut: band, lock fine and fine step from the loop bench's DCO fit, TDC
-# from the tdc bench before the cut, gains for kp g_p = 0.12 and ki g_p = 0.0012, DCO noise
+# from the tdc bench before the cut, the gain code for kp g_p = 0.11, DCO noise
 # from the dco_noise bench (all schematic)
 corner = "ss"
 
@@ -14,10 +14,8 @@ slow_count = 17.3
 fast_gain = 256.7
 
 [filter]
-kp_mantissa = 12
+kp_mantissa = 11
 kp_shift = 8
-ki_mantissa = 15
-ki_shift = 1
 
 [noise]
 dco_dbc_hz = -81.89

@@ -1,5 +1,5 @@
 # tt, the DCO's second cut: band, lock fine and fine step from the loop bench's DCO fit, TDC
-# from the tdc bench before the cut, gains for kp g_p = 0.12 and ki g_p = 0.0012, DCO noise
+# from the tdc bench before the cut, the gain code for kp g_p = 0.11, DCO noise
 # from the dco_noise bench (all schematic)
 corner = "tt"
 
@@ -14,10 +14,8 @@ slow_count = 19.7
 fast_gain = 326.3
 
 [filter]
-kp_mantissa = 8
-kp_shift = 8
-ki_mantissa = 11
-ki_shift = 1
+kp_mantissa = 15
+kp_shift = 7
 
 [noise]
 dco_dbc_hz = -78.65

@@ -12,10 +12,8 @@ slow_count = 19.7
 fast_gain = 326.3
 
 [filter]
-kp_mantissa = 12
+kp_mantissa = 11
 kp_shift = 8
-ki_mantissa = 15
-ki_shift = 1
 
 [noise]
 dco_dbc_hz = -78.65

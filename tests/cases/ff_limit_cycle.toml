@@ -1,5 +1,6 @@
 # ff, the settling run that ended in a limit cycle (schematic loop bench). The band was not
-# recorded, and fine walked between 443 and 446, so the DCO is a line through 444.5.
+# recorded, and fine walked between 443 and 446, so the DCO is a line through 444.5. That run's kp
+# code is kept, and its integral gain now follows from it.
 corner = "ff"
 
 [dco]
@@ -16,5 +17,3 @@ fast_gain = 426.2
 [filter]
 kp_mantissa = 9
 kp_shift = 7
-ki_mantissa = 12
-ki_shift = 0

@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from measure.tdc_decode import Decoder, Reader
-from model.simulate import dither
+from model.simulate import ERROR_LIMIT, FRACTION, WINDOW, dither, filter_step, gain_term
 from tdc_model import FAST_GAIN, LSB_PS, SLOW_COUNT, STATES, T_REF_PS, Plant, Ring, phase_word
 
 # register addresses
@@ -20,7 +20,6 @@ FINE_SET = 0x3
 SLOW = 0x4
 FAST = 0x5
 KP = 0x6
-KI = 0x7
 SETPOINT = 0x8
 STATUS = 0x9
 FINE_NOW = 0xA
@@ -35,7 +34,6 @@ RESET_VALUES = {
     SLOW: 16 * SLOW_COUNT,
     FAST: FAST_GAIN,
     KP: (9 << 4) | 12,
-    KI: (5 << 4) | 12,
     SETPOINT: FAST_GAIN // 4,
 }
 
@@ -358,7 +356,7 @@ async def register_block(dut):
 
     await write(dut, CONTROL, 0b00)
     rng = random.Random(14)
-    widths = {DIVIDER: 5, BAND: 5, FINE_SET: 10, SLOW: 11, FAST: 11, KP: 8, KI: 8, SETPOINT: 16}
+    widths = {DIVIDER: 5, BAND: 5, FINE_SET: 10, SLOW: 11, FAST: 11, KP: 8, SETPOINT: 16}
     written = {}
     for address, width in widths.items():
         written[address] = rng.randrange(1 << width)
@@ -370,10 +368,10 @@ async def register_block(dut):
     assert int(dut.band.value) == written[BAND]
     assert await read(dut, CONTROL) == 0b00
 
-    # read-only registers ignore writes
+    # read-only registers ignore writes, and address 7, where the integral gain was, reads 0
     await write(dut, FINE_NOW, 0x155)
     assert await read(dut, FINE_NOW) == int(dut.fine.value) == 512
-    for address in (0xD, 0xE, 0xF):
+    for address in (0x7, 0xD, 0xE, 0xF):
         await write(dut, address, 0xFFFF)
         assert await read(dut, address) == 0
 
@@ -440,70 +438,74 @@ async def preset_codes_after_reset(dut):
 async def fine_clamps(dut):
     """A large error drives fine to 0 and then to 1023, where it stops, and it leaves at once.
 
-    The window that edge k samples moves fine on edge k + 3.
+    The window that edge k samples moves fine on edge k + 3. With kp of 12 codes an LSB, a 4 ns
+    window puts kp e near 830 codes and ki e near 8, so the integrator reaches the top about
+    100 cycles after fine does. Without its clamp it would stand some 600 codes above the top,
+    and the small error at the end would leave fine there.
     """
     await start(dut)
+    await write(dut, KP, (10 << 4) | 12)
     await write(dut, CONTROL, 0b01)
     await write(dut, FINE_SET, 40)
     await write(dut, CONTROL, 0b111)
     rng = random.Random(15)
     ring = Ring(start=60.5, bank_a=rng.randrange(128), bank_b=rng.randrange(128), lag_ps=0.0)
     codes = []
+    integrators = []
 
-    def window(index, early):
+    def window(index, kind):
         time = index * T_REF_PS
-        if early:
+        if kind == "early":
             ring.add_window(time + T_REF_PS - 4000, time + T_REF_PS)
-        else:
+        elif kind == "late":
             ring.add_window(time, time + 4000)
 
-    plan = [True] * 40 + [False] * 120 + [True] * 10
-    for index, early in enumerate(plan):
+    plan = ["early"] * 40 + ["late"] * 200 + ["none"] * 10
+    for index, kind in enumerate(plan):
         time = index * T_REF_PS
         ph, count_a, count_b = ring.word(time)
-        sign = 1 if index > 0 and plan[index - 1] else 0
+        sign = 1 if index > 0 and plan[index - 1] == "early" else 0
         await sample_edge(dut, (ph, count_a, count_b, sign))
         codes.append(int(dut.fine.value))
-        window(index, early)
+        integrators.append(int(dut.filter.integrator.value))
+        window(index, kind)
 
-    dut._log.info("fine %s", codes)
+    dut._log.info("fine %s", codes[::4])
     assert min(codes) == 0 and max(codes) == 1023
     down = codes[:40]
     assert all(b <= a for a, b in zip(down, down[1:])) and codes[39] == 0
     # the window after reference edge 40 is sampled at edge 41 and moves fine at edge 44
     assert codes[43] == 0 and codes[44] > 0
-    up = codes[40:160]
-    assert all(b >= a for a, b in zip(up, up[1:])) and codes[159] == 1023
-    assert codes[164] < 1023, "integrator wound up at the top"
-
-
-def filter_step(integrator, error, gain):
-    """One PI term on the integrator in 2^-14 codes, clamped to the fine range."""
-    total = integrator + (gain & 0xF) * error * 2 ** (gain >> 4)
-    return min(max(total, 0), 2 ** 24 - 1)
+    up = codes[40:244]
+    assert all(b >= a for a, b in zip(up, up[1:])) and codes[100] == 1023
+    assert integrators[40] == 0 and integrators[242] == (1 << (FRACTION + 10)) - 1
+    assert codes[243] == 1023 and 900 < codes[244] < 1023, "integrator wound up at the top"
 
 
 @cocotb.test()
 async def filter_matches_model(dut):
-    """fine and the integrator against an exact model of the filter, fed with the RTL's own errors.
+    """fine and the integrator against the model's filter, fed with the RTL's own errors.
 
-    The gain settings take in shifts 0 and 15, a zero mantissa and both clamps.
+    The gain codes take in shifts 0 and 15, a zero mantissa, both clamps, errors past the
+    saturation, products held at the window's edge and integral steps below 2^-14 codes.
     """
     await start(dut)
     rng = random.Random(18)
     ring = Ring(start=rng.uniform(0, 1792), bank_a=rng.randrange(128), bank_b=rng.randrange(128),
                 lag_ps=0.0)
-    settings = [(0x9C, 0x5C, 93), (0x0F, 0x0F, 93), (0xFF, 0xF1, 93), (0x30, 0x00, -20000),
-                (0x01, 0xF0, 30000)]
-    settings += [(rng.randrange(256), rng.randrange(256), rng.randrange(-32768, 32768))
-                 for _ in range(5)]
+    settings = [(0x9C, 93), (0x0F, 93), (0xFF, 93), (0x30, -20000), (0x01, 30000), (0x7F, 93),
+                (0xAE, 93), (0x9D, -3000), (0x59, 93)]
+    settings += [(rng.randrange(256), rng.randrange(-32768, 32768)) for _ in range(5)]
     index = 0
     updates = 0
     mismatches = 0
-    for kp, ki, setpoint in settings:
-        await write(dut, KP, kp)
-        await write(dut, KI, ki)
+    saturated = 0
+    held = 0
+    fractions = 0
+    for gain, setpoint in settings:
+        await write(dut, KP, gain)
         await write(dut, SETPOINT, setpoint)
+        mantissa, shift = gain & 0xF, gain >> 4
 
         words = []
         lead = False
@@ -524,35 +526,46 @@ async def filter_matches_model(dut):
         residue = results[0]["residue"]
         for entry, after in zip(results, results[1:]):
             if entry["good"]:
-                fine, residue = dither(integrator, residue, entry["error"], kp & 0xF, kp >> 4)
-                integrator = filter_step(integrator, entry["error"], ki)
+                error = entry["error"]
+                term = gain_term(error, mantissa, shift)
+                fine, residue = dither(integrator, residue, error, mantissa, shift)
+                integrator = filter_step(integrator, error, mantissa, shift)
                 updates += 1
+                saturated += not -ERROR_LIMIT <= error < ERROR_LIMIT
+                held += mantissa > 0 and abs(term) >= WINDOW - 1
+                fractions += 0 < abs(5 * term) % (1 << 9)
             if (after["integrator"], after["fine"]) != (integrator, fine):
                 mismatches += 1
-                dut._log.error("kp %#04x ki %#04x error %d: rtl I %d fine %d, model I %d fine %d",
-                               kp, ki, entry["error"], after["integrator"], after["fine"],
+                dut._log.error("gain %#04x error %d: rtl I %d fine %d, model I %d fine %d",
+                               gain, entry["error"], after["integrator"], after["fine"],
                                integrator, fine)
                 integrator, fine, residue = after["integrator"], after["fine"], after["residue"]
 
+    dut._log.info("%d updates, %d errors saturated, %d products held, %d steps with bits below 2^-14 codes",
+                  updates, saturated, held, fractions)
     assert mismatches == 0
-    assert updates > 400
+    assert updates > 700
+    assert saturated > 20 and held > 20 and fractions > 20
 
 
-@cocotb.test()
-async def closed_loop_settles(dut):
-    """A 1 ns step from the set-point settles within 20 ps by cycle 200 with the reset gains.
-
-    The reset gains leave little phase margin with the three-cycle loop delay, so the
-    step rings for about 120 cycles before the error stays small. Settled means the lock
-    rule's 16-cycle mean, as in the model and loop benches; a single cycle still carries the
-    TDC's quantisation through kp and the fine code's dither, so it is held to one LSB.
-    """
+async def step_response(dut, preset, cycles):
+    """Phase errors from the set-point, in ps, of the loop around the word-level plant after a
+    1 ns step, with fine preset and the gain code for kp g_p = 0.11."""
     await start(dut)
     rng = random.Random(16)
     ring = Ring(start=rng.uniform(0, 1792), bank_a=rng.randrange(128), bank_b=rng.randrange(128))
     setpoint_ps = (FAST_GAIN // 4) / 16 * LSB_PS
     plant = Plant(ring, first_edge_ps=setpoint_ps + 1000)
-    cycles = 400
+
+    # g_p = G_full K / (N f_ref), 0.044 LSB a code here, so kp = 2.5 codes an LSB (10 x 2^-2)
+    plant_gain = FAST_GAIN * plant.step_hz * T_REF_PS * 1e-12 / plant.divide
+    mantissa, shift = min(((m, s) for s in range(16) for m in range(8, 16)),
+                          key=lambda code: abs(math.log(code[0] * 2.0 ** (code[1] - 10) * plant_gain / 0.11)))
+    assert (mantissa, shift) == (10, 8)
+    await write(dut, KP, (shift << 4) | mantissa)
+    await write(dut, CONTROL, 0b01)
+    await write(dut, FINE_SET, preset)
+    await write(dut, CONTROL, 0b111)
     fine_codes = []
 
     for index in range(cycles):
@@ -564,15 +577,42 @@ async def closed_loop_settles(dut):
         plant.advance(fine)
 
     errors = [plant.phase_error_ps(k) - setpoint_ps for k in range(cycles - 1)]
-    dut._log.info("phase error ps %s", [round(e) for e in errors[::5]])
+    dut._log.info("fine preset %d: phase error ps %s", preset, [round(e) for e in errors[::5]])
     dut._log.info("fine %s", fine_codes[::5])
-    settled = errors[200:]
+    assert fine_codes[0] == preset
+    return errors
+
+
+def settled_after(dut, errors, first):
+    """Mean, worst cycle and worst 16-cycle mean from cycle first on."""
+    settled = errors[first:]
     mean = sum(settled) / len(settled)
     worst = max(abs(e) for e in settled)
-    means = [sum(errors[k:k + 16]) / 16 for k in range(200, len(errors) - 15)]
+    means = [sum(errors[k:k + 16]) / 16 for k in range(first, len(errors) - 15)]
     worst_mean = max(abs(value) for value in means)
-    dut._log.info("after 200 cycles: mean %.1f ps, worst %.1f ps, worst 16-cycle mean %.1f ps, fine %d",
-                  mean, worst, worst_mean, fine_codes[-1])
+    dut._log.info("after %d cycles: mean %.1f ps, worst %.1f ps, worst 16-cycle mean %.1f ps",
+                  first, mean, worst, worst_mean)
+    return worst, worst_mean
+
+
+@cocotb.test()
+async def closed_loop_settles(dut):
+    """A 1 ns step from the set-point, with fine preset at the lock code, settles within 20 ps
+    by cycle 200 with the gain code for kp g_p = 0.11.
+
+    Settled means the lock rule's 16-cycle mean, as in the model and loop benches. A single
+    cycle still carries the TDC's quantisation through kp and the fine code's dither, so it is
+    held to one LSB. With fine preset 18 codes low (1.7 MHz at the DCO) the integrator must
+    also find the frequency, and at ki = kp (5/8) 2^-6 that takes until cycle 300.
+    """
+    errors = await step_response(dut, 530, 400)
     assert abs(errors[0] - 1000) < 1
+    worst, worst_mean = settled_after(dut, errors, 200)
+    assert worst_mean < 20.0
+    assert worst < LSB_PS
+
+    errors = await step_response(dut, 512, 500)
+    assert abs(errors[0] - 1000) < 1
+    worst, worst_mean = settled_after(dut, errors, 300)
     assert worst_mean < 20.0
     assert worst < LSB_PS
