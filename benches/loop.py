@@ -43,9 +43,8 @@ RTL_LAG = 1.5
 # divider edges of the DCO alone before the ten-cycle run, the last two for the steady period
 ALIGN_EDGES = 5
 
-# loop gains against the plant gain g_p, in LSB of drift a cycle for each fine code
-KP_TARGET = 0.12
-KI_TARGET = 0.0012
+# loop gain against the plant gain g_p, in LSB of drift a cycle for each fine code
+KP_TARGET = 0.11
 # Every run that holds the TDC ring uses the same time-step control, so calibration and loop
 # agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
 # step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
@@ -432,7 +431,7 @@ def gain_code(target):
 
 
 def loop_gains(dco, tdc):
-    """kp and ki codes for kp g_p = 0.12 and ki g_p = 0.0012.
+    """The gain code for kp g_p = 0.11, which sets ki g_p to 0.11 (5/8) 2^-6.
 
     A fine step of one code moves the DCO by K, and so the divider edge by T_ref K / f a cycle,
     which is G_full K / f in LSB.
@@ -441,10 +440,9 @@ def loop_gains(dco, tdc):
     plant = tdc["g_full"] * slope / F_TARGET_MHZ
     if not plant > 0:
         raise BenchError(f"plant gain {plant:.4g} LSB a code is not positive")
-    kp = gain_code(KP_TARGET / plant)
-    ki = gain_code(KI_TARGET / plant)
-    return {"plant": plant, "slope_mhz": slope, "kp": kp, "ki": ki,
-            "kp_value": kp[0] * 2.0 ** (kp[1] - 10), "ki_value": ki[0] * 2.0 ** (ki[1] - 10)}
+    gain = parameters.Gain(*gain_code(KP_TARGET / plant))
+    return {"plant": plant, "slope_mhz": slope, "kp": (gain.mantissa, gain.shift),
+            "kp_value": gain.value, "ki_value": gain.integral}
 
 
 def fine_slope(coefficients, fine):
@@ -462,7 +460,6 @@ def logic_parameters(dco, tdc, gains):
         "BAND": dco["band"], "FINE": dco["fine"],
         "SLOW_COUNT": slow_count_code(tdc["b"]), "FAST_GAIN": round(tdc["g_full"]),
         "KP_MANTISSA": gains["kp"][0], "KP_SHIFT": gains["kp"][1],
-        "KI_MANTISSA": gains["ki"][0], "KI_SHIFT": gains["ki"][1],
         "RELEASE_PS": f"{RELEASE * 1e12:.1f}",
     }
 
@@ -651,7 +648,7 @@ def fitted_corner(run, dco, tdc, gains):
     """The loop model with the fits and gains of the transistor runs."""
     oscillator = parameters.Oscillator({dco["band"]: tuple(c * 1e6 for c in dco["coefficients"])}, N_DIV)
     return parameters.Corner(run["name"], oscillator, parameters.Converter(tdc["b"], tdc["g_full"]),
-                             dco["band"], dco["fine"], parameters.Gain(*gains["kp"]), parameters.Gain(*gains["ki"]))
+                             dco["band"], dco["fine"], parameters.Gain(*gains["kp"]))
 
 
 def model_agreement(corner, settling):
@@ -752,8 +749,7 @@ def start_from_reset(oscillator, converter, divider_phase, ring_start):
     band = trace.bands[-1]
     cubic = oscillator.fit(band)
     lock_fine = cubic.lock_fine(band)
-    kp, ki = startup.gains
-    corner = parameters.Corner(f"start {divider_phase:g}", cubic, converter, band, round(lock_fine), kp, ki)
+    corner = parameters.Corner(f"start {divider_phase:g}", cubic, converter, band, round(lock_fine), startup.gain)
     return {
         "settle": (cycle + RESET_SYNC_CYCLES) * T_REF if held and near else None,
         "lock_time": None if logic.lock_cycle is None else (logic.lock_cycle + RESET_SYNC_CYCLES) * T_REF,
@@ -799,8 +795,8 @@ def model_bench():
         print(f"    steps entered at cycle: {steps}; {lock}")
         print(f"    g_p {corner_model.plant_gain:.4f} LSB a code, measured by the gain calibration as "
               f"{', '.join(f'{g:.4f}' for g in measured_gain)}; kp {corner_model.kp.value:.4g} "
-              f"(kp g_p {corner_model.kp.value * corner_model.plant_gain:.4f}), ki {corner_model.ki.value:.4g} "
-              f"(ki g_p {corner_model.ki.value * corner_model.plant_gain:.5f})")
+              f"(kp g_p {corner_model.kp.value * corner_model.plant_gain:.4f}), ki {corner_model.kp.integral:.4g} "
+              f"(ki g_p {corner_model.kp.integral * corner_model.plant_gain:.5f})")
         try:
             bandwidth, peaking = transfer.bandwidth(), transfer.peaking_db()
             margin = transfer.phase_margin_deg()
@@ -819,7 +815,7 @@ def model_bench():
     jitter_total = None
     if measured_noise is not None:
         noisy = parameters.Corner(first["corner"].name, first["corner"].oscillator, converter, first["band"],
-                                  first["corner"].fine, first["corner"].kp, first["corner"].ki, measured_noise)
+                                  first["corner"].fine, first["corner"].kp, measured_noise)
         estimate = noise.jitter(noisy)
         jitter_total = estimate.total
         figures[0]["dco"] = estimate.parts["dco"]

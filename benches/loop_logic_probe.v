@@ -8,8 +8,6 @@ module loop_logic_probe #(
     parameter integer FAST_GAIN = 330,
     parameter integer KP_MANTISSA = 12,
     parameter integer KP_SHIFT = 8,
-    parameter integer KI_MANTISSA = 15,
-    parameter integer KI_SHIFT = 1,
     parameter real RELEASE_PS = 1000.0
 ) (
     input  wire       clk_ref,
@@ -44,8 +42,6 @@ module loop_logic_probe #(
         .FAST_GAIN_RESET (FAST_GAIN),
         .KP_MANTISSA_RESET (KP_MANTISSA),
         .KP_SHIFT_RESET (KP_SHIFT),
-        .KI_MANTISSA_RESET (KI_MANTISSA),
-        .KI_SHIFT_RESET (KI_SHIFT),
         .SETPOINT_RESET (FAST_GAIN / 4)
     ) logic_core (
         .clk_ref (clk_ref), .clk_div (clk_div), .rst_n (rst_n),

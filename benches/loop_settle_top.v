@@ -8,8 +8,6 @@ module loop_settle_top #(
     parameter integer FAST_GAIN = 330,
     parameter integer KP_MANTISSA = 12,
     parameter integer KP_SHIFT = 8,
-    parameter integer KI_MANTISSA = 15,
-    parameter integer KI_SHIFT = 1,
     parameter real RELEASE_PS = 1000.0,
     parameter real F0_MHZ = 800.0,
     parameter real F1_MHZ = 0.0,
@@ -32,8 +30,7 @@ module loop_settle_top #(
 
     loop_logic_probe #(
         .BAND (BAND), .FINE (FINE), .SLOW_COUNT (SLOW_COUNT), .FAST_GAIN (FAST_GAIN),
-        .KP_MANTISSA (KP_MANTISSA), .KP_SHIFT (KP_SHIFT),
-        .KI_MANTISSA (KI_MANTISSA), .KI_SHIFT (KI_SHIFT), .RELEASE_PS (RELEASE_PS)
+        .KP_MANTISSA (KP_MANTISSA), .KP_SHIFT (KP_SHIFT), .RELEASE_PS (RELEASE_PS)
     ) probe (
         .clk_ref (clk_ref), .clk_div (div),
         .tdc_cnta (tdc_cnta), .tdc_cntb (tdc_cntb), .tdc_ph (tdc_ph), .tdc_sgn (tdc_sgn),
