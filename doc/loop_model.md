@@ -30,9 +30,15 @@ sixteenths of a state and the set-point as G_full / 4 sixteenths (G_full / 64 LS
 as the loop bench loads them, and forms e = sgn (D - B) - set-point in sixteenths.
 
 The PI filter is the RTL's (`mayro_pi_filter`): fine(k) = I(k-1) + kp e(k) and I(k) = I(k-1) + ki e(k),
-with a 24-bit integrator of 14 fraction bits, fine taken as its top 10 bits, and the clamps at 0 and
-1023. Each gain is a 4-bit mantissa times 2^(shift - 10) codes an LSB. The range check of the decode
-(B - 2 to B + G_full + 2, and the read after a bad one) is kept, so a bad read holds fine.
+with the clamps at 0 and 1023. One gain code sets both terms. kp is a 4-bit mantissa times
+2^(shift - 10) codes an LSB, and ki is kp times (5/8) 2^-6 = 0.0098. The error is saturated at
+plus or minus 256 LSB, multiplied by the mantissa and shifted, and that product is held within plus
+or minus 1024 codes. The integrator adds five times the product and carries 23 fraction bits, so
+its smallest step (5 x 2^-23 codes at shift 0) is kept. The proportional sum takes the integrator to
+14 fraction bits, and its fraction is fed back into the next sum as a first-order dither of the
+fine code. The model's integer arithmetic is the RTL's, bit for bit, and the logic bench compares
+the two every cycle. The range check of the decode (B - 2 to B + G_full + 2, and the read after a
+bad one) is kept, so a bad read holds fine.
 
 ## Timing
 
@@ -47,7 +53,7 @@ edge already carries 1/64 of the drift. In the z-domain, with the phase x in LSB
 
 x(k+1) - x(k) = -g_p [(1 - a) c(k) + a c(k+1)], a = 1/64,
 
-L(z) = g_p (kp + ki / (z - 1)) ((1 - a) + a z) z^-4 / (z - 1).
+L(z) = g_p kp (1 + 0.0098 / (z - 1)) ((1 - a) + a z) z^-4 / (z - 1).
 
 The transistor settling run at tt agrees with this timing: its first code step came at edge 6 from
 the window of edge 2, and the divider edge after it moved by the whole period's drift.
@@ -62,7 +68,7 @@ the window of edge 2, and the divider edge after it moved by the whole period's 
 | `dco.points` | per band, `[[fine, MHz], ...]` for the cubic fit, in place of `fine_gain_hz` |
 | `dco.divide` | N, 12 to 16 (default 16) |
 | `tdc.slow_count`, `tdc.fast_gain` | B and G_full, counts a reference period |
-| `filter.kp_mantissa`, `kp_shift`, `ki_mantissa`, `ki_shift` | register codes, mantissa 0 to 15, shift 0 to 15 |
+| `filter.kp_mantissa`, `kp_shift` | the gain code as the KP register holds it, mantissa 0 to 15, shift 0 to 15 (a separate integral gain is refused) |
 | `noise.dco_dbc_hz` | DCO phase noise at `noise.offset_hz`, flicker included (default -97 dBc/Hz at 1 MHz) |
 | `noise.flicker_corner_hz` | 1/f^3 corner (default 300 kHz) |
 
@@ -89,21 +95,21 @@ The reference receiver, the PFD, the TDC ring's own noise and the dividers are n
 ## Results at tt
 
 The tt case is the loop bench's last tt run on schematics (B 19.50, G_full 334.5, band 22, fine 400,
-143.2 kHz a code, kp 8 shift 8, ki 10 shift 1). The two other columns scale K so that the same codes
-give kp g_p of 0.108 and 0.132, a calibration error of about 10% either way. All figures are from the
-model.
+143.2 kHz a code) with the gain code for kp g_p = 0.11 (mantissa 15, shift 7, which gives 0.112). The
+two other columns scale K so that the same code gives kp g_p of 0.101 and 0.124, a calibration error
+of 10% either way. All figures are from the model, with the jitter budget's default DCO noise.
 
-| Figure | kp g_p 0.108 | tt, kp g_p 0.120 | kp g_p 0.132 |
+| Figure | kp g_p 0.101 | tt, kp g_p 0.112 | kp g_p 0.124 |
 |---|---|---|---|
-| bandwidth_mhz | 1.93 | 2.24 | 2.52 |
-| peaking_db | 0.78 | 0.82 | 1.17 |
-| phase_margin_deg | 57.1 | 54.6 | 51.9 |
-| jitter_ps (estimate) | 8.1 | 8.0 | 8.0 |
-| jitter_dco_ps | 7.5 | 7.2 | 7.0 |
-| jitter_tdc_ps | 1.7 | 1.9 | 2.2 |
-| jitter_fine_ps | 2.6 | 2.9 | 3.1 |
-| step_settle_ns | 2520 | 2260 | 2020 |
-| step_undershoot_ps | -101 | -131 | -172 |
+| bandwidth_mhz | 1.74 | 2.04 | 2.33 |
+| peaking_db | 0.80 | 0.78 | 0.89 |
+| phase_margin_deg | 58.5 | 56.2 | 53.8 |
+| jitter_ps (estimate) | 8.3 | 8.1 | 8.1 |
+| jitter_dco_ps | 7.7 | 7.4 | 7.2 |
+| jitter_tdc_ps | 1.6 | 1.8 | 2.0 |
+| jitter_fine_ps | 2.7 | 2.9 | 3.1 |
+| step_settle_ns | 2500 | 2300 | 2180 |
+| step_undershoot_ps | -108 | -128 | -158 |
 
 ## Against the plan
 
@@ -115,8 +121,9 @@ difference from 1.99 MHz is the filter's form, since the RTL adds I(k-1) and not
 The RTL takes one cycle more, because the window is sampled at the next edge. With that cycle the same
 gains give 2.24 MHz, 54.4 degrees and 0.84 dB, and over a 16% gain error 1.74 to 2.67 MHz with up to
 1.51 dB, so the high end misses both the 2.6 MHz and the 1.5 dB limits. Within 10% it stays inside
-(1.93 to 2.52 MHz, at most 1.19 dB). kp g_p = 0.11 and ki g_p = 0.0011 would give 1.99 MHz, 56.5 degrees
-and 0.80 dB, and 1.51 to 2.42 MHz with at most 1.03 dB over 16%.
+(1.93 to 2.52 MHz, at most 1.19 dB). The gains are therefore re-targeted for the four-cycle delay:
+kp g_p = 0.11 with ki = 0.0098 kp gives 1.99 MHz, 56.7 degrees and 0.78 dB, and 1.51 to 2.42 MHz with
+at most 1.01 dB over a 16% gain error.
 
 The loop bench runs the model beside its settling run, with the run's fits, gain codes and preset
 fine, from the run's own first divider edge and its first good read. In the last whole run of
@@ -174,7 +181,7 @@ The sequencer's steps run in this order:
 | TDC calibration | B from 32 slow reads and G_full from 33 reads around 32 fast periods, the RTL's sums and checks |
 | band search | five decisions, each from the whole count of divider edges over 64 cycles through the two-flop synchroniser |
 | first lock | 256 cycles on the reset gains, then a band step if fine or the integrator is within an eighth of an end |
-| gain calibration | wait for a still 16-cycle window, fine down 32 and up 32 with the loop open, S = D1 - D2, checked by a second round, kp and ki from the restoring division's quotients |
+| gain calibration | wait for a still 16-cycle window, fine down 32 and up 32 with the loop open, S = D1 - D2, checked by a second round, the gain code from the restoring division's quotient for kp g_p = 0.11 |
 | settle | 150 cycles on the calibrated gains |
 | track | lock detection, track range and the slow-count refresh |
 
