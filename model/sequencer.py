@@ -37,14 +37,6 @@ def code_gain(code):
     return Gain(code & 0xF, code >> 4)
 
 
-def filter_gains(code):
-    """kp and the ki that mayro_logic derives from one code, kp x (5/8) x 2^-6 in the KI register's form."""
-    mantissa, shift = code & 0xF, code >> 4
-    if shift >= 6:
-        return Gain(mantissa, shift), Gain((5 * mantissa + 4) >> 3, shift - 6)
-    return Gain(mantissa, shift), Gain((5 * mantissa + 8) >> 4, 0)
-
-
 def quotient_code(quotient):
     """The sequencer's rounding of a 13-bit quotient to {shift, mantissa}, by left shifts from shift 9."""
     exponent = 9
@@ -229,9 +221,9 @@ class Logic:
             self.residue = 0
             self.fine = old.filter_preset
         elif old.loop_closed and old.good:
-            kp, ki = filter_gains(old.filter_gain)
-            self.integrator = filter_step(old.integrator, old.error, ki.mantissa, ki.shift)
-            self.fine, self.residue = dither(old.integrator, old.residue, old.error, kp.mantissa, kp.shift)
+            gain = code_gain(old.filter_gain)
+            self.integrator = filter_step(old.integrator, old.error, gain.mantissa, gain.shift)
+            self.fine, self.residue = dither(old.integrator, old.residue, old.error, gain.mantissa, gain.shift)
 
     def _sequence(self, old, cycle):
         integral = old.integrator >> FRACTION
@@ -732,9 +724,9 @@ class Startup:
         return self.trace
 
     @property
-    def gains(self):
-        """kp and ki of the gain code that track uses."""
-        return filter_gains(self.logic.gain_good)
+    def gain(self):
+        """The gain code that track uses, as a Gain."""
+        return code_gain(self.logic.gain_good)
 
 
 def nearest_errors(reference, divider):

@@ -17,8 +17,6 @@ module mayro_logic #(
   parameter int FAST_GAIN_RESET = 375,
   parameter int KP_MANTISSA_RESET = 12,
   parameter int KP_SHIFT_RESET = 9,
-  parameter int KI_MANTISSA_RESET = 12,
-  parameter int KI_SHIFT_RESET = 5,
   parameter int SETPOINT_RESET = FAST_GAIN_RESET / 4
 ) (
   input  logic        clk_ref,
@@ -60,8 +58,6 @@ module mayro_logic #(
   logic [10:0] fast_gain;
   logic [3:0]  kp_mantissa;
   logic [3:0]  kp_shift;
-  logic [3:0]  ki_mantissa;
-  logic [3:0]  ki_shift;
   logic signed [15:0] setpoint;
 
   logic [10:0] slow_count_copy;
@@ -102,12 +98,8 @@ module mayro_logic #(
   logic [10:0] decode_slow;
   logic [10:0] decode_fast;
   logic signed [15:0] decode_setpoint;
-  logic [3:0]  filter_kp_mantissa;
-  logic [3:0]  filter_kp_shift;
-  logic [3:0]  filter_ki_mantissa;
-  logic [3:0]  filter_ki_shift;
-  logic [3:0]  derived_ki_mantissa;
-  logic [3:0]  derived_ki_shift;
+  logic [3:0]  filter_mantissa;
+  logic [3:0]  filter_shift;
 
   mayro_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -182,32 +174,21 @@ module mayro_logic #(
     .cal_fail        (cal_fail)
   );
 
-  // Until the filter takes one gain code for both terms, ki comes from the
-  // sequencer's code as kp x (5/8) x 2^-6, rounded to the KI register's form.
-  assign derived_ki_mantissa = gain[7:4] >= 4'd6 ? 4'((5 * gain[3:0] + 4) >> 3) : 4'((5 * gain[3:0] + 8) >> 4);
-  assign derived_ki_shift    = gain[7:4] >= 4'd6 ? gain[7:4] - 4'd6 : 4'd0;
-
   assign decode_slow        = preset_mode_copy ? slow_count_copy : sequence_slow;
   assign decode_fast        = preset_mode_copy ? fast_gain_copy : sequence_fast;
   assign decode_setpoint    = preset_mode_copy ? setpoint_copy : sequence_setpoint;
-  // The filter's gains are registered, so its paths start at flops as they
+  // The filter's gain code is registered, so its paths start at flops as they
   // do in preset mode; the sequencer's code reaches the filter a cycle later.
   always_ff @(negedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      filter_kp_mantissa <= 4'(KP_MANTISSA_RESET);
-      filter_kp_shift    <= 4'(KP_SHIFT_RESET);
-      filter_ki_mantissa <= 4'(KI_MANTISSA_RESET);
-      filter_ki_shift    <= 4'(KI_SHIFT_RESET);
+      filter_mantissa <= 4'(KP_MANTISSA_RESET);
+      filter_shift    <= 4'(KP_SHIFT_RESET);
     end else if (preset_mode) begin
-      filter_kp_mantissa <= kp_mantissa;
-      filter_kp_shift    <= kp_shift;
-      filter_ki_mantissa <= ki_mantissa;
-      filter_ki_shift    <= ki_shift;
+      filter_mantissa <= kp_mantissa;
+      filter_shift    <= kp_shift;
     end else begin
-      filter_kp_mantissa <= gain[3:0];
-      filter_kp_shift    <= gain[7:4];
-      filter_ki_mantissa <= derived_ki_mantissa;
-      filter_ki_shift    <= derived_ki_shift;
+      filter_mantissa <= gain[3:0];
+      filter_shift    <= gain[7:4];
     end
 
   mayro_tdc_decode decode (
@@ -242,10 +223,8 @@ module mayro_logic #(
     .good        (good),
     .preset      (preset_mode_copy ? fine_preset : sequence_preset),
     .error       (error),
-    .kp_mantissa (filter_kp_mantissa),
-    .kp_shift    (filter_kp_shift),
-    .ki_mantissa (filter_ki_mantissa),
-    .ki_shift    (filter_ki_shift),
+    .mantissa    (filter_mantissa),
+    .shift       (filter_shift),
     .fine        (fine_filtered),
     .integral    (integral)
   );
@@ -282,8 +261,6 @@ module mayro_logic #(
     .FAST_GAIN_RESET   (FAST_GAIN_RESET),
     .KP_MANTISSA_RESET (KP_MANTISSA_RESET),
     .KP_SHIFT_RESET    (KP_SHIFT_RESET),
-    .KI_MANTISSA_RESET (KI_MANTISSA_RESET),
-    .KI_SHIFT_RESET    (KI_SHIFT_RESET),
     .SETPOINT_RESET    (SETPOINT_RESET)
   ) registers (
     .clk            (clk_ref),
@@ -306,8 +283,6 @@ module mayro_logic #(
     .fast_gain      (fast_gain),
     .kp_mantissa    (kp_mantissa),
     .kp_shift       (kp_shift),
-    .ki_mantissa    (ki_mantissa),
-    .ki_shift       (ki_shift),
     .setpoint       (setpoint),
     .lock           (lock),
     .cal_fail       (cal_fail),

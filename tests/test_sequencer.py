@@ -61,12 +61,6 @@ def test_quotient_rounds_up_to_the_next_shift():
     assert sequencer.code_gain(sequencer.quotient_code(1000)).value == pytest.approx(1000 / 1024, rel=0.04)
 
 
-def test_ki_follows_kp_by_five_eighths_of_a_sixty_fourth():
-    for code in (0x8C, 0x7A, 0x68, 0x5F, 0x98):
-        kp, ki = sequencer.filter_gains(code)
-        assert ki.value / kp.value == pytest.approx(5 / 8 / 64, rel=0.12)
-
-
 LIMITS = [0.0] + [limit / 98304 for limit in (constants.COARSE_LIMIT_1, constants.COARSE_LIMIT_2,
                                                constants.COARSE_LIMIT_3)] + [1.0]
 
@@ -77,9 +71,9 @@ def test_each_reset_gain_code_holds_45_degrees_over_its_part(index):
     # limit for the coarse count's error
     low = max(LIMITS[index], 0.5 * 0.041) / 1.1
     high = min(LIMITS[index + 1], 2 * 0.123) * 1.1
-    kp, ki = sequencer.filter_gains(sequencer.RESET_GAINS[index])
+    gain = sequencer.code_gain(sequencer.RESET_GAINS[index])
     for plant in (low, (low * high) ** 0.5, high):
-        transfer = Transfer(plant, kp.value, ki.value)
+        transfer = Transfer(plant, gain.value, gain.integral)
         assert transfer.stable()
         assert transfer.phase_margin_deg() >= 45, f"entry {index} at g_p {plant:.4f}"
 
@@ -108,8 +102,7 @@ def test_start_up_calibrates_and_locks(name):
     assert logic.coarse_product / 98304 == pytest.approx(plant, rel=0.12)
     for measured in logic.plant_sums:
         assert measured / 65536 == pytest.approx(plant, rel=0.05)
-    kp, _ = startup.gains
-    assert kp.value * plant == pytest.approx(0.11, rel=0.1)
+    assert startup.gain.value * plant == pytest.approx(0.11, rel=0.1)
 
     # locked T_ref / 64 late within one LSB over the last 256 cycles
     late = trace.errors[-256:]

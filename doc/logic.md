@@ -77,7 +77,6 @@ loop runs from the register codes, as the transistor loop benches need (they sta
 | 0x4 | SLOW | 10:0 | 2000 | B in sixteenths of a state; reads the calibrated B while the sequencer runs |
 | 0x5 | FAST | 10:0 | 375 | G_full in states; reads the calibrated G_full while the sequencer runs |
 | 0x6 | KP | 7:0 | 0x9C | gain code, shift in 7:4 and mantissa in 3:0; reads the code in use while the sequencer runs |
-| 0x7 | KI | 7:0 | 0x5C | integral gain code, preset mode only |
 | 0x8 | SETPOINT | 15:0 | 93 | set-point in sixteenths of an LSB, preset mode only |
 | 0x9 | STATUS | 0 | | lock |
 | | | 1 | | cal_fail |
@@ -88,9 +87,9 @@ loop runs from the register codes, as the transistor loop benches need (they sta
 | 0xB | INCREMENT | 10:0 | | D of the last valid read |
 | 0xC | ERROR | 15:0 | | error of the last good read, saturated |
 
-The reset values of the preset registers are parameters of mayro_logic. A gain is
-mantissa x 2^(shift - 10) codes per LSB. Until the filter takes one code for both terms, the sequencer's
-code drives kp, and ki is formed from it as kp x (5/8) x 2^-6 in the KI register's form.
+The reset values of the preset registers are parameters of mayro_logic. One gain code sets both terms
+of the filter: kp is mantissa x 2^(shift - 10) codes per LSB and ki is kp x (5/8) x 2^-6. The filter
+takes the code from a falling-edge register, so a code that the sequencer sets reaches it a cycle later.
 
 ## Start-up
 
