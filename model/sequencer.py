@@ -120,7 +120,6 @@ class Logic:
         self.gain_good = C.RESET_GAIN_1
         self.gain = C.RESET_GAIN_1
         self.center = 0
-        self.fine_sum = 0
         self.window_previous = 0
         self.measuring = False
         self.checking = False
@@ -510,13 +509,12 @@ class Logic:
         if not old.measuring:
             self.loop_closed = True
             start = old.timer & 0xF == 0
-            self.fine_sum = old.fine if start else (old.fine_sum + old.fine) & 0x3FFF
             self.sum = error_now if start else sum_next
             if start:
                 self.window_previous = signed(old.sum, 16)
             if (start and old.timer >> 5 and not old.dividing and not old.normalising
                     and window_quiet and still):
-                self.center = (old.fine_sum >> 4) & 0x3FF
+                self.center = old.integrator >> FRACTION
                 self.measuring = True
                 self.sum = ~old.first_measure if old.checking else 0
                 self.read_failed = False

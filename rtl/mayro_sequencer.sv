@@ -71,7 +71,6 @@ module mayro_sequencer
   logic [7:0]  reset_gain;
   logic [7:0]  gain_good;
   logic [9:0]  center;
-  logic [13:0] fine_sum;
   logic signed [15:0] window_previous;
   logic        measuring;
   logic        checking;
@@ -225,7 +224,6 @@ module mayro_sequencer
   logic [7:0]  gain_good_d;
   logic [7:0]         gain_d;
   logic [9:0]  center_d;
-  logic [13:0] fine_sum_d;
   logic signed [15:0] window_previous_d;
   logic measuring_d;
   logic checking_d;
@@ -271,7 +269,6 @@ module mayro_sequencer
     gain_good_d = gain_good;
     gain_d = gain;
     center_d = center;
-    fine_sum_d = fine_sum;
     window_previous_d = window_previous;
     measuring_d = measuring;
     checking_d = checking;
@@ -524,13 +521,13 @@ module mayro_sequencer
         GAIN: begin
           if (!measuring) begin
             loop_closed_d = 1'b1;
-            fine_sum_d    = timer[3:0] == 4'd0 ? 14'(fine) : fine_sum + 14'(fine);
             sum_op        = SUM_WINDOW;
             if (timer[3:0] == 4'd0)
               window_previous_d = sum[15:0];
             if (timer[3:0] == 4'd0 && timer[10:5] != 6'd0 && !dividing && !normalising
                 && window_quiet && still) begin
-              center_d      = fine_sum[13:4];
+              // the integrator is the mean fine code once the error is still
+              center_d      = integral;
               measuring_d   = 1'b1;
               sum_op        = SUM_ZERO;
               if (checking)
@@ -701,7 +698,6 @@ module mayro_sequencer
       gain_good       <= 8'(RESET_GAIN_1);
       gain            <= 8'(RESET_GAIN_1);
       center          <= '0;
-      fine_sum        <= '0;
       window_previous <= '0;
       measuring       <= 1'b0;
       checking        <= 1'b0;
@@ -746,7 +742,6 @@ module mayro_sequencer
       gain_good <= gain_good_d;
       gain <= gain_d;
       center <= center_d;
-      fine_sum <= fine_sum_d;
       window_previous <= window_previous_d;
       measuring <= measuring_d;
       checking <= checking_d;
