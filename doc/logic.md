@@ -102,14 +102,15 @@ lock windows), so each step uses the adder in its own way.
 | 0 | start | band 16, fine 512, `filt_fast` high; a divider count every 32 cycles | 64 at the least, 64 to 96 in the corner runs | ends when two counts in a row agree within one; 1023 cycles, then `cal_fail` and on |
 | 1 | TDC calibration | `cal_slow` for cycles 0 to 70, `cal_fast` for 35 to 66; B from 32 slow reads, G_full from 33 reads less 33 B | 105 | a bad read repeats it, twice at most; a B under 2 states or G_full under 128 or over 1023 sets `cal_fail` and keeps the reset B and G_full |
 | 2 | band search | five decisions, each from a 64-cycle count 8 cycles after the band is set, at fine 512 | 365 | fixed |
-| 3 | coarse gain | 128-cycle counts at fine 128 and 896, then P = G_full x their difference by repeated addition | 273 plus the difference | a difference of zero or less sets `cal_fail` and takes the middle reset code |
+| 3 | coarse gain | 128-cycle counts at fine 128 and 896, then P = G_full x their difference by repeated addition while fine returns to 512 | 273 plus the difference (at most 127) | a difference of zero or less sets `cal_fail` and takes reset code 1 |
 | 4 | first lock | loop closed on the reset gain code | 257 | fine within an eighth of an end, or at an end for 16 cycles, steps the band; a third step, or a step past band 0 or 31, restarts the search |
 | 5 | gain calibration | waits for a still window, then fine down 32 and up 32 with the loop open for 16 cycles each; divides; checks with a second measurement | about 100 to 600 | three tries of at most 512 cycles each, four refusals; then `cal_fail` and the last good code |
 | 6 | settle | loop on the calibrated code | 151 | fixed |
 | 7 | track | lock detection, narrow range, refresh of B | | 1500 cycles without lock, or a loss of lock, returns to first lock (with a band step when fine is near an end) |
 
-The start step ends on a 32-cycle boundary, so the DCO's filtered gate has settled to within one count
-in 32 cycles (0.5% at 800 MHz) before the TDC calibration and the band search read anything.
+The start step ends on a 32-cycle boundary once two counts in a row differ by at most one (about 3% of
+the frequency), so the DCO's filtered gate has stopped slewing before the TDC calibration and the band
+search read anything.
 
 In the TDC calibration, `cal_slow` and `cal_fast` each come from one falling-edge flop. `cal_slow` holds
 the ring slow through the whole step, so every end point is read with the ring slow, and `cal_fast`
@@ -122,22 +123,24 @@ The band search starts at band 16 and decides one bit per step from the top: a c
 bit. The coarse gain then measures the fine DAC's own slope, because the search's counts measure the
 capacitor step. P = G_full x (count at 896 - count at 128) is 98304 g_p, and it picks the reset gain code:
 
-| P | g_p | Reset code | kp | kp g_p over the part |
-|---|---|---|---|---|
-| under 3932 | under 0.04 | 0x8C | 3.0 | 0.062 at 0.0205, 0.12 at 0.04 |
-| 3932 to 9829 | 0.04 to 0.1 | 0x7A | 1.25 | 0.05 to 0.125 |
-| 9830 and over | 0.1 and over | 0x68 | 0.5 | 0.05 at 0.1, 0.123 at 0.246 |
+| Entry | P | g_p | Reset code | kp | kp g_p over the part |
+|---|---|---|---|---|---|
+| 0 | under 2949 | under 0.03 | 0x99 | 4.5 | 0.092 at 0.0205, 0.135 at 0.03 |
+| 1 | 2949 to 5897 | 0.03 to 0.06 | 0x89 | 2.25 | 0.068 to 0.135 |
+| 2 | 5898 to 11795 | 0.06 to 0.12 | 0x79 | 1.125 | 0.068 to 0.135 |
+| 3 | 11796 and over | 0.12 and over | 0x68 | 0.5 | 0.06 at 0.12, 0.123 at 0.246 |
 
 Each code holds at least 45 degrees of phase margin with the four-cycle delay over its part from half the
 lowest corner's g_p (0.0205) to twice the highest's (0.246), and 10% past each limit for the coarse
-count's error (tests/test_sequencer.py checks this with model/transfer.py). The still test of the gain
-calibration is scaled by the same table: its limit on the change between windows is 64 sixteenths for the
-strong code, 128 for the middle one and 256 for the weak one, close to 1/g_p.
+count's error (tests/test_sequencer.py checks this with model/transfer.py). Fine goes back to 512 while
+the product is formed, so first lock starts from the middle of the range and not from 896. The still test
+of the gain calibration is scaled by the same table: its limit on the change between windows is
+64 << (3 - entry) sixteenths, 512 for the weakest plants and 64 for the strongest, close to 1/g_p.
 
 The gain calibration measures S = 65536 g_p from the error over 32 reads, subtracting the first 8,
 adding the middle 16 and subtracting the last 8, so a constant error and a straight drift cancel. It
 waits for a window whose sum is within 2 LSB of zero on average and whose change from the last window
-passes the still test. S of zero or less is refused and does not count as a try. S outside 918 to
+passes the still test, and centres its steps on the integrator's code, which is then the mean fine code. S of zero or less is refused and does not count as a try. S outside 918 to
 16384 (g_p 0.014 to 0.25) sets `cal_fail`. Otherwise a restoring division gives the 13-bit quotient
 7381975 / S (kp = 0.11 / g_p in 1/1024 codes) one bit a cycle, and left shifts round it to a 4-bit
 mantissa and a shift. The loop then runs on the new code, and a second measurement must come within
@@ -175,10 +178,43 @@ In that case (model and RTL, bands 4% apart, a straight fine line through each c
 | | ss | tt | ff |
 |---|---|---|---|
 | TDC calibration entered, cycle | 64 | 96 | 96 |
-| track entered, cycle | 1471 | 1617 | 1772 |
-| lock, cycle | 1537 | 1683 | 1838 |
-| final band, gain code | 25, 0x8B | 21, 0x7F | 15, 0x6F |
+| track entered, cycle | 1391 | 1425 | 1532 |
+| lock, cycle | 1457 | 1491 | 1598 |
+| final band, gain code | 25, 0x8B | 21, 0x88 | 15, 0x6F |
+
+A fourth start in the same case has half the fine gain at tt and a G_full of 130, so g_p is 0.0114, below
+what the gain calibration accepts. It steps the band once in first lock, sets `cal_fail`, keeps reset
+code 0x99 and locks at cycle 1636, and the RTL again agrees with the model on every cycle.
+
+In a run of the model alone on this tree, from 16 starts a case (8 divider phases by 2 ring phases) at half, once and twice each
+corner's fine gain, with the same bands and fine lines, gives the following (reset synchroniser's two
+cycles included, settling as the model bench judges it). Runs of 3,000 and 10,000 cycles give the same
+figures within 0.2 us, so the refresh no longer moves the settled mean. No start ends with `cal_fail`.
+
+| | ss | tt | ff |
+|---|---|---|---|
+| settle_us, latest start at half, once and twice the fine gain | 27.2, 27.1, 28.3 | 28.8, 28.9, 29.7 | 28.9, 28.7, 30.5 |
+| lock, latest start, us | 30.9, 30.2, 30.7 | 32.6, 31.8, 31.8 | 32.7, 32.0, 31.6 |
 
 tests/test_sequencer.py runs the model alone: lock and calibration at every corner, at half and twice
 the fine gain, the band step, a weak plant that must fail calibration, a narrow ring that must fail the
 TDC calibration, and settling at 3,000 and 10,000 cycles, which must agree within 1 us.
+
+## Size and timing
+
+The flow's synthesis (Yosys with slang and ABC on sky130hd) gives 4,785 cells for the whole logic on
+this tree, against 2,115 for the same RTL without the sequencer (main's tree, same flow). The sequencer
+and what it adds to the decode, the registers and the top level come to about 2,670 cells, most of
+them the sequencer's 260 flops and the next-state logic of its wide registers. The plan's figure for
+the whole logic is 2,000 cells.
+
+| Flow bench run | Setup slack | Hold slack | Route violations | Cells | Power, slow corner |
+|---|---|---|---|---|---|
+| this tree | -4.659 ns | +0.090 ns | 0 | 5,486 | 8.26 mW |
+| this tree before main's one-code filter was merged | +0.417 ns | +0.109 ns | 0 | 5,494 | 9.69 mW |
+
+The failing setup path runs from the decode's error register through the filter's shared product and
+integral sum into the integrator (slow Liberty, 5% derate). Main's tree alone misses the same path by
+10.96 ns before placement (OpenSTA on the synthesised netlist), against 6.48 ns for this tree, so the
+miss comes with that filter and not with the sequencer.
+
