@@ -87,7 +87,7 @@ module mayro_sequencer
   logic [SLOW_BITS-1:0] slow_fine;
   logic [REFRESH_FRACTION-1:0] dither;
 
-  // held error
+  // error of the last good read, saturated
   logic signed [15:0] error_now;
   assign error_now = error > 17'sd32767 ? 16'sh7FFF
                    : error < -17'sd32768 ? 16'sh8000
@@ -208,49 +208,50 @@ module mayro_sequencer
   logic [14:0] tolerance;
   assign tolerance   = (first_measure >> 4) + (first_measure >> 5);
 
-  logic [2:0]         state_d;
-  logic [10:0] timer_d;
-  logic signed [20:0] sum_d;
-  logic [1:0]  tries_d;
-  logic [1:0]  refusals_d;
-  logic [1:0]  steps_d;
-  logic [1:0]  windows_d;
-  logic [2:0]  search_bit_d;
-  logic [7:0]  count_start_d;
-  logic [7:0]  count_previous_d;
-  logic read_failed_d;
-  logic [1:0]  coarse_index_d;
-  logic [7:0]  reset_gain_d;
-  logic [7:0]  gain_good_d;
-  logic [7:0]         gain_d;
-  logic [9:0]  center_d;
-  logic signed [15:0] window_previous_d;
-  logic measuring_d;
-  logic checking_d;
-  logic [14:0] first_measure_d;
-  logic dividing_d;
-  logic normalising_d;
-  logic [3:0]  divide_count_d;
-  logic [15:0] remainder_d;
-  logic [12:0] quotient_d;
-  logic [3:0]  exponent_d;
-  logic [2:0]  good_windows_d;
-  logic [2:0]  rejected_d;
-  logic [4:0]  at_end_d;
-  logic [SLOW_BITS-1:0] slow_fine_d;
+  // next state
+  logic [2:0]                  state_d;
+  logic [10:0]                 timer_d;
+  logic signed [20:0]          sum_d;
+  logic [1:0]                  tries_d;
+  logic [1:0]                  refusals_d;
+  logic [1:0]                  steps_d;
+  logic [1:0]                  windows_d;
+  logic [2:0]                  search_bit_d;
+  logic [7:0]                  count_start_d;
+  logic [7:0]                  count_previous_d;
+  logic                        read_failed_d;
+  logic [1:0]                  coarse_index_d;
+  logic [7:0]                  reset_gain_d;
+  logic [7:0]                  gain_good_d;
+  logic [7:0]                  gain_d;
+  logic [9:0]                  center_d;
+  logic signed [15:0]          window_previous_d;
+  logic                        measuring_d;
+  logic                        checking_d;
+  logic [14:0]                 first_measure_d;
+  logic                        dividing_d;
+  logic                        normalising_d;
+  logic [3:0]                  divide_count_d;
+  logic [15:0]                 remainder_d;
+  logic [12:0]                 quotient_d;
+  logic [3:0]                  exponent_d;
+  logic [2:0]                  good_windows_d;
+  logic [2:0]                  rejected_d;
+  logic [4:0]                  at_end_d;
+  logic [SLOW_BITS-1:0]        slow_fine_d;
   logic [REFRESH_FRACTION-1:0] dither_d;
-  logic [10:0]        slow_count_d;
-  logic [10:0]        fast_gain_d;
-  logic [4:0]         band_d;
-  logic loop_closed_d;
-  logic filter_restart_d;
-  logic [9:0]         filter_preset_d;
-  logic cal_fast_d;
-  logic cal_slow_d;
-  logic forced_d;
-  logic filt_fast_d;
-  logic lock_d;
-  logic cal_fail_d;
+  logic [10:0]                 slow_count_d;
+  logic [10:0]                 fast_gain_d;
+  logic [4:0]                  band_d;
+  logic                        loop_closed_d;
+  logic                        filter_restart_d;
+  logic [9:0]                  filter_preset_d;
+  logic                        cal_fast_d;
+  logic                        cal_slow_d;
+  logic                        forced_d;
+  logic                        filt_fast_d;
+  logic                        lock_d;
+  logic                        cal_fail_d;
 
   always_comb begin
     state_d = state;
@@ -311,9 +312,9 @@ module mayro_sequencer
       timer_clear = 1'b1;
     end else begin
       filter_restart_d = 1'b0;
-      cal_fast_d       = 1'b0;
-      cal_slow_d       = 1'b0;
-      forced_d         = cal_slow;
+      cal_fast_d = 1'b0;
+      cal_slow_d = 1'b0;
+      forced_d = cal_slow;
 
       // B with its fraction dithered into the decode's sixteenths
       {slow_count_d, dither_d} = {slow_fine[SLOW_BITS-1:REFRESH_FRACTION], dither}
@@ -336,7 +337,7 @@ module mayro_sequencer
           rejected_d = '0;
       end else begin
         good_windows_d = '0;
-        rejected_d     = '0;
+        rejected_d = '0;
       end
       if (fine_at_end && loop_closed)
         at_end_d = at_end == 5'(AT_END_LIMIT) ? at_end : at_end + 5'd1;
@@ -352,21 +353,21 @@ module mayro_sequencer
 
       case (state)
         START: begin
-          band_d          = 5'(RESET_BAND);
+          band_d = 5'(RESET_BAND);
           slow_op = SLOW_RESET;
-          fast_gain_d     = 11'(RESET_FAST_GAIN);
-          loop_closed_d   = 1'b0;
+          fast_gain_d = 11'(RESET_FAST_GAIN);
+          loop_closed_d = 1'b0;
           filter_restart_d = 1'b1;
           filter_preset_d = 10'(RESET_FINE);
-          filt_fast_d     = 1'b1;
-          tries_d         = '0;
-          steps_d         = '0;
-          sum_op           = SUM_ZERO;
-          read_failed_d   = 1'b0;
+          filt_fast_d = 1'b1;
+          tries_d = '0;
+          steps_d = '0;
+          sum_op = SUM_ZERO;
+          read_failed_d = 1'b0;
           if (timer[4:0] == 5'd0) begin
-            count_start_d    = count;
+            count_start_d = count;
             count_previous_d = count_delta;
-            windows_d        = windows == 2'd2 ? windows : windows + 2'd1;
+            windows_d = windows == 2'd2 ? windows : windows + 2'd1;
           end
           if ((timer[4:0] == 5'd0 && windows == 2'd2 && (count_step == 8'd0 || count_step == 8'd1
                                                          || count_step == 8'hFF))
@@ -374,16 +375,16 @@ module mayro_sequencer
             if (timer == 11'(START_LIMIT))
               cal_fail_d = 1'b1;
             filt_fast_d = 1'b0;
-            windows_d   = '0;
-            timer_clear     = 1'b1;
-            state_d     = CALIBRATE;
+            windows_d = '0;
+            timer_clear = 1'b1;
+            state_d = CALIBRATE;
           end
         end
 
         CALIBRATE: begin
           filter_restart_d = 1'b1;
-          cal_slow_d       = timer < 11'(CAL_SLOW_END);
-          cal_fast_d       = timer >= 11'(CAL_FAST_START) && timer < 11'(CAL_FAST_END);
+          cal_slow_d = timer < 11'(CAL_SLOW_END);
+          cal_fast_d = timer >= 11'(CAL_FAST_START) && timer < 11'(CAL_FAST_END);
           if (timer == 11'd0)
             slow_op = SLOW_ZERO;
           if (timer >= 11'(SLOW_SUM_START) && timer < 11'(SLOW_SUM_END)) begin
@@ -404,42 +405,42 @@ module mayro_sequencer
           if (timer >= 11'(FAST_SUM_END) && timer < 11'(CAL_DECIDE))
             sum_op = SUM_NEXT;
           if (timer == 11'(CAL_DECIDE)) begin
-            timer_clear       = 1'b1;
-            sum_op         = SUM_ZERO;
+            timer_clear = 1'b1;
+            sum_op = SUM_ZERO;
             read_failed_d = 1'b0;
             if (read_failed || sum < 0 || sum[19] || sum[19:9] < 11'(FAST_GAIN_LEAST)) begin
               slow_op = SLOW_RESET;
               if (tries == 2'(CAL_TRIES) || !read_failed) begin
                 cal_fail_d = 1'b1;
-                tries_d    = '0;
-                state_d    = SEARCH;
+                tries_d = '0;
+                state_d = SEARCH;
               end else
                 tries_d = tries + 2'd1;
             end else begin
               fast_gain_d = sum[19:9];
-              tries_d     = '0;
-              state_d     = SEARCH;
+              tries_d = '0;
+              state_d = SEARCH;
             end
           end
         end
 
         SEARCH: begin
-          loop_closed_d    = 1'b0;
+          loop_closed_d = 1'b0;
           filter_restart_d = 1'b1;
-          filter_preset_d  = 10'(RESET_FINE);
+          filter_preset_d = 10'(RESET_FINE);
           if (timer == 11'd0 && search_bit == 3'd0) begin
-            band_d       = 5'(1 << (SEARCH_BITS - 1));
+            band_d = 5'(1 << (SEARCH_BITS - 1));
             search_bit_d = 3'(SEARCH_BITS);
             if (band_override) begin
-              band_d       = band_setting;
+              band_d = band_setting;
               search_bit_d = '0;
-              state_d      = COARSE;
+              state_d = COARSE;
             end
           end else if (timer == 11'(SEARCH_WAIT))
             count_start_d = count;
           else if (timer == 11'(SEARCH_WAIT + SEARCH_COUNT)) begin
             timer_clear = 1'b1;
-            band_d  = (count_delta > 8'(SEARCH_COUNT) ? band & ~(5'd1 << (search_bit - 3'd1)) : band)
+            band_d = (count_delta > 8'(SEARCH_COUNT) ? band & ~(5'd1 << (search_bit - 3'd1)) : band)
                    | (search_bit == 3'd1 ? 5'd0 : 5'd1 << (search_bit - 3'd2));
             search_bit_d = search_bit - 3'd1;
             if (search_bit == 3'd1)
@@ -450,10 +451,10 @@ module mayro_sequencer
         // Two counts at fine 128 and 896, then P = G_full x their difference
         // by repeated addition, which picks the reset gain code.
         COARSE: begin
-          loop_closed_d    = 1'b0;
+          loop_closed_d = 1'b0;
           filter_restart_d = 1'b1;
           // fine goes back to the middle once the second count is taken
-          filter_preset_d  = timer < 11'(SEARCH_WAIT + COARSE_COUNT) ? 10'(COARSE_LOW_FINE)
+          filter_preset_d = timer < 11'(SEARCH_WAIT + COARSE_COUNT) ? 10'(COARSE_LOW_FINE)
                            : timer <= 11'(COARSE_END) ? 10'(COARSE_HIGH_FINE) : 10'(RESET_FINE);
           if (timer == 11'(SEARCH_WAIT) || timer == 11'(2 * SEARCH_WAIT + COARSE_COUNT))
             count_start_d = count;
@@ -461,34 +462,34 @@ module mayro_sequencer
             count_previous_d = count_delta;
           if (timer == 11'(COARSE_END)) begin
             count_previous_d = count_step;
-            sum_op            = SUM_ZERO;
+            sum_op = SUM_ZERO;
           end
           if (timer > 11'(COARSE_END)) begin
             if (count_previous == 8'd0 || count_previous[7]) begin
               timer_clear = 1'b1;
               state_d = FIRST_LOCK;
               if (count_previous[7] || sum == 21'sd0) begin
-                cal_fail_d     = 1'b1;
-                reset_gain_d   = 8'(RESET_GAIN_1);
-                gain_good_d    = 8'(RESET_GAIN_1);
+                cal_fail_d = 1'b1;
+                reset_gain_d = 8'(RESET_GAIN_1);
+                gain_good_d = 8'(RESET_GAIN_1);
                 coarse_index_d = 2'd1;
               end else begin
-                reset_gain_d   = picked_gain;
-                gain_good_d    = picked_gain;
+                reset_gain_d = picked_gain;
+                gain_good_d = picked_gain;
                 coarse_index_d = picked_index;
               end
             end else begin
-              sum_op            = SUM_NEXT;
+              sum_op = SUM_NEXT;
               count_previous_d = count_previous - 8'd1;
             end
           end
         end
 
         FIRST_LOCK: begin
-          gain_d        = reset_gain;
+          gain_d = reset_gain;
           loop_closed_d = 1'b1;
           if (timer == 11'(FIRST_CYCLES) || at_end == 5'(AT_END_LIMIT)) begin
-            timer_clear  = 1'b1;
+            timer_clear = 1'b1;
             at_end_d = '0;
             if (fine_near_end) begin
               loop_closed_d = 1'b0;
@@ -496,23 +497,23 @@ module mayro_sequencer
                 steps_d = '0;
                 state_d = SEARCH;
               end else begin
-                steps_d          = steps + 2'd1;
-                band_d           = stepped_band;
+                steps_d = steps + 2'd1;
+                band_d = stepped_band;
                 filter_restart_d = 1'b1;
-                filter_preset_d  = stepped_fine;
+                filter_preset_d = stepped_fine;
               end
             end else begin
-              steps_d       = '0;
-              checking_d    = 1'b0;
-              measuring_d   = 1'b0;
-              tries_d       = '0;
-              refusals_d    = '0;
-              sum_op         = SUM_ZERO;
+              steps_d = '0;
+              checking_d = 1'b0;
+              measuring_d = 1'b0;
+              tries_d = '0;
+              refusals_d = '0;
+              sum_op = SUM_ZERO;
               read_failed_d = 1'b0;
-              state_d       = GAIN;
+              state_d = GAIN;
               if (gain_override) begin
                 gain_good_d = gain_setting;
-                state_d     = SETTLE;
+                state_d = SETTLE;
               end
             end
           end
@@ -521,32 +522,32 @@ module mayro_sequencer
         GAIN: begin
           if (!measuring) begin
             loop_closed_d = 1'b1;
-            sum_op        = SUM_WINDOW;
+            sum_op = SUM_WINDOW;
             if (timer[3:0] == 4'd0)
               window_previous_d = sum[15:0];
             if (timer[3:0] == 4'd0 && timer[10:5] != 6'd0 && !dividing && !normalising
                 && window_quiet && still) begin
               // the integrator is the mean fine code once the error is still
-              center_d      = integral;
-              measuring_d   = 1'b1;
-              sum_op        = SUM_ZERO;
+              center_d = integral;
+              measuring_d = 1'b1;
+              sum_op = SUM_ZERO;
               if (checking)
                 sum_op = SUM_CHECK;
               read_failed_d = 1'b0;
-              timer_clear       = 1'b1;
+              timer_clear = 1'b1;
             end else if (timer == 11'(GAIN_WAIT_LIMIT)) begin
               timer_clear = 1'b1;
               tries_d = tries + 2'd1;
               if (tries == 2'(GAIN_TRIES)) begin
                 cal_fail_d = 1'b1;
-                state_d    = SETTLE;
+                state_d = SETTLE;
               end
             end
           end else begin
             if (timer == 11'd0 || timer == 11'(GAIN_STEP_CYCLES) || timer == 11'(2 * GAIN_STEP_CYCLES)) begin
-              loop_closed_d    = 1'b0;
+              loop_closed_d = 1'b0;
               filter_restart_d = 1'b1;
-              filter_preset_d  = timer == 11'd0 ? center - 10'(GAIN_STEP)
+              filter_preset_d = timer == 11'd0 ? center - 10'(GAIN_STEP)
                               : timer == 11'(GAIN_STEP_CYCLES) ? center + 10'(GAIN_STEP) : center;
             end
             if (timer >= 11'(GAIN_SUM_START) && timer < 11'(GAIN_SUM_END)) begin
@@ -555,46 +556,46 @@ module mayro_sequencer
                 read_failed_d = 1'b1;
             end
             if (timer == 11'(GAIN_SUM_END)) begin
-              measuring_d      = 1'b0;
-              loop_closed_d    = 1'b1;
+              measuring_d = 1'b0;
+              loop_closed_d = 1'b1;
               filter_restart_d = 1'b1;
-              filter_preset_d  = center;
-              timer_clear          = 1'b1;
+              filter_preset_d = center;
+              timer_clear = 1'b1;
               if (read_failed) begin
                 tries_d = tries + 2'd1;
                 if (tries == 2'(GAIN_TRIES)) begin
                   cal_fail_d = 1'b1;
-                  state_d    = SETTLE;
+                  state_d = SETTLE;
                 end
               end else if (!checking && (sum[20] || sum == 21'sd0)) begin
                 refusals_d = refusals + 2'd1;
                 if (refusals == 2'(GAIN_REFUSALS)) begin
                   cal_fail_d = 1'b1;
-                  state_d    = SETTLE;
+                  state_d = SETTLE;
                 end
               end else if (!checking) begin
                 if (sum < 21'(PLANT_LEAST) || sum > 21'(PLANT_MOST)) begin
                   cal_fail_d = 1'b1;
-                  state_d    = SETTLE;
+                  state_d = SETTLE;
                 end else begin
                   first_measure_d = sum[14:0];
-                  dividing_d      = 1'b1;
-                  divide_count_d  = 4'(DIVIDE_CYCLES - 1);
-                  remainder_d     = 16'(KP_NUMERATOR >> 13);
-                  quotient_d      = '0;
+                  dividing_d = 1'b1;
+                  divide_count_d = 4'(DIVIDE_CYCLES - 1);
+                  remainder_d = 16'(KP_NUMERATOR >> 13);
+                  quotient_d = '0;
                 end
               end else begin
                 checking_d = 1'b0;
                 if (magnitude <= 21'(tolerance)) begin
                   gain_good_d = gain;
-                  cal_fail_d  = 1'b0;
-                  state_d     = SETTLE;
+                  cal_fail_d = 1'b0;
+                  state_d = SETTLE;
                 end else if (tries == 2'(GAIN_TRIES)) begin
                   cal_fail_d = 1'b1;
-                  state_d    = SETTLE;
+                  state_d = SETTLE;
                 end else begin
                   tries_d = tries + 2'd1;
-                  gain_d  = reset_gain;
+                  gain_d = reset_gain;
                 end
               end
             end
@@ -602,20 +603,20 @@ module mayro_sequencer
 
           // one quotient bit a cycle, then a left shift a cycle until the top bit is set
           if (dividing) begin
-            remainder_d    = trial[16] ? {remainder[14:0], numerator_bit} : trial[15:0];
-            quotient_d     = {quotient[11:0], !trial[16]};
+            remainder_d = trial[16] ? {remainder[14:0], numerator_bit} : trial[15:0];
+            quotient_d = {quotient[11:0], !trial[16]};
             divide_count_d = divide_count - 4'd1;
             if (divide_count == 4'd0) begin
-              dividing_d    = 1'b0;
+              dividing_d = 1'b0;
               normalising_d = 1'b1;
-              exponent_d    = 4'd9;
+              exponent_d = 4'd9;
             end
           end
           if (normalising) begin
             if (quotient[12] || exponent == 4'd0) begin
               normalising_d = 1'b0;
-              gain_d        = quotient_code;
-              checking_d    = 1'b1;
+              gain_d = quotient_code;
+              checking_d = 1'b1;
             end else begin
               quotient_d = quotient << 1;
               exponent_d = exponent - 4'd1;
@@ -624,7 +625,7 @@ module mayro_sequencer
         end
 
         SETTLE: begin
-          gain_d        = gain_good;
+          gain_d = gain_good;
           loop_closed_d = 1'b1;
           if (timer == 11'd0)
             lock_d = 1'b0;
@@ -636,15 +637,15 @@ module mayro_sequencer
 
         TRACK: begin
           if (lost || (!lock && timer == 11'(TRACK_LIMIT)) || at_end == 5'(AT_END_LIMIT)) begin
-            lock_d   = 1'b0;
-            timer_clear  = 1'b1;
+            lock_d = 1'b0;
+            timer_clear = 1'b1;
             at_end_d = '0;
-            state_d  = FIRST_LOCK;
+            state_d = FIRST_LOCK;
             if (fine_near_end && steps != 2'(BAND_STEPS) && !band_blocked) begin
-              steps_d          = steps + 2'd1;
-              band_d           = stepped_band;
+              steps_d = steps + 2'd1;
+              band_d = stepped_band;
               filter_restart_d = 1'b1;
-              filter_preset_d  = stepped_fine;
+              filter_preset_d = stepped_fine;
             end else if (fine_near_end) begin
               steps_d = '0;
               state_d = SEARCH;
