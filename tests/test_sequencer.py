@@ -174,3 +174,25 @@ def test_settling_does_not_grow_with_the_run(name):
         settles.append(cycle * T_REF)
     assert settles[0] < 40e-6
     assert abs(settles[1] - settles[0]) <= 1e-6
+
+
+def test_refresh_follows_a_slow_rate_step_at_its_full_rate():
+    # After lock the slow rate steps up 20% (B 19.5 to 23.4 states). Every forced read lies within
+    # 8 states of B and is taken, clipped to one state, so B rises by 1/64 state a refresh while
+    # the loop stays locked. Closing the whole step takes about 250 refreshes (1.3 ms).
+    startup, trace, _ = start("tt", cycles=2000)
+    logic = startup.logic
+    assert logic.lock_cycle is not None
+    before = logic.slow_fine
+    startup.plant.slow_rate *= 1.2
+    locked = []
+    for _ in range(4000):
+        startup.step()
+        locked.append(logic.lock)
+    refreshes = 4000 // constants.REFRESH_PERIOD
+    steps = (logic.slow_fine - before) / (1 << (10 - constants.REFRESH_WEIGHT_SHIFT))
+    assert all(locked)
+    assert refreshes - 1 <= steps <= refreshes
+    errors = sequencer.nearest_errors(startup.trace.reference, startup.plant.divider_edges)
+    print(f"lock point {sum(errors[-512:]) / 512 * 1e12:.1f} ps after the step, "
+          f"{sum(errors[1488:2000]) / 512 * 1e12:.1f} ps before")

@@ -161,7 +161,11 @@ half a cycle after it, so none of that cycle's window runs fast. The decode mark
 as forced, the filter and the lock detector skip it, and the sequencer averages it into B if it lies
 within 8 states of B: the difference in 2^-10 states is clipped to plus or minus one state and added
 with a weight of 1/64. One update then moves B by at most 1/64 of a state, and the lock point by at most
-1.4 ps at a 90 ps LSB. The decode works in sixteenths, so B's six lower fraction bits are dithered into
+1.4 ps at a 90 ps LSB. The same limit sets how fast B can follow a change of the slow rate: at most
+1/64 of a state every 256 cycles, or about 3 states a millisecond. In the model at tt, a 20% step of
+the slow rate after lock (3.9 states) moves the lock point from 315 ps to 93 ps after the divider edge
+within 4,000 cycles while lock holds, and B needs about 250 refreshes (1.3 ms) to close the step. The
+decode works in sixteenths, so B's six lower fraction bits are dithered into
 it by a first-order accumulator, and the mean B that the decode sees is the full-precision value.
 
 ## Model and verification
