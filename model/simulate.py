@@ -9,12 +9,13 @@ import numpy
 from .parameters import T_REF, ParameterError
 
 # integrator fraction bits, and the proportional sum's, whose fraction is the dither's residue
-FRACTION = 23
+FRACTION = 19
 RESIDUE = 14
 INTEGRATOR_MAX = (1 << (FRACTION + 10)) - 1
 PROPORTIONAL_MAX = (1 << (RESIDUE + 10)) - 1
 ERROR_LIMIT = 1 << 12
-WINDOW = 1 << (RESIDUE + 10)
+# e 2^shift that the product holds
+REACH = 1 << 20
 # sample k moves fine at edge k + 3
 LOGIC_DELAY = 3
 SETTLE_WINDOW = 16
@@ -24,24 +25,36 @@ LOCK_BAND = 50e-12
 
 
 def gain_term(error, mantissa, shift):
-    """mayro_pi_filter's shared product, kp e in 2^-14 codes: the error saturated to 12 bits and a
-    sign, times the mantissa, shifted, and held within +-1024 codes."""
+    """mayro_pi_filter's shared product: the error saturated to 12 bits and a sign, shifted and taken
+    in steps of 16, times the mantissa. Returns (kp e in 2^-10 codes, reach), where reach is -1 or +1
+    when e 2^shift is past what the product holds (only from shift 9 up), else 0."""
     saturated = min(max(error, -ERROR_LIMIT), ERROR_LIMIT - 1)
-    return min(max((mantissa * saturated) << shift, -WINDOW), WINDOW - 1)
+    term = mantissa * ((saturated << shift) >> 4)
+    if mantissa and not -REACH <= saturated << shift < REACH:
+        return term, -1 if error < 0 else 1
+    return term, 0
 
 
 def filter_step(integrator, error, mantissa, shift):
-    """The integrator in 2^-23 codes after one good read: ki e is five times kp e at 2^-23 codes,
-    and the sum is clamped to the fine range."""
-    return min(max(integrator + 5 * gain_term(error, mantissa, shift), 0), INTEGRATOR_MAX)
+    """The integrator in 2^-19 codes after one good read: ki e is five times kp e at 2^-19 codes, the
+    sum is clamped to the fine range, and the integrator holds where the product is out of reach."""
+    term, reach = gain_term(error, mantissa, shift)
+    if reach:
+        return integrator
+    return min(max(integrator + 5 * term, 0), INTEGRATOR_MAX)
 
 
 def dither(integrator, residue, error, mantissa, shift):
     """mayro_pi_filter's error-feedback dither: the integrator to 2^-14 codes, the last residue and kp e
     make the proportional sum, whose fraction is the next residue, clamped or not, and whose clamped
-    whole codes are the fine code. Returns (fine, residue)."""
-    total = (integrator >> (FRACTION - RESIDUE)) + residue + gain_term(error, mantissa, shift)
-    return min(max(total, 0), PROPORTIONAL_MAX) >> RESIDUE, total & ((1 << RESIDUE) - 1)
+    whole codes are the fine code. Out of reach, fine goes to the end that the error's sign gives.
+    Returns (fine, residue)."""
+    # out of reach the RTL's sum keeps only the product's low bits, which are exact, so the
+    # residue is still the fraction of this total
+    term, reach = gain_term(error, mantissa, shift)
+    total = (integrator >> (FRACTION - RESIDUE)) + residue + (term << 4)
+    fine = (0 if reach < 0 else 1023) if reach else min(max(total, 0), PROPORTIONAL_MAX) >> RESIDUE
+    return fine, total & ((1 << RESIDUE) - 1)
 
 
 class PhaseDetector:

@@ -105,37 +105,48 @@ def test_unstable_loop_is_refused():
 # time-domain loop
 
 def test_filter_step_matches_rtl_arithmetic():
-    middle = 512 << 23
+    middle = 512 << 19
     # kp = 2 codes an LSB, so one LSB of error (16) adds ki e = 2 x 5/512 codes
-    assert (simulate.filter_step(middle, 16, 8, 8) - middle) / 2 ** 23 == 2 * 5 / 512
-    assert simulate.filter_step(middle, -16, 8, 8) == middle - 5 * 8 * 16 * 256
+    assert (simulate.filter_step(middle, 16, 8, 8) - middle) / 2 ** 19 == 2 * 5 / 512
+    assert simulate.filter_step(middle, -16, 8, 8) == middle - 5 * 8 * 256
     assert simulate.filter_step(0, -5, 8, 8) == 0
-    assert simulate.filter_step((1 << 33) - 10, 5, 8, 8) == (1 << 33) - 1
-    # the smallest step, 5 x 2^-23 codes, is kept
-    assert simulate.filter_step(middle, 1, 1, 0) == middle + 5
+    assert simulate.filter_step((1 << 29) - 10, 5, 8, 8) == (1 << 29) - 1
+    # the smallest step at shift 4, 5 x 2^-19 codes, is kept
+    assert simulate.filter_step(middle, 1, 1, 4) == middle + 5
+    # below shift 4 the error counts in steps of 2^(4 - shift), rounded down
+    assert simulate.filter_step(middle, 1, 1, 0) == middle
     assert simulate.filter_step(middle, -1, 1, 0) == middle - 5
+    assert simulate.filter_step(middle, 16, 1, 0) == middle + 5
+    assert simulate.filter_step(middle, 7, 1, 1) == middle
+    assert simulate.filter_step(middle, 8, 1, 1) == middle + 5
     # the error saturates at 256 LSB, -4096 to 4095
-    assert simulate.filter_step(middle, 5000, 1, 0) == middle + 5 * 4095
-    assert simulate.filter_step(middle, -5000, 1, 0) == middle - 5 * 4096
-    assert simulate.filter_step(middle, 4000, 1, 0) == middle + 5 * 4000
-    # kp e past +-1024 codes is held there, so the integral step is 10 codes
-    assert simulate.filter_step(middle, 2047, 15, 15) == middle + 5 * ((1 << 24) - 1)
-    assert simulate.filter_step(middle, -1, 1, 15) == middle - 5 * (1 << 15)
-    assert simulate.filter_step(middle, -2048, 2, 13) == middle - 5 * (1 << 24)
+    assert simulate.filter_step(middle, 5000, 1, 4) == middle + 5 * 4095
+    assert simulate.filter_step(middle, -5000, 1, 4) == middle - 5 * 4096
+    assert simulate.filter_step(middle, 4000, 1, 4) == middle + 5 * 4000
+    assert simulate.filter_step(middle, -30000, 15, 8) == middle - 5 * 15 * 65536
+    # from shift 9 up, e 2^shift at or past 2^20 holds the integrator
+    assert simulate.filter_step(middle, 2047, 15, 9) == middle + 5 * 15 * ((2047 << 9) >> 4)
+    assert simulate.filter_step(middle, 2048, 15, 9) == middle
+    assert simulate.filter_step(middle, -2048, 1, 9) == middle - 5 * 65536
+    assert simulate.filter_step(middle, -2049, 1, 9) == middle
     assert simulate.filter_step(middle, 1 << 10, 0, 15) == middle
 
 
 def test_dither_matches_rtl_arithmetic():
-    middle = 512 << 23
+    middle = 512 << 19
     # kp e of one code, and a residue that stays as the fraction
     assert simulate.dither(middle, 0x2000, 8, 8, 8) == (513, 0x2000)
     # the integrator enters to 2^-14 codes
-    assert simulate.dither(middle + (3 << 9) + 511, 5, 1, 1, 0) == (512, 9)
+    assert simulate.dither(middle + (3 << 5) + 31, 5, 1, 1, 4) == (512, 24)
     assert simulate.dither(middle, 0, -16, 8, 8) == (510, 0)
     # clamped at both ends, the residue is the unclamped sum's fraction
-    assert simulate.dither(0, 0, 2047, 15, 15) == (1023, (1 << 14) - 1)
-    assert simulate.dither(1023 << 23, 0, -2048, 15, 15) == (0, 0)
+    assert simulate.dither(1000 << 19, 0, 4095, 15, 8) == (1023, 12544)
     assert simulate.dither(0, 7, -16, 8, 8) == (0, 7)
+    # out of reach fine goes to the end of the error's sign
+    assert simulate.dither(middle, 0, 2048, 15, 9) == (1023, 0)
+    assert simulate.dither(middle, 7, -2049, 1, 9) == (0, 15879)
+    # 2047 x 2^9 / 16 = 65504, so kp e = 63.97 codes
+    assert simulate.dither(middle, 0, 2047, 1, 9) == (575, 15872)
 
 
 def test_fine_moves_four_edges_after_the_window(tt):

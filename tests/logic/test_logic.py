@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from measure.tdc_decode import Decoder, Reader
-from model.simulate import ERROR_LIMIT, FRACTION, WINDOW, dither, filter_step, gain_term
+from model.simulate import ERROR_LIMIT, FRACTION, dither, filter_step, gain_term
 from tdc_model import FAST_GAIN, LSB_PS, SLOW_COUNT, STATES, T_REF_PS, Plant, Ring, phase_word
 
 # register addresses
@@ -438,13 +438,14 @@ async def preset_codes_after_reset(dut):
 async def fine_clamps(dut):
     """A large error drives fine to 0 and then to 1023, where it stops, and it leaves at once.
 
-    The window that edge k samples moves fine on edge k + 3. With kp of 12 codes an LSB, a 4 ns
-    window puts kp e near 830 codes and ki e near 8, so the integrator reaches the top about
-    100 cycles after fine does. Without its clamp it would stand some 600 codes above the top,
-    and the small error at the end would leave fine there.
+    The window that edge k samples moves fine on edge k + 3. With kp of 7.5 codes an LSB, a
+    window of 112 LSB (6 ns) puts kp e near 800 codes and ki e near 8, so the integrator reaches
+    the top about 100 cycles after fine does. Without its clamp it would stand some 500 codes
+    above the top, and the small error at the end would leave fine there. The window is a whole
+    number of LSB, so every read is the same and fine moves one way only.
     """
     await start(dut)
-    await write(dut, KP, (10 << 4) | 12)
+    await write(dut, KP, (9 << 4) | 15)
     await write(dut, CONTROL, 0b01)
     await write(dut, FINE_SET, 40)
     await write(dut, CONTROL, 0b111)
@@ -452,13 +453,14 @@ async def fine_clamps(dut):
     ring = Ring(start=60.5, bank_a=rng.randrange(128), bank_b=rng.randrange(128), lag_ps=0.0)
     codes = []
     integrators = []
+    width = 112 * LSB_PS
 
     def window(index, kind):
         time = index * T_REF_PS
         if kind == "early":
-            ring.add_window(time + T_REF_PS - 4000, time + T_REF_PS)
+            ring.add_window(time + T_REF_PS - width, time + T_REF_PS)
         elif kind == "late":
-            ring.add_window(time, time + 4000)
+            ring.add_window(time, time + width)
 
     plan = ["early"] * 40 + ["late"] * 200 + ["none"] * 10
     for index, kind in enumerate(plan):
@@ -487,20 +489,20 @@ async def filter_matches_model(dut):
     """fine and the integrator against the model's filter, fed with the RTL's own errors.
 
     The gain codes take in shifts 0 and 15, a zero mantissa, both clamps, errors past the
-    saturation, products held at the window's edge and integral steps below 2^-14 codes.
+    saturation, products out of reach and integral steps below 2^-14 codes.
     """
     await start(dut)
     rng = random.Random(18)
     ring = Ring(start=rng.uniform(0, 1792), bank_a=rng.randrange(128), bank_b=rng.randrange(128),
                 lag_ps=0.0)
     settings = [(0x9C, 93), (0x0F, 93), (0xFF, 93), (0x30, -20000), (0x01, 30000), (0x7F, 93),
-                (0xAE, 93), (0x9D, -3000), (0x59, 93)]
+                (0xAE, 93), (0x9D, -3000), (0x59, 93), (0x2B, 93), (0x8F, -30000)]
     settings += [(rng.randrange(256), rng.randrange(-32768, 32768)) for _ in range(5)]
     index = 0
     updates = 0
     mismatches = 0
     saturated = 0
-    held = 0
+    reached = 0
     fractions = 0
     for gain, setpoint in settings:
         await write(dut, KP, gain)
@@ -527,13 +529,13 @@ async def filter_matches_model(dut):
         for entry, after in zip(results, results[1:]):
             if entry["good"]:
                 error = entry["error"]
-                term = gain_term(error, mantissa, shift)
+                term, reach = gain_term(error, mantissa, shift)
                 fine, residue = dither(integrator, residue, error, mantissa, shift)
                 integrator = filter_step(integrator, error, mantissa, shift)
                 updates += 1
                 saturated += not -ERROR_LIMIT <= error < ERROR_LIMIT
-                held += mantissa > 0 and abs(term) >= WINDOW - 1
-                fractions += 0 < abs(5 * term) % (1 << 9)
+                reached += reach != 0
+                fractions += not reach and 5 * term % (1 << (FRACTION - 14)) != 0
             if (after["integrator"], after["fine"]) != (integrator, fine):
                 mismatches += 1
                 dut._log.error("gain %#04x error %d: rtl I %d fine %d, model I %d fine %d",
@@ -541,11 +543,11 @@ async def filter_matches_model(dut):
                                integrator, fine)
                 integrator, fine, residue = after["integrator"], after["fine"], after["residue"]
 
-    dut._log.info("%d updates, %d errors saturated, %d products held, %d steps with bits below 2^-14 codes",
-                  updates, saturated, held, fractions)
+    dut._log.info("%d updates, %d errors saturated, %d out of reach, %d steps with bits below 2^-14 codes",
+                  updates, saturated, reached, fractions)
     assert mismatches == 0
-    assert updates > 700
-    assert saturated > 20 and held > 20 and fractions > 20
+    assert updates > 800
+    assert saturated > 20 and reached > 20 and fractions > 20
 
 
 async def step_response(dut, preset, cycles):

@@ -235,6 +235,16 @@ does not meet the same problem twice.
   still in one cycle. The proportional sum is now registered before its clamp, which runs in the half
   cycle to the output register, and its fraction is the residue, clamped or not (the model follows):
   +0.25 ns, the worst path now the integrator's.
+- **The one-product filter missed setup by 7.41 ns at the slow corner** (flow bench alone, 2,591 cells).
+  The mantissa product was summed into a binary number and then scaled by five and added into a
+  35-bit integrator, so two carry chains ran in series. The four partial products of the shifted
+  error now go straight into both sums, as the two-product filter's did, the integrator keeps 19
+  fraction bits with the shifted error taken in steps of 16, and its top five bits only step by one,
+  chosen by the carry of the low 26-bit sum. A saturation bound that followed the shift put its
+  decode in front of the barrel shift, so the bound is fixed at 256 LSB and, from shift 9 up, an error
+  out of the product's reach is found beside the product and pins fine at an end with the integrator
+  held. The flow bench then gave +0.300 ns setup and +0.113 ns hold slack, no routing violation and
+  2,502 cells.
 
 ## Loop bench
 

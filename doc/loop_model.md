@@ -31,14 +31,16 @@ as the loop bench loads them, and forms e = sgn (D - B) - set-point in sixteenth
 
 The PI filter is the RTL's (`mayro_pi_filter`): fine(k) = I(k-1) + kp e(k) and I(k) = I(k-1) + ki e(k),
 with the clamps at 0 and 1023. One gain code sets both terms. kp is a 4-bit mantissa times
-2^(shift - 10) codes an LSB, and ki is kp times (5/8) 2^-6 = 0.0098. The error is saturated at
-plus or minus 256 LSB, multiplied by the mantissa and shifted, and that product is held within plus
-or minus 1024 codes. The integrator adds five times the product and carries 23 fraction bits, so
-its smallest step (5 x 2^-23 codes at shift 0) is kept. The proportional sum takes the integrator to
-14 fraction bits, and its fraction is fed back into the next sum as a first-order dither of the
-fine code. The model's integer arithmetic is the RTL's, bit for bit, and the logic bench compares
-the two every cycle. The range check of the decode (B - 2 to B + G_full + 2, and the read after a
-bad one) is kept, so a bad read holds fine.
+2^(shift - 10) codes an LSB, and ki is kp times (5/8) 2^-6 = 0.0098. The error is saturated at plus
+or minus 256 LSB and shifted, the shifted error is taken in steps of 16 (which only matters below
+shift 4, a kp under 1/8 code an LSB), and the mantissa multiplies it once. The integrator adds five
+times that product at 2^-19 codes, so every integral step is kept whole. From shift 9 up (kp of 4
+codes an LSB and more) an error whose e 2^shift reaches 2^20 is out of the product's reach, and then
+fine goes to the end that the error's sign gives and the integrator holds. The proportional sum
+takes the integrator to 14 fraction bits, and its fraction is fed back into the next sum as a
+first-order dither of the fine code. The model's integer arithmetic is the RTL's, bit for bit, and
+the logic bench compares the two at every cycle. The range check of the decode (B - 2 to
+B + G_full + 2, and the read after a bad one) is kept, so a bad read holds fine.
 
 ## Timing
 
