@@ -248,7 +248,7 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The ``flow`` bench's rows, with its cell count printed, and the
        loop bench's ten-cycle run, where the RTL's reads must agree with the
        bench's decode. The rows are met, but the logic without the
-       sequencer is 2,713 cells and 4.95 mW by the flow's estimate against
+       sequencer is 2,502 cells and 5.36 mW by the flow's estimate against
        1,500 to 2,000 cells and 1 mW (``logic_size`` in
        ``signoff/pending``).
    * - 9

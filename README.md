@@ -94,9 +94,9 @@ diodes) -90 to -92. The DCO therefore misses the budget's -97 dBc/Hz by 18 dB at
 ff. A one-off check outside the benches agrees: the DC frequency sensitivity to current into the DCO's
 ibias input (-9.6 MHz a uA) times the noise current that the bias block drives into it (17.3 pA/sqrt(Hz)
 at 1 MHz) gives -78.6 dBc/Hz at tt. The model cases in tests/cases/dco_cut2_*.toml put these figures,
-each corner's fine step and gains for kp g_p = 0.12 into the loop model. The fine step costs 2.8, 2.5 and
-4.8 ps at tt, ss and ff, and a 100 kHz step would cost 2.0 ps at tt (dco_cut2_tt_100k.toml), so even the
-plan's step is over its 1.5 ps share.
+each corner's fine step and the gain code for kp g_p = 0.11 into the loop model. The fine step costs 2.9,
+2.6 and 4.9 ps at tt, ss and ff, and a 100 kHz step would cost 2.0 ps at tt (dco_cut2_tt_100k.toml), so
+even the plan's step is over its 1.5 ps share.
 
 
 ## Using it
@@ -169,8 +169,9 @@ A run with every analog block as transistors until settled would take far more t
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
 to the transistor DCO at that corner (the band that puts 800 MHz nearest mid fine, f at five fine codes,
 scaled by one point measured with the real mmd and div2 as load), measures B and G_full with the
-transistor front end in a calibration run (twelve slow cycles, then four fast), and sets the PI gains from
-the plant gain g_p = G_full K / f that these give, for kp g_p = 0.12 and ki g_p = 0.0012.
+transistor front end in a calibration run (twelve slow cycles, then four fast), and sets the PI filter's
+one gain code from the plant gain g_p = G_full K / f that these give, for kp g_p = 0.11. The filter takes
+ki as kp (5/8) 2^-6, so ki g_p is about 0.00108.
 
 - The settling run has refrx, bias, pfd, tdc_core and tdc_count as transistors, the RTL in ngspice's
   d_cosim through Icarus, and the fitted DCO and divider in Verilog. The divider's first edge comes 1 ns
