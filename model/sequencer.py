@@ -501,7 +501,25 @@ class Logic:
                     self.steps = 0
                     self.state = SEARCH
 
-        # every deliberate step clears lock
+        # fine at an end for 16 cycles steps the band in the gain calibration and settle too
+        if state in (GAIN, SETTLE) and old.at_end == C.AT_END_LIMIT:
+            self.timer = 0
+            self.at_end = 0
+            self.loop_closed = False
+            self.measuring = False
+            self.dividing = False
+            self.normalising = False
+            self.state = FIRST_LOCK
+            if old.steps == C.BAND_STEPS or band_blocked:
+                self.steps = 0
+                self.state = SEARCH
+            else:
+                self.steps = old.steps + 1
+                self.band = stepped_band
+                self.filter_restart = True
+                self.filter_preset = stepped_fine
+                self.band_steps += 1
+
         if state != TRACK:
             self.lock = False
 

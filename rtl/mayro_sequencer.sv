@@ -656,6 +656,27 @@ module mayro_sequencer
         default: state_d = START;
       endcase
 
+      // Fine at an end for 16 cycles steps the band in the gain calibration
+      // and the settle step too, as it does in first lock and track.
+      if ((state == GAIN || state == SETTLE) && at_end == 5'(AT_END_LIMIT)) begin
+        timer_clear   = 1'b1;
+        at_end_d      = '0;
+        loop_closed_d = 1'b0;
+        measuring_d   = 1'b0;
+        dividing_d    = 1'b0;
+        normalising_d = 1'b0;
+        state_d       = FIRST_LOCK;
+        if (steps == 2'(BAND_STEPS) || band_blocked) begin
+          steps_d = '0;
+          state_d = SEARCH;
+        end else begin
+          steps_d          = steps + 2'd1;
+          band_d           = stepped_band;
+          filter_restart_d = 1'b1;
+          filter_preset_d  = stepped_fine;
+        end
+      end
+
       // every deliberate step clears lock
       if (state != TRACK)
         lock_d = 1'b0;
