@@ -103,7 +103,7 @@ lock windows), so each step uses the adder in its own way.
 | 1 | TDC calibration | `cal_slow` for cycles 0 to 70, `cal_fast` for 35 to 66; B from 32 slow reads, G_full from 33 reads less 33 B | 105 | a bad read repeats it, twice at most; a B under 2 states or G_full under 128 or over 1023 sets `cal_fail` and keeps the reset B and G_full |
 | 2 | band search | five decisions, each from a 64-cycle count 8 cycles after the band is set, at fine 512 | 365 | fixed |
 | 3 | coarse gain | 128-cycle counts at fine 128 and 896, then P = G_full x their difference by repeated addition while fine returns to 512 | 273 plus the difference (at most 127) | a difference of zero or less sets `cal_fail` and takes reset code 1 |
-| 4 | first lock | loop closed on the reset gain code | 257 | fine within an eighth of an end, or at an end for 16 cycles, steps the band; a third step, or a step past band 0 or 31, restarts the search |
+| 4 | first lock | loop closed on the reset gain code | 257 | fine within an eighth of an end, or at an end for 16 cycles (here, in the gain calibration or in settle), steps the band; a third step, or a step past band 0 or 31, restarts the search |
 | 5 | gain calibration | waits for a still window, then fine down 32 and up 32 with the loop open for 16 cycles each; divides; checks with a second measurement | about 100 to 600 | three tries of at most 512 cycles each, four refusals; then `cal_fail` and the last good code |
 | 6 | settle | loop on the calibrated code | 151 | fixed |
 | 7 | track | lock detection, narrow range, refresh of B | | 1500 cycles without lock, or a loss of lock, returns to first lock (with a band step when fine is near an end) |
@@ -197,8 +197,8 @@ figures within 0.2 us, so the refresh no longer moves the settled mean. No start
 
 | | ss | tt | ff |
 |---|---|---|---|
-| settle_us, latest start at half, once and twice the fine gain | 27.2, 27.1, 28.3 | 28.8, 28.9, 29.7 | 28.9, 28.7, 30.5 |
-| lock, latest start, us | 30.9, 30.2, 30.7 | 32.6, 31.8, 31.8 | 32.7, 32.0, 31.6 |
+| settle_us, latest start at half, once and twice the fine gain | 26.9, 27.1, 28.3 | 31.1, 28.9, 29.7 | 28.9, 28.7, 30.5 |
+| lock, latest start, us | 30.6, 30.2, 30.7 | 34.8, 31.8, 31.8 | 32.7, 32.0, 31.6 |
 
 tests/test_sequencer.py runs the model alone: lock and calibration at every corner, at half and twice
 the fine gain, the band step, a weak plant that must fail calibration, a narrow ring that must fail the
