@@ -206,19 +206,15 @@ TDC calibration, and settling at 3,000 and 10,000 cycles, which must agree withi
 
 ## Size and timing
 
-The flow's synthesis (Yosys with slang and ABC on sky130hd) gives 4,785 cells for the whole logic on
-this tree, against 2,115 for the same RTL without the sequencer (main's tree, same flow). The sequencer
-and what it adds to the decode, the registers and the top level come to about 2,670 cells, most of
-them the sequencer's 260 flops and the next-state logic of its wide registers. The plan's figure for
-the whole logic is 2,000 cells.
+The flow's synthesis (Yosys with slang and ABC on sky130hd) gives 4,857 cells for the whole logic on
+this tree, against 2,232 for main's tree, which is the same RTL without the sequencer. The sequencer and
+what it adds to the decode, the registers and the top level come to about 2,625 cells, most of them the
+sequencer's 250 flops and the next-state logic of its wide registers. The plan's figure for the whole
+logic is 2,000 cells.
 
-| Flow bench run | Setup slack | Hold slack | Route violations | Cells | Power, slow corner |
-|---|---|---|---|---|---|
-| this tree | -4.659 ns | +0.090 ns | 0 | 5,486 | 8.26 mW |
-| this tree before main's one-code filter was merged | +0.417 ns | +0.109 ns | 0 | 5,494 | 9.69 mW |
+| Flow bench run | Setup slack | Hold slack | Route violations | Cells | Area | Power, slow corner |
+|---|---|---|---|---|---|---|
+| this tree | +0.468 ns | +0.110 ns | 0 | 5,340 | 52,126 um2 | 10.3 mW |
 
-The failing setup path runs from the decode's error register through the filter's shared product and
-integral sum into the integrator (slow Liberty, 5% derate). Main's tree alone misses the same path by
-10.96 ns before placement (OpenSTA on the synthesised netlist), against 6.48 ns for this tree, so the
-miss comes with that filter and not with the sequencer.
-
+The cells and the power are the flow's own figures after placement and routing, buffers included, and
+the power is its estimate with OpenSTA's default activity.
