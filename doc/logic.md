@@ -200,6 +200,16 @@ figures within 0.2 us, so the refresh no longer moves the settled mean. No start
 | settle_us, latest start at half, once and twice the fine gain | 26.9, 27.1, 28.3 | 31.1, 28.9, 29.7 | 28.9, 28.7, 30.5 |
 | lock, latest start, us | 30.6, 30.2, 30.7 | 34.8, 31.8, 31.8 | 32.7, 32.0, 31.6 |
 
+The model bench on this tree (`signoff sim signoff/mayro.toml model` at each corner, the model fitted
+to the schematic DCO, divider and TDC, four starts of 3,000 cycles) gives:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| settle_us, latest start | 28.0 | 27.2 | 29.1 |
+| lock, latest start, us | 31.8 | 31.0 | 33.0 |
+| bandwidth, peaking | 2.03 MHz, 0.78 dB | 1.81 MHz, 0.79 dB | 1.98 MHz, 0.78 dB |
+| cal_fail | 0 | 0 | 0 |
+
 tests/test_sequencer.py runs the model alone: lock and calibration at every corner, at half and twice
 the fine gain, the band step, a weak plant that must fail calibration, a narrow ring that must fail the
 TDC calibration, and settling at 3,000 and 10,000 cycles, which must agree within 1 us.
