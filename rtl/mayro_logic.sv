@@ -5,9 +5,11 @@
 // take the next whole cycle and are registered on falling edge k + 3/2, the PI
 // filter takes the cycle after that up to falling edge k + 5/2, and band and
 // fine are copied to the outputs on rising edge k + 3, so fine answers exactly
-// three reference cycles after the edge it measured.
+// three reference cycles after the edge it measured. The sequencer runs from
+// reset unless preset mode holds it, and then the loop runs from the register
+// codes alone.
 module mayro_logic #(
-  parameter int PRESET_MODE = 1,
+  parameter int PRESET_MODE = 0,
   parameter int N_RESET = 16,
   parameter int BAND_RESET = 16,
   parameter int FINE_RESET = 512,
@@ -31,6 +33,7 @@ module mayro_logic #(
   output logic [4:0]  n,
   output logic        cal_fast,
   output logic        cal_slow,
+  output logic        filt_fast,
   output logic        lock,
   output logic        cal_fail,
 
@@ -47,6 +50,8 @@ module mayro_logic #(
   logic        preset_mode;
   logic        loop_enable;
   logic        load;
+  logic        band_override;
+  logic        gain_override;
   logic [4:0]  band_setting;
   logic [9:0]  fine_preset;
   logic [10:0] slow_count;
@@ -60,6 +65,10 @@ module mayro_logic #(
   logic signed [15:0] setpoint_copy;
   logic [3:0]  kp_mantissa_copy;
   logic [3:0]  kp_shift_copy;
+  logic        preset_mode_copy;
+  logic        band_override_copy;
+  logic        gain_override_copy;
+  logic [4:0]  band_setting_copy;
 
   logic [10:0] increment;
   logic        increment_valid;
@@ -68,13 +77,29 @@ module mayro_logic #(
   logic signed [16:0] error;
   logic signed [15:0] error_readback;
   logic [9:0]  fine_filtered;
+  logic [9:0]  integral;
+  logic        forced_read;
   logic        started;
+  logic [7:0]  count;
 
-  // outputs for later work
-  assign cal_fast = 1'b0;
-  assign cal_slow = 1'b0;
-  assign lock     = 1'b0;
-  assign cal_fail = 1'b0;
+  logic [2:0]  sequence_state;
+  logic [4:0]  sequence_band;
+  logic        loop_closed;
+  logic        sequence_restart;
+  logic [9:0]  sequence_preset;
+  logic [7:0]  gain;
+  logic [10:0] sequence_slow;
+  logic [10:0] calibrated_slow;
+  logic [10:0] sequence_fast;
+  logic [15:0] sequence_setpoint;
+  logic        narrow;
+  logic        forced;
+
+  logic [10:0] decode_slow;
+  logic [10:0] decode_fast;
+  logic signed [15:0] decode_setpoint;
+  logic [3:0]  filter_mantissa;
+  logic [3:0]  filter_shift;
 
   mayro_reset_sync reset_sync (
     .clk        (clk_ref),
@@ -91,12 +116,79 @@ module mayro_logic #(
       setpoint_copy    <= '0;
       kp_mantissa_copy <= '0;
       kp_shift_copy    <= '0;
+      preset_mode_copy   <= PRESET_MODE != 0;
+      band_override_copy <= 1'b0;
+      gain_override_copy <= 1'b0;
+      band_setting_copy  <= 5'(BAND_RESET);
     end else begin
       slow_count_copy  <= slow_count;
       fast_gain_copy   <= fast_gain;
       setpoint_copy    <= setpoint;
       kp_mantissa_copy <= kp_mantissa;
       kp_shift_copy    <= kp_shift;
+      preset_mode_copy   <= preset_mode;
+      band_override_copy <= band_override;
+      gain_override_copy <= gain_override;
+      band_setting_copy  <= band_setting;
+    end
+
+  mayro_frequency_counter frequency_counter (
+    .clk_ref (clk_ref),
+    .clk_div (clk_div),
+    .rst_n   (reset_n),
+    .count   (count)
+  );
+
+  mayro_sequencer sequencer (
+    .clk             (clk_ref),
+    .rst_n           (reset_n),
+    .hold            (preset_mode_copy),
+    .count           (count),
+    .increment       (increment),
+    .increment_valid (increment_valid),
+    .good            (good),
+    .forced_read     (forced_read),
+    .error           (error),
+    .integral        (integral),
+    .fine            (fine_filtered),
+    .band_override   (band_override_copy),
+    .band_setting    (band_setting_copy),
+    .gain_override   (gain_override_copy),
+    .gain_setting    ({kp_shift_copy, kp_mantissa_copy}),
+    .state           (sequence_state),
+    .band            (sequence_band),
+    .loop_closed     (loop_closed),
+    .filter_restart  (sequence_restart),
+    .filter_preset   (sequence_preset),
+    .gain            (gain),
+    .slow_count      (sequence_slow),
+    .calibrated_slow (calibrated_slow),
+    .fast_gain       (sequence_fast),
+    .setpoint        (sequence_setpoint),
+    .narrow          (narrow),
+    .cal_fast        (cal_fast),
+    .cal_slow        (cal_slow),
+    .forced          (forced),
+    .filt_fast       (filt_fast),
+    .lock            (lock),
+    .cal_fail        (cal_fail)
+  );
+
+  assign decode_slow        = preset_mode_copy ? slow_count_copy : sequence_slow;
+  assign decode_fast        = preset_mode_copy ? fast_gain_copy : sequence_fast;
+  assign decode_setpoint    = preset_mode_copy ? setpoint_copy : sequence_setpoint;
+  // The filter's gain code is registered, so its paths start at flops as they
+  // do in preset mode; the sequencer's code reaches the filter a cycle later.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      filter_mantissa <= 4'(KP_MANTISSA_RESET);
+      filter_shift    <= 4'(KP_SHIFT_RESET);
+    end else if (preset_mode) begin
+      filter_mantissa <= kp_mantissa;
+      filter_shift    <= kp_shift;
+    end else begin
+      filter_mantissa <= gain[3:0];
+      filter_shift    <= gain[7:4];
     end
 
   mayro_tdc_decode decode (
@@ -106,12 +198,15 @@ module mayro_logic #(
     .count_a         (tdc_cnta),
     .count_b         (tdc_cntb),
     .sgn             (tdc_sgn),
-    .slow_count      (slow_count_copy),
-    .fast_gain       (fast_gain_copy),
-    .setpoint        (setpoint_copy),
+    .slow_count      (decode_slow),
+    .fast_gain       (decode_fast),
+    .setpoint        (decode_setpoint),
+    .narrow          (narrow && !preset_mode_copy),
+    .forced          (forced),
     .increment       (increment),
     .increment_valid (increment_valid),
     .good            (good),
+    .forced_read     (forced_read),
     .offset_learned  (offset_learned),
     .error           (error)
   );
@@ -123,14 +218,15 @@ module mayro_logic #(
   ) filter (
     .clk         (clk_ref),
     .rst_n       (reset_n),
-    .enable      (preset_mode && loop_enable),
-    .restart     (load),
+    .enable      (loop_enable && (preset_mode_copy || loop_closed)),
+    .restart     (preset_mode_copy ? load : sequence_restart),
     .good        (good),
-    .preset      (fine_preset),
+    .preset      (preset_mode_copy ? fine_preset : sequence_preset),
     .error       (error),
-    .mantissa    (kp_mantissa_copy),
-    .shift       (kp_shift_copy),
-    .fine        (fine_filtered)
+    .mantissa    (filter_mantissa),
+    .shift       (filter_shift),
+    .fine        (fine_filtered),
+    .integral    (integral)
   );
 
   // outputs
@@ -139,18 +235,18 @@ module mayro_logic #(
       band <= 5'(BAND_RESET);
       fine <= 10'(FINE_RESET);
     end else begin
-      band <= band_setting;
+      band <= preset_mode ? band_setting : sequence_band;
       fine <= fine_filtered;
     end
 
-  // Read-back holds the error of the last good read, and bad reads are
-  // counted from the first good one.
+  // Read-back takes the error that the decode holds from its last good read.
+  // Bad reads are counted from the first good one.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       started        <= 1'b0;
       error_readback <= '0;
-    end else if (good) begin
-      started        <= 1'b1;
+    end else begin
+      started        <= started || good;
       error_readback <= error > 17'sd32767  ? 16'sh7FFF
                       : error < -17'sd32768 ? 16'sh8000
                       : error[15:0];
@@ -178,6 +274,8 @@ module mayro_logic #(
     .preset_mode    (preset_mode),
     .loop_enable    (loop_enable),
     .load           (load),
+    .band_override  (band_override),
+    .gain_override  (gain_override),
     .n              (n),
     .band           (band_setting),
     .fine_preset    (fine_preset),
@@ -188,6 +286,11 @@ module mayro_logic #(
     .setpoint       (setpoint),
     .lock           (lock),
     .cal_fail       (cal_fail),
+    .state          (sequence_state),
+    .band_now       (band),
+    .calibrated_slow(calibrated_slow),
+    .calibrated_fast(sequence_fast),
+    .gain           (gain),
     .offset_learned (offset_learned),
     .bad_read       (started && !good),
     .fine           (fine),

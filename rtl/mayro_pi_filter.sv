@@ -19,7 +19,8 @@ module mayro_pi_filter #(
   input  logic signed [16:0] error,
   input  logic [3:0]         mantissa,
   input  logic [3:0]         shift,
-  output logic [9:0]         fine
+  output logic [9:0]         fine,
+  output logic [9:0]         integral
 );
 
   localparam int FRACTION = 14;
@@ -107,6 +108,7 @@ module mayro_pi_filter #(
                               : proportional_reach[0] || proportional > SUM'({WIDTH{1'b1}}) ? '1
                               : fine_t'(proportional);
   assign fine = proportional_clamped[WIDTH-1:FRACTION];
+  assign integral = integrator[INTEGRAL_WIDTH-1:INTEGRAL_FRACTION];
 
   // one step a good read, on the falling edge a whole cycle after the error
   always_ff @(negedge clk or negedge rst_n)

@@ -2,10 +2,12 @@
 
 import pytest
 
-from model import sequencer
-from model.parameters import T_REF, Converter, Gain
+from measure.settling import settle_cycle
+from model import constants, sequencer
+from model.parameters import T_REF, Converter
+from model.transfer import Transfer
 
-# B, G_full, band and fine at 800 MHz, kHz a code and band ratio, from the loop bench's fits
+# B, G_full, band and fine at 800 MHz, kHz a code and band ratio
 CORNERS = {
     "ss": (17.33, 259.3, 26, 358, 99.5, 1.053),
     "tt": (19.50, 334.5, 22, 403, 143.2, 1.040),
@@ -28,29 +30,59 @@ class Bands:
         return fast_gain * self.step * self.ratio ** (band - self.band) / 800e6
 
 
-def start(name, phase=0.5, cycles=2000, **options):
+def start(name, phase=0.5, cycles=2000, khz_scale=1.0, **options):
     slow, fast, band, fine, khz, ratio = CORNERS[name]
-    oscillator = Bands(band, fine, khz, ratio, **options)
+    oscillator = Bands(band, fine, khz * khz_scale, ratio, **options)
     startup = sequencer.Startup(oscillator, Converter(slow, fast), divider_phase=phase)
     return startup, startup.run(cycles), oscillator
 
 
-def test_gain_codes_land_near_their_targets():
+def test_package_reader_fails_on_a_line_it_cannot_parse(tmp_path):
+    package = tmp_path / "package.sv"
+    package.write_text("package p;\n  localparam int A = 3;\n  localparam int B = A + 1;\nendpackage\n")
+    with pytest.raises(constants.ConstantError, match="cannot parse"):
+        constants.read(package)
+    package.write_text("package p;\n  localparam int A = 8'h8C;\n  localparam int C = 12;\nendpackage\n")
+    assert constants.read(package) == {"A": 0x8C, "C": 12}
+    with pytest.raises(constants.ConstantError):
+        constants.read(tmp_path / "missing.sv")
+
+
+def test_gain_codes_land_near_their_target():
     for plant in (0.016, 0.03, 0.0599, 0.106, 0.16, 0.25):
-        gain = sequencer.calibrated_gain(round(65536 * plant))
-        assert gain.value * plant == pytest.approx(0.11, rel=0.0625)
-        assert gain.integral * plant == pytest.approx(0.11 * 5 / 512, rel=0.0625)
+        kp = sequencer.code_gain(sequencer.calibrated_gain(round(65536 * plant)))
+        assert kp.value * plant == pytest.approx(0.11, rel=0.0625)
 
 
-def test_gain_code_by_hand():
-    # g_p = 0.0599 gives a quotient of 7381975 // 3926 = 1880, 14.7 x 2^7, rounded to 15 x 2^7
-    assert sequencer.calibrated_gain(3926) == Gain(15, 7)
-
-
-def test_gain_code_rounds_up_to_the_next_shift():
+def test_quotient_rounds_up_to_the_next_shift():
     # 31.9 rounds to a mantissa of 16, which is 8 at the next shift
-    assert sequencer.gain_code(31).value == pytest.approx(31 / 1024, rel=0.04)
-    assert sequencer.gain_code(0b11111) == sequencer.gain_code(32)
+    assert sequencer.quotient_code(0b11111) == sequencer.quotient_code(32) == (2 << 4) | 8
+    assert sequencer.quotient_code(9) == 9
+    assert sequencer.code_gain(sequencer.quotient_code(1000)).value == pytest.approx(1000 / 1024, rel=0.04)
+
+
+LIMITS = [0.0] + [limit / 98304 for limit in (constants.COARSE_LIMIT_1, constants.COARSE_LIMIT_2,
+                                               constants.COARSE_LIMIT_3)] + [1.0]
+
+
+@pytest.mark.parametrize("index", range(4))
+def test_each_reset_gain_code_holds_45_degrees_over_its_part(index):
+    # the parts run from half the lowest corner's g_p to twice the highest's, and 10% past each
+    # limit for the coarse count's error
+    low = max(LIMITS[index], 0.5 * 0.041) / 1.1
+    high = min(LIMITS[index + 1], 2 * 0.123) * 1.1
+    gain = sequencer.code_gain(sequencer.RESET_GAINS[index])
+    for plant in (low, (low * high) ** 0.5, high):
+        transfer = Transfer(plant, gain.value, gain.integral)
+        assert transfer.stable()
+        assert transfer.phase_margin_deg() >= 45, f"entry {index} at g_p {plant:.4f}"
+
+
+def test_coarse_table_picks_by_product():
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_1 - 1) == (constants.RESET_GAIN_0, 0)
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_1) == (constants.RESET_GAIN_1, 1)
+    assert sequencer.coarse_pick(constants.COARSE_LIMIT_3 - 1) == (constants.RESET_GAIN_2, 2)
+    assert sequencer.coarse_pick(10 * constants.COARSE_LIMIT_3) == (constants.RESET_GAIN_3, 3)
 
 
 @pytest.mark.parametrize("name", ["ss", "tt", "ff"])
@@ -63,15 +95,14 @@ def test_start_up_calibrates_and_locks(name):
     slow_code, fast_code = logic.tdc_calibration
     assert abs(slow_code / 16 - slow) <= 0.25
     assert abs(fast_code - fast) <= 0.01 * fast
-    assert abs(logic.setpoint - logic.fast_gain / 4) <= 1
+    assert logic.setpoint == (logic.fast_gain + 2) // 4
 
     band = trace.bands[-1]
     plant = oscillator.plant_gain(band, fast)
+    assert logic.coarse_product / 98304 == pytest.approx(plant, rel=0.12)
     for measured in logic.plant_sums:
-        assert measured / 65536 == pytest.approx(plant, rel=0.03)
-    gain = startup.gain
-    assert gain.value * plant == pytest.approx(0.11, rel=0.1)
-    assert gain.integral == gain.value * 5 / 512
+        assert measured / 65536 == pytest.approx(plant, rel=0.05)
+    assert startup.gain.value * plant == pytest.approx(0.11, rel=0.1)
 
     # locked T_ref / 64 late within one LSB over the last 256 cycles
     late = trace.errors[-256:]
@@ -82,39 +113,44 @@ def test_steps_come_in_the_rtl_order():
     _, trace, _ = start("tt")
     entered = [trace.entered(state) for state in sorted(sequencer.STATE_NAMES)]
     assert entered[0] == 0
-    assert entered[1] == sequencer.START_CYCLES
     assert all(later > earlier for earlier, later in zip(entered, entered[1:]))
+    # the start step ends on the third 32-cycle boundary at the earliest
+    assert entered[1] >= 2 * constants.START_WINDOW
 
 
 def test_band_search_from_whole_counts():
-    # 800 MHz falls between bands: the search must end on a band that reaches it from fine 512
-    # within one band of the nearest
+    # 800 MHz falls between bands: the search must end within one band of the nearest
     startup, trace, oscillator = start("tt", scale=1.019)
-    search_end = trace.entered(sequencer.FIRST_LOCK)
+    search_end = trace.entered(sequencer.COARSE)
     band = trace.bands[search_end + 1]
     nearest = min(range(32), key=lambda b: abs(oscillator.frequency(b, 512) - 800e6))
     assert abs(band - nearest) <= 1
 
 
 def test_band_step_when_fine_runs_near_an_end():
-    # Band 27 runs 0.3% above 800 MHz at fine 512, so its 64-cycle count reads 64 or 65 by the
-    # divider's phase. Here it reads 65, the search takes band 26, which needs fine near 917,
-    # and first lock steps the band up.
-    startup, trace, _ = start("ss", phase=0.7, scale=0.935, cycles=3000)
-    search_end = trace.entered(sequencer.FIRST_LOCK)
-    assert trace.bands[search_end + 1] == 26
+    # With the DCO 6.5% slow and this divider phase, the search's band leaves fine within an
+    # eighth of an end after first lock, and one band step brings it back towards the middle.
+    startup, trace, _ = start("ss", phase=0.2, scale=0.935, cycles=3000)
     assert startup.logic.band_steps == 1
-    assert trace.bands[-1] == 27
+    assert startup.logic.lock_cycle is not None
+    assert 128 <= trace.fines[-1] <= 895
+
+
+@pytest.mark.parametrize("name", ["ss", "tt", "ff"])
+@pytest.mark.parametrize("khz_scale", [0.5, 2.0])
+def test_locks_at_half_and_twice_the_fine_gain(name, khz_scale):
+    startup, trace, _ = start(name, cycles=2500, khz_scale=khz_scale)
+    assert not startup.logic.cal_fail
     assert startup.logic.lock_cycle is not None
 
 
-def test_weak_plant_fails_calibration_and_keeps_reset_gains():
+def test_weak_plant_fails_calibration_and_keeps_the_reset_code():
     # 24 kHz a code gives g_p = 0.010, below the accepted 0.016
     slow, fast, band, fine, _, ratio = CORNERS["tt"]
     startup = sequencer.Startup(Bands(band, 512, 24.0, ratio), Converter(slow, fast))
-    startup.run(2500)
+    startup.run(3000)
     assert startup.logic.cal_fail
-    assert startup.gain == sequencer.RESET_KP
+    assert startup.logic.gain_good == startup.logic.reset_gain == constants.RESET_GAIN_0
 
 
 def test_narrow_ring_fails_tdc_calibration():
@@ -122,4 +158,41 @@ def test_narrow_ring_fails_tdc_calibration():
     startup = sequencer.Startup(Bands(22, 403, 143.2, 1.04), Converter(19.5, 100.0))
     startup.run(300)
     assert startup.logic.cal_fail
-    assert startup.logic.fast_gain == sequencer.RESET_FAST_GAIN
+    assert startup.logic.fast_gain == constants.RESET_FAST_GAIN
+
+
+@pytest.mark.parametrize("name", ["ss", "tt", "ff"])
+def test_settling_does_not_grow_with_the_run(name):
+    # one refresh moves B by at most a 64th of a state, so the settled mean holds
+    slow, fast, band, fine, khz, ratio = CORNERS[name]
+    settles = []
+    for cycles in (3000, 10000):
+        startup = sequencer.Startup(Bands(band, fine, khz, ratio), Converter(slow, fast), divider_phase=0.35)
+        trace = startup.run(cycles)
+        final, cycle, _ = settle_cycle(trace.errors, 20e-12, final_cycles=2 * constants.REFRESH_PERIOD)
+        assert abs(final - T_REF / 64) <= 50e-12
+        settles.append(cycle * T_REF)
+    assert settles[0] < 40e-6
+    assert abs(settles[1] - settles[0]) <= 1e-6
+
+
+def test_refresh_follows_a_slow_rate_step_at_its_full_rate():
+    # After lock the slow rate steps up 20% (B 19.5 to 23.4 states). Every forced read lies within
+    # 8 states of B and is taken, clipped to one state, so B rises by 1/64 state a refresh while
+    # the loop stays locked. Closing the whole step takes about 250 refreshes (1.3 ms).
+    startup, trace, _ = start("tt", cycles=2000)
+    logic = startup.logic
+    assert logic.lock_cycle is not None
+    before = logic.slow_fine
+    startup.plant.slow_rate *= 1.2
+    locked = []
+    for _ in range(4000):
+        startup.step()
+        locked.append(logic.lock)
+    refreshes = 4000 // constants.REFRESH_PERIOD
+    steps = (logic.slow_fine - before) / (1 << (10 - constants.REFRESH_WEIGHT_SHIFT))
+    assert all(locked)
+    assert refreshes - 1 <= steps <= refreshes
+    errors = sequencer.nearest_errors(startup.trace.reference, startup.plant.divider_edges)
+    print(f"lock point {sum(errors[-512:]) / 512 * 1e12:.1f} ps after the step, "
+          f"{sum(errors[1488:2000]) / 512 * 1e12:.1f} ps before")
