@@ -1,7 +1,7 @@
 """Jitter estimate of the ADC clock by source, from the loop's transfers.
 
 Every part is an estimate: the DCO's device noise comes in as phase noise
-parameters, and the quantisers are taken as white and uniform.
+parameters, and the quantisers' residues are taken as white and uniform.
 """
 
 from dataclasses import dataclass
@@ -32,8 +32,11 @@ def dco_free_running(noise, f):
     return measured * (noise.offset_hz / f) ** 2 * (1 + corner / f) / (1 + corner / noise.offset_hz)
 
 
-def timing_spectra(corner, f, transfer=None):
-    """One-sided time-jitter spectra at the output (s^2/Hz) by source."""
+def timing_spectra(corner, f, transfer=None, dithered=True):
+    """One-sided time-jitter spectra at the output (s^2/Hz) by source.
+
+    dithered=False takes the fine code as plainly truncated, without the filter's error feedback.
+    """
     transfer = transfer or Transfer.of(corner)
     f0 = corner.oscillator.divide * F_REF
     lsb = corner.converter.lsb
@@ -49,6 +52,11 @@ def timing_spectra(corner, f, transfer=None):
 
     # fine code: truncation to a whole code, uniform over one code
     fine = white * lsb ** 2 * numpy.abs(transfer.fine_to_output(f)) ** 2
+
+    # The filter feeds the truncated fraction back into its next sum, so the code error is
+    # (1 - z^-1) of a uniform residue. The DCO integrates it, which leaves the phase error white.
+    if dithered:
+        fine *= numpy.abs(1 - 1 / z) ** 2
     return {"dco": dco, "tdc": tdc, "fine": fine}
 
 
@@ -58,14 +66,14 @@ class Jitter:
     total: float
 
 
-def jitter(corner, transfer=None, low=LOW_HZ, high=HIGH_HZ, sources=("dco", "tdc", "fine")):
+def jitter(corner, transfer=None, low=LOW_HZ, high=HIGH_HZ, sources=("dco", "tdc", "fine"), dithered=True):
     """Integrated rms jitter of the ADC clock from low to high, s, with its parts by source.
 
     Division by two keeps the edges' time jitter, so the integral is the DCO's. The total is
     that of the sources asked for.
     """
     f = offsets(low, high)
-    spectra = timing_spectra(corner, f, transfer)
+    spectra = timing_spectra(corner, f, transfer, dithered)
     parts = {name: float(numpy.sqrt(numpy.trapezoid(spectra[name], f))) for name in sources}
     total = float(numpy.sqrt(sum(value ** 2 for value in parts.values())))
     return Jitter(parts, total)

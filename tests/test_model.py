@@ -230,7 +230,7 @@ def test_jitter_parts_at_tt(tt):
     assert set(result.parts) == {"dco", "tdc", "fine"}
     assert result.total == pytest.approx(math.sqrt(sum(v ** 2 for v in result.parts.values())))
     assert 1e-12 < result.parts["tdc"] < 3e-12
-    assert result.parts["fine"] > result.parts["tdc"]
+    assert 0.5e-12 < result.parts["fine"] < result.parts["tdc"]
 
 
 # parameters
