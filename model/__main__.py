@@ -10,6 +10,7 @@ from .transfer import Transfer
 def figures(corner, cycles=200):
     transfer = Transfer.of(corner)
     estimate = noise.jitter(corner, transfer)
+    plain = noise.jitter(corner, transfer, sources=("fine",), dithered=False)
     trace, settling = simulate.step_response(corner, cycles=cycles)
     errors = [error for _, error in trace.phase_errors()]
     return {
@@ -23,6 +24,7 @@ def figures(corner, cycles=200):
         "jitter_dco_ps": estimate.parts["dco"] * 1e12,
         "jitter_tdc_ps": estimate.parts["tdc"] * 1e12,
         "jitter_fine_ps": estimate.parts["fine"] * 1e12,
+        "jitter_fine_plain_ps": plain.parts["fine"] * 1e12,
         "step_settle_ns": settling.settle * 1e9 if settling.settled else None,
         "step_final_ps": settling.final * 1e12,
         "step_undershoot_ps": (min(errors) - simulate.T_REF / 64) * 1e12,
@@ -50,7 +52,8 @@ def main(argv=None):
     noise_parameters = corner.noise
     print(f"  jitter is an estimate from DCO phase noise of {noise_parameters.dco_dbc_hz:.1f} dBc/Hz at "
           f"{noise_parameters.offset_hz / 1e6:g} MHz with a {noise_parameters.flicker_corner_hz / 1e3:g} kHz "
-          f"flicker corner, TDC and fine-code quantisation, 10 kHz to 20 MHz at the 400 MHz ADC clock")
+          f"flicker corner, TDC and fine-code quantisation, 10 kHz to 20 MHz at the 400 MHz ADC clock; "
+          f"jitter_fine_plain_ps is the fine-code term without the filter's dither")
     if values["step_settle_ns"] is None:
         print(f"  step response does not settle and hold within {options.cycles} cycles")
     for name, value in values.items():
