@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist loop model logic flow pytest signoff test plots clean
+.PHONY: all netlist loop model model-doc logic flow pytest signoff test plots clean
 
 all: netlist
 
@@ -31,6 +31,10 @@ loop: netlist
 
 model:
 	$(PYTHON) -m model $(MODEL_CASE)
+
+# the result tables of the loop model's document, from make model on committed cases
+model-doc:
+	$(PYTHON) doc/loop_model.py
 
 logic:
 	$(PYTHON) benches/logic.py
