@@ -79,31 +79,66 @@ them (see below).
 | `jitter_ps` | estimate, 10 kHz to 20 MHz at the 400 MHz ADC clock, with its parts below |
 | `jitter_dco_ps` | DCO phase noise through 1 / (1 + L) |
 | `jitter_tdc_ps` | q uniform over one LSB, first-differenced, through L / (1 + L) |
-| `jitter_fine_ps` | fine truncated to a whole code, uniform over one code, through g_p / ((z - 1) (1 + L)) |
+| `jitter_fine_ps` | the filter's residue r, uniform over one code, first-differenced, through g_p / ((z - 1) (1 + L)) |
+| `jitter_fine_plain_ps` | the same step without the dither, fine truncated to a whole code, for comparison |
 | `step_settle_ns` | the loop bench's judge on a 1 ns step from the set-point, over 200 cycles |
 | `step_final_ps`, `step_undershoot_ps` | the step's final 16-cycle mean and its lowest point, from the set-point |
 
 Division by two keeps the edges' time jitter, so the integral is the same at the DCO and the ADC clock.
 The reference receiver, the PFD, the TDC ring's own noise and the dividers are not in the estimate yet.
 
-## Results at tt
+The fine code's term needs a word. The filter adds the last residue r(k-1) to its proportional sum and
+keeps the new sum's fraction as r(k), so the code it sends is the wanted code plus r(k-1) - r(k). The
+DCO integrates that error into phase, and the difference cancels the integration, so the fine step
+leaves white phase error of about one step's drift over the square root of 12 a cycle. At 139.8 kHz a
+code this is 139.8 kHz x 20 ns / 800 MHz = 3.5 ps a cycle, or 1.0 ps rms. A plain truncation would
+integrate white frequency error, which the loop only stops near its bandwidth, and gives about three
+times as much. The estimate assumes the residue is white and uniform, which holds while the code
+wanders over more than a code. A loop that sits still on a steady fraction gives tones instead.
 
-The tt case is the loop bench's last tt run on schematics (B 19.50, G_full 334.5, band 22, fine 400,
-143.2 kHz a code, kp 8 shift 8, ki 10 shift 1). The two other columns scale K so that the same codes
-give kp g_p of 0.108 and 0.132, a calibration error of about 10% either way. All figures are from the
-model.
+## Results
 
-| Figure | kp g_p 0.108 | tt, kp g_p 0.120 | kp g_p 0.132 |
+The tt case is the loop bench's tt run on schematics before the DCO's second cut (B 19.50, G_full
+334.5, band 22, fine 400, 143.2 kHz a code, kp 8 shift 8, ki 10 shift 1), with the DCO at the jitter
+budget's -97 dBc/Hz. Its two other columns scale K by 0.9 and 1.1, so that the same codes give a
+calibration error of about 10% either way. The three corner cases take the DCO's second cut from the
+loop bench's fits and its measured phase noise from the dco_noise bench, all on schematics.
+
+<!-- begin tables written by doc/loop_model.py -->
+
+These tables were written by doc/loop_model.py from `make model` at commit 33cc17f88a. Every figure is from the model.
+
+Case tests/cases/tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
+
+| Figure | kp g_p 0.108 | kp g_p 0.120 | kp g_p 0.132 |
 |---|---|---|---|
 | bandwidth_mhz | 1.93 | 2.24 | 2.52 |
-| peaking_db | 0.78 | 0.82 | 1.17 |
-| phase_margin_deg | 57.1 | 54.6 | 51.9 |
-| jitter_ps (estimate) | 8.1 | 8.0 | 8.0 |
+| peaking_db | 0.78 | 0.82 | 1.16 |
+| phase_margin_deg | 57.1 | 54.6 | 52.0 |
+| jitter_ps (estimate) | 7.8 | 7.5 | 7.4 |
 | jitter_dco_ps | 7.5 | 7.2 | 7.0 |
-| jitter_tdc_ps | 1.7 | 1.9 | 2.2 |
-| jitter_fine_ps | 2.6 | 2.9 | 3.1 |
-| step_settle_ns | 2520 | 2260 | 2020 |
-| step_undershoot_ps | -101 | -131 | -172 |
+| jitter_tdc_ps | 1.73 | 1.95 | 2.16 |
+| jitter_fine_ps (dithered) | 0.87 | 0.98 | 1.09 |
+| jitter_fine_plain_ps (truncated) | 2.63 | 2.87 | 3.10 |
+| step_settle_ns | 2400 | 2300 | 2100 |
+| step_undershoot_ps | -121 | -146 | -185 |
+
+Cases tests/cases/dco_cut2_tt.toml, tests/cases/dco_cut2_ss.toml, tests/cases/dco_cut2_ff.toml, each with its own gain codes and DCO noise:
+
+| Figure | tt, kp g_p 0.114 | ss, kp g_p 0.123 | ff, kp g_p 0.123 |
+|---|---|---|---|
+| bandwidth_mhz | 2.09 | 2.31 | 2.32 |
+| peaking_db | 0.86 | 0.88 | 0.88 |
+| phase_margin_deg | 55.3 | 53.9 | 53.9 |
+| jitter_ps (estimate) | 62.8 | 41.4 | 115.4 |
+| jitter_dco_ps | 62.8 | 41.3 | 115.3 |
+| jitter_tdc_ps | 1.89 | 2.61 | 1.64 |
+| jitter_fine_ps (dithered) | 0.95 | 0.87 | 1.65 |
+| jitter_fine_plain_ps (truncated) | 2.83 | 2.54 | 4.79 |
+| step_settle_ns | 2460 | 2240 | 2320 |
+| step_undershoot_ps | -143 | -157 | -155 |
+
+<!-- end tables written by doc/loop_model.py -->
 
 ## Against the plan
 
@@ -129,11 +164,12 @@ settled at 2.62 us, and the model followed it within 62 ps at every cycle (6.14%
 tail, where the run sat 27.5 ps late and the model 33.8 ps early in its own small limit cycle. The
 model's cubic DCO is the loop bench's fit, so the lock code is where that fit puts 800 MHz.
 
-With the DCO at its budget target, the DCO term is 7.2 ps against the budget's 6.5 ps, because the
-transfer from the DCO to the output rises 4.5 dB above unity between 1 and 3 MHz. The fine-code term is
-2.9 ps against 1.5 ps, because the step is 143 kHz and not 100 kHz. The three parts add to 8.0 ps, and
-with the budget's terms for the TDC ring, the reference path and the dividers (1.5, 2 and 2 ps) to about
-8.6 ps, against the 15 ps limit and the 11 ps stretch row.
+With the DCO at its budget target (the tt case), the DCO term is 7.2 ps against the budget's 6.5 ps,
+because the transfer from the DCO to the output rises 4.5 dB above unity between 1 and 3 MHz. The
+fine-code term is 1.0 ps with the dither, inside the budget's 1.5 ps although the step is 143 kHz and
+not 100 kHz, where plain truncation would give 2.9 ps. The three parts add to 7.5 ps, and with the
+budget's terms for the TDC ring, the reference path and the dividers (1.5, 2 and 2 ps) to about 8.2 ps,
+against the 15 ps limit and the 11 ps stretch row.
 
 For a 90 ps LSB in a 2 MHz loop, the review of the plan put the shaped TDC term at about 4 ps. The model
 gives 2.9 ps, and a time-domain run of the same loop with random q gives the same variance, so the
