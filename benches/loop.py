@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import run_values, settling as settling_measure, spur, waveform  # noqa: E402
 from measure.tdc_decode import Decoder  # noqa: E402
-from model import noise, parameters, sequencer, simulate  # noqa: E402
+from model import noise, parameters, reset, sequencer, simulate  # noqa: E402
 from model.transfer import Transfer  # noqa: E402
 from benches.dco_noise import measure_dco_noise  # noqa: E402
 
@@ -682,14 +682,6 @@ def model_agreement(corner, settling):
 
 SEARCH_FINE = 512
 FIT_FINES = [0, 256, 512, 768, 1023]
-STARTUP_CYCLES = 3000
-# The slow-count refresh moves B by an eighth of a state at a time, so the lock point wanders
-# by some picoseconds. The final value is the mean over two refresh periods, and the settled
-# mean must hold through them.
-STARTUP_HOLD = 2 * sequencer.REFRESH_PERIOD
-RESET_SYNC_CYCLES = 2
-# (divider phase in DCO cycles over N, ring start in states) of each start from reset
-STARTS = [(0.1, 0.37), (0.35, 0.8), (0.6, 0.1), (0.85, 0.55)]
 TARGET_BANDWIDTH_MHZ = 2.0
 
 DCO_NOISE_BENCH = measure_dco_noise
@@ -742,22 +734,19 @@ def dco_noise(run, band, fine):
     return parameters.Noise(**result)
 
 
-def start_from_reset(oscillator, converter, divider_phase, ring_start):
-    startup = sequencer.Startup(oscillator, converter, divider_phase, ring_start)
-    trace = startup.run(STARTUP_CYCLES)
-    logic = startup.logic
-    final, cycle, _ = settling_measure.settle_cycle(trace.errors, SETTLE_BAND, final_cycles=STARTUP_HOLD)
-    held = cycle <= STARTUP_CYCLES - STARTUP_HOLD
-    near = abs(final - SET_POINT) <= LOCK_BAND
+def start_figures(oscillator, converter, start):
+    """The lock codes and calibrated gains of one start from reset, with its settling."""
+    trace, logic = start.trace, start.startup.logic
     band = trace.bands[-1]
     cubic = oscillator.fit(band)
     lock_fine = cubic.lock_fine(band)
-    kp, ki = startup.gains
-    corner = parameters.Corner(f"start {divider_phase:g}", cubic, converter, band, round(lock_fine), kp, ki)
+    kp, ki = start.startup.gains
+    corner = parameters.Corner(f"start {start.divider_phase:g}, {start.ring_start:g}", cubic, converter, band,
+                               round(lock_fine), kp, ki)
     return {
-        "settle": (cycle + RESET_SYNC_CYCLES) * T_REF if held and near else None,
-        "lock_time": None if logic.lock_cycle is None else (logic.lock_cycle + RESET_SYNC_CYCLES) * T_REF,
-        "final": final, "corner": corner, "band": band, "lock_fine": lock_fine,
+        "divider_phase": start.divider_phase, "ring_start": start.ring_start, "settle": start.settle,
+        "lock_time": None if logic.lock_cycle is None else (logic.lock_cycle + reset.RESET_SYNC_CYCLES) * T_REF,
+        "final": start.settling.final, "corner": corner, "band": band, "lock_fine": lock_fine,
         "plant_sums": logic.plant_sums, "cal_fail": logic.cal_fail, "band_steps": logic.band_steps,
         "slow_code": logic.slow_count, "fast_code": logic.fast_gain,
         "steps": {name: trace.entered(state) for state, name in sequencer.STATE_NAMES.items()},
@@ -778,21 +767,25 @@ def model_bench():
           f"lowest level of its high phase {DIVIDER_HIGH_LOWS[0]:.2f} of the supply")
     print(f"  TDC B {tdc['b']:.2f}, G_full {tdc['g_full']:.2f}, LSB {tdc['lsb'] * 1e12:.1f} ps")
 
-    starts = [start_from_reset(oscillator, converter, phase_start, ring) for phase_start, ring in STARTS]
+    model_started = time.process_time()
+    starts = [start_figures(oscillator, converter, start) for start in reset.run(oscillator, converter)]
+    model_seconds = time.process_time() - model_started
     for band in sorted(oscillator.table):
         points = ", ".join(f"{fine}: {f:.2f}" for fine, f in oscillator.table[band])
         print(f"  DCO band {band}, MHz at fine codes {points}")
     searched = sorted(band for band, fine in oscillator.points if fine == SEARCH_FINE)
     print(f"  DCO bands read at fine 512 by the band search: {searched}")
 
-    print(f"model from reset, {STARTUP_CYCLES} cycles from each of {len(STARTS)} starting phases:")
+    print(f"model from reset, {reset.CYCLES} cycles from each of {len(starts)} starts (divider phase in "
+          f"DCO cycles over N, ring start in states):")
     figures = []
-    for (phase_start, _), result in zip(STARTS, starts):
+    for result in starts:
         corner_model = result["corner"]
         transfer = Transfer.of(corner_model)
         measured_gain = [value / 65536 for value in result["plant_sums"]]
         steps = ", ".join(f"{name} {cycle}" for name, cycle in result["steps"].items() if cycle is not None)
-        print(f"  divider phase {phase_start:g}: band {result['band']}, lock fine {result['lock_fine']:.1f}, "
+        print(f"  divider phase {result['divider_phase']:g}, ring {result['ring_start']:g}: band {result['band']}, "
+              f"lock fine {result['lock_fine']:.1f}, "
               f"band steps {result['band_steps']}, B {result['slow_code'] / 16:.4g}, G_full {result['fast_code']}, "
               f"cal_fail {int(result['cal_fail'])}")
         lock = "no lock" if result["lock_time"] is None else f"lock at {result['lock_time'] * 1e6:.2f} us"
@@ -828,9 +821,11 @@ def model_bench():
     print("CPU time:")
     for name, seconds in sorted(CPU_SECONDS.items()):
         print(f"  {name}: {seconds / 60:.2f} CPU minutes")
-    print(f"  model and bench script: {time.process_time() - started:.1f} CPU seconds")
+    print(f"  model and bench script: {time.process_time() - started:.1f} CPU seconds, of which the "
+          f"{len(starts)} starts from reset {model_seconds:.1f}, without the DCO decks they called")
     print("jitter is an estimate of the 400 MHz ADC clock from 10 kHz to 20 MHz: TDC quantisation from the "
-          "fitted LSB and the fine-code step from the fitted DCO, first-order shaped and filtered by the loop")
+          "fitted LSB and the fine-code step from the fitted DCO, each first-order shaped (the TDC by its ring, the "
+          "fine code by the filter's dither) and filtered by the loop")
     if jitter_total is None:
         print("  the DCO's device noise has not been measured at this corner, so jitter_ps and jitter_dco_ps "
               "are not printed")
@@ -839,11 +834,14 @@ def model_bench():
     print(f"bandwidth_mhz = {widest['bandwidth'] / 1e6:.4f}")
     print(f"peaking_db = {max(item['peaking'] for item in figures):.4f}")
     settles = [item["settle"] for item in figures]
-    if all(value is not None for value in settles):
-        print(f"settle_us = {max(settles) * 1e6:.3f}")
+    worst, median = reset.worst_and_median(settles)
+    if median is not None:
+        print(f"  settle from reset, median of the starts that settled: {median * 1e6:.3f} us")
+    if worst is not None:
+        print(f"settle_us = {worst * 1e6:.3f}")
     else:
         print(f"  {settles.count(None)} of {len(settles)} starts did not settle within 20 ps and hold "
-              f"{STARTUP_HOLD} cycles, so settle_us is not printed")
+              f"{reset.HOLD_CYCLES} cycles, so settle_us is not printed")
     locks = [item["result"]["lock_time"] for item in figures]
     if all(value is not None for value in locks):
         print(f"lock_us = {max(locks) * 1e6:.3f}")
