@@ -230,14 +230,16 @@ reset. It shares no result with the loop bench and writes no cache.
   divider) scales every point, and checks that the divider divides by 16.
 - The TDC is the loop bench's calibration run: refrx, bias, pfd, tdc_core and tdc_count on
   transistors, twelve slow cycles and four fast, decoded by the product decode, for B and G_full.
-- The model then runs 3,000 cycles from reset from four starting phases of the divider and the ring.
-  The gains are those that the model's own gain calibration makes, never set from the fitted g_p.
+- The model then runs 10,000 cycles from reset from 16 starts (model/reset.py): the divider's first
+  edge at eight phases, 1/16 to 15/16 of its period, each with the ring starting at 0.37 and 0.87 of
+  a state. The gains are those that the model's own gain calibration makes, never set from the fitted
+  g_p.
 
 | Figure | How it is found |
 |---|---|
 | `bandwidth_mhz` | the closed-loop transfer with the calibrated gain codes and g_p at the final band and lock code, the start farthest from 2 MHz |
-| `peaking_db` | the same transfer, the largest of the four starts |
-| `settle_us` | from reset until every 16-cycle mean stays within 20 ps of the mean of the last 512 cycles, the latest of the four starts |
+| `peaking_db` | the same transfer, the largest over the starts |
+| `settle_us` | from reset until every 16-cycle mean stays within 20 ps of the mean of the last 512 cycles, the latest start (the median is printed beside it) |
 | `lock_us` | from reset until the lock detector asserts lock, the latest start |
 | `jitter_tdc_ps`, `jitter_fine_ps` | estimate of the TDC and fine-code parts, as in the table above |
 | `jitter_ps`, `jitter_dco_ps` | printed only with the DCO's device noise measured at the lock codes |
@@ -280,6 +282,35 @@ tt from the same fits, and an earlier fit gave 48.7 us. The settling row is met 
 run, but its margin at tt rests on that path, and a sixteenth weight for the refresh, with four more
 fraction bits, is on the logic branch with the sequencer. The failure notes have the figures without
 the refresh.
+
+### Sixteen starts over 10,000 cycles
+
+Four starts over 3,000 cycles hide how far the refresh walks the lock point, so the bench now judges
+16 starts over 10,000 cycles. `signoff sim signoff/mayro.toml model` at each corner of this tree, on
+schematics with estimated wire loads, gave these figures. The blocks' fits are those of the table
+above within their last digit.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| settle_us, latest start | 187.8 | 184.5 | 182.7 |
+| settle from reset, median of the 16 starts | 160.4 | 79.5 | 35.3 |
+| lock_us, latest start | 25.0 | 31.1 | 24.7 |
+| bandwidth_mhz, peaking_db | 2.29, 0.87 | 2.35, 0.92 | 2.33, 0.88 |
+| jitter_dco_ps, jitter_tdc_ps, jitter_fine_ps (estimate, fine code dithered) | 62.1, 2.00, 0.96 | 24.0, 2.62, 0.44 | 105.7, 1.60, 1.43 |
+| jitter_ps (estimate) | 62.1 | 24.1 | 105.7 |
+| CPU minutes, of which the model from reset | 3.23, 0.04 | 2.41, 0.03 | 2.76, 0.04 |
+
+Every start locks within 23 to 32 us, and at tt eight starts end in band 20 and eight in band 21. Some
+starts still settle in 19 to 27 us, but at every corner others keep leaving the 20 ps band each time the
+refresh moves B, until late in the run. The latest settle therefore grows with the run: on the three
+corner cases of the loop model's tests, with the bands spaced as in the loop bench's fits, the latest of
+the 16 starts is 32.0 us at 3,000 cycles and 166.5 us at 10,000 at tt, 49.4 and 187.3 us at ss, and 19.0
+us at both lengths at ff. The model's test that the two lengths agree within 1 us therefore fails at tt
+and ss until the refresh is made finer.
+
+The 16 starts from reset take about 2 CPU seconds in all. A profile of one start puts 13 to 18 us in
+each reference cycle, spread over the sequencer's registers (the copy of the old register values is
+about a fifth of it), so the step was left as it is. The bench's time is in its transistor decks.
 
 ## What is not modelled
 
