@@ -106,7 +106,7 @@ loop bench's fits and its measured phase noise from the dco_noise bench, all on 
 
 <!-- begin tables written by doc/loop_model.py -->
 
-These tables were written by doc/loop_model.py from `make model` at commit 33cc17f88a. Every figure is from the model.
+These tables were written by doc/loop_model.py from `make model` at commit 24aee467d1. Every figure is from the model.
 
 Case tests/cases/tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
 
