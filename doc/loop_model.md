@@ -193,9 +193,9 @@ unshaped TDC was a one-off change to the model's read and is not kept in it.
 
 The same case shows how far the fine code's dither can be trusted to be white. In a one-off run of the
 time-domain loop on tests/cases/ff_limit_cycle.toml (20,000 cycles from the set-point, the first 4,000
-dropped, Hann window), the noise-free loop holds fine within 444 to 446 and its phase error of 1.9 ps
-rms is mostly one idle tone at 3.125 MHz, a 16-cycle pattern that carries about 40% of the power
-between 10 kHz and 20 MHz. With the DCO's white frequency noise at the jitter budget's level
+dropped, Hann window), the noise-free loop holds fine within 444 to 446, and its phase error of 1.9 ps
+rms holds an idle tone of the two quantisers at 3.125 MHz, a 16-cycle pattern with about 40% of the
+power between 10 kHz and 20 MHz. With the DCO's white frequency noise at the jitter budget's level
 (`noise_seed` 1) the error is 6.4 ps rms and no bin holds more than 1% of it, so the residue is
 scrambled as the estimate assumes. The measured DCO is noisier than the budget at every corner, which
 scrambles it further.
