@@ -87,31 +87,66 @@ them (see below).
 | `jitter_ps` | estimate, 10 kHz to 20 MHz at the 400 MHz ADC clock, with its parts below |
 | `jitter_dco_ps` | DCO phase noise through 1 / (1 + L) |
 | `jitter_tdc_ps` | q uniform over one LSB, first-differenced, through L / (1 + L) |
-| `jitter_fine_ps` | fine truncated to a whole code, uniform over one code, through g_p / ((z - 1) (1 + L)) |
+| `jitter_fine_ps` | the filter's residue r, uniform over one code, first-differenced, through g_p / ((z - 1) (1 + L)) |
+| `jitter_fine_plain_ps` | the same step without the dither, fine truncated to a whole code, for comparison |
 | `step_settle_ns` | the loop bench's judge on a 1 ns step from the set-point, over 200 cycles |
 | `step_final_ps`, `step_undershoot_ps` | the step's final 16-cycle mean and its lowest point, from the set-point |
 
 Division by two keeps the edges' time jitter, so the integral is the same at the DCO and the ADC clock.
 The reference receiver, the PFD, the TDC ring's own noise and the dividers are not in the estimate yet.
 
-## Results at tt
+The fine code's term needs a word. The filter adds the last residue r(k-1) to its proportional sum and
+keeps the new sum's fraction as r(k), so the code it sends is the wanted code plus r(k-1) - r(k). The
+DCO integrates that error into phase, and the difference cancels the integration, so the fine step
+leaves white phase error of about one step's drift over the square root of 12 a cycle. At 139.8 kHz a
+code this is 139.8 kHz x 20 ns / 800 MHz = 3.5 ps a cycle, or 1.0 ps rms. A plain truncation would
+integrate white frequency error, which the loop only stops near its bandwidth, and gives about three
+times as much. The estimate assumes the residue is white and uniform, which holds while the code
+wanders over more than a code. A loop that sits still on a steady fraction gives tones instead.
 
-The tt case is the loop bench's last tt run on schematics (B 19.50, G_full 334.5, band 22, fine 400,
-143.2 kHz a code) with the gain code for kp g_p = 0.11 (mantissa 15, shift 7, which gives 0.112). The
-two other columns scale K so that the same code gives kp g_p of 0.101 and 0.124, a calibration error
-of 10% either way. All figures are from the model, with the jitter budget's default DCO noise.
+## Results
 
-| Figure | kp g_p 0.101 | tt, kp g_p 0.112 | kp g_p 0.124 |
+The tt case is the loop bench's tt run on schematics before the DCO's second cut (B 19.50, G_full
+334.5, band 22, fine 400, 143.2 kHz a code, kp 8 shift 8, ki 10 shift 1), with the DCO at the jitter
+budget's -97 dBc/Hz. Its two other columns scale K by 0.9 and 1.1, so that the same codes give a
+calibration error of about 10% either way. The three corner cases take the DCO's second cut from the
+loop bench's fits and its measured phase noise from the dco_noise bench, all on schematics.
+
+<!-- begin tables written by doc/loop_model.py -->
+
+These tables were written by doc/loop_model.py from `make model` at commit 24aee467d1. Every figure is from the model.
+
+Case tests/cases/tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
+
+| Figure | kp g_p 0.108 | kp g_p 0.120 | kp g_p 0.132 |
 |---|---|---|---|
-| bandwidth_mhz | 1.74 | 2.04 | 2.33 |
-| peaking_db | 0.80 | 0.78 | 0.89 |
-| phase_margin_deg | 58.5 | 56.2 | 53.8 |
-| jitter_ps (estimate) | 8.3 | 8.1 | 8.1 |
-| jitter_dco_ps | 7.7 | 7.4 | 7.2 |
-| jitter_tdc_ps | 1.6 | 1.8 | 2.0 |
-| jitter_fine_ps | 2.7 | 2.9 | 3.1 |
-| step_settle_ns | 2500 | 2300 | 2180 |
-| step_undershoot_ps | -108 | -128 | -158 |
+| bandwidth_mhz | 1.93 | 2.24 | 2.52 |
+| peaking_db | 0.78 | 0.82 | 1.16 |
+| phase_margin_deg | 57.1 | 54.6 | 52.0 |
+| jitter_ps (estimate) | 7.8 | 7.5 | 7.4 |
+| jitter_dco_ps | 7.5 | 7.2 | 7.0 |
+| jitter_tdc_ps | 1.73 | 1.95 | 2.16 |
+| jitter_fine_ps (dithered) | 0.87 | 0.98 | 1.09 |
+| jitter_fine_plain_ps (truncated) | 2.63 | 2.87 | 3.10 |
+| step_settle_ns | 2400 | 2300 | 2100 |
+| step_undershoot_ps | -121 | -146 | -185 |
+
+Cases tests/cases/dco_cut2_tt.toml, tests/cases/dco_cut2_ss.toml, tests/cases/dco_cut2_ff.toml, each with its own gain codes and DCO noise:
+
+| Figure | tt, kp g_p 0.114 | ss, kp g_p 0.123 | ff, kp g_p 0.123 |
+|---|---|---|---|
+| bandwidth_mhz | 2.09 | 2.31 | 2.32 |
+| peaking_db | 0.86 | 0.88 | 0.88 |
+| phase_margin_deg | 55.3 | 53.9 | 53.9 |
+| jitter_ps (estimate) | 62.8 | 41.4 | 115.4 |
+| jitter_dco_ps | 62.8 | 41.3 | 115.3 |
+| jitter_tdc_ps | 1.89 | 2.61 | 1.64 |
+| jitter_fine_ps (dithered) | 0.95 | 0.87 | 1.65 |
+| jitter_fine_plain_ps (truncated) | 2.83 | 2.54 | 4.79 |
+| step_settle_ns | 2460 | 2240 | 2320 |
+| step_undershoot_ps | -143 | -157 | -155 |
+
+<!-- end tables written by doc/loop_model.py -->
 
 ## Against the plan
 
@@ -138,11 +173,12 @@ settled at 2.62 us, and the model followed it within 62 ps at every cycle (6.14%
 tail, where the run sat 27.5 ps late and the model 33.8 ps early in its own small limit cycle. The
 model's cubic DCO is the loop bench's fit, so the lock code is where that fit puts 800 MHz.
 
-With the DCO at its budget target, the DCO term is 7.2 ps against the budget's 6.5 ps, because the
-transfer from the DCO to the output rises 4.5 dB above unity between 1 and 3 MHz. The fine-code term is
-2.9 ps against 1.5 ps, because the step is 143 kHz and not 100 kHz. The three parts add to 8.0 ps, and
-with the budget's terms for the TDC ring, the reference path and the dividers (1.5, 2 and 2 ps) to about
-8.6 ps, against the 15 ps limit and the 11 ps stretch row.
+With the DCO at its budget target (the tt case), the DCO term is 7.2 ps against the budget's 6.5 ps,
+because the transfer from the DCO to the output rises 4.5 dB above unity between 1 and 3 MHz. The
+fine-code term is 1.0 ps with the dither, inside the budget's 1.5 ps although the step is 143 kHz and
+not 100 kHz, where plain truncation would give 2.9 ps. The three parts add to 7.5 ps, and with the
+budget's terms for the TDC ring, the reference path and the dividers (1.5, 2 and 2 ps) to about 8.2 ps,
+against the 15 ps limit and the 11 ps stretch row.
 
 For a 90 ps LSB in a 2 MHz loop, the review of the plan put the shaped TDC term at about 4 ps. The model
 gives 2.9 ps, and a time-domain run of the same loop with random q gives the same variance, so the
@@ -163,6 +199,15 @@ periods at the ff LSB, as in the transistor run, but only 30 to 45 ps peak to pe
 gives 85 ps. So the transistor loop most likely lacks part of the first-order shaping near its lock
 point, or holds reads there, and the ff run's logs of words and reads should show which. The
 unshaped TDC was a one-off change to the model's read and is not kept in it.
+
+The same case shows how far the fine code's dither can be trusted to be white. In a one-off run of the
+time-domain loop on tests/cases/ff_limit_cycle.toml (20,000 cycles from the set-point, the first 4,000
+dropped, Hann window), the noise-free loop holds fine within 444 to 446, and its phase error of 1.9 ps
+rms holds an idle tone of the two quantisers at 3.125 MHz, a 16-cycle pattern with about 40% of the
+power between 10 kHz and 20 MHz. With the DCO's white frequency noise at the jitter budget's level
+(`noise_seed` 1) the error is 6.4 ps rms and no bin holds more than 1% of it, so the residue is
+scrambled as the estimate assumes. The measured DCO is noisier than the budget at every corner, which
+scrambles it further.
 
 ## Start-up from reset
 
@@ -194,14 +239,16 @@ reset. It shares no result with the loop bench and writes no cache.
   divider) scales every point, and checks that the divider divides by 16.
 - The TDC is the loop bench's calibration run: refrx, bias, pfd, tdc_core and tdc_count on
   transistors, twelve slow cycles and four fast, decoded by the product decode, for B and G_full.
-- The model then runs 3,000 cycles from reset from four starting phases of the divider and the ring.
-  The gains are those that the model's own gain calibration makes, never set from the fitted g_p.
+- The model then runs 10,000 cycles from reset from 16 starts (model/reset.py): the divider's first
+  edge at eight phases, 1/16 to 15/16 of its period, each with the ring starting at 0.37 and 0.87 of
+  a state. The gains are those that the model's own gain calibration makes, never set from the fitted
+  g_p.
 
 | Figure | How it is found |
 |---|---|
 | `bandwidth_mhz` | the closed-loop transfer with the calibrated gain codes and g_p at the final band and lock code, the start farthest from 2 MHz |
-| `peaking_db` | the same transfer, the largest of the four starts |
-| `settle_us` | from reset until every 16-cycle mean stays within 20 ps of the mean of the last 512 cycles, the latest of the four starts |
+| `peaking_db` | the same transfer, the largest over the starts |
+| `settle_us` | from reset until every 16-cycle mean stays within 20 ps of the mean of the last 512 cycles, the latest start (the median is printed beside it) |
 | `lock_us` | from reset until the lock detector asserts lock, the latest start |
 | `jitter_tdc_ps`, `jitter_fine_ps` | estimate of the TDC and fine-code parts, as in the table above |
 | `jitter_ps`, `jitter_dco_ps` | printed only with the DCO's device noise measured at the lock codes |
@@ -245,6 +292,35 @@ run, but its margin at tt rests on that path. The sequencer now in rtl/ clips ea
 state and adds it to B with a weight of 1/64, so one update moves the lock point by at most 1.4 ps at a
 90 ps LSB; the figures above are from the refresh before it. The failure notes have the figures without
 the refresh.
+
+### Sixteen starts over 10,000 cycles
+
+Four starts over 3,000 cycles hide how far the refresh walks the lock point, so the bench now judges
+16 starts over 10,000 cycles. `signoff sim signoff/mayro.toml model` at each corner of this tree, on
+schematics with estimated wire loads, gave these figures. The blocks' fits are those of the table
+above within their last digit.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| settle_us, latest start | 187.8 | 184.5 | 182.7 |
+| settle from reset, median of the 16 starts | 160.4 | 79.5 | 35.3 |
+| lock_us, latest start | 25.0 | 31.1 | 24.7 |
+| bandwidth_mhz, peaking_db | 2.29, 0.87 | 2.35, 0.92 | 2.33, 0.88 |
+| jitter_dco_ps, jitter_tdc_ps, jitter_fine_ps (estimate, fine code dithered) | 62.1, 2.00, 0.96 | 24.0, 2.62, 0.44 | 105.7, 1.60, 1.43 |
+| jitter_ps (estimate) | 62.1 | 24.1 | 105.7 |
+| CPU minutes, of which the model from reset | 3.23, 0.04 | 2.41, 0.03 | 2.76, 0.04 |
+
+Every start locks within 23 to 32 us, and at tt eight starts end in band 20 and eight in band 21. Some
+starts still settle in 19 to 27 us, but at every corner others keep leaving the 20 ps band each time the
+refresh moves B, until late in the run. The latest settle therefore grows with the run: on the three
+corner cases of the loop model's tests, with the bands spaced as in the loop bench's fits, the latest of
+the 16 starts is 32.0 us at 3,000 cycles and 166.5 us at 10,000 at tt, 49.4 and 187.3 us at ss, and 19.0
+us at both lengths at ff. The model's test that the two lengths agree within 1 us therefore fails at tt
+and ss until the refresh is made finer.
+
+The 16 starts from reset take about 2 CPU seconds in all. A profile of one start puts 13 to 18 us in
+each reference cycle, spread over the sequencer's registers (the copy of the old register values is
+about a fifth of it), so the step was left as it is. The bench's time is in its transistor decks.
 
 ## What is not modelled
 
