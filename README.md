@@ -132,7 +132,7 @@ yet met and every part not yet built.
 | measure/ | phase error, duty cycle, spur and TDC measurement code |
 | flow/ | OpenROAD configuration and constraints |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests and the cocotb bench of the logic |
+| tests/ | pytest tests, the cocotb bench of the logic, model cases (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, failure notes and plots |
 
 ## Verification
@@ -253,7 +253,32 @@ This ngspice build reports `rusage totalcputime` as elapsed time, which matched 
 runs with more simulations on the machine. dco_noise has no row of its own: the model bench calls it once
 a corner (41 to 46 s).
 
-What has not been run: the drawn TDC and its analog configuration, the planted faults, the start-up
+### Planted faults
+
+Each [[fault]] in signoff/mayro.toml is a patch in tests/faults/ that signoff applies to a copy of the
+tree, and the row that it names must fail there. The circuit fault for the model,
+tdc_fast_switch_gate.patch, puts the gate of the pfet fast switch (MP2) of the TDC ring stage on vdd, the
+label of its body pin, in place of fastb. Slow mode does not change (B 20.33 at tt, as in the clean
+tree), but with the window open only the falling edges are fast, so the ring runs at about twice its
+slow rate. G_full falls from 332, 259 and 422 to 21.7, 18.8 and 22.2 at tt, ss and ff (model bench on the
+schematic, without and with the patch). The gain calibration cannot absorb this, because the
+sequencer refuses a G_full under 128. It sets `cal_fail` and keeps the reset B of 125 states, the decode's range check then rejects
+every read, and the gain calibration reads nothing and fails in turn. The loop is left on the reset gains
+(kp 0.75, ki 0.0078) with a plant gain of 0.0038, 0.0015 and 0.0058 LSB a code, which gives a bandwidth
+of 0.059, 0.043 and 0.091 MHz and 8.5, 10.6 and 5.9 dB of peaking, against 2.29, 2.35 and 2.33 MHz
+and at most 0.92 dB without the patch. In `signoff run --only faults` the bandwidth row failed at all
+three corners in the patched copy. The other half of that check, a whole spec run on a clean copy, was
+not completed.
+
+The failure does not depend on the sequencer's cycle counts. It needs only the range checks that the
+plan asks for, so that a G_full or g_p this low sets `cal_fail` and keeps the reset gain code.
+A G_full of 22 that passed the TDC check would still give a g_p under the gain calibration's floor of
+0.016. In the model's transfer, any gain code made for a plant gain of 0.008 or more keeps the
+bandwidth under 1.4 MHz at every corner here, and the plan's table of reset codes starts at
+half the lowest corner's plant gain (0.0207 at ss). The model bench's own calibration reads an LSB of
+0.90 to 1.06 ns under the patch, against the 90 ps of the tdc_lsb row. The tdc bench was not run with it.
+
+What has not been run: the drawn TDC and its analog configuration, the three planted faults not built yet, the start-up
 sequencer and calibrations in the RTL (the model bench runs them on the model), the tdc_walk bench under
 mismatch, and some crossings
 (signoff/pending, crossings). The loop was not first closed with every block behavioural and then
