@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Logic bench: cocotb cases around mayro_logic, then the Icarus reset test."""
 
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_NS = 20.0
+EXPECTED_CASES = 19
 TESTS = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -78,14 +81,17 @@ def main():
                                              PRESET_BUILD["expect"],
                                              testcase="preset_codes_after_reset")
     ]
-    if len(results) < 10:
-        sys.exit(f"expected 10 cocotb results, got {len(results)}")
+    if len(results) < EXPECTED_CASES:
+        sys.exit(f"expected {EXPECTED_CASES} cocotb results, got {len(results)}")
     unknown, bits = run_reset_test()
 
     for name, passed, time in results:
-        print(f"{'pass' if passed else 'FAIL'}  {name}  ({time / 1000:.1f} us simulated)",
-              file=sys.stderr)
+        print(f"{'pass' if passed else 'FAIL'}  {name}  ({time / REFERENCE_NS:.0f} cycles, "
+              f"{time / 1000:.1f} us simulated)", file=sys.stderr)
     print(f"reset test: {unknown} of {bits} output bits unknown", file=sys.stderr)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
+    print(f"logic bench: {cpu:.1f} s of CPU", file=sys.stderr)
 
     print(f"failures = {sum(1 for _, passed, _ in results if not passed)}")
     print(f"cases = {len(results)}")

@@ -27,16 +27,17 @@ PS = 1e-12
 
 
 class Bands:
-    """DCO bands in equal ratios, each a straight fine line, through the corner's lock point.
+    """DCO bands in equal ratios, each a straight fine line, with lock_band at N f_ref at lock_fine.
 
-    scale moves every band at once (a supply or temperature step) and can be changed mid-run.
+    scale moves every band at once (a supply or temperature step) and can be changed mid-run,
+    and so can step, the fine gain in the lock band.
     """
 
-    def __init__(self, corner, ratio, gain_scale=1.0):
-        self.divide = corner.oscillator.divide
-        self.lock_band = corner.band
-        self.lock_fine = corner.fine
-        self.step = corner.fine_gain * gain_scale
+    def __init__(self, lock_band, lock_fine, step, ratio, divide=16):
+        self.divide = divide
+        self.lock_band = lock_band
+        self.lock_fine = lock_fine
+        self.step = step
         self.ratio = ratio
         self.scale = 1.0
 
@@ -51,10 +52,15 @@ class Bands:
         """g_p in LSB a cycle for each fine code."""
         return fast_gain * self.fine_gain(band) / (self.divide * F_REF)
 
-    def fine_for(self, band, frequency):
-        """Fractional fine code where this band runs at frequency."""
+    def fine_for(self, band, frequency=None):
+        """Fractional fine code where this band runs at frequency (N f_ref unless given)."""
+        frequency = self.divide * F_REF if frequency is None else frequency
         base = self.scale * self.ratio ** (band - self.lock_band)
         return self.lock_fine + (frequency / base - self.divide * F_REF) / self.step
+
+    def best_band(self):
+        """The band whose lock code lies nearest mid-range."""
+        return min(range(32), key=lambda band: abs(self.fine_for(band) - 511.5))
 
 
 class Corner:
@@ -66,7 +72,9 @@ class Corner:
         self.converter = self.figures.converter
 
     def dco(self, gain_scale=1.0):
-        return Bands(self.figures, BAND_RATIO[self.name], gain_scale)
+        figures = self.figures
+        return Bands(figures.band, figures.fine, figures.fine_gain * gain_scale, BAND_RATIO[self.name],
+                     figures.oscillator.divide)
 
     @property
     def plant_gain(self):
@@ -95,7 +103,8 @@ class ClosedLoop:
 
     Each cycle the TDC word of rising edge k is driven just after that edge, band and fine are
     taken as they stand after it, and cal_fast and cal_slow are read after both clock edges and
-    reach the ring CLOCK_TO_OUTPUT later.
+    reach the ring CLOCK_TO_OUTPUT later. count_offset, when set, is added to both banks of the
+    next word.
     """
 
     def __init__(self, dut, dco, converter, divider_phase=0.5, ring_start=0.37, bank_a=0,
@@ -115,6 +124,8 @@ class ClosedLoop:
         self.captured = []
         self.count_offset = 0
         self.hooks = []
+        self.probes = {}
+        self.probed = {}
 
         # per cycle, as the logic left them after rising edge k
         self.reference = []
@@ -124,6 +135,11 @@ class ClosedLoop:
         self.fails = []
         self.cal_fast = []
         self.cal_slow = []
+
+    def probe(self, name, function):
+        """Record function(dut) every cycle in probed[name]."""
+        self.probes[name] = function
+        self.probed[name] = []
 
     # time
 
@@ -175,8 +191,6 @@ class ClosedLoop:
             self.now = self.origin = int(get_sim_time(unit="ps"))
         k = self.k
         start = k * T_REF
-        for hook in self.hooks:
-            hook(self, k)
 
         await self._until(self.origin + round(start / PS))
         dut.clk_ref.value = 1
@@ -204,6 +218,12 @@ class ClosedLoop:
         self.fails.append(int(dut.cal_fail.value))
         self.cal_fast.append(int(dut.cal_fast.value))
         self.cal_slow.append(int(dut.cal_slow.value))
+        for name, probe in self.probes.items():
+            self.probed[name].append(probe(dut))
+
+        # a hook sees this cycle's codes and may change the plant from this edge on
+        for hook in self.hooks:
+            hook(self, k)
 
         frequency = self.dco.frequency(band, fine)
         middle = start + T_REF / 2
@@ -299,19 +319,8 @@ def settle_cycle(errors, final, band=20e-12, window=16):
     return last_out + window
 
 
-def plant_sum(dco, band, converter):
-    """65536 g_p, the gain calibration's own figure, rounded."""
-    return round(65536 * dco.plant_gain(band, converter.fast_gain))
-
-
 SETPOINT = T_REF / 64
 
 
 def in_lsb(seconds, converter):
     return seconds * converter.fast_gain / T_REF
-
-
-def reaches(dco, band, frequency=16 * F_REF):
-    fine = dco.fine_for(band, frequency)
-    return 0 <= fine <= 1023, fine
-

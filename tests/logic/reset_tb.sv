@@ -1,11 +1,13 @@
 `timescale 1ps/1fs
 
-// Reset test: every input X while rst_n is low, then low, then released
+// Reset test: outputs known from a reset with no clock edge, through a release
+// with inputs unknown, and after a reset applied while the clock is stopped
 module reset_tb;
 
   localparam int PERIOD = 20000;
 
   logic        clk_ref = 1'b0;
+  logic        clock_on = 1'b0;
   logic        clk_div;
   logic        rst_n;
   logic [6:0]  tdc_cnta, tdc_cntb, tdc_ph;
@@ -28,11 +30,29 @@ module reset_tb;
 
   assign outputs = {band, fine, n, cal_fast, cal_slow, lock, cal_fail, prdata};
 
-  always #(PERIOD / 2) clk_ref = !clk_ref;
+  always #(PERIOD / 2) clk_ref = clock_on ? !clk_ref : clk_ref;
+
+  task automatic check(input string phase);
+    int found = 0;
+    for (int i = 0; i < 40; i++)
+      if ($isunknown(outputs[i])) begin
+        unknown[i] = 1'b1;
+        found++;
+      end
+    if (found != 0)
+      $display("%0d output bits unknown %s at %0t ps", found, phase, $time);
+  endtask
 
   initial begin
+    // reset from time zero with no clock edge
     rst_n = 1'b0;
     {clk_div, tdc_cnta, tdc_cntb, tdc_ph, tdc_sgn, psel, penable, pwrite, paddr, pwdata} = 'x;
+    repeat (3) begin
+      #(PERIOD);
+      check("in a reset with no clock edge");
+    end
+
+    clock_on = 1'b1;
     repeat (4) @(posedge clk_ref);
 
     #(PERIOD / 4);
@@ -46,9 +66,20 @@ module reset_tb;
     repeat (16) begin
       @(clk_ref);
       #(PERIOD / 4);
-      for (int i = 0; i < 40; i++)
-        if ($isunknown(outputs[i]))
-          unknown[i] = 1'b1;
+      check("after release");
+    end
+
+    // The clock stops high with the inputs unknown, and only the reset can clear
+    // what they leave.
+    @(posedge clk_ref);
+    clock_on = 1'b0;
+    #(PERIOD / 4);
+    {clk_div, tdc_cnta, tdc_cntb, tdc_ph, tdc_sgn, psel, penable, pwrite, paddr, pwdata} = 'x;
+    #(PERIOD / 2);
+    rst_n = 1'b0;
+    repeat (3) begin
+      #(PERIOD);
+      check("in a reset applied with the clock stopped");
     end
 
     count = 0;

@@ -8,7 +8,11 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from closed_loop import (CORNER_NAMES, SETPOINT as TARGET_DELAY, Bands, ClosedLoop, Converter, Corner,
+                         settle_cycle, starting_phases)
 from measure.tdc_decode import Decoder, Reader
+from model import sequencer
+from model.parameters import F_REF, T_REF
 from model.simulate import dither
 from tdc_model import FAST_GAIN, LSB_PS, SLOW_COUNT, STATES, T_REF_PS, Plant, Ring, phase_word
 
@@ -576,3 +580,295 @@ async def closed_loop_settles(dut):
     assert abs(errors[0] - 1000) < 1
     assert worst_mean < 20.0
     assert worst < LSB_PS
+
+
+# Closed-loop cases around the model's plant, from reset
+
+LOCK_HOLD = 64
+START_LIMIT = 2600
+SETTLE_LIMIT = 2000
+FINE_MARGIN = 128
+
+
+def gain_in_use(dut):
+    """The proportional gain code at the filter, as (mantissa, shift)."""
+    return int(dut.filter.kp_mantissa.value), int(dut.filter.kp_shift.value)
+
+
+def gain_value(code):
+    mantissa, shift = code
+    return mantissa * 2.0 ** (shift - 10)
+
+
+def locked_for(cycles):
+    def held(loop):
+        return len(loop.locks) >= cycles and all(loop.locks[-cycles:])
+    return held
+
+
+async def start_up(dut, dco, converter, start=(0.5, 0.37, 21, 99)):
+    phase, ring, bank_a, bank_b = start
+    loop = ClosedLoop(dut, dco, converter, phase, ring, bank_a, bank_b)
+    loop.probe("gain", gain_in_use)
+    await loop.reset()
+    return loop
+
+
+def first_lock(loop):
+    return next((k for k, value in enumerate(loop.locks) if value), None)
+
+
+def expected_gain(dco, band, converter):
+    kp, _ = sequencer.calibrated_gains(round(65536 * dco.plant_gain(band, converter.fast_gain)))
+    return kp.value
+
+
+def outcome(loop, dco, converter):
+    """Lock, cal_fail, band and fine reach, gain against the model's code and the settling, as text."""
+    band, fine = loop.bands[-1], loop.fines[-1]
+    locked = first_lock(loop)
+    errors = loop.errors()
+    final = loop.lock_point()
+    settle = settle_cycle(errors, final)
+    gain = gain_value(loop.probed["gain"][-1])
+    target = expected_gain(dco, band, converter)
+    problems = []
+    if locked is None or not all(loop.locks[locked:]):
+        problems.append("lock not asserted and held")
+    if any(loop.fails):
+        problems.append("cal_fail asserted")
+    if not FINE_MARGIN <= fine <= 1023 - FINE_MARGIN or abs(fine - dco.fine_for(band)) > 12:
+        problems.append(f"fine {fine} in band {band} away from its lock code {dco.fine_for(band):.0f}")
+    if abs(gain / target - 1) > 0.15:
+        problems.append(f"kp {gain:.4g} against the model's {target:.4g}")
+    if settle is None or settle > SETTLE_LIMIT:
+        problems.append(f"16-cycle mean settles at cycle {settle}")
+    if abs(final - TARGET_DELAY) > 0.5 * T_REF / converter.fast_gain:
+        problems.append(f"lock point {final * 1e12:.1f} ps")
+    summary = (f"lock at cycle {locked}, band {band}, fine {fine}, kp {gain:.4g} (model {target:.4g}), "
+               f"settled at cycle {settle}, lock point {final * 1e12:.1f} ps")
+    return summary, problems
+
+
+@cocotb.test()
+async def start_up_locks_at_each_corner(dut):
+    """From reset to lock at the tt, ss and ff figures: lock held, cal_fail low, band, gain, settling."""
+    failed = []
+    for name in CORNER_NAMES:
+        corner = Corner(name)
+        dco = corner.dco()
+        loop = await start_up(dut, dco, corner.converter)
+        await loop.run(START_LIMIT)
+        summary, problems = outcome(loop, dco, corner.converter)
+        dut._log.info("%s: %s", name, summary)
+        if problems:
+            dut._log.error("%s: %s", name, "; ".join(problems))
+            failed.append(name)
+    assert not failed, f"start-up missed at {failed}"
+
+
+@cocotb.test()
+async def calibration_that_cannot_succeed(dut):
+    """G_full below its accepted range, then a plant gain below its own: cal_fail set, gain code held."""
+    corner = Corner("tt")
+    narrow = Converter(corner.converter.slow_count, 100.0)
+    weak = corner.dco(gain_scale=0.17)
+    failed = []
+    for label, dco, converter in (("G_full 100", corner.dco(), narrow),
+                                  (f"g_p {weak.plant_gain(weak.lock_band, corner.converter.fast_gain):.4f}", weak,
+                                   corner.converter)):
+        loop = await start_up(dut, dco, converter)
+        await loop.run(START_LIMIT, until=lambda loop: len(loop.fails) > 300 and all(loop.fails[-300:]))
+        raised = next((k for k, value in enumerate(loop.fails) if value), None)
+        gains = loop.probed["gain"]
+        dut._log.info("%s: cal_fail at cycle %s, gain codes %s", label, raised, sorted(set(gains)))
+        if raised is None or not all(loop.fails[raised:]):
+            failed.append(f"{label}: cal_fail not set and held")
+            continue
+        if gains[-1] != gains[raised - 1] or len(set(gains[raised:])) != 1:
+            failed.append(f"{label}: gain code {gains[-1]} after cal_fail, {gains[raised - 1]} before")
+    assert not failed, "; ".join(failed)
+
+
+@cocotb.test()
+async def lock_lost_and_regained(dut):
+    """In lock, every band steps 10% down, so fine runs past its end and lock drops; stepped back, it locks again."""
+    corner = Corner("tt")
+    dco = corner.dco()
+    loop = await start_up(dut, dco, corner.converter)
+    await loop.run(START_LIMIT, until=locked_for(LOCK_HOLD))
+    assert all(loop.locks[-LOCK_HOLD:]), "no lock before the step"
+
+    band = loop.bands[-1]
+    dco.scale = dco.divide * F_REF / dco.frequency(band, 1023 + 80)
+    stepped = loop.k
+    await loop.run(400, until=lambda loop: not loop.locks[-1])
+    dropped = loop.k - stepped
+    dut._log.info("step of %.2f%% at cycle %d: lock dropped after %d cycles", 100 * (dco.scale - 1),
+                  stepped, dropped)
+    assert not loop.locks[-1], "lock held with fine past its end"
+    await loop.run(1500)
+
+    dco.scale = 1.0
+    back = loop.k
+    await loop.run(3000, until=locked_for(LOCK_HOLD))
+    dut._log.info("stepped back at cycle %d: band %d, fine %d, lock %d at cycle %d", back,
+                  loop.bands[-1], loop.fines[-1], loop.locks[-1], loop.k)
+    assert all(loop.locks[-LOCK_HOLD:]), "no lock after the step back"
+    assert not any(loop.fails)
+
+
+@cocotb.test()
+async def slow_rate_drift_in_lock(dut):
+    """B rises 20% over 2,000 cycles after lock and holds for 2,000 more: lock held, B follows."""
+    corner = Corner("tt")
+    dco = corner.dco()
+    loop = await start_up(dut, dco, corner.converter)
+    loop.probe("slow_count", lambda dut: int(dut.decode.slow_count.value))
+    await loop.run(START_LIMIT, until=locked_for(256))
+    assert all(loop.locks[-256:]), "no lock before the drift"
+
+    before = loop.lock_point()
+    slow_before = loop.probed["slow_count"][-1]
+    base = loop.plant.slow_rate
+    drift_start = loop.k
+
+    def drift(loop, k):
+        loop.plant.slow_rate = base * (1 + 0.2 * min(1.0, (k - drift_start) / 2000))
+
+    loop.hooks.append(drift)
+    await loop.run(4000)
+    after = loop.lock_point()
+    slow_after = loop.probed["slow_count"][-1]
+    dut._log.info("lock point %.1f ps before the drift and %.1f ps after it; B %.3f to %.3f states "
+                  "for a ring at %.3f to %.3f", before * 1e12, after * 1e12, slow_before / 16,
+                  slow_after / 16, base * T_REF, loop.plant.slow_rate * T_REF)
+    assert all(loop.locks[drift_start:]), f"lock dropped at cycle {loop.locks.index(0, drift_start)}"
+    assert slow_after > slow_before, "the refresh did not follow B"
+
+
+@cocotb.test()
+async def fine_at_an_end_steps_the_band(dut):
+    """The target lies 3.5% above band 21's centre and band 22 runs at 1.002 of it.
+
+    The fine gain (72 kHz a code) puts band 21's lock code in its top eighth, so a search that
+    ends on band 21 must step up to band 22.
+    """
+    corner = Corner("tt")
+    step = 72e3
+    dco = Bands(22, 512 - 0.002 * 16 * F_REF / step, step, 1.035 * 1.002)
+    loop = await start_up(dut, dco, corner.converter, start=(0.7, 0.37, 21, 99))
+    await loop.run(START_LIMIT, until=locked_for(LOCK_HOLD))
+    changes = [(k, band) for k, band in enumerate(loop.bands) if k and band != loop.bands[k - 1]]
+    dut._log.info("band 21 lock code %.0f, band 22 %.0f; band changes %s; fine %d, lock %d",
+                  dco.fine_for(21), dco.fine_for(22), changes[-6:], loop.fines[-1], loop.locks[-1])
+    assert len(changes) >= 2 and changes[-2][1] == 21 and changes[-1][1] == 22, "no step from band 21 to 22"
+    assert changes[-1][0] - changes[-2][0] >= 200, "band 21 held too briefly for a first lock"
+    assert all(loop.locks[-LOCK_HOLD:]) and not any(loop.fails)
+
+
+@cocotb.test()
+async def misreads_in_lock(dut):
+    """A word 224 states low and later one 224 states high, in lock: fine moves no more than in a normal cycle."""
+    corner = Corner("tt")
+    loop = await start_up(dut, corner.dco(), corner.converter)
+    await loop.run(START_LIMIT, until=locked_for(256))
+    assert all(loop.locks[-256:]), "no lock before the misreads"
+
+    normal = max(abs(b - a) for a, b in zip(loop.fines[-200:], loop.fines[-199:]))
+    moves = []
+    for offset in (-16, 16):
+        loop.count_offset = offset
+        start = loop.k
+        await loop.run(60)
+        fines = loop.fines[start:]
+        moves.append(max(abs(b - a) for a, b in zip(fines, fines[1:])))
+    dut._log.info("fine moves at most %d codes a cycle in lock, %d after the low misread and %d after "
+                  "the high one", normal, *moves)
+    assert max(moves) <= normal
+    assert all(loop.locks[-120:])
+
+
+@cocotb.test()
+async def largest_plant_gain_on_reset_gains(dut):
+    """ff's plant gain, the largest of the corners, with the reset gain codes from a preset 1 ns off lock."""
+    corner = Corner("ff")
+    figures = corner.figures
+    converter = corner.converter
+    loop = ClosedLoop(dut, corner.dco(), converter, divider_phase=1 - 1e-9 * F_REF, ring_start=0.61,
+                      bank_a=44, bank_b=3)
+    loop.probe("gain", gain_in_use)
+    await loop.reset()
+    for address, value in ((SLOW, converter.slow_code), (FAST, converter.fast_code),
+                           (SETPOINT, converter.setpoint_code), (BAND, figures.band),
+                           (FINE_SET, figures.fine), (CONTROL, 0b111)):
+        await loop.write(address, value)
+    await loop.run(800)
+    errors = loop.errors()
+    final = loop.lock_point()
+    settle = settle_cycle(errors, final)
+    gain = loop.probed["gain"][-1]
+    dut._log.info("g_p %.4f, kp %s (kp g_p %.3f): settled at cycle %s, lock point %.1f ps, lock %d",
+                  corner.plant_gain, gain, gain_value(gain) * corner.plant_gain, settle, final * 1e12,
+                  loop.locks[-1])
+    assert settle is not None and settle < 600
+    assert abs(final - TARGET_DELAY) < 0.5 * T_REF / converter.fast_gain
+    assert all(loop.locks[-128:]), "no lock"
+
+
+@cocotb.test()
+async def gain_check_catches_a_changed_plant(dut):
+    """The plant gain doubles, and in a second run halves, once the first gain measurement ends.
+
+    The check must miss, so the calibration measures again and its gain code suits the new plant.
+    """
+    corner = Corner("tt")
+    failed = []
+    for factor in (2.0, 0.5):
+        dco = corner.dco()
+        loop = await start_up(dut, dco, corner.converter)
+        ends = []
+
+        # a measurement ends when fine returns from 16 open cycles 32 codes above its centre
+        def watch(loop, k):
+            fines = loop.fines
+            if k > 17 and fines[k] - fines[k - 1] == -32 and len(set(fines[k - 16:k])) == 1:
+                ends.append(k)
+                if len(ends) == 1:
+                    dco.step *= factor
+
+        loop.hooks.append(watch)
+        await loop.run(START_LIMIT + 400, until=locked_for(LOCK_HOLD))
+        band = loop.bands[-1]
+        gain = gain_value(loop.probed["gain"][-1])
+        target = expected_gain(dco, band, corner.converter)
+        dut._log.info("plant gain x %.1f: measurements ended at cycles %s, kp %.4g against %.4g for "
+                      "the new plant, cal_fail %d, lock %d", factor, ends, gain, target,
+                      loop.fails[-1], loop.locks[-1])
+        if len(ends) < 4:
+            failed.append(f"x {factor}: {len(ends)} measurements, so the check did not miss")
+        if abs(gain / target - 1) > 0.15 or any(loop.fails) or not loop.locks[-1]:
+            failed.append(f"x {factor}: kp {gain:.4g} for {target:.4g}, cal_fail {loop.fails[-1]}, "
+                          f"lock {loop.locks[-1]}")
+    assert not failed, "; ".join(failed)
+
+
+@cocotb.test()
+async def half_and_double_fine_gain(dut):
+    """0.5 and 2 times each corner's fine gain from 8 starting phases: cal_fail stays 0 and the loop locks."""
+    failed = []
+    for name in CORNER_NAMES:
+        corner = Corner(name)
+        for scale in (0.5, 2.0):
+            results = []
+            for index, start in enumerate(starting_phases(8, seed=len(name) + int(4 * scale))):
+                dco = corner.dco(gain_scale=scale)
+                loop = await start_up(dut, dco, corner.converter, start=start)
+                await loop.run(START_LIMIT, until=locked_for(LOCK_HOLD))
+                good = all(loop.locks[-LOCK_HOLD:]) and not any(loop.fails)
+                results.append(f"{first_lock(loop)}" if good else "MISS")
+                if not good:
+                    failed.append(f"{name} x {scale} start {index}")
+            dut._log.info("%s at %.1f times the fine gain (g_p %.4f): lock cycles %s", name, scale,
+                          corner.plant_gain * scale, ", ".join(results))
+    assert not failed, f"{len(failed)} starts missed: {failed}"
