@@ -692,7 +692,7 @@ async def calibration_that_cannot_succeed(dut):
 
 @cocotb.test()
 async def lock_lost_and_regained(dut):
-    """In lock, every band steps 10% down, so fine runs past its end and lock drops; stepped back, it locks again."""
+    """In lock, every band steps down until fine would need code 1103, so lock drops; stepped back, it locks again."""
     corner = Corner("tt")
     dco = corner.dco()
     loop = await start_up(dut, dco, corner.converter)
@@ -711,10 +711,12 @@ async def lock_lost_and_regained(dut):
 
     dco.scale = 1.0
     back = loop.k
-    await loop.run(3000, until=locked_for(LOCK_HOLD))
+    await loop.run(600)
+    await loop.run(2400, until=locked_for(LOCK_HOLD))
     dut._log.info("stepped back at cycle %d: band %d, fine %d, lock %d at cycle %d", back,
                   loop.bands[-1], loop.fines[-1], loop.locks[-1], loop.k)
     assert all(loop.locks[-LOCK_HOLD:]), "no lock after the step back"
+    assert FINE_MARGIN <= loop.fines[-1] <= 1023 - FINE_MARGIN
     assert not any(loop.fails)
 
 
@@ -757,7 +759,7 @@ async def fine_at_an_end_steps_the_band(dut):
     corner = Corner("tt")
     step = 72e3
     dco = Bands(22, 512 - 0.002 * 16 * F_REF / step, step, 1.035 * 1.002)
-    loop = await start_up(dut, dco, corner.converter, start=(0.7, 0.37, 21, 99))
+    loop = await start_up(dut, dco, corner.converter, start=(0.725, 0.37, 21, 99))
     await loop.run(START_LIMIT, until=locked_for(LOCK_HOLD))
     changes = [(k, band) for k, band in enumerate(loop.bands) if k and band != loop.bands[k - 1]]
     dut._log.info("band 21 lock code %.0f, band 22 %.0f; band changes %s; fine %d, lock %d",
