@@ -14,6 +14,9 @@ TESTS = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 
+# the closed-loop cases start from reset with the sequencer running
+LOOP_BUILD = {"PRESET_MODE": 0}
+
 # a second build with codes away from the defaults, for the preset case only
 PRESET_BUILD = {
     "parameters": {"N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
@@ -21,7 +24,7 @@ PRESET_BUILD = {
 }
 
 
-def run_cocotb(runner, name, parameters, extra_env, testcase=None):
+def run_cocotb(runner, name, parameters, extra_env, testcase=None, module="test_logic"):
     build_dir = BUILD / name
     runner.build(
         sources=SOURCES,
@@ -32,7 +35,7 @@ def run_cocotb(runner, name, parameters, extra_env, testcase=None):
         log_file=build_dir / "build.log",
     )
     results = runner.test(
-        test_module="test_logic",
+        test_module=module,
         hdl_toplevel="mayro_logic",
         build_dir=build_dir,
         test_dir=build_dir,
@@ -75,6 +78,7 @@ def main():
 
     runner = get_runner("icarus")
     results = run_cocotb(runner, "default", {}, {})
+    results += run_cocotb(runner, "loop", LOOP_BUILD, {}, module="test_loop")
     results += [
         (f"{name} (second build)", passed, time)
         for name, passed, time in run_cocotb(runner, "preset", PRESET_BUILD["parameters"],
