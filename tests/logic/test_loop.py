@@ -15,6 +15,8 @@ LOCK_HOLD = 64
 START_LIMIT = 2600
 SPREAD_LIMIT = 4000
 BAND_STEP_PHASES = (0.0, 0.25, 0.5, 0.95)
+STEP_DELAY = 300e-12
+STEP_CYCLES = 300
 SETTLE_LIMIT = 2000
 FINE_MARGIN = 128
 
@@ -43,8 +45,8 @@ async def start_up(dut, dco, converter, start=(0.5, 0.37, 21, 99)):
     return loop
 
 
-def first_lock(loop):
-    return next((k for k, value in enumerate(loop.locks) if value), None)
+def first_lock(loop, start=0):
+    return next((k for k in range(start, len(loop.locks)) if loop.locks[k]), None)
 
 
 def expected_gain(dco, band, converter):
@@ -121,7 +123,11 @@ async def calibration_that_cannot_succeed(dut):
 
 @cocotb.test()
 async def lock_lost_and_regained(dut):
-    """In lock, every band steps down until fine would need code 1103, so lock drops; stepped back, it locks again."""
+    """In lock, every band steps down until fine would need code 1103, and later steps back.
+
+    Lock must drop, one band step up must bring it back during the step, and the loop must lock
+    again after the step back.
+    """
     corner = Corner("tt")
     dco = corner.dco()
     loop = await start_up(dut, dco, corner.converter)
@@ -132,11 +138,16 @@ async def lock_lost_and_regained(dut):
     dco.scale = dco.divide * F_REF / dco.frequency(band, 1023 + 80)
     stepped = loop.k
     await loop.run(400, until=lambda loop: not loop.locks[-1])
-    dropped = loop.k - stepped
-    dut._log.info("step of %.2f%% at cycle %d: lock dropped after %d cycles", 100 * (dco.scale - 1),
-                  stepped, dropped)
+    dropped = loop.k
     assert not loop.locks[-1], "lock held with fine past its end"
-    await loop.run(1500)
+    await loop.run(2000, until=locked_for(LOCK_HOLD))
+    regained = first_lock(loop, dropped)
+    changes = [(k, loop.bands[k]) for k in range(dropped, loop.k) if loop.bands[k] != loop.bands[k - 1]]
+    dut._log.info("band %d stepped by %.2f%% at cycle %d: lock dropped at cycle %d and came back at "
+                  "cycle %s, band changes %s", band, 100 * (dco.scale - 1), stepped, dropped, regained,
+                  changes)
+    assert regained is not None, "no lock during the step"
+    assert [value for _, value in changes] == [band + 1], f"band changes {changes} for one step up"
 
     dco.scale = 1.0
     back = loop.k
@@ -250,7 +261,9 @@ def reset_gain_code(plant_gain):
 async def largest_plant_gain_on_reset_gains(dut):
     """ff's plant gain, the largest of the corners, and twice it, held on the reset gain code from reset.
 
-    The gain override keeps the code that the coarse count picks through settle and track.
+    The gain override keeps the code that the coarse count picks through settle and track. Once
+    locked, the divider edge is delayed by 300 ps (inside the track range), and lock must hold
+    while the error settles within 250 cycles with an undershoot of at most half the step.
     """
     corner = Corner("ff")
     converter = corner.converter
@@ -262,21 +275,28 @@ async def largest_plant_gain_on_reset_gains(dut):
         loop = await start_up(dut, dco, converter)
         await loop.write(KP, (code[1] << 4) | code[0])
         await loop.write(CONTROL, 0b10010)
-        await loop.run(START_LIMIT)
-        errors = loop.errors()
-        final = loop.lock_point()
+        await loop.run(START_LIMIT, until=locked_for(256))
+        locked = first_lock(loop)
+        before = loop.lock_point()
+        stepped = loop.k
+        loop.plant.remaining += STEP_DELAY * dco.frequency(loop.bands[-1], loop.fines[-1])
+        await loop.run(STEP_CYCLES)
+        errors = loop.errors()[stepped:]
+        final = loop.lock_point(64)
         settle = settle_cycle(errors, final)
+        undershoot = max(final - error for error in errors) / STEP_DELAY
         gain = loop.probed["gain"][-1]
         plant_gain = dco.plant_gain(loop.bands[-1], converter.fast_gain)
-        dut._log.info("g_p %.4f on kp %s (kp g_p %.3f): lock at cycle %s, settled at cycle %s, lock point "
-                      "%.1f ps", plant_gain, gain, gain_value(gain) * plant_gain, first_lock(loop), settle,
-                      final * 1e12)
-        locked = first_lock(loop)
+        dut._log.info("g_p %.4f on kp %s (kp g_p %.3f): lock at cycle %s, lock point %.1f ps; a 300 ps step "
+                      "settles in %s cycles with %.0f%% undershoot", plant_gain, gain,
+                      gain_value(gain) * plant_gain, locked, before * 1e12, settle, 100 * undershoot)
         if gain != code or any(loop.fails) or locked is None or not all(loop.locks[locked:]):
             failed.append(f"x {scale}: kp {gain} for the reset code {code}, cal_fail {loop.fails[-1]}, "
                           f"lock at {locked}")
-        if settle is None or abs(final - TARGET_DELAY) > 0.5 * T_REF / converter.fast_gain:
-            failed.append(f"x {scale}: settled at cycle {settle}, lock point {final * 1e12:.1f} ps")
+        elif settle is None or settle > 250 or undershoot > 0.5:
+            failed.append(f"x {scale}: step settles in {settle} cycles, undershoot {undershoot:.2f}")
+        elif abs(before - TARGET_DELAY) > 0.5 * T_REF / converter.fast_gain:
+            failed.append(f"x {scale}: lock point {before * 1e12:.1f} ps")
     assert not failed, "; ".join(failed)
 
 
