@@ -9,22 +9,28 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_NS = 20.0
-EXPECTED_CASES = 19
+EXPECTED_CASES = 20
 TESTS = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+# the package goes first, because Icarus reads the files in order
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (path.name != "mayro_pkg.sv", path.name))
+
+# the cases that drive the loop from the register codes run in preset mode
+DEFAULT_BUILD = {"PRESET_MODE": 1}
+SEQUENCER_CASE = "start_up_follows_model"
 
 # the closed-loop cases start from reset with the sequencer running
 LOOP_BUILD = {"PRESET_MODE": 0}
 
 # a second build with codes away from the defaults, for the preset case only
 PRESET_BUILD = {
-    "parameters": {"N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
+    "parameters": {"PRESET_MODE": 1, "N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
     "expect": {"EXPECT_N": "13", "EXPECT_BAND": "9", "EXPECT_FINE": "301"},
 }
 
 
-def run_cocotb(runner, name, parameters, extra_env, testcase=None, module="test_logic"):
+def run_cocotb(runner, name, parameters, extra_env, testcase=None, test_filter=None,
+               module="test_logic"):
     build_dir = BUILD / name
     runner.build(
         sources=SOURCES,
@@ -40,6 +46,7 @@ def run_cocotb(runner, name, parameters, extra_env, testcase=None, module="test_
         build_dir=build_dir,
         test_dir=build_dir,
         testcase=testcase,
+        test_filter=test_filter,
         seed=1,
         extra_env=extra_env,
         results_xml=str(build_dir / "results.xml"),
@@ -77,7 +84,8 @@ def main():
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    results = run_cocotb(runner, "default", {}, {})
+    results = run_cocotb(runner, "default", DEFAULT_BUILD, {}, test_filter=f"^(?!.*{SEQUENCER_CASE})")
+    results += run_cocotb(runner, "sequencer", {}, {}, testcase=SEQUENCER_CASE)
     results += run_cocotb(runner, "loop", LOOP_BUILD, {}, module="test_loop")
     results += [
         (f"{name} (second build)", passed, time)

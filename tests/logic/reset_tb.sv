@@ -5,6 +5,7 @@
 module reset_tb;
 
   localparam int PERIOD = 20000;
+  localparam int BITS = 41;
 
   logic        clk_ref = 1'b0;
   logic        clock_on = 1'b0;
@@ -19,22 +20,22 @@ module reset_tb;
   logic [4:0]  band;
   logic [9:0]  fine;
   logic [4:0]  n;
-  logic        cal_fast, cal_slow, lock, cal_fail;
+  logic        cal_fast, cal_slow, filt_fast, lock, cal_fail;
   logic [15:0] prdata;
 
-  logic [39:0] outputs;
-  logic [39:0] unknown = '0;
+  logic [BITS-1:0] outputs;
+  logic [BITS-1:0] unknown = '0;
   int          count;
 
   mayro_logic dut (.*);
 
-  assign outputs = {band, fine, n, cal_fast, cal_slow, lock, cal_fail, prdata};
+  assign outputs = {band, fine, n, cal_fast, cal_slow, filt_fast, lock, cal_fail, prdata};
 
   always #(PERIOD / 2) clk_ref = clock_on ? !clk_ref : clk_ref;
 
   task automatic check(input string phase);
     int found = 0;
-    for (int i = 0; i < 40; i++)
+    for (int i = 0; i < BITS; i++)
       if ($isunknown(outputs[i])) begin
         unknown[i] = 1'b1;
         found++;
@@ -83,9 +84,9 @@ module reset_tb;
     end
 
     count = 0;
-    for (int i = 0; i < 40; i++)
+    for (int i = 0; i < BITS; i++)
       count += unknown[i];
-    $display("output_bits = %0d", 40);
+    $display("output_bits = %0d", BITS);
     $display("unknown_outputs = %0d", count);
     $finish;
   end
