@@ -50,8 +50,9 @@ def first_lock(loop, start=0):
 
 
 def expected_gain(dco, band, converter):
-    kp, _ = sequencer.calibrated_gains(round(65536 * dco.plant_gain(band, converter.fast_gain)))
-    return kp.value
+    """kp of the code that the model's sequencer calibrates for this band's g_p."""
+    plant_sum = round(65536 * dco.plant_gain(band, converter.fast_gain))
+    return sequencer.code_gain(sequencer.calibrated_gain(plant_sum)).value
 
 
 def outcome(loop, dco, converter):
@@ -245,15 +246,8 @@ async def misreads_in_lock(dut):
 
 
 def reset_gain_code(plant_gain):
-    """The reset gain code that the coarse count picks for this g_p, from the package's table."""
-    from model import constants
-    coarse = 98304 * plant_gain
-    if coarse < constants.COARSE_LIMIT_LOW:
-        code = constants.RESET_GAIN_WEAK
-    elif coarse < constants.COARSE_LIMIT_HIGH:
-        code = constants.RESET_GAIN_MIDDLE
-    else:
-        code = constants.RESET_GAIN_STRONG
+    """The reset gain code that the coarse count picks for this g_p, as (mantissa, shift)."""
+    code, _ = sequencer.coarse_pick(98304 * plant_gain)
     return code & 0xF, code >> 4
 
 
