@@ -20,6 +20,9 @@ STEP_CYCLES = 300
 SETTLE_LIMIT = 2000
 FINE_MARGIN = 128
 
+# kp g_p that the gain calibration aims at with the four-cycle loop delay
+KP_TARGET = 0.11
+
 
 def gain_in_use(dut):
     """The proportional gain code at the filter, as (mantissa, shift)."""
@@ -73,11 +76,15 @@ def outcome(loop, dco, converter):
         problems.append(f"fine {fine} in band {band} away from its lock code {dco.fine_for(band):.0f}")
     if abs(gain / target - 1) > 0.15:
         problems.append(f"kp {gain:.4g} against the model's {target:.4g}")
+    product = gain * dco.plant_gain(band, converter.fast_gain)
+    if abs(product / KP_TARGET - 1) > 0.15:
+        problems.append(f"kp g_p {product:.3f} against {KP_TARGET}")
     if settle is None or settle > SETTLE_LIMIT:
         problems.append(f"16-cycle mean settles at cycle {settle}")
     if abs(final - TARGET_DELAY) > 0.5 * T_REF / converter.fast_gain:
         problems.append(f"lock point {final * 1e12:.1f} ps")
-    summary = (f"lock at cycle {locked}, band {band}, fine {fine}, kp {gain:.4g} (model {target:.4g}), "
+    summary = (f"lock at cycle {locked}, band {band}, fine {fine}, kp {gain:.4g} (model {target:.4g}, "
+               f"kp g_p {product:.3f}), "
                f"settled at cycle {settle}, lock point {final * 1e12:.1f} ps")
     return summary, problems
 
