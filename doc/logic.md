@@ -183,3 +183,52 @@ In that case (model and RTL, bands 4% apart, a straight fine line through each c
 tests/test_sequencer.py runs the model alone: lock and calibration at every corner, at half and twice
 the fine gain, the band step, a weak plant that must fail calibration, a narrow ring that must fail the
 TDC calibration, and settling at 3,000 and 10,000 cycles, which must agree within 1 us.
+
+### Closed-loop cases
+
+tests/logic/test_loop.py closes the loop around the RTL from reset, in a build with the sequencer on.
+The harness (tests/logic/closed_loop.py) drives clk_ref and clk_div itself and steps the model's plant
+(model.sequencer.Plant) one reference cycle at a time. The DCO has bands in equal ratios (1.053, 1.040
+and 1.031 at ss, tt and ff) and a straight fine line through each corner's lock point, with the fine
+gain, B and G_full of tests/cases/dco_cut2_*.toml. cal_fast and cal_slow reach the ring 350 ps after
+the clock edge that changed them, as a flop and a buffer would, so a forced slow cycle raised on the
+wrong edge lets a window run fast. Each case prints what it measured and the bench prints its simulated
+cycles.
+
+| Case | What it runs | What must hold |
+|---|---|---|
+| start_up_locks_at_each_corner | reset to lock at tt, ss and ff | lock held once asserted, cal_fail low, fine within 12 codes of the band's lock code and not in an outer eighth, kp equal to the model's code within 15% and kp g_p within 15% of 0.11, 16-cycle mean settled within 20 ps by cycle 2,000, lock point within half an LSB of T_ref / 64 |
+| calibration_that_cannot_succeed | G_full of 100, and separately g_p of 0.0097 | cal_fail set and held, the gain code after it equal to the one before |
+| lock_lost_and_regained | in lock at tt, every band stepped down until fine would need code 1103, then back | lock drops within 400 cycles, comes back through exactly one band step up, and returns after the step back |
+| slow_rate_drift_in_lock | B rises 20% over 2,000 cycles after lock and holds for 2,000 more | lock held throughout, the refreshed B moves up, lock point printed before and after |
+| fine_at_an_end_steps_the_band | target 3.5% above band 21's centre, band 22 at 1.002 of it, 72 kHz a code, four divider phases | every start locks in band 22, a first lock in band 21 steps up to 22, at least one start takes that step |
+| misreads_in_lock | one word 224 states low, later one 224 states high | fine moves no more than the largest move of the 200 cycles before, lock held |
+| largest_plant_gain_on_reset_gains | ff's fine gain and twice it, the reset gain code kept by the gain override, then a 300 ps step | lock held, the step settles within 250 cycles with at most 50% undershoot |
+| gain_check_catches_a_changed_plant | the plant gain doubled, and in a second run halved, after the first gain measurement | at least four measurements, cal_fail low, the final code the model's for the new plant |
+| half_and_double_fine_gain | 0.5 and 2 times each corner's fine gain, 8 starting phases each | cal_fail low and lock held within 4,000 cycles |
+
+The Icarus reset test (tests/logic/reset_tb.sv) counts every output bit that is unknown in a reset from
+time zero with no clock edge, after release with the inputs unknown until then, and in a reset applied
+while the clock is stopped.
+
+Results of `make logic` on this tree (RTL around the model's plant):
+
+| Case | Result | Simulated cycles |
+|---|---|---|
+| start_up_locks_at_each_corner | pass: lock at cycles 1591, 1590 and 1874 (tt, ss, ff), settled at 1384, 1398 and 1670, kp g_p 0.110, 0.107 and 0.112 | 7,808 |
+| calibration_that_cannot_succeed | pass: cal_fail at cycles 206 and 1225 | 2,030 |
+| lock_lost_and_regained | pass: lock dropped 10 cycles after the step and came back in band 21 | 3,447 |
+| slow_rate_drift_in_lock | pass: lock point 313.3 ps before and 84.2 ps after, B 19.69 to 19.94 states for a ring at 19.70 to 23.64 | 5,847 |
+| fine_at_an_end_steps_the_band | pass: three of four starts stepped from band 21 to 22 | 7,037 |
+| misreads_in_lock | pass: at most 3 codes a cycle in lock and after either misread | 1,967 |
+| largest_plant_gain_on_reset_gains | missed: at ff's fine gain the step settles in 118 cycles with 12% undershoot, but at twice it lock is not reached within 2,600 cycles (signoff/pending) | 4,986 |
+| gain_check_catches_a_changed_plant | pass: four measurements in each run | 4,317 |
+| half_and_double_fine_gain | pass: all 48 starts, 2 of them after cycle 2,000 (40 us) | 86,998 |
+
+The whole bench took 40.4 s of CPU. The refresh follows B by a quarter of a state in 4,000 cycles while
+the ring's B moved by 3.9 states, so the lock point moved from 313 to 84 ps. Lock holds, but a larger
+or faster drift of the slow rate would bring the window near the PFD's dead zone.
+
+The logic fault, tests/faults/band_step_wrong_way.patch, takes the band step the wrong way. Applied by
+hand to a copy of this tree, it raised the bench's failures from 2 to 5: lock_lost_and_regained,
+fine_at_an_end_steps_the_band and half_and_double_fine_gain fail with it.
