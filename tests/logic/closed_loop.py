@@ -9,14 +9,14 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model import parameters, sequencer
-from model.parameters import F_REF, T_REF, Converter
+from model.parameters import F_REF, T_REF
 from tdc_model import COUNT_MODULUS, STATES, phase_word
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 CORNER_NAMES = ("tt", "ss", "ff")
 
-# Band ratios of the loop bench's DCO fits (as in the model's sequencer tests), because the
-# corner files hold one band only.
+# Band ratios as the model's sequencer tests use them, because the corner files hold one band
+# only.
 BAND_RATIO = {"ss": 1.053, "tt": 1.040, "ff": 1.031}
 
 # The calibration flops switch this long after their clock edge, so a window that is open at
@@ -319,8 +319,5 @@ def settle_cycle(errors, final, band=20e-12, window=16):
     return last_out + window
 
 
-SETPOINT = T_REF / 64
-
-
-def in_lsb(seconds, converter):
-    return seconds * converter.fast_gain / T_REF
+# the lock point, divider edge after reference edge
+TARGET_DELAY = T_REF / 64

@@ -2,10 +2,10 @@
 
 import cocotb
 
-from closed_loop import (CORNER_NAMES, SETPOINT as TARGET_DELAY, Bands, ClosedLoop, Converter, Corner,
-                         settle_cycle, starting_phases)
+from closed_loop import (CORNER_NAMES, TARGET_DELAY, Bands, ClosedLoop, Corner, settle_cycle,
+                         starting_phases)
 from model import sequencer
-from model.parameters import F_REF, T_REF
+from model.parameters import F_REF, T_REF, Converter
 
 # register addresses
 CONTROL = 0x0

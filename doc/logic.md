@@ -226,8 +226,8 @@ Results of `make logic` on this tree (RTL around the model's plant):
 | half_and_double_fine_gain | pass: all 48 starts, 2 of them after cycle 2,000 (40 us) | 86,998 |
 
 The whole bench took 40.4 s of CPU. The refresh follows B by a quarter of a state in 4,000 cycles while
-the ring's B moved by 3.9 states, so the lock point moved from 313 to 84 ps. Lock holds, but a larger
-or faster drift of the slow rate would bring the window near the PFD's dead zone.
+the ring's B moved by 3.9 states, so the lock point moved from 313 to 84 ps. Lock holds, with the lock
+point 229 ps below the set-point at the end of the run.
 
 The logic fault, tests/faults/band_step_wrong_way.patch, takes the band step the wrong way. Applied by
 hand to a copy of this tree, it raised the bench's failures from 2 to 5: lock_lost_and_regained,
