@@ -108,14 +108,20 @@ async def start_up_locks_at_each_corner(dut):
 
 @cocotb.test()
 async def calibration_that_cannot_succeed(dut):
-    """G_full below its accepted range, then a plant gain below its own: cal_fail set, gain code held."""
-    corner = Corner("tt")
-    narrow = Converter(corner.converter.slow_count, 100.0)
-    weak = corner.dco(gain_scale=0.17)
+    """G_full below its accepted range, then a plant gain below and one above its own.
+
+    cal_fail must be set and held, and the gain code after it must be the one before.
+    """
+    tt = Corner("tt")
+    ff = Corner("ff")
+    weak = tt.dco(gain_scale=0.17)
+    strong = ff.dco(gain_scale=2.6)
+    runs = [("G_full 100", tt.dco(), Converter(tt.converter.slow_count, 100.0))]
+    for dco, converter in ((weak, tt.converter), (strong, ff.converter)):
+        plant_gain = dco.plant_gain(dco.best_band(), converter.fast_gain)
+        runs.append((f"g_p {plant_gain:.4f}", dco, converter))
     failed = []
-    for label, dco, converter in (("G_full 100", corner.dco(), narrow),
-                                  (f"g_p {weak.plant_gain(weak.lock_band, corner.converter.fast_gain):.4f}", weak,
-                                   corner.converter)):
+    for label, dco, converter in runs:
         loop = await start_up(dut, dco, converter)
         await loop.run(START_LIMIT, until=lambda loop: len(loop.fails) > 300 and all(loop.fails[-300:]))
         raised = next((k for k, value in enumerate(loop.fails) if value), None)

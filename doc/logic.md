@@ -198,7 +198,7 @@ cycles.
 | Case | What it runs | What must hold |
 |---|---|---|
 | start_up_locks_at_each_corner | reset to lock at tt, ss and ff | lock held once asserted, cal_fail low, fine within 12 codes of the band's lock code and not in an outer eighth, kp equal to the model's code within 15% and kp g_p within 15% of 0.11, 16-cycle mean settled within 20 ps by cycle 2,000, lock point within half an LSB of T_ref / 64 |
-| calibration_that_cannot_succeed | G_full of 100, and separately g_p of 0.0097 | cal_fail set and held, the gain code after it equal to the one before |
+| calibration_that_cannot_succeed | G_full of 100, and separately g_p of 0.0097 and of 0.310 | cal_fail set and held, the gain code after it equal to the one before |
 | lock_lost_and_regained | in lock at tt, every band stepped down until fine would need code 1103, then back | lock drops within 400 cycles, comes back through exactly one band step up, and returns after the step back |
 | slow_rate_drift_in_lock | B rises 20% over 2,000 cycles after lock and holds for 2,000 more | lock held throughout, the refreshed B moves up, lock point printed before and after |
 | fine_at_an_end_steps_the_band | target 3.5% above band 21's centre, band 22 at 1.002 of it, 72 kHz a code, four divider phases | every start locks in band 22, a first lock in band 21 steps up to 22, at least one start takes that step |
@@ -216,7 +216,7 @@ Results of `make logic` on this tree (RTL around the model's plant):
 | Case | Result | Simulated cycles |
 |---|---|---|
 | start_up_locks_at_each_corner | pass: lock at cycles 1591, 1590 and 1874 (tt, ss, ff), settled at 1384, 1398 and 1670, kp g_p 0.110, 0.107 and 0.112 | 7,808 |
-| calibration_that_cannot_succeed | pass: cal_fail at cycles 206 and 1225 | 2,030 |
+| calibration_that_cannot_succeed | pass: cal_fail at cycles 206, 1225 and 1613 | 3,943 |
 | lock_lost_and_regained | pass: lock dropped 10 cycles after the step and came back in band 21 | 3,447 |
 | slow_rate_drift_in_lock | pass: lock point 313.3 ps before and 84.2 ps after, B 19.69 to 19.94 states for a ring at 19.70 to 23.64 | 5,847 |
 | fine_at_an_end_steps_the_band | pass: three of four starts stepped from band 21 to 22 | 7,037 |
@@ -225,7 +225,7 @@ Results of `make logic` on this tree (RTL around the model's plant):
 | gain_check_catches_a_changed_plant | pass: four measurements in each run | 4,317 |
 | half_and_double_fine_gain | pass: all 48 starts, 2 of them after cycle 2,000 (40 us) | 86,998 |
 
-The whole bench took 40.4 s of CPU. The refresh follows B by a quarter of a state in 4,000 cycles while
+The whole bench took 41.2 s of CPU. The refresh follows B by a quarter of a state in 4,000 cycles while
 the ring's B moved by 3.9 states, so the lock point moved from 313 to 84 ps. Lock holds, with the lock
 point 229 ps below the set-point at the end of the run.
 
