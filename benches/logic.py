@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Logic bench: cocotb cases around mayro_logic, then the Icarus reset test."""
 
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_NS = 20.0
+EXPECTED_CASES = 20
 TESTS = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
 # the package goes first, because Icarus reads the files in order
@@ -16,6 +19,9 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (path.name != "ma
 DEFAULT_BUILD = {"PRESET_MODE": 1}
 SEQUENCER_CASE = "start_up_follows_model"
 
+# the closed-loop cases start from reset with the sequencer running
+LOOP_BUILD = {"PRESET_MODE": 0}
+
 # a second build with codes away from the defaults, for the preset case only
 PRESET_BUILD = {
     "parameters": {"PRESET_MODE": 1, "N_RESET": 13, "BAND_RESET": 9, "FINE_RESET": 301},
@@ -23,7 +29,8 @@ PRESET_BUILD = {
 }
 
 
-def run_cocotb(runner, name, parameters, extra_env, testcase=None, test_filter=None):
+def run_cocotb(runner, name, parameters, extra_env, testcase=None, test_filter=None,
+               module="test_logic"):
     build_dir = BUILD / name
     runner.build(
         sources=SOURCES,
@@ -34,7 +41,7 @@ def run_cocotb(runner, name, parameters, extra_env, testcase=None, test_filter=N
         log_file=build_dir / "build.log",
     )
     results = runner.test(
-        test_module="test_logic",
+        test_module=module,
         hdl_toplevel="mayro_logic",
         build_dir=build_dir,
         test_dir=build_dir,
@@ -79,20 +86,24 @@ def main():
     runner = get_runner("icarus")
     results = run_cocotb(runner, "default", DEFAULT_BUILD, {}, test_filter=f"^(?!.*{SEQUENCER_CASE})")
     results += run_cocotb(runner, "sequencer", {}, {}, testcase=SEQUENCER_CASE)
+    results += run_cocotb(runner, "loop", LOOP_BUILD, {}, module="test_loop")
     results += [
         (f"{name} (second build)", passed, time)
         for name, passed, time in run_cocotb(runner, "preset", PRESET_BUILD["parameters"],
                                              PRESET_BUILD["expect"],
                                              testcase="preset_codes_after_reset")
     ]
-    if len(results) < 11:
-        sys.exit(f"expected 11 cocotb results, got {len(results)}")
+    if len(results) < EXPECTED_CASES:
+        sys.exit(f"expected {EXPECTED_CASES} cocotb results, got {len(results)}")
     unknown, bits = run_reset_test()
 
     for name, passed, time in results:
-        print(f"{'pass' if passed else 'FAIL'}  {name}  ({time / 1000:.1f} us simulated)",
-              file=sys.stderr)
+        print(f"{'pass' if passed else 'FAIL'}  {name}  ({time / REFERENCE_NS:.0f} cycles, "
+              f"{time / 1000:.1f} us simulated)", file=sys.stderr)
     print(f"reset test: {unknown} of {bits} output bits unknown", file=sys.stderr)
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
+    print(f"logic bench: {cpu:.1f} s of CPU", file=sys.stderr)
 
     print(f"failures = {sum(1 for _, passed, _ in results if not passed)}")
     print(f"cases = {len(results)}")
