@@ -39,7 +39,11 @@ that part.
      - serious
      - Lock detection runs only in track, after settling with calibrated
        gains, and every deliberate step blanks it for 128 cycles.
-     - Not covered yet: lock detection and the sequencer are not built.
+     - The sequencer in ``rtl/mayro_sequencer.sv``. The logic bench's
+       ``start_up_follows_model`` runs the RTL beside the model's sequencer
+       from reset to track and compares every cycle, and
+       ``lock_lost_and_regained`` and ``fine_at_an_end_steps_the_band``
+       take band steps without a false loss of lock.
    * - 3
      - A 64-cycle count can pick a band whose fine range can't reach the
        target, and a restarted search picks it again.
@@ -47,7 +51,8 @@ that part.
      - A fine span of at least 12% of f in every band, and a band step with
        fine preset when fine sits at an end.
      - The fine span is in the ``dco`` bench (``fine_span_min_pct``). The
-       band search is not built yet, so its logic case is not covered yet.
+       logic bench's ``fine_at_an_end_steps_the_band`` puts the target 3.5%
+       above a band centre with the next band at 1.002 of it.
    * - 4
      - 32 equal capacitor steps put the top bands about 5% apart, so a 6%
        fine span leaves 16% overlap at ss against the 25% row.
@@ -76,7 +81,7 @@ that part.
        433 and 927 kHz at tt, ss and ff, 15 to 24 dB over the DCO's share,
        mostly from the bias block's current noise. With it the model
        estimates 63, 41 and 116 ps (``tests/cases/dco_cut2_*.toml``), so the
-       case still fails. The model bench is not built yet.
+       case still fails (``jitter`` in ``signoff/pending``).
    * - 7
      - The loop delay is two reference cycles, not one and a half, which
        moves the bandwidth by about 16% in a model that assumes 1.5.
@@ -87,7 +92,7 @@ that part.
      - The RTL timing is in the logic bench's closed-loop case, and the loop
        model runs the PFD on the edges with fine moving four cycles after
        the window's reference edge (``tests/test_model.py``). The
-       model-against-transistor comparison is not covered yet.
+       model-against-transistor comparison is row ``model_agreement``.
    * - 8
      - The CI time budget left out the faults and the drawn block.
      - minor
@@ -101,7 +106,10 @@ that part.
        through zero and reads the plant gain 7% high.
      - minor
      - The fine code steps down by 32 and then up by 32.
-     - Not covered yet: the gain calibration is not built.
+     - The gain calibration in ``rtl/mayro_sequencer.sv`` steps down 32 and
+       then up 32. The logic bench's ``gain_check_catches_a_changed_plant``
+       and ``start_up_locks_at_each_corner`` hold the calibrated code to
+       the model's.
 
 Cases from the second review
 ----------------------------
@@ -124,8 +132,12 @@ Cases from the second review
        with the error held, and average their D into B. The lock detector
        will use the refreshed B, and a logic case will drift the slow rate
        by 20% after lock.
-     - Not covered yet: the sequencer is not built. The rule is part of its
-       description and the case stands in ``signoff/pending``.
+     - The logic bench's ``slow_rate_drift_in_lock`` (B rises 20% after
+       lock, 4,000 cycles, lock point printed) and
+       ``tests/test_sequencer.py``. The refresh follows B by at most 1/64
+       of a state every 256 cycles, so a 20% step moves the lock point by
+       about 220 ps for about a millisecond (``slow_count_tracking`` in
+       ``signoff/pending``).
    * - 2
      - A ripple counter that settles late is read wrong, and the increment
        after a rejected one passes the range check as a 12 ns error.
@@ -145,7 +157,10 @@ Cases from the second review
      - Band steps will be decided on the integrator code alone, after the
        phase has been acquired, and the settling row will be run over
        starting phases across the whole reference period.
-     - Not covered yet: the sequencer and the model are not built.
+     - The band step is decided on the integrator code after first lock.
+       The model bench judges settling over 16 starts (8 divider phases by
+       2 ring phases), and the logic bench's ``half_and_double_fine_gain``
+       starts from 8 divider phases.
 
 Review of the first landing
 ---------------------------
@@ -229,7 +244,10 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        corner (kp g_p = 0.12, ki g_p = 0.0012). The reset gain code for
        start-up and ``cal_fail`` comes with the sequencer.
      - The loop bench at each corner for the preset gains. The reset gain
-       code is not covered yet.
+       code is picked from a table of four by the coarse plant gain
+       (``tests/test_sequencer.py`` holds 45 degrees over each code's part,
+       and the logic bench's ``largest_plant_gain_on_reset_gains`` runs the
+       largest plant gain on it).
    * - 7
      - The lock verdict passed a loop that never acted, skipped unreadable
        words and passed a wrong-sign correction.
@@ -284,14 +302,19 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - serious
      - In track, D is accepted only within B + set-point plus or minus 8
        states, and four rejected reads in a row count as loss of lock.
-     - Not covered yet: track and lock detection come with the sequencer.
+     - The logic bench's ``misreads_in_lock``, with a read 224 states low
+       and one 224 states high in lock.
    * - 13
      - With ``cal_fast`` held across both end samples, each is read with the
        ring fast, and one carry error moves G_full by 21%.
      - serious
      - ``cal_fast`` and ``cal_slow`` switch from one flop each, so both end
        points are read with the ring slow.
-     - Not covered yet: the calibrations come with the sequencer.
+     - The TDC calibration in ``rtl/mayro_sequencer.sv`` raises and lowers
+       each line from one falling-edge flop, and the lockstep case
+       ``start_up_follows_model`` compares cal_fast and cal_slow with the
+       model's every cycle. The tdc bench's G_full over repeated
+       calibrations at ss is not run.
    * - 14
      - kp g_p = 0.13 puts the bandwidth at the top of its row, and a 10%
        gain error over it.
@@ -349,3 +372,149 @@ follow the table above.
        files with it are removed, so the .sch files are the sources. Many
        size notes still name only the device's role, which is not covered
        yet.
+
+Review of the third landing
+---------------------------
+
+The third landing was read again as a design review, with the DCO's bias
+lines checked for frequency noise with and without a gate filter, the model
+run from reset over 32 starting phases and up to 10,000 cycles, and the
+routed logic timed with the reference at 40% and 60% duty. Findings that
+belong to the quiet DCO (1, 2, 6, 9, 13's circuit part and 14) are not covered
+yet and stand in ``signoff/pending``.
+
+.. list-table:: Findings on the third landing
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The DCO's bias chain puts the jitter at 62, 24 and 106 ps at tt, ss
+       and ff, and the gate filter that mends it was dropped on the wrong
+       premise that its resistor's noise is not filtered.
+     - serious
+     - An RC low-pass of at most 20 kHz at the gates of the devices that
+       deliver the ring's current, shorted through the start step, with the
+       fine DAC steered under the filter.
+     - Not covered yet (``jitter`` and ``dco_phase_noise`` in
+       ``signoff/pending``). The logic drives ``filt_fast`` already.
+   * - 2
+     - The phase-noise bench takes every node's sensitivity from charge
+       kicks, so a filtered gate reads as zero or wrong.
+     - serious
+     - Kv of each slow node from small steps, and ``.noise`` of the
+       Kv-weighted sum.
+     - Not covered yet: it comes with the gate filter.
+   * - 3
+     - The sequencer and calibrations existed only in Python, lock and
+       ``cal_fail`` were tied to 0, and the model's reset gains were not the
+       RTL's.
+     - serious
+     - The sequencer, frequency counter, calibrations, band search, lock
+       detection and refresh of B in ``rtl/``, with their constants in one
+       package (``rtl/mayro_pkg.sv``) that the model reads.
+     - The logic bench's lockstep case ``start_up_follows_model`` (state,
+       band, fine, gain code, lock, ``cal_fail`` and the calibration lines
+       compared every cycle at tt, ss and ff), the closed-loop cases of
+       ``tests/logic/test_loop.py``, and ``tests/test_sequencer.py``,
+       whose package reader must fail on a line it can't parse.
+   * - 4
+     - The refresh moved B by a quarter of each forced read, so settle_us
+       grew with the run, to 188 us at 10,000 cycles.
+     - serious
+     - Each forced read is clipped to one state and added with a weight of
+       1/64 into B held to 2^-10 states, at most 1.4 ps of lock point an
+       update at a 90 ps LSB. The model bench judges 16 starts over 10,000
+       cycles.
+     - ``tests/test_settle_length.py`` and ``tests/test_sequencer.py``
+       (3,000 and 10,000 cycles agree within 1 us at each corner's case),
+       and row ``settling`` at every corner.
+   * - 5
+     - The gain calibration failed inside its own accepted range at ss, and
+       the reset gains had 38.7 degrees at the top of the range.
+     - serious
+     - The reset gain code is picked from a table of four by a coarse plant
+       gain, first lock's still test scales with it, and a slope of zero or
+       less is refused before it counts as a try.
+     - The logic bench's ``half_and_double_fine_gain`` (0.5 and 2 times each
+       corner's fine gain, 8 starting phases each) and
+       ``test_locks_at_half_and_twice_the_fine_gain`` in
+       ``tests/test_sequencer.py``.
+   * - 6
+     - The static phase error was the mean of three windows, whose choice
+       alone moves it by about 10 ps, with 0.7 ps of margin at tt.
+     - serious
+     - One front-end subcircuit for the tdc bench, the loop and the walk,
+       and the mean of at least 16 windows with its spread.
+     - Not covered yet: it comes with the quiet DCO's work on the front end.
+   * - 7
+     - The model counted the fine code's step as white frequency error,
+       where the filter's dither leaves white phase error.
+     - serious
+     - The fine-code term shaped by (1 - z^-1).
+     - ``tests/test_fine_dither.py``, with the dither off and on against
+       their closed forms.
+   * - 8
+     - The PI filter was most of the logic, and its longest path filled the
+       cycle.
+     - serious
+     - The error saturated at 256 LSB and one gain code for both terms,
+       with ki = kp (5/8) 2^-6 from the same partial products.
+     - The ``flow`` bench's rows and cell count. The logic with its
+       sequencer stays above the plan's 2,000 cells and 1 mW
+       (``logic_size`` in ``signoff/pending``).
+   * - 9
+     - The plots showed a design that was not measured.
+     - serious
+     - Every plot from a named run of the current tree.
+     - Not covered yet: the plots are remade with the quiet DCO.
+   * - 10
+     - The coarse plant gain came from the band search's counts, which
+       measure the capacitor step.
+     - serious
+     - Two 128-cycle counts at fine 128 and 896 after the search.
+     - ``start_up_follows_model`` and ``half_and_double_fine_gain``, and
+       ``test_coarse_table_picks_by_product``.
+   * - 11
+     - One mantissa product with ki = kp 2^-6 peaks at 1.50 dB at a 16% gain
+       error, and 2^-7 settles too late.
+     - serious
+     - ki = kp (5/8) 2^-6, and kp g_p = 0.11 for the four-cycle delay.
+     - ``test_gain_error_keeps_bandwidth_in_row`` and
+       ``test_gain_error_span_at_16_percent`` in ``tests/test_model.py``, and
+       rows ``bandwidth`` and ``peaking``.
+   * - 12
+     - A forced slow cycle raised on the sample edge reads part of a window
+       and walks B upward.
+     - serious
+     - The refresh's ``cal_slow`` from a falling-edge flop, half a cycle
+       either side of the sample edge, and its read checked against B plus
+       or minus 8 states.
+     - ``slow_rate_drift_in_lock``, whose harness delays the calibration
+       lines by 350 ps, so a line raised on the sample edge lets the window
+       run fast.
+   * - 13
+     - The gate filter's node does not settle within the start step on a
+       20 uA diode.
+     - serious
+     - A replica diode 10 to 20 times stronger while ``filt_fast`` is high,
+       and a start step that ends when two 32-cycle counts agree.
+     - The start step's rule is in the RTL and in the lockstep case. The
+       circuit is not covered yet.
+   * - 14
+     - Sixteen more set-point windows cost about 1.6 minutes in each of 14
+       tdc runs.
+     - minor
+     - G_full from four fast cycles and B from 16 to 32 slow ones.
+     - Not covered yet: it comes with the 16-window static phase error.
+
+The minor findings of that review: the starve devices' length, the DAC's
+carry under mismatch, the loop bench's structure and dco_stage's size notes
+come with the quiet DCO and are not covered yet. The model's reset gains now
+come from the package that the RTL uses. The pending rows were rewritten to
+give the figure, the run and the next step. The logic's port and register
+tables are in ``doc/logic.md``, and there is no top-level subcircuit yet.
