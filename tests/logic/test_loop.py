@@ -26,7 +26,7 @@ KP_TARGET = 0.11
 
 def gain_in_use(dut):
     """The proportional gain code at the filter, as (mantissa, shift)."""
-    return int(dut.filter.kp_mantissa.value), int(dut.filter.kp_shift.value)
+    return int(dut.filter.mantissa.value), int(dut.filter.shift.value)
 
 
 def gain_value(code):
