@@ -60,7 +60,7 @@ reasons.
 | Reset to lock (own figure) | | 24.7 us | 30.5 us | 24.4 us | model bench, latest of four starting phases |
 | Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps | 62.2 ps (missed) | 24.2 ps (missed) | 105.8 ps (missed) | model bench with the DCO's measured device noise |
 | Parts of the jitter: DCO / TDC / fine code (estimate) | | 62.1 / 2.0 / 2.8 ps | 24.0 / 2.6 / 1.3 ps | 105.7 / 1.6 / 4.1 ps | model bench |
-| Logic bench | no failure, at least 6 cases, no unknown output | 2 failures (missed, see signoff/pending), 20 cases, 0 unknown | | | logic bench (cocotb and Icarus), make logic on this tree |
+| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus), make logic on this tree |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.249 / +0.159 ns, 0 (2,713 cells, 12.2 minutes) | | | flow bench, slow and fast Liberty with a 5% derate |
 
 The static phase error is the mean of three set-point windows, read from the ring's own edges. A

@@ -245,6 +245,14 @@ does not meet the same problem twice.
   out of the product's reach is found beside the product and pins fine at an end with the integrator
   held. The flow bench then gave +0.300 ns setup and +0.113 ns hold slack, no routing violation and
   2,502 cells.
+- **Lock came only after the 1,500-cycle track limit at twice ff's fine gain** on the reset gain code
+  (the gain override holding it), at cycle 3,252 against the closed-loop case's 2,600. First lock
+  started from fine 896, where the coarse gain left it, and was still pulling in when track began with
+  the phase about -1.5 ns off. The narrow track range then rejected almost every read, fine held its
+  code, and four rejected reads in a row count as a loss of lock only once lock is declared, so nothing
+  left track until its limit. Fine now goes back to 512 while the coarse product is formed, and the
+  same start enters track within 10 ps of its lock point and locks at cycle 1,343 (logic bench, RTL
+  around the model's plant). The rejected-read rule still waits for lock.
 
 ## Loop bench
 

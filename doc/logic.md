@@ -245,23 +245,38 @@ Results of `make logic` on this tree (RTL around the model's plant):
 
 | Case | Result | Simulated cycles |
 |---|---|---|
-| start_up_locks_at_each_corner | pass: lock at cycles 1591, 1590 and 1874 (tt, ss, ff), settled at 1384, 1398 and 1670, kp g_p 0.110, 0.107 and 0.112 | 7,808 |
-| calibration_that_cannot_succeed | pass: cal_fail at cycles 206, 1225 and 1613 | 3,943 |
-| lock_lost_and_regained | pass: lock dropped 10 cycles after the step and came back in band 21 | 3,447 |
-| slow_rate_drift_in_lock | pass: lock point 313.3 ps before and 84.2 ps after, B 19.69 to 19.94 states for a ring at 19.70 to 23.64 | 5,847 |
-| fine_at_an_end_steps_the_band | pass: three of four starts stepped from band 21 to 22 | 7,037 |
+| start_up_locks_at_each_corner | pass: lock at cycles 1591, 1478 and 1570 (tt, ss, ff), settled at 1436, 1311 and 1413, kp g_p 0.110, 0.107 and 0.112 | 7,808 |
+| calibration_that_cannot_succeed | pass: cal_fail at cycles 206, 1177 and 1213 | 3,495 |
+| lock_lost_and_regained | pass: lock dropped 10 cycles after the step and came back in band 21 | 3,308 |
+| slow_rate_drift_in_lock | pass: lock point 314.7 ps before and 85.4 ps after, B 19.69 to 19.88 states for a ring at 19.70 to 23.64 | 5,847 |
+| fine_at_an_end_steps_the_band | pass: three of four starts stepped from band 21 to 22 | 6,925 |
 | misreads_in_lock | pass: at most 3 codes a cycle in lock and after either misread | 1,967 |
-| largest_plant_gain_on_reset_gains | missed: at ff's fine gain the step settles in 118 cycles with 12% undershoot, but at twice it lock is not reached within 2,600 cycles (signoff/pending) | 4,986 |
-| gain_check_catches_a_changed_plant | pass: four measurements in each run | 4,317 |
-| half_and_double_fine_gain | pass: all 48 starts, 2 of them after cycle 2,000 (40 us) | 86,998 |
+| largest_plant_gain_on_reset_gains | pass: lock at cycles 1346 and 1343 at once and twice ff's fine gain (codes 0x79 and 0x68), the step settles in 38 and 44 cycles with 19% and 14% undershoot | 3,800 |
+| gain_check_catches_a_changed_plant | pass: four measurements in each run | 4,269 |
+| half_and_double_fine_gain | pass: all 48 starts, the latest at cycle 1,839 (ss at half its fine gain) | 79,085 |
 
-The whole bench took 41.2 s of CPU. The refresh follows B by a quarter of a state in 4,000 cycles while
-the ring's B moved by 3.9 states, so the lock point moved from 313 to 84 ps. Lock holds, with the lock
-point 229 ps below the set-point at the end of the run.
+The whole bench took 37.7 s of CPU, with no failure in its 20 cases and no unknown output in the
+reset test. The refresh follows B by 0.19 of a state in 4,000 cycles while the ring's B moved by 3.9
+states, so the lock point moved from 315 to 85 ps. Lock holds, with the lock point 227 ps below the
+set-point at the end of the run.
+
+At twice ff's fine gain on its reset code, the loop of the tree on which the closed-loop cases were
+written entered track with the phase still about -1.5 ns off. In track the decode rejects every read
+outside B + set-point plus or minus 8 states, fine holds its code through rejected reads, and four
+rejected reads in a row count as a loss of lock only once lock has been declared, so the loop sat frozen
+until the 1,500-cycle track limit and locked at cycle 3,252. The cause was first lock starting from fine
+896, where the coarse gain left it. Now that fine goes back to 512 before first lock, the same start
+enters track 321 ps after the reference edge, within 10 ps of its lock point. In a one-off run of the
+closed-loop harness from nine starting phases at once and twice ff's fine gain, every start entered
+track by cycle 1,311 and had no rejected read in its first 200 cycles there. The rule itself is
+unchanged, so a loop that enters track more than 8 states from its lock point would still wait for the
+track limit.
 
 The logic fault, tests/faults/band_step_wrong_way.patch, takes the band step the wrong way. Applied by
-hand to a copy of this tree, it raised the bench's failures from 2 to 5: lock_lost_and_regained,
-fine_at_an_end_steps_the_band and half_and_double_fine_gain fail with it.
+hand to a copy of this tree, it raised the bench's failures from 0 to 4. start_up_follows_model fails
+because the model keeps the right step (band 19 in the RTL against 21 in the model from cycle 1,074 at
+tt), lock_lost_and_regained and fine_at_an_end_steps_the_band step the band down and get back to it
+only through a new search, and half_and_double_fine_gain misses all eight starts at half ss's fine gain.
 
 ## Size and timing
 
