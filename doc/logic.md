@@ -255,7 +255,7 @@ Results of `make logic` on this tree (RTL around the model's plant):
 | gain_check_catches_a_changed_plant | pass: four measurements in each run | 4,269 |
 | half_and_double_fine_gain | pass: all 48 starts, the latest at cycle 1,839 (ss at half its fine gain) | 79,085 |
 
-The whole bench took 37.7 s of CPU, with no failure in its 20 cases and no unknown output in the
+The whole bench took 40.1 s of CPU, with no failure in its 20 cases and no unknown output in the
 reset test. The refresh follows B by 0.19 of a state in 4,000 cycles while the ring's B moved by 3.9
 states, so the lock point moved from 315 to 85 ps. Lock holds, with the lock point 227 ps below the
 set-point at the end of the run.
