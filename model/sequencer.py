@@ -485,7 +485,8 @@ class Logic:
             if old.lock:
                 if self.lock_cycle is None:
                     self.lock_cycle = cycle
-            if lost or (not old.lock and old.timer == C.TRACK_LIMIT) or old.at_end == C.AT_END_LIMIT:
+            if (lost or old.rejected == C.REJECTED_LIMIT or (not old.lock and old.timer == C.TRACK_LIMIT)
+                    or old.at_end == C.AT_END_LIMIT):
                 self.lock = False
                 self.lock_cycle = None
                 self.timer = 0

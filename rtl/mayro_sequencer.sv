@@ -635,8 +635,12 @@ module mayro_sequencer
           end
         end
 
+        // Four rejected reads in a row leave track before lock too, because a
+        // loop that enters track more than 8 states off its lock point would
+        // otherwise hold fine until the track limit.
         TRACK: begin
-          if (lost || (!lock && timer == 11'(TRACK_LIMIT)) || at_end == 5'(AT_END_LIMIT)) begin
+          if (lost || rejected == 3'(REJECTED_LIMIT) || (!lock && timer == 11'(TRACK_LIMIT))
+              || at_end == 5'(AT_END_LIMIT)) begin
             lock_d = 1'b0;
             timer_clear = 1'b1;
             at_end_d = '0;

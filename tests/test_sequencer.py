@@ -196,3 +196,21 @@ def test_refresh_follows_a_slow_rate_step_at_its_full_rate():
     errors = sequencer.nearest_errors(startup.trace.reference, startup.plant.divider_edges)
     print(f"lock point {sum(errors[-512:]) / 512 * 1e12:.1f} ps after the step, "
           f"{sum(errors[1488:2000]) / 512 * 1e12:.1f} ps before")
+
+
+def test_rejected_reads_leave_track_before_lock():
+    # A phase jump of about 2 ns just as track begins puts every read outside the narrow range.
+    # Four rejected reads in a row must end track even though lock has not been declared yet.
+    slow, fast, band, fine, khz, ratio = CORNERS["tt"]
+    oscillator = Bands(band, fine, khz, ratio)
+    startup = sequencer.Startup(oscillator, Converter(slow, fast))
+    logic = startup.logic
+    while logic.state != sequencer.TRACK:
+        startup.step()
+        assert startup.k < 3000
+    assert not logic.lock
+    startup.plant.remaining += 2e-9 * oscillator.frequency(logic.band, logic.fine)
+    for _ in range(12):
+        startup.step()
+    assert logic.state != sequencer.TRACK
+    assert not logic.lock

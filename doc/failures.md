@@ -252,7 +252,8 @@ does not meet the same problem twice.
   code, and four rejected reads in a row count as a loss of lock only once lock is declared, so nothing
   left track until its limit. Fine now goes back to 512 while the coarse product is formed, and the
   same start enters track within 10 ps of its lock point and locks at cycle 1,343 (logic bench, RTL
-  around the model's plant). The rejected-read rule still waits for lock.
+  around the model's plant). Four rejected reads in a row now also end track before lock, so a loop
+  that enters track off its lock point no longer waits for the track limit.
 
 ## Loop bench
 

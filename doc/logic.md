@@ -106,7 +106,7 @@ lock windows), so each step uses the adder in its own way.
 | 4 | first lock | loop closed on the reset gain code | 257 | fine within an eighth of an end, or at an end for 16 cycles (here, in the gain calibration or in settle), steps the band; a third step, or a step past band 0 or 31, restarts the search |
 | 5 | gain calibration | waits for a still window, then fine down 32 and up 32 with the loop open for 16 cycles each; divides; checks with a second measurement | about 100 to 600 | three tries of at most 512 cycles each, four refusals; then `cal_fail` and the last good code |
 | 6 | settle | loop on the calibrated code | 151 | fixed |
-| 7 | track | lock detection, narrow range, refresh of B | | 1500 cycles without lock, or a loss of lock, returns to first lock (with a band step when fine is near an end) |
+| 7 | track | lock detection, narrow range, refresh of B | | 1500 cycles without lock, four rejected reads in a row, or a loss of lock, returns to first lock (with a band step when fine is near an end) |
 
 The start step ends on a 32-cycle boundary once two counts in a row differ by at most one (about 3% of
 the frequency), so the DCO's filtered gate has stopped slewing before the TDC calibration and the band
@@ -268,9 +268,11 @@ until the 1,500-cycle track limit and locked at cycle 3,252. The cause was first
 896, where the coarse gain left it. Now that fine goes back to 512 before first lock, the same start
 enters track 321 ps after the reference edge, within 10 ps of its lock point. In a one-off run of the
 closed-loop harness from nine starting phases at once and twice ff's fine gain, every start entered
-track by cycle 1,311 and had no rejected read in its first 200 cycles there. The rule itself is
-unchanged, so a loop that enters track more than 8 states from its lock point would still wait for the
-track limit.
+track by cycle 1,311 and had no rejected read in its first 200 cycles there. Four rejected reads in a
+row now end track whether or not lock has been declared, so a loop that enters track more than 8 states
+from its lock point goes back to first lock at once instead of waiting for the track limit
+(tests/test_sequencer.py, test_rejected_reads_leave_track_before_lock, on the model that the lockstep
+case holds to the RTL).
 
 The logic fault, tests/faults/band_step_wrong_way.patch, takes the band step the wrong way. Applied by
 hand to a copy of this tree, it raised the bench's failures from 0 to 4. start_up_follows_model fails
