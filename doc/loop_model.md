@@ -107,44 +107,44 @@ wanders over more than a code. A loop that sits still on a steady fraction gives
 ## Results
 
 The tt case is the loop bench's tt run on schematics before the DCO's second cut (B 19.50, G_full
-334.5, band 22, fine 400, 143.2 kHz a code, kp 8 shift 8, ki 10 shift 1), with the DCO at the jitter
-budget's -97 dBc/Hz. Its two other columns scale K by 0.9 and 1.1, so that the same codes give a
-calibration error of about 10% either way. The three corner cases take the DCO's second cut from the
+334.5, band 22, fine 400, 143.2 kHz a code, gain code mantissa 15 and shift 7 with ki = kp (5/8) 2^-6),
+with the DCO at the jitter budget's -97 dBc/Hz. Its two other columns scale K by 0.9 and 1.1, so that
+the same code gives a calibration error of about 10% either way. The three corner cases take the DCO's second cut from the
 loop bench's fits and its measured phase noise from the dco_noise bench, all on schematics.
 
 <!-- begin tables written by doc/loop_model.py -->
 
-These tables were written by doc/loop_model.py from `make model` at commit 24aee467d1. Every figure is from the model.
+These tables were written by doc/loop_model.py from `make model` at commit b1cd70599b. Every figure is from the model.
 
 Case tests/cases/tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
 
-| Figure | kp g_p 0.108 | kp g_p 0.120 | kp g_p 0.132 |
+| Figure | kp g_p 0.101 | kp g_p 0.112 | kp g_p 0.123 |
 |---|---|---|---|
-| bandwidth_mhz | 1.93 | 2.24 | 2.52 |
-| peaking_db | 0.78 | 0.82 | 1.16 |
-| phase_margin_deg | 57.1 | 54.6 | 52.0 |
-| jitter_ps (estimate) | 7.8 | 7.5 | 7.4 |
-| jitter_dco_ps | 7.5 | 7.2 | 7.0 |
-| jitter_tdc_ps | 1.73 | 1.95 | 2.16 |
-| jitter_fine_ps (dithered) | 0.87 | 0.98 | 1.09 |
-| jitter_fine_plain_ps (truncated) | 2.63 | 2.87 | 3.10 |
-| step_settle_ns | 2400 | 2300 | 2100 |
-| step_undershoot_ps | -121 | -146 | -185 |
+| bandwidth_mhz | 1.74 | 2.04 | 2.33 |
+| peaking_db | 0.80 | 0.78 | 0.89 |
+| phase_margin_deg | 58.5 | 56.2 | 53.8 |
+| jitter_ps (estimate) | 7.9 | 7.7 | 7.5 |
+| jitter_dco_ps | 7.7 | 7.4 | 7.2 |
+| jitter_tdc_ps | 1.62 | 1.81 | 2.01 |
+| jitter_fine_ps (dithered) | 0.87 | 0.97 | 1.08 |
+| jitter_fine_plain_ps (truncated) | 2.67 | 2.90 | 3.13 |
+| step_settle_ns | 2500 | 2300 | 2180 |
+| step_undershoot_ps | -108 | -128 | -158 |
 
 Cases tests/cases/dco_cut2_tt.toml, tests/cases/dco_cut2_ss.toml, tests/cases/dco_cut2_ff.toml, each with its own gain codes and DCO noise:
 
-| Figure | tt, kp g_p 0.114 | ss, kp g_p 0.123 | ff, kp g_p 0.123 |
+| Figure | tt, kp g_p 0.107 | ss, kp g_p 0.113 | ff, kp g_p 0.108 |
 |---|---|---|---|
-| bandwidth_mhz | 2.09 | 2.31 | 2.32 |
-| peaking_db | 0.86 | 0.88 | 0.88 |
-| phase_margin_deg | 55.3 | 53.9 | 53.9 |
-| jitter_ps (estimate) | 62.8 | 41.4 | 115.4 |
-| jitter_dco_ps | 62.8 | 41.3 | 115.3 |
-| jitter_tdc_ps | 1.89 | 2.61 | 1.64 |
-| jitter_fine_ps (dithered) | 0.95 | 0.87 | 1.65 |
-| jitter_fine_plain_ps (truncated) | 2.83 | 2.54 | 4.79 |
-| step_settle_ns | 2460 | 2240 | 2320 |
-| step_undershoot_ps | -143 | -157 | -155 |
+| bandwidth_mhz | 1.90 | 2.06 | 1.92 |
+| peaking_db | 0.78 | 0.78 | 0.78 |
+| phase_margin_deg | 57.3 | 56.1 | 57.1 |
+| jitter_ps (estimate) | 64.9 | 42.8 | 123.2 |
+| jitter_dco_ps | 64.9 | 42.7 | 123.1 |
+| jitter_tdc_ps | 1.76 | 2.37 | 1.42 |
+| jitter_fine_ps (dithered) | 0.94 | 0.87 | 1.63 |
+| jitter_fine_plain_ps (truncated) | 2.86 | 2.59 | 4.92 |
+| step_settle_ns | 2400 | 2400 | 2440 |
+| step_undershoot_ps | -118 | -131 | -119 |
 
 <!-- end tables written by doc/loop_model.py -->
 
@@ -295,28 +295,25 @@ the refresh.
 
 ### Sixteen starts over 10,000 cycles
 
-Four starts over 3,000 cycles hide how far the refresh walks the lock point, so the bench now judges
-16 starts over 10,000 cycles. `signoff sim signoff/mayro.toml model` at each corner of this tree, on
-schematics with estimated wire loads, gave these figures. The blocks' fits are those of the table
-above within their last digit.
+Four starts over 3,000 cycles hid how far the refresh walked the lock point, so the bench judges 16
+starts (8 divider phases by 2 ring phases) over 10,000 cycles. `signoff sim signoff/mayro.toml model`
+at each corner of commit b1cd705, on schematics with estimated wire loads, gave these figures with the
+RTL's sequencer (refresh weight 1/64, each forced read clipped to one state).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| settle_us, latest start | 187.8 | 184.5 | 182.7 |
-| settle from reset, median of the 16 starts | 160.4 | 79.5 | 35.3 |
-| lock_us, latest start | 25.0 | 31.1 | 24.7 |
-| bandwidth_mhz, peaking_db | 2.29, 0.87 | 2.35, 0.92 | 2.33, 0.88 |
-| jitter_dco_ps, jitter_tdc_ps, jitter_fine_ps (estimate, fine code dithered) | 62.1, 2.00, 0.96 | 24.0, 2.62, 0.44 | 105.7, 1.60, 1.43 |
-| jitter_ps (estimate) | 62.1 | 24.1 | 105.7 |
-| CPU minutes, of which the model from reset | 3.23, 0.04 | 2.41, 0.03 | 2.76, 0.04 |
+| settle_us, latest start | 28.0 | 27.2 | 29.1 |
+| settle from reset, median of the 16 starts | 25.7 | 26.3 | 28.5 |
+| lock_us, latest start | 31.8 | 31.0 | 33.0 |
+| bandwidth_mhz, peaking_db | 2.03, 0.78 | 1.81, 0.79 | 1.98, 0.78 |
+| jitter_dco_ps, jitter_tdc_ps, jitter_fine_ps (estimate, fine code dithered) | 64.1, 1.82, 0.95 | 24.8, 2.38, 0.44 | 111.8, 1.40, 1.41 |
+| jitter_ps (estimate) | 64.1 | 24.9 | 111.8 |
+| CPU minutes | 2.98 | 2.47 | 3.14 |
 
-Every start locks within 23 to 32 us, and at tt eight starts end in band 20 and eight in band 21. Some
-starts still settle in 19 to 27 us, but at every corner others keep leaving the 20 ps band each time the
-refresh moves B, until late in the run. The latest settle therefore grows with the run: on the three
-corner cases of the loop model's tests, with the bands spaced as in the loop bench's fits, the latest of
-the 16 starts is 32.0 us at 3,000 cycles and 166.5 us at 10,000 at tt, 49.4 and 187.3 us at ss, and 19.0
-us at both lengths at ff. The model's test that the two lengths agree within 1 us therefore fails at tt
-and ss until the refresh is made finer.
+With the refresh before it (a quarter of each whole-count read) the latest settle grew with the run, to
+188, 185 and 183 us at tt, ss and ff, because some starts kept leaving the 20 ps band each time the
+refresh moved B. With one update now worth at most 1.4 ps of lock point, 3,000 and 10,000 cycles give
+the same latest settle within 1 us on each corner's case (tests/test_settle_length.py).
 
 The 16 starts from reset take about 2 CPU seconds in all. A profile of one start puts 13 to 18 us in
 each reference cycle, spread over the sequencer's registers (the copy of the old register values is
