@@ -50,18 +50,18 @@ reasons.
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 11 | tdc_walk bench, schematic |
 | Lock on transistors (both runs) | locked = 1 | 1 | 1 | 1 | loop bench, see below |
-| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 1.84 us, ends -39.4 ps from it | 2.04 us, ends -21.2 ps from it | 1.50 us, ends -21.3 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
-| Model against the transistor loop, 1 ns step | at most 20% | 5.1% | 8.0% | 3.0% | loop bench, settling run beside the model, schematic |
-| Reference spur | at most -35 dBc | -83.7 dBc | -68.2 dBc | -65.9 dBc | loop bench, ten-cycle run (all transistors) |
-| Supply power in lock | at most 22 mW | 8.30 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors) |
-| Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 2.29 MHz | 2.35 MHz | 2.33 MHz | model bench, model fitted to the schematic blocks |
-| Peaking after gain calibration | at most 1.5 dB | 0.87 dB | 0.92 dB | 0.88 dB | model bench |
-| Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 20.7 us | 26.1 us | 19.7 us | model bench, latest of four starting phases |
-| Reset to lock (own figure) | | 24.7 us | 30.5 us | 24.4 us | model bench, latest of four starting phases |
-| Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps | 62.2 ps (missed) | 24.2 ps (missed) | 105.8 ps (missed) | model bench with the DCO's measured device noise |
-| Parts of the jitter: DCO / TDC / fine code (estimate) | | 62.1 / 2.0 / 2.8 ps | 24.0 / 2.6 / 1.3 ps | 105.7 / 1.6 / 4.1 ps | model bench |
-| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus), make logic on this tree |
-| Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.249 / +0.159 ns, 0 (2,713 cells, 12.2 minutes) | | | flow bench, slow and fast Liberty with a 5% derate |
+| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.14 us, ends -34.4 ps from it | 1.82 us, ends -28.1 ps from it | 1.78 us, ends -23.7 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
+| Model against the transistor loop, 1 ns step | at most 20% | 4.48% | 3.29% | 3.88% | loop bench, settling run beside the model, schematic |
+| Reference spur | at most -35 dBc | -77.8 dBc | -88.1 dBc | -69.0 dBc | loop bench, ten-cycle run (all transistors) |
+| Supply power in lock, analog blocks | at most 22 mW with the logic | 8.30 mW, and 18.9 mW with the logic's 10.6 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors); the logic's power is the flow bench's estimate at the slow Liberty corner |
+| Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 2.03 MHz | 1.81 MHz | 1.98 MHz | model bench, model fitted to the schematic blocks |
+| Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.79 dB | 0.78 dB | model bench |
+| Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 28.0 us | 27.2 us | 29.1 us | model bench, latest of 16 starts over 10,000 cycles (medians 25.7, 26.3 and 28.5 us) |
+| Reset to lock (own figure) | | 31.8 us | 31.0 us | 33.0 us | model bench, latest of 16 starts |
+| Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps | 64.1 ps (missed) | 24.9 ps (missed) | 111.8 ps (missed) | model bench with the DCO's measured device noise |
+| Parts of the jitter: DCO / TDC / fine code with its dither (estimate) | | 64.1 / 1.8 / 0.95 ps | 24.8 / 2.4 / 0.44 ps | 111.8 / 1.4 / 1.41 ps | model bench |
+| Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
+| Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.396 / +0.106 ns, 0 (5,289 cells, 10.6 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
 The static phase error is the mean of three set-point windows, read from the ring's own edges. A
 window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
@@ -217,14 +217,14 @@ search reaches it (fine 512 for a band the search only reads, five fine codes an
 where the loop closes), one point with mmd and div2 as load that scales the DCO and checks that the
 divider divides by 16, and B and G_full from a shorter run of the loop bench's calibration (six slow
 reads and two fast, where the loop bench takes twelve and three). It then runs the model
-from reset for 3,000 cycles from four starting phases, through the steps of the start-up sequencer, which
-follows the RTL module mayro_sequencer register by register: start, TDC calibration, band search from
+from reset for 10,000 cycles from 16 starts (8 divider phases by 2 ring phases), through the steps of the
+start-up sequencer, which follows the RTL module mayro_sequencer register by register: start, TDC calibration, band search from
 64-cycle whole counts, coarse gain, first lock, gain calibration, settle and track (doc/logic.md). `bandwidth_mhz` and `peaking_db`
 come from the closed-loop transfer with the gain codes that the model's own gain calibration made, and
 `settle_us` is the time from reset until every 16-cycle mean phase error stays within 20 ps of its final
-value (the mean of the last 512 cycles), the latest of the four starts. `jitter_ps` is an estimate: the DCO's
+value (the mean of the last 512 cycles), the latest of the 16 starts, with their median printed beside it. `jitter_ps` is an estimate: the DCO's
 device noise comes from the dco_noise function at the lock codes, and the TDC and fine-code parts from
-the fitted LSB and step (doc/loop_model.md). Before the fine code's LSB was dithered, the model bench
+the fitted LSB and step, the fine step shaped by the filter's first-order dither (doc/loop_model.md). Before the fine code's LSB was dithered, the model bench
 gave the same bandwidth and peaking within 0.05 MHz and 0.03 dB, and the loop bench at tt gave
 step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 
