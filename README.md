@@ -258,31 +258,25 @@ a corner (41 to 46 s).
 ### Planted faults
 
 Each [[fault]] in signoff/mayro.toml is a patch in tests/faults/ that signoff applies to a copy of the
-tree, and the row that it names must fail there. The circuit fault for the model,
-tdc_fast_switch_gate.patch, puts the gate of the pfet fast switch (MP2) of the TDC ring stage on vdd, the
-label of its body pin, in place of fastb. Slow mode does not change (B 20.33 at tt, as in the clean
-tree), but with the window open only the falling edges are fast, so the ring runs at about twice its
-slow rate. G_full falls from 332, 259 and 422 to 21.7, 18.8 and 22.2 at tt, ss and ff (model bench on the
-schematic, without and with the patch). The gain calibration cannot absorb this, because the
-sequencer refuses a G_full under 128. It sets `cal_fail` and keeps the reset B of 125 states, the decode's range check then rejects
-every read, and the gain calibration reads nothing and fails in turn. The loop is left on the reset gains
-(kp 0.75, ki 0.0078) with a plant gain of 0.0038, 0.0015 and 0.0058 LSB a code, which gives a bandwidth
-of 0.059, 0.043 and 0.091 MHz and 8.5, 10.6 and 5.9 dB of peaking, against 2.29, 2.35 and 2.33 MHz
-and at most 0.92 dB without the patch. In `signoff run --only faults` the bandwidth row failed at all
-three corners in the patched copy. The other half of that check, a whole spec run on a clean copy, was
-not completed.
+tree, and the row that it names must fail there. Two of the four are built.
 
-The failure does not depend on the sequencer's cycle counts. It needs only the range checks that the
-plan asks for, so that a G_full or g_p this low sets `cal_fail` and keeps the reset gain code.
-A G_full of 22 that passed the TDC check would still give a g_p under the gain calibration's floor of
-0.016. In the model's transfer, any gain code made for a plant gain of 0.008 or more keeps the
-bandwidth under 1.4 MHz at every corner here, and the plan's table of reset codes starts at
-half the lowest corner's plant gain (0.0207 at ss). The model bench's own calibration reads an LSB of
-0.90 to 1.06 ns under the patch, against the 90 ps of the tdc_lsb row. The tdc bench was not run with it.
+The circuit fault for the model, tdc_fast_switch_gate.patch, puts the gate of the pfet fast switch (MP2)
+of the TDC ring stage on vdd, the label of its body pin, in place of fastb. Slow mode does not change,
+but with the window open only the falling edges are fast, so the ring runs at about twice its slow rate
+and G_full falls from 332, 259 and 422 to 21.7, 18.8 and 22.2 at tt, ss and ff (model bench on the
+schematic with and without the patch, on the tree before the RTL sequencer was merged). The sequencer
+refuses a G_full under 128, so it sets `cal_fail` and keeps its reset B, the decode's range check then
+rejects every read, and the gain calibration reads nothing. The loop keeps its reset gain code on a
+plant gain of a few thousandths of an LSB a code, and the bandwidth falls below 0.1 MHz against the
+row's 1.4 MHz. This needs only the range checks of the calibrations, not their cycle counts.
 
-What has not been run: the drawn TDC and its analog configuration, the planted faults, the model bench
-and the whole run on the RTL sequencer now in rtl/, the tdc_walk bench under
-mismatch, and some crossings
-(signoff/pending, crossings). The loop was not first closed with every block behavioural and then
-converted one block at a time: the transistor front end went in from the first run, and the failures it
-met are in doc/failures.md.
+The logic fault, band_step_wrong_way.patch, takes the band step after first lock or a loss of lock away
+from the middle. Applied by hand to a copy of this tree, it fails four cases of the logic bench:
+start_up_follows_model, lock_lost_and_regained, fine_at_an_end_steps_the_band and
+half_and_double_fine_gain.
+
+What has not been run: the drawn TDC and its analog configuration, the second circuit fault and the
+layout fault (not built), the tdc_walk bench under mismatch, and some crossings (signoff/pending,
+crossings). The loop was not first closed with every block behavioural and then converted one block at
+a time: the transistor front end went in from the first run, and the failures it met are in
+doc/failures.md.
