@@ -60,7 +60,7 @@ plots: netlist
 	signoff sim signoff/mayro.toml dco --corner tt
 	signoff sim signoff/mayro.toml loop --corner tt
 	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/loop_noise.py $(MODEL_CASE)
+	$(PYTHON) doc/loop_noise.py tests/cases/dco_cut2_tt.toml
 
 clean:
 	rm -rf build

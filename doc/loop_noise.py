@@ -2,6 +2,7 @@
 """Phase noise of the ADC clock by source, from the loop model (writes doc/loop_noise.png)."""
 
 import pathlib
+import subprocess
 import sys
 
 import matplotlib
@@ -40,7 +41,9 @@ def main():
     axis.set_ylim(-150, -80)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at 400 MHz (dBc/Hz)")
-    axis.set_title(f"ADC clock phase noise at {corner.name}, model estimate", fontsize=9)
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    axis.set_title(f"ADC clock phase noise, model estimate\n(case {case.name} at commit {commit})", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6.5, loc="lower left")
     figure.tight_layout()

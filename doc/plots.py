@@ -3,6 +3,7 @@
 
 import pathlib
 import re
+import subprocess
 import sys
 
 import matplotlib
@@ -26,7 +27,7 @@ def read_bands(log):
     return bands
 
 
-def tuning(folder, output):
+def tuning(folder, output, run):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     for temperature, color in (("-40", "tab:blue"), ("125", "tab:red")):
         bands = read_bands(folder / f"tt_temp_{temperature}" / "run.log")
@@ -36,13 +37,13 @@ def tuning(folder, output):
     axis.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("DCO frequency (MHz)")
-    axis.set_title("DCO bands at tt (schematic, dco bench)", fontsize=9)
+    axis.set_title(f"DCO bands at tt (schematic, dco bench, {run})", fontsize=8)
     axis.legend(loc="upper left", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def lock_transient(folder, output):
+def lock_transient(folder, output, run):
     edges = {"tr": {}, "td": {}}
     for line in (folder / "settling.log").read_text().splitlines():
         match = EDGE.match(line.strip())
@@ -65,7 +66,7 @@ def lock_transient(folder, output):
     top.axhline(312.5, color="tab:green", linewidth=0.8, label="set-point, 312.5 ps")
     top.set_ylabel("div - ref (ps)")
     top.legend(fontsize=7)
-    top.set_title("Settling run at tt: front end on transistors, behavioural DCO", fontsize=9)
+    top.set_title(f"Settling run at tt, transistor front end, behavioural DCO\n({run})", fontsize=8)
     bottom.step(code_times, fines, where="post", linewidth=0.8)
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (ns)")
@@ -73,12 +74,20 @@ def lock_transient(folder, output):
     figure.savefig(output)
 
 
+def commit():
+    result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True)
+    return result.stdout.strip()
+
+
 def main():
-    # the run folders of `signoff sim ... dco` and `... loop` at tt, unless others are given
+    # the run folders of `signoff sim ... dco` and `... loop` at tt, unless others are given, and the
+    # run's name for the titles
     dco = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "mayro.sim.dco"
     loop = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "mayro.sim.loop"
-    tuning(dco / "spec" / "dco", ROOT / "doc" / "dco_tuning.png")
-    lock_transient(loop / "spec" / "loop" / "tt" / "settling", ROOT / "doc" / "lock_transient.png")
+    run = sys.argv[3] if len(sys.argv) > 3 else f"signoff sim at commit {commit()}"
+    tuning(dco / "spec" / "dco", ROOT / "doc" / "dco_tuning.png", run)
+    lock_transient(loop / "spec" / "loop" / "tt" / "settling", ROOT / "doc" / "lock_transient.png", run)
     return 0
 
 
