@@ -38,7 +38,7 @@ def main():
     axis.semilogx(f, noise.adc_phase_noise_dbc(corner, total), color="k", linewidth=1.2,
                   label=f"total, {estimate.total * 1e12:.1f} ps rms")
     axis.set_xlim(f[0], f[-1])
-    axis.set_ylim(-150, -80)
+    axis.set_ylim(-150, -60)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at 400 MHz (dBc/Hz)")
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
