@@ -37,7 +37,7 @@ def tuning(folder, output, run):
     axis.axhspan(600, 800, color="tab:green", alpha=0.12, label="600 to 800 MHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("DCO frequency (MHz)")
-    axis.set_title(f"DCO bands at tt (schematic, dco bench, {run})", fontsize=8)
+    axis.set_title(f"DCO bands at tt, schematic, dco bench\n({run})", fontsize=8)
     axis.legend(loc="upper left", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
