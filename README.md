@@ -21,9 +21,9 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
-each corner. Every row comes from the last whole `signoff run` of 2026-12-21 (`.ci/run` on a clean
-clone of this tree), which ended SIGNOFF OPEN. Rows not yet met stand in signoff/pending with their
-reasons.
+each corner. Every row comes from the whole `signoff run` of commit 87d2fe7 on 2026-12-21 (`.ci/run`
+on a clean clone with an empty HOME), which ended SIGNOFF OPEN. Rows not yet met stand in
+signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -66,17 +66,18 @@ reasons.
 The static phase error is the mean of three set-point windows, read from the ring's own edges. A
 window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
 states above the slow count in turn), so each figure carries about 10 ps from the choice of windows. The DCO tuning curves are in
-doc/dco_tuning.png and the lock transient of an earlier settling run in doc/lock_transient.png.
+doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
+from that run.
 
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at
 its corner. doc/loop_model.md has its figures by corner and start, how the model compares with the
-plan's figures, and the phase noise by source in doc/loop_noise.png.
+plan's figures, and doc/loop_noise.png shows the phase noise by source for the measured DCO at tt
+(tests/cases/dco_cut2_tt.toml).
 
 The DCO's second cut moved the bias block to an n-diffusion resistor, which holds the bias current within
 18 to 23 uA over every corner and temperature, and the TDC's second cut evened its slow states. With both
-in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside its limit. The plot in
-doc/dco_tuning.png is of the DCO's first cut.
+in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside its limit.
 
 The DCO's phase noise is an estimate, because ngspice's devices are silent in transient. The dco_noise
 bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on each node of one ring
@@ -94,9 +95,11 @@ diodes) -90 to -92. The DCO therefore misses the budget's -97 dBc/Hz by 18 dB at
 ff. A one-off check outside the benches agrees: the DC frequency sensitivity to current into the DCO's
 ibias input (-9.6 MHz a uA) times the noise current that the bias block drives into it (17.3 pA/sqrt(Hz)
 at 1 MHz) gives -78.6 dBc/Hz at tt. The model cases in tests/cases/dco_cut2_*.toml put these figures,
-each corner's fine step and the gain code for kp g_p = 0.11 into the loop model. The fine step costs 2.9,
-2.6 and 4.9 ps at tt, ss and ff, and a 100 kHz step would cost 2.0 ps at tt (dco_cut2_tt_100k.toml), so
-even the plan's step is over its 1.5 ps share.
+each corner's fine step and the gain code for kp g_p = 0.11 into the loop model. With the filter's
+first-order dither the fine step leaves white phase error and costs 0.94, 0.87 and 1.63 ps at tt, ss and
+ff on those cases (2.86, 2.59 and 4.92 ps if it were plainly truncated; doc/loop_model.md), and the model
+bench of the clean-clone run gives 0.95, 0.44 and 1.41 ps on its own fits, inside the jitter budget's
+1.5 ps.
 
 
 ## Using it
@@ -228,32 +231,27 @@ the fitted LSB and step, the fine step shaped by the filter's first-order dither
 gave the same bandwidth and peaking within 0.05 MHz and 0.03 dB, and the loop bench at tt gave
 step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 
-The final clean-clone `.ci/run` of this tree (2026-12-21, empty HOME) ended SIGNOFF OPEN in 34.7 minutes
-on 8 cores and 182 CPU minutes (10,841 s user and 85 s system), within the 200 core-minute budget. The run
-before it, of the same code, took
-42.5 minutes on 8 cores and 220 CPU minutes (13,102 s user and 102 s system, printed by `make test`),
-over the 200 core-minute budget, with nothing else on the machine. The run of the tree before the
-settling deck's d_cosim change, an hour earlier, took 157 CPU minutes. Benches whose decks did not
-change ran longer by about as much: the model bench 12.7 CPU minutes against 9.5, the ten-cycle runs
-13.3 to 17.5 against 9.9 to 11.9, the tdc bench 26.0 against 23.9, so the machine was slower in this
-run (the run after it came in at 182). Its CPU time by bench, from the times that each run prints:
+The clean-clone `.ci/run` of commit 87d2fe7 (2026-12-21, empty HOME, `env -i`) ended SIGNOFF OPEN in
+30.6 minutes on 8 cores and 167 CPU minutes (9,919 s user and 116 s system), within the 200 core-minute
+budget; the runs of 2026-12-21 before the sequencer took 157 to 220 CPU minutes. Its CPU time by bench,
+from the times that each run prints:
 
 | Bench | Runs | CPU minutes in all | Each run |
 |---|---|---|---|
-| loop | 3 | 146.4 | 49.3 at tt, 41.7 at ss, 55.4 at ff |
-| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 26.0 | 98 to 152 s |
-| model | 3 | 12.7 | 4.5, 3.6 and 4.6 |
-| dco | 6 (every corner at -40 and 125 C) | 6.2 | 56 to 67 s |
-| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 4.5 | 38 to 64 s |
-| clkout | 12 (10 mismatch samples at ss, and ss at -40 and 125 C) | 1.1 | 5 to 7 s |
+| loop | 3 | 96.5 | 32.4 at tt, 27.9 at ss, 36.2 at ff |
+| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 18.3 | 66 to 117 s |
+| model | 3 | 9.2 | 3.3, 2.7 and 3.3 |
+| dco | 6 (every corner at -40 and 125 C) | 5.1 | 47 to 54 s |
+| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 3.1 | 27 to 36 s |
+| clkout | 12 (10 mismatch samples at ss, and ss at -40 and 125 C) | 0.9 | 4 to 5 s |
 | bias | 6 | 0.1 | about 1 s |
-| flow, logic, tdc_walk, refrx, pfd and the unit tests | 1, 1, 3, 3, 3 | about 23 | they print no CPU time; the flow took 12.2 minutes |
+| logic | 1 | 0.6 | 38 s |
+| flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 33, the rest of the run | they print no CPU time; the flow took 18.1 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 158 s on 8 cores |
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
-`/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner
-(signoff/pending, loop_bench_time). The same bench took 42 to 58 CPU minutes a corner in earlier whole
-runs with more simulations on the machine. dco_noise has no row of its own: the model bench calls it once
-a corner (41 to 46 s).
+`/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner at
+tt and ff (signoff/pending, loop_bench_time). dco_noise has no row of its own: the model bench calls it
+once a corner (41 to 49 s).
 
 ### Planted faults
 
