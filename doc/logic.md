@@ -282,15 +282,16 @@ only through a new search, and half_and_double_fine_gain misses all eight starts
 
 ## Size and timing
 
-The flow's synthesis (Yosys with slang and ABC on sky130hd) gives 4,857 cells for the whole logic on
-this tree, against 2,232 for main's tree, which is the same RTL without the sequencer. The sequencer and
+The flow's synthesis (Yosys with slang and ABC on sky130hd) gave 4,857 cells for the whole logic on
+the sequencer's branch before the merge, against 2,232 for the tree before it, which is the same RTL without the sequencer. The sequencer and
 what it adds to the decode, the registers and the top level come to about 2,625 cells, most of them the
 sequencer's 250 flops and the next-state logic of its wide registers. The plan's figure for the whole
 logic is 2,000 cells.
 
 | Flow bench run | Setup slack | Hold slack | Route violations | Cells | Area | Power, slow corner |
 |---|---|---|---|---|---|---|
-| this tree | +0.468 ns | +0.110 ns | 0 | 5,340 | 52,126 um2 | 10.3 mW |
+| the sequencer's branch before the merge | +0.468 ns | +0.110 ns | 0 | 5,340 | 52,126 um2 | 10.3 mW |
+| clean-clone sign-off run of commit 87d2fe7 | +0.396 ns | +0.106 ns | 0 | 5,289 | 52,223 um2 | 10.6 mW |
 
 The cells and the power are the flow's own figures after placement and routing, buffers included, and
 the power is its estimate with OpenSTA's default activity.
