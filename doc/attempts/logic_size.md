@@ -18,8 +18,8 @@ power in lock: the analog blocks' 8.3 mW at tt (loop bench) plus the logic's est
 Of the 4,906 cells that synthesis gives on commit 87d2fe7, 599 are flops: 425 falling-edge flops with
 reset (dfrtn), 116 rising-edge ones and 58 with set. The sequencer holds about 250 of them (the 21-bit
 sum, B with its ten fraction bits, the 11-bit timer, the division's remainder and quotient, G_full,
-the set-point, the gain codes and the lock detector's counts), and the register block and its
-falling-edge copies about 120. At roughly one flop and one to two gates of next-state logic for each bit
+the set-point, the gain codes and the lock detector's counts), and the rest sit in the decode, the
+filter, the register block and the falling-edge copies of its registers. At roughly one flop and one to two gates of next-state logic for each bit
 held, the flops alone use most of a 2,000-cell budget, so the plan's figure cannot be met by trimming
 adders. It needs fewer bits held: the falling-edge copies of the registers shared with the sequencer's
 own codes, the division's operands read from the registers that already hold them, and the sum narrowed
