@@ -12,4 +12,5 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {two units, 20 uA} 40 -50 0 0 0.2 0.2 {}
+T {8/2, two units of the core's 4/2 diode: 20 uA to
+the DCO or the TDC, long for matching} 40 -64 0 0 0.2 0.2 {}

@@ -15,34 +15,39 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {stack of two, doubled} 40 -50 0 0 0.2 0.2 {}
+T {1.68, stacked: twice MP3, so y rises as fast
+through a1 and a2 as through b1} 40 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=x}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=a2}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vdd}
-T {stack of two, doubled} 40 110 0 0 0.2 0.2 {}
+T {1.68, stacked: twice MP3, so y rises as fast
+through a1 and a2 as through b1} 40 96 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=b1}
 C {lab_pin.sym} 20 350 0 0 {name=l11 lab=y}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
-T {single pull-up} 40 270 0 0 0.2 0.2 {}
+T {0.84: single pull-up into the flop's d input} 40 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l13 lab=y}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=a1}
 C {lab_pin.sym} 360 30 0 0 {name=l15 lab=z}
 C {lab_pin.sym} 360 0 0 0 {name=l16 lab=vss}
-T {stack of two} 380 -50 0 0 0.2 0.2 {}
+T {0.84 with MN3 in series: y falls about as fast
+as MP3 raises it} 380 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 160 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 0 {name=l17 lab=y}
 C {lab_pin.sym} 320 160 0 0 {name=l18 lab=a2}
 C {lab_pin.sym} 360 190 0 0 {name=l19 lab=z}
 C {lab_pin.sym} 360 160 0 0 {name=l20 lab=vss}
-T {stack of two} 380 110 0 0 0.2 0.2 {}
+T {0.84 with MN3 in series: y falls about as fast
+as MP3 raises it} 380 96 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 320 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 290 0 0 {name=l21 lab=z}
 C {lab_pin.sym} 320 320 0 0 {name=l22 lab=b1}
 C {lab_pin.sym} 360 350 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 360 320 0 0 {name=l24 lab=vss}
-T {stack of two} 380 270 0 0 0.2 0.2 {}
+T {0.84, shared foot of the two stacks, equal to
+them} 380 256 0 0 0.2 0.2 {}

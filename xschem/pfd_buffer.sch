@@ -13,22 +13,26 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {light load on flop} 40 -50 0 0 0.2 0.2 {}
+T {0.42, minimum: light load on the dn flop (and on
+up, through the twin)} 40 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M1p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=mid}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vdd}
-T {light load on flop} 40 110 0 0 0.2 0.2 {}
+T {0.84: twice M1n for even edges, still a light
+load on the flop} 40 96 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=M2n L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 320 0 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 360 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 360 0 0 0 {name=l12 lab=vss}
-T {drives sign flop} 380 -50 0 0 0.2 0.2 {}
+T {0.84: taper of two, drives the sign flop's pin
+and wire} 380 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 160 0 0 {name=M2p L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 160 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 360 190 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 360 160 0 0 {name=l16 lab=vdd}
-T {drives sign flop} 380 110 0 0 0.2 0.2 {}
+T {1.68: twice M2n for even edges into the sign
+flop} 380 96 0 0 0.2 0.2 {}

@@ -12,10 +12,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {as an inverter input} 40 -50 0 0 0.2 0.2 {}
+T {0.42: the gate of a tdc_inv, so buffers 1 to 6
+carry buffer 0's load} 40 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vdd}
-T {as an inverter input} 40 110 0 0 0.2 0.2 {}
+T {0.84: the gate of a tdc_inv, so buffers 1 to 6
+carry buffer 0's load} 40 96 0 0 0.2 0.2 {}

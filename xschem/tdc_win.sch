@@ -14,22 +14,26 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=fastb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=win}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {drives seven pfet switches} 40 -50 0 0 0.2 0.2 {}
+T {3.0: drives fastb into seven 6.8 um header gates
+and 7 fF, fan-out near six} 40 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=win}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=fastb}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=vdd}
-T {drives seven pfet switches} 40 110 0 0 0.2 0.2 {}
+T {6.0: twice MN1, so fastb rises as fast as it
+falls} 40 96 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=MN2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l9 lab=fast}
 C {lab_pin.sym} 320 0 0 0 {name=l10 lab=fastb}
 C {lab_pin.sym} 360 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 360 0 0 0 {name=l12 lab=vss}
-T {drives seven nfet switches} 380 -50 0 0 0.2 0.2 {}
+T {2.0: drives fast into seven 3.2 um footer gates
+and 7 fF, fan-out near five} 380 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 160 0 0 {name=MP2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 130 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 160 0 0 {name=l14 lab=fastb}
 C {lab_pin.sym} 360 190 0 0 {name=l15 lab=fast}
 C {lab_pin.sym} 360 160 0 0 {name=l16 lab=vdd}
-T {drives seven nfet switches} 380 110 0 0 0.2 0.2 {}
+T {4.0: twice MN2, so fast rises as fast as it
+falls} 380 96 0 0 0.2 0.2 {}
