@@ -369,9 +369,15 @@ follow the table above.
      - minor (style)
      - The .sch files become the sources, each reason saying why that size.
      - The schematic writer, its banner and the test that compared the .sch
-       files with it are removed, so the .sch files are the sources. Many
-       size notes still name only the device's role, which is not covered
-       yet.
+       files with it are removed, so the .sch files are the sources. The
+       size notes of 25 leaves now give the reason for each width and
+       length: bias_core, bias_sink, refrx_schmitt, refrx_driver,
+       pfd_reset, pfd_window, pfd_buffer, every tdc leaf, the five mmd
+       leaves, div2_tspc and outbuf_taper. Where the circuit and the
+       documents give no reason, the note says what the size does. Only the
+       note text moved, and ``make netlist`` gives the same netlists byte
+       for byte. The five DCO leaves keep their notes until the DCO's
+       redesign.
 
 Review of the third landing
 ---------------------------
