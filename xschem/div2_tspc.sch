@@ -62,14 +62,14 @@ C {lab_pin.sym} 700 130 0 0 {name=l29 lab=qn}
 C {lab_pin.sym} 660 160 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 700 190 0 0 {name=l31 lab=y3}
 C {lab_pin.sym} 700 160 0 0 {name=l32 lab=vss}
-T {0.62, weak: slows the one-stage fall to the two-
-stage rise with 2 fF on clk2, 11.3 and 12.0 ps
-apart at ss} 720 82 0 0 0.2 0.2 {}
+T {0.62, weak: slows the one-stage fall to the
+two-stage rise with 2 fF on clk2, 11.3 and 12.0
+ps apart at ss} 720 82 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 320 0 0 {name=MN5 L=0.15 W=0.62 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 290 0 0 {name=l33 lab=y3}
 C {lab_pin.sym} 660 320 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 700 350 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 700 320 0 0 {name=l36 lab=vss}
-T {0.62, weak: slows the one-stage fall to the two-
-stage rise with 2 fF on clk2, 11.3 and 12.0 ps
-apart at ss} 720 242 0 0 0.2 0.2 {}
+T {0.62, weak: slows the one-stage fall to the
+two-stage rise with 2 fF on clk2, 11.3 and 12.0
+ps apart at ss} 720 242 0 0 0.2 0.2 {}

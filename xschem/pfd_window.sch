@@ -70,29 +70,29 @@ C {lab_pin.sym} 700 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l34 lab=up_b}
 C {lab_pin.sym} 700 30 0 0 {name=l35 lab=xs3}
 C {lab_pin.sym} 700 0 0 0 {name=l36 lab=vdd}
-T {4, stack of two: closes the window; twin stack
-below has the order swapped} 720 -64 0 0 0.2 0.2 {}
+T {4, stack of two: closes the window; MXg and MXh
+repeat it in swapped order} 720 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 160 0 0 {name=MXf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 130 0 0 {name=l37 lab=xs3}
 C {lab_pin.sym} 660 160 0 0 {name=l38 lab=dn_b}
 C {lab_pin.sym} 700 190 0 0 {name=l39 lab=same_b}
 C {lab_pin.sym} 700 160 0 0 {name=l40 lab=vdd}
-T {4, stack of two: closes the window; twin stack
-below has the order swapped} 720 96 0 0 0.2 0.2 {}
+T {4, stack of two: closes the window; MXg and MXh
+repeat it in swapped order} 720 96 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 320 0 0 {name=MXg L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 290 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 660 320 0 0 {name=l42 lab=dn_b}
 C {lab_pin.sym} 700 350 0 0 {name=l43 lab=xs4}
 C {lab_pin.sym} 700 320 0 0 {name=l44 lab=vdd}
-T {4: twin of MXe and MXf in swapped order, so up-
-last and dn-last close alike} 720 256 0 0 0.2 0.2 {}
+T {4: twin of MXe and MXf in swapped order, so
+up-last and dn-last close alike} 720 256 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 480 0 0 {name=MXh L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 450 0 0 {name=l45 lab=xs4}
 C {lab_pin.sym} 660 480 0 0 {name=l46 lab=up_b}
 C {lab_pin.sym} 700 510 0 0 {name=l47 lab=same_b}
 C {lab_pin.sym} 700 480 0 0 {name=l48 lab=vdd}
-T {4: twin of MXe and MXf in swapped order, so up-
-last and dn-last close alike} 720 416 0 0 0.2 0.2 {}
+T {4: twin of MXe and MXf in swapped order, so
+up-last and dn-last close alike} 720 416 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 640 0 0 {name=MXi L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 610 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 660 640 0 0 {name=l50 lab=up}

@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=fn}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.3/0.15: minimum length for the fast state,
-LSB 61.5 ps at tt against the specification's 90} 40 -64 0 0 0.2 0.2 {}
+T {1.3/0.15: minimum length for the fast state, LSB
+61.5 ps at tt against the specification's 90} 40 -64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN2 L=0.15 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=fn}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=fast}
