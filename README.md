@@ -112,7 +112,7 @@ make test              # unit tests, then `signoff run` on every configuration i
 ```
 
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
-The leaf schematics are the sources, and each device's note gives its size and role. `make logic` runs the
+The leaf schematics are the sources, and each device's note gives the reason for its size (the DCO's leaves still give only the role). `make logic` runs the
 cocotb bench of the logic, `make flow` the OpenROAD flow, `make model` the loop model at one corner
 (`MODEL_CASE=tests/cases/tt.toml` by default), `make model-doc` rewrites the loop model's result tables
 from it, and `make plots` remakes the PNG plots in doc/.
