@@ -345,8 +345,8 @@ class Logic:
 
         elif state == CALIBRATE:
             self.filter_restart = True
-            self.cal_slow = old.timer < C.CAL_SLOW_END
             self.cal_fast = C.CAL_FAST_START <= old.timer < C.CAL_FAST_END
+            self.cal_slow = old.timer < C.CAL_SLOW_END and not self.cal_fast
             if old.timer == 0:
                 self.slow_fine = 0
             if C.SLOW_SUM_START <= old.timer < C.SLOW_SUM_END:

@@ -383,8 +383,11 @@ module mayro_sequencer
 
         CALIBRATE: begin
           filter_restart_d = 1'b1;
-          cal_slow_d = timer < 11'(CAL_SLOW_END);
+          // cal_slow is dropped while cal_fast is high, because pfd_window
+          // gives neither line priority and both high leave the window near
+          // half supply, which reads G_full about a tenth of its value.
           cal_fast_d = timer >= 11'(CAL_FAST_START) && timer < 11'(CAL_FAST_END);
+          cal_slow_d = timer < 11'(CAL_SLOW_END) && !cal_fast_d;
           if (timer == 11'd0)
             slow_op = SLOW_ZERO;
           if (timer >= 11'(SLOW_SUM_START) && timer < 11'(SLOW_SUM_END)) begin

@@ -214,3 +214,16 @@ def test_rejected_reads_leave_track_before_lock():
         startup.step()
     assert logic.state != sequencer.TRACK
     assert not logic.lock
+
+
+def test_calibration_lines_never_high_together():
+    # pfd_window gives neither line priority, so both high would leave the window near half supply
+    slow, fast, band, fine, khz, ratio = CORNERS["ss"]
+    startup = sequencer.Startup(Bands(band, fine, khz, ratio), Converter(slow, fast))
+    logic = startup.logic
+    fast_cycles = 0
+    for _ in range(400):
+        startup.step()
+        assert not (logic.cal_fast and logic.cal_slow)
+        fast_cycles += logic.cal_fast
+    assert fast_cycles == constants.CAL_FAST_END - constants.CAL_FAST_START
