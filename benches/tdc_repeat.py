@@ -25,7 +25,8 @@ CAPTURE = 14.5
 
 # The sequencer raises cal_fast on the falling edge after sample a and lowers it on the falling edge
 # after sample a + 32, so the 33 reads a + 1 to a + 33 hold the whole fast stretch and both end
-# points are read slow. cal_slow stays high throughout, as in the calibration step. The first
+# points are read slow. cal_slow stays high throughout, as in the calibration step, unless
+# --at slow_release=1 lowers it over each fast stretch, on the same edges. The first
 # stretch follows eight slow cycles, and 3, 4 and 5 slow cycles part the later ones, which
 # changes the ring phase at which each starts.
 FAST_CYCLES = 32
@@ -53,7 +54,8 @@ def corner():
     if missing:
         raise BenchError("not run by the sign-off simulator: " + ", ".join(missing) + " unset")
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "slow_release": float(os.environ.get("SIGNOFF_SLOW_RELEASE", "0")) != 0}
 
 
 def pwl(points):
@@ -61,12 +63,12 @@ def pwl(points):
     return ["+ " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
-def fast_control(first):
-    points = [(0.0, "0")]
+def fast_control(first, low="0", high="{vdd}"):
+    points = [(0.0, low)]
     for start in first:
         rise = REF_START + T_REF * start + T_REF / 2
         fall = rise + T_REF * FAST_CYCLES
-        points += [(rise, "0"), (rise + 0.1, "{vdd}"), (fall, "{vdd}"), (fall + 0.1, "0")]
+        points += [(rise, low), (rise + 0.1, high), (fall, high), (fall + 0.1, low)]
     return points
 
 
@@ -80,7 +82,13 @@ def deck(run, samples):
         "Rref ref_src ref_in 50", "Cpad ref_in vss 2p", "Xrx ref_in ref vdd vss refrx",
         f"Vdiv div_src 0 pulse(0 {{vdd}} {DIV_START}n 0.1n 0.1n 4.9n {T_REF}n)",
         "Xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
-        "Vslow slow_src 0 {vdd}",
+    ]
+    if run["slow_release"]:
+        lines += ["Vslow slow_src 0 pwl("] + pwl(fast_control(starts(), low="{vdd}", high="0"))
+        lines[-1] += ")"
+    else:
+        lines += ["Vslow slow_src 0 {vdd}"]
+    lines += [
         "Xslow slow_src vss vss vdd vdd cal_slow sky130_fd_sc_hd__buf_2",
     ]
     lines += ["Vfast fast_src 0 pwl("] + pwl(fast_control(starts()))
@@ -220,6 +228,7 @@ def main():
     for line in ends:
         print(line)
     figures["cpu_s"] = cpu
+    figures["slow_release"] = int(run["slow_release"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
