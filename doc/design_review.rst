@@ -313,8 +313,14 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
      - The TDC calibration in ``rtl/mayro_sequencer.sv`` raises and lowers
        each line from one falling-edge flop, and the lockstep case
        ``start_up_follows_model`` compares cal_fast and cal_slow with the
-       model's every cycle. The tdc bench's G_full over repeated
-       calibrations at ss is not run.
+       model's every cycle. The tdc_repeat bench (signoff sim at ss,
+       schematic) runs four fast calibrations from different ring phases
+       with cal_fast timed as the sequencer times it. They agree within
+       0.14% (22.38 to 22.41), but with cal_slow held high through the fast
+       stretch, as the sequencer holds it, pfd_window leaves the window at
+       0.84 V and G_full reads 22.4, under the sequencer's floor of 128.
+       With cal_slow lowered on the same edges as cal_fast, all four read
+       255.9. The overlap of the two lines is open.
    * - 14
      - kp g_p = 0.13 puts the bandwidth at the top of its row, and a 10%
        gain error over it.

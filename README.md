@@ -153,6 +153,7 @@ with low R and C) and every row of the specification.
 | tdc_walk | the same front end with the sample instant walked across all 14 ring states in slow and in divider-lead mode, each walk with a carry through bits 0 to 6 |
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
 | refrx, bias, pfd, mmd | one block each, for the project's own rows |
+| tdc_repeat | the tdc bench's front end through four fast calibrations, each from a different ring phase, with cal_fast timed as the sequencer times it. No row reads it, so `signoff run` skips it |
 | dco_noise | the DCO at given codes (`--at band=B --at fine=F`), fed by the bias block: impulse sensitivity and device noise, as above. No row reads it, so `signoff run` skips it; the model bench calls the same function at its lock codes |
 | model | the DCO, divider and TDC at the corner, then the loop model from reset (below) |
 | loop | the block fits at the corner, the settling run and the ten-cycle run (below), and the model beside the settling run |
@@ -168,6 +169,32 @@ deck took 139 to 178 s with less on the machine, and at its CPU time a point the
 87 to 113 s. In CI
 the bench runs 14 times: 10 mismatch samples at tt, one run at each corner and one at ff, 1.71 V and
 125 C.
+
+The tdc_repeat bench checks that G_full repeats when both end points are read with the ring slow. It
+raises cal_fast on the falling reference edge after one sample and lowers it on the falling edge 32
+cycles later, as the sequencer's flop does, and takes G_full as the sequencer does, from 33 reads less 33
+B. Four such stretches are parted by 3, 4 and 5 slow cycles, so each starts at a different ring phase
+(P of 1359, 884, 427 and 1780 in the first run below). On the schematic at ss (1.71 V, 125 C):
+
+```
+signoff sim signoff/mayro.toml tdc_repeat --corner ss
+signoff sim signoff/mayro.toml tdc_repeat --corner ss --at slow_release=1
+```
+
+| cal_slow over the fast stretch | G_full, four calibrations | Spread | Window while fast | CPU |
+|---|---|---|---|---|
+| held high, as the sequencer holds it | 22.38, 22.41, 22.41, 22.38 | 0.14% | 0.84 V | 627 s |
+| lowered on the same edges as cal_fast | 255.9 each | under 0.02% | 1.71 V | 752 s |
+
+Both runs agree within the 1% that the design review's test asks for. The four decoded spans of 33
+reads differ by at most one state, and B is the mean of every read with no fast time in it (17.18
+states in both runs). The first row is not a working calibration, though. With cal_slow and cal_fast both high, pfd_window's
+cal_slow pull-down fights its cal_fast pull-up, the window sits at 0.84 V, and the ring runs at about
+2.3 times its slow rate instead of fast, so the sequencer would refuse the G_full and set `cal_fail`.
+The loop model's plant lets cal_fast override cal_slow, which the circuit does not, and this is open.
+With cal_slow released, G_full is within 0.3% of the 256.7 that the tdc bench reads at ss (its
+77.9 ps LSB above). The resolution of
+either run is one state in 32 cycles, 0.012% of G_full.
 
 A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
