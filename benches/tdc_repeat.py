@@ -25,8 +25,8 @@ CAPTURE = 14.5
 
 # The sequencer raises cal_fast on the falling edge after sample a and lowers it on the falling edge
 # after sample a + 32, so the 33 reads a + 1 to a + 33 hold the whole fast stretch and both end
-# points are read slow. cal_slow stays high throughout, as in the calibration step, unless
-# --at slow_release=1 lowers it over each fast stretch, on the same edges. The first
+# points are read slow. cal_slow drops over each fast stretch, on the same edges, as the
+# sequencer drops it; --at slow_held=1 holds it high throughout for comparison. The first
 # stretch follows eight slow cycles, and 3, 4 and 5 slow cycles part the later ones, which
 # changes the ring phase at which each starts.
 FAST_CYCLES = 32
@@ -55,7 +55,7 @@ def corner():
         raise BenchError("not run by the sign-off simulator: " + ", ".join(missing) + " unset")
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "slow_release": float(os.environ.get("SIGNOFF_SLOW_RELEASE", "0")) != 0}
+            "slow_held": float(os.environ.get("SIGNOFF_SLOW_HELD", "0")) != 0}
 
 
 def pwl(points):
@@ -83,11 +83,11 @@ def deck(run, samples):
         f"Vdiv div_src 0 pulse(0 {{vdd}} {DIV_START}n 0.1n 0.1n 4.9n {T_REF}n)",
         "Xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
     ]
-    if run["slow_release"]:
+    if run["slow_held"]:
+        lines += ["Vslow slow_src 0 {vdd}"]
+    else:
         lines += ["Vslow slow_src 0 pwl("] + pwl(fast_control(starts(), low="{vdd}", high="0"))
         lines[-1] += ")"
-    else:
-        lines += ["Vslow slow_src 0 {vdd}"]
     lines += [
         "Xslow slow_src vss vss vdd vdd cal_slow sky130_fd_sc_hd__buf_2",
     ]
@@ -228,7 +228,7 @@ def main():
     for line in ends:
         print(line)
     figures["cpu_s"] = cpu
-    figures["slow_release"] = int(run["slow_release"])
+    figures["slow_held"] = int(run["slow_held"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

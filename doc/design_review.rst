@@ -320,7 +320,8 @@ Findings whose part is not built yet are marked "not covered yet" and stand in
        stretch, as the sequencer holds it, pfd_window leaves the window at
        0.84 V and G_full reads 22.4, under the sequencer's floor of 128.
        With cal_slow lowered on the same edges as cal_fast, all four read
-       255.9. The overlap of the two lines is open.
+       255.9, and the sequencer now lowers it so (model test
+       ``test_calibration_lines_never_high_together``).
    * - 14
      - kp g_p = 0.13 puts the bandwidth at the top of its row, and a 10%
        gain error over it.

@@ -177,25 +177,27 @@ B. Four such stretches are parted by 3, 4 and 5 slow cycles, so each starts at a
 (P of 1359, 884, 427 and 1780 in the first run below). On the schematic at ss (1.71 V, 125 C):
 
 ```
+signoff sim signoff/mayro.toml tdc_repeat --corner ss --at slow_held=1
 signoff sim signoff/mayro.toml tdc_repeat --corner ss
-signoff sim signoff/mayro.toml tdc_repeat --corner ss --at slow_release=1
 ```
 
 | cal_slow over the fast stretch | G_full, four calibrations | Spread | Window while fast | CPU |
 |---|---|---|---|---|
-| held high, as the sequencer holds it | 22.38, 22.41, 22.41, 22.38 | 0.14% | 0.84 V | 627 s |
-| lowered on the same edges as cal_fast | 255.9 each | none | 1.71 V | 752 s |
+| held high, as the first RTL sequencer held it | 22.38, 22.41, 22.41, 22.38 | 0.14% | 0.84 V | 627 s |
+| lowered on the same edges as cal_fast, as the sequencer now does | 255.9 each | none | 1.71 V | 752 s |
 
 Both runs agree within the 1% that the design review's test asks for. The four decoded spans of 33
 reads differ by at most one state, and B is the mean of every read with no fast time in it (17.18
 states in both runs).
 
-The first row is not a working calibration, though. With cal_slow and cal_fast both high, pfd_window's
+The first row is not a working calibration. With cal_slow and cal_fast both high, pfd_window's
 cal_slow pull-down fights its cal_fast pull-up, the window sits at 0.84 V, and the ring runs at about
 2.3 times its slow rate instead of fast, so the sequencer would refuse the G_full and set `cal_fail`.
-The loop model's plant lets cal_fast override cal_slow, which the circuit does not, and this is open.
-With cal_slow released, G_full is within 0.3% of the 256.7 that the tdc bench reads at ss (its
-77.9 ps LSB above). The resolution of either run is one state in 32 cycles, 0.012% of G_full.
+The loop model's plant let cal_fast override cal_slow, which the circuit does not, so neither the model
+nor the logic bench saw it. The sequencer now drops cal_slow while cal_fast is high (the second row),
+and G_full is then within 0.3% of the 256.7 that the tdc bench reads at ss (its 77.9 ps LSB above).
+The second row was run as `--at slow_release=1` before that timing became the bench's default, with the
+same deck lines. The resolution of either run is one state in 32 cycles, 0.012% of G_full.
 
 A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO

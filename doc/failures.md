@@ -255,6 +255,14 @@ does not meet the same problem twice.
   around the model's plant). Four rejected reads in a row now also end track before lock, so a loop
   that enters track off its lock point no longer waits for the track limit.
 
+- **The RTL's TDC calibration held cal_slow high through the fast stretch**, as the model's sequencer
+  did, and the model's plant let cal_fast override it. pfd_window gives neither line priority: its
+  cal_slow pull-down fights the cal_fast pull-up, the window sat at 0.84 V, and four calibrations at ss
+  read G_full 22.4 against about 257 (tdc_repeat bench, schematic), which the sequencer would refuse
+  with `cal_fail` at every start. No transistor bench had held both lines high before. The sequencer now
+  drops cal_slow while cal_fast is high, which read 255.9 in all four calibrations on the same deck, and
+  a model test holds the two lines apart.
+
 ## Loop bench
 
 - **The logic in d_cosim lost a reference edge now and then.** ngspice printed 'time reversal in Icarus
