@@ -21,7 +21,7 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
-each corner. Every row comes from the whole `signoff run` of commit 87d2fe7 on 2026-12-21 (`.ci/run`
+each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
 on a clean clone with an empty HOME), which ended SIGNOFF OPEN. Rows not yet met stand in
 signoff/pending with their reasons.
 
@@ -53,7 +53,7 @@ signoff/pending with their reasons.
 | Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.14 us, ends -34.4 ps from it | 1.82 us, ends -28.1 ps from it | 1.78 us, ends -23.7 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
 | Model against the transistor loop, 1 ns step | at most 20% | 4.48% | 3.29% | 3.88% | loop bench, settling run beside the model, schematic |
 | Reference spur | at most -35 dBc | -77.8 dBc | -88.1 dBc | -69.0 dBc | loop bench, ten-cycle run (all transistors) |
-| Supply power in lock, analog blocks | at most 22 mW with the logic | 8.30 mW, and 18.9 mW with the logic's 10.6 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors); the logic's power is the flow bench's estimate at the slow Liberty corner |
+| Supply power in lock, analog blocks | at most 22 mW with the logic | 8.30 mW, and 18.8 mW with the logic's 10.5 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors); the logic's power is the flow bench's estimate at the slow Liberty corner |
 | Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 2.03 MHz | 1.81 MHz | 1.98 MHz | model bench, model fitted to the schematic blocks |
 | Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.79 dB | 0.78 dB | model bench |
 | Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 28.0 us | 27.2 us | 29.1 us | model bench, latest of 16 starts over 10,000 cycles (medians 25.7, 26.3 and 28.5 us) |
@@ -61,13 +61,13 @@ signoff/pending with their reasons.
 | Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps | 64.1 ps (missed) | 24.9 ps (missed) | 111.8 ps (missed) | model bench with the DCO's measured device noise |
 | Parts of the jitter: DCO / TDC / fine code with its dither (estimate) | | 64.1 / 1.8 / 0.95 ps | 24.8 / 2.4 / 0.44 ps | 111.8 / 1.4 / 1.41 ps | model bench |
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
-| Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.396 / +0.106 ns, 0 (5,289 cells, 10.6 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
+| Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.476 / +0.121 ns, 0 (5,346 cells, 10.5 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
 The static phase error is the mean of three set-point windows, read from the ring's own edges. A
 window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
 states above the slow count in turn), so each figure carries about 10 ps from the choice of windows. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
-from that run.
+from the run of commit 87d2fe7 before it, whose dco and loop figures are the same.
 
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at
@@ -261,27 +261,27 @@ the fitted LSB and step, the fine step shaped by the filter's first-order dither
 gave the same bandwidth and peaking within 0.05 MHz and 0.03 dB, and the loop bench at tt gave
 step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 
-The clean-clone `.ci/run` of commit 87d2fe7 (2026-12-21, empty HOME, `env -i`) ended SIGNOFF OPEN in
-30.6 minutes on 8 cores and 167 CPU minutes (9,919 s user and 116 s system), within the 200 core-minute
-budget; the runs of 2026-12-21 before the sequencer took 157 to 220 CPU minutes. Its CPU time by bench,
-from the times that each run prints:
+The clean-clone `.ci/run` of commit f8b6188 (2026-12-22, empty HOME, `env -i`) ended SIGNOFF OPEN in
+32.0 minutes on 8 cores and 163 CPU minutes (9,654 s user and 129 s system), within the 200 core-minute
+budget; the run of commit 87d2fe7 an hour before took 167, and the runs of 2026-12-21 before the
+sequencer 157 to 220. Its CPU time by bench, from the times that each run prints:
 
 | Bench | Runs | CPU minutes in all | Each run |
 |---|---|---|---|
-| loop | 3 | 96.5 | 32.4 at tt, 27.9 at ss, 36.2 at ff |
-| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 18.3 | 66 to 117 s |
-| model | 3 | 9.2 | 3.3, 2.7 and 3.3 |
-| dco | 6 (every corner at -40 and 125 C) | 5.1 | 47 to 54 s |
-| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 3.1 | 27 to 36 s |
-| clkout | 12 (10 mismatch samples at ss, and ss at -40 and 125 C) | 0.9 | 4 to 5 s |
+| loop | 3 | 93.9 | 30.8 at tt, 27.7 at ss, 35.4 at ff |
+| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 18.9 | 72 to 113 s |
+| model | 3 | 9.1 | 3.2, 2.7 and 3.3 |
+| dco | 6 (every corner at -40 and 125 C) | 6.0 | 55 to 64 s |
+| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 3.8 | 32 to 47 s |
+| clkout | 12 (10 mismatch samples at ss, and ss at -40 and 125 C) | 1.0 | 4 to 7 s |
 | bias | 6 | 0.1 | about 1 s |
-| logic | 1 | 0.6 | 38 s |
-| flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 33, the rest of the run | they print no CPU time; the flow took 18.1 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 158 s on 8 cores |
+| logic | 1 | 0.7 | 40 s |
+| flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 30, the rest of the run | they print no CPU time; the flow took 15.0 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 195 s on 8 cores |
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
 `/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner at
 tt and ff (signoff/pending, loop_bench_time). dco_noise has no row of its own: the model bench calls it
-once a corner (41 to 49 s).
+once a corner (40 to 44 s).
 
 ### Planted faults
 

@@ -292,6 +292,7 @@ logic is 2,000 cells.
 |---|---|---|---|---|---|---|
 | the sequencer's branch before the merge | +0.468 ns | +0.110 ns | 0 | 5,340 | 52,126 um2 | 10.3 mW |
 | clean-clone sign-off run of commit 87d2fe7 | +0.396 ns | +0.106 ns | 0 | 5,289 | 52,223 um2 | 10.6 mW |
+| clean-clone sign-off run of commit f8b6188 | +0.476 ns | +0.121 ns | 0 | 5,346 | 52,305 um2 | 10.5 mW |
 
 The cells and the power are the flow's own figures after placement and routing, buffers included, and
 the power is its estimate with OpenSTA's default activity.

@@ -11,7 +11,7 @@ power in lock: the analog blocks' 8.3 mW at tt (loop bench) plus the logic's est
 | 0 | Half-cycle datapath of the first landing, parallel-prefix adders | 4,800 | did not route | | first landing |
 | 1 | Whole-cycle pipeline, ripple adders and the flow's default adder mapping, no sequencer | 2,492, then 2,713 with the fine code's dither | +0.249 / +0.159 ns | 4.95 mW | clean-clone runs of 2026-12-21 before the sequencer |
 | 2 | One gain product: the error saturated at 256 LSB, one barrel shift and one set of partial products for both terms, ki = kp (5/8) 2^-6, no sequencer | 2,502 (a first cut of 2,591 missed setup by 7.41 ns) | +0.300 / +0.113 ns | 5.36 mW | flow bench on the filter's branch |
-| 3 | The sequencer built for size: one shared adder for every sum, serial restoring division over 13 cycles, one step timer for every count, narrow counters | 5,289 (4,906 in synthesis, 599 of them flops) | +0.396 / +0.106 ns | 10.6 mW | clean-clone run of commit 87d2fe7 |
+| 3 | The sequencer built for size: one shared adder for every sum, serial restoring division over 13 cycles, one step timer for every count, narrow counters | 5,289 (4,906 in synthesis, 599 of them flops), and 5,346 after the calibration lines were kept apart | +0.396 / +0.106 ns, then +0.476 / +0.121 ns | 10.6, then 10.5 mW | clean-clone runs of commits 87d2fe7 and f8b6188 |
 
 ## Where the cells are
 
@@ -25,5 +25,5 @@ adders. It needs fewer bits held: the falling-edge copies of the registers share
 own codes, the division's operands read from the registers that already hold them, and the sum narrowed
 to what each step needs.
 
-The total power in lock is 18.9 mW at tt with this estimate, inside the specification's 22 mW, so the
+The total power in lock is 18.8 mW at tt with the last estimate, inside the specification's 22 mW, so the
 size costs area and margin rather than a row. The row stays in signoff/pending as logic_size.
