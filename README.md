@@ -67,7 +67,7 @@ The static phase error is the mean of three set-point windows, read from the rin
 window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
 states above the slow count in turn), so each figure carries about 10 ps from the choice of windows. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
-from the run of commit 87d2fe7 before it, whose dco and loop figures are the same.
+from that run.
 
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at
