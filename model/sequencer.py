@@ -447,15 +447,7 @@ class Logic:
                 self.at_end = 0
                 if fine_near_end:
                     self.loop_closed = False
-                    if old.steps == C.BAND_STEPS or band_blocked:
-                        self.steps = 0
-                        self.state = SEARCH
-                    else:
-                        self.steps = old.steps + 1
-                        self.band = stepped_band
-                        self.filter_restart = True
-                        self.filter_preset = stepped_fine
-                        self.band_steps += 1
+                    self._band_step(old, stepped_band, stepped_fine, band_blocked)
                 else:
                     self.steps = 0
                     self.checking = False
@@ -492,15 +484,8 @@ class Logic:
                 self.timer = 0
                 self.at_end = 0
                 self.state = FIRST_LOCK
-                if fine_near_end and old.steps != C.BAND_STEPS and not band_blocked:
-                    self.steps = old.steps + 1
-                    self.band = stepped_band
-                    self.filter_restart = True
-                    self.filter_preset = stepped_fine
-                    self.band_steps += 1
-                elif fine_near_end:
-                    self.steps = 0
-                    self.state = SEARCH
+                if fine_near_end:
+                    self._band_step(old, stepped_band, stepped_fine, band_blocked)
 
         # fine at an end for 16 cycles steps the band in the gain calibration and settle too
         if state in (GAIN, SETTLE) and old.at_end == C.AT_END_LIMIT:
@@ -511,18 +496,22 @@ class Logic:
             self.dividing = False
             self.normalising = False
             self.state = FIRST_LOCK
-            if old.steps == C.BAND_STEPS or band_blocked:
-                self.steps = 0
-                self.state = SEARCH
-            else:
-                self.steps = old.steps + 1
-                self.band = stepped_band
-                self.filter_restart = True
-                self.filter_preset = stepped_fine
-                self.band_steps += 1
+            self._band_step(old, stepped_band, stepped_fine, band_blocked)
 
         if state != TRACK:
             self.lock = False
+
+    def _band_step(self, old, band, fine, blocked):
+        """One band step toward the middle with fine preset, or a new search after the last allowed step."""
+        if old.steps == C.BAND_STEPS or blocked:
+            self.steps = 0
+            self.state = SEARCH
+        else:
+            self.steps = old.steps + 1
+            self.band = band
+            self.filter_restart = True
+            self.filter_preset = fine
+            self.band_steps += 1
 
     def _gain(self, old, error_now, sum_next, window_quiet, still, trial, numerator_bit, tolerance, magnitude):
         if not old.measuring:
