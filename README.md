@@ -264,7 +264,10 @@ step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 The clean-clone `.ci/run` of commit f8b6188 (2026-12-22, empty HOME, `env -i`) ended SIGNOFF OPEN in
 32.0 minutes on 8 cores and 163 CPU minutes (9,654 s user and 129 s system), within the 200 core-minute
 budget; the run of commit 87d2fe7 an hour before took 167, and the runs of 2026-12-21 before the
-sequencer 157 to 220. Its CPU time by bench, from the times that each run prints:
+sequencer 157 to 220. The clean-clone run of commit f2ac3b9, which only gathers the model's band steps
+into one method, gave the same figures in every row in 33.7 minutes and 176 CPU minutes (10,418 s user
+and 128 s system; the loop bench 33.8, 28.6 and 39.2). The CPU time of the f8b6188 run by bench, from the
+times that each run prints:
 
 | Bench | Runs | CPU minutes in all | Each run |
 |---|---|---|---|
