@@ -2,7 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
-MODEL_CASE ?= tests/cases/tt.toml
+# the measured tt case of this tree; tests/cases/budget_tt.toml holds the jitter budget's DCO
+MODEL_CASE ?= tests/cases/dco_cut2_tt.toml
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)
@@ -60,7 +61,7 @@ plots: netlist
 	signoff sim signoff/mayro.toml dco --corner tt
 	signoff sim signoff/mayro.toml loop --corner tt
 	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/loop_noise.py tests/cases/dco_cut2_tt.toml
+	$(PYTHON) doc/loop_noise.py $(MODEL_CASE)
 
 clean:
 	rm -rf build

@@ -20,7 +20,9 @@ LABELS = {"dco": "DCO device noise", "tdc": "TDC quantisation", "fine": "fine-co
 
 
 def main():
-    case = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "tests" / "cases" / "tt.toml"
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: doc/loop_noise.py CASE.toml")
+    case = pathlib.Path(sys.argv[1])
     corner = parameters.load(case)
     f = noise.offsets()
     spectra = noise.timing_spectra(corner, f)

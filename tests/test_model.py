@@ -29,7 +29,7 @@ def calibrated(**options):
 
 @pytest.fixture(scope="module")
 def tt():
-    return parameters.load(CASES / "tt.toml")
+    return parameters.load(CASES / "budget_tt.toml")
 
 
 # transfers
@@ -355,7 +355,7 @@ def test_divider_and_codes_out_of_range():
 
 
 def test_command_prints_figures():
-    result = subprocess.run([sys.executable, "-m", "model", str(CASES / "tt.toml")], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "model", str(CASES / "budget_tt.toml")], cwd=ROOT,
                             capture_output=True, text=True, check=True)
     names = {line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line}
     assert {"bandwidth_mhz", "peaking_db", "jitter_ps", "step_settle_ns"} <= names

@@ -1,16 +1,0 @@
-# tt, from the loop bench's settling run (schematic)
-corner = "tt"
-
-[dco]
-band = 22
-fine = 400
-fine_gain_hz = 143.2e3
-divide = 16
-
-[tdc]
-slow_count = 19.50
-fast_gain = 334.5
-
-[filter]
-kp_mantissa = 15
-kp_shift = 7

@@ -114,7 +114,8 @@ make test              # unit tests, then `signoff run` on every configuration i
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
 The leaf schematics are the sources, and each device's note gives the reason for its size (the DCO's leaves still give only the role). `make logic` runs the
 cocotb bench of the logic, `make flow` the OpenROAD flow, `make model` the loop model at one corner
-(`MODEL_CASE=tests/cases/tt.toml` by default), `make model-doc` rewrites the loop model's result tables
+(by default the measured tt case, tests/cases/dco_cut2_tt.toml, so it prints this tree's jitter;
+`MODEL_CASE=tests/cases/budget_tt.toml` gives the jitter budget's DCO), `make model-doc` rewrites the loop model's result tables
 from it, and `make plots` remakes the PNG plots in doc/.
 
 The project needs these tools on the path: ngspice (with XSPICE and d_cosim), xschem, Icarus Verilog,

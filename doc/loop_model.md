@@ -6,7 +6,7 @@ peaking, phase margin and the jitter estimate, and two time-domain parts that ru
 cycle with the RTL's arithmetic in integers: a loop from preset codes (model/simulate.py), which the
 loop bench runs beside its transistor settling run, and the whole chip from reset with the start-up
 sequencer (model/sequencer.py), which the model bench runs. `make model` runs the first two at one
-corner from a TOML file (tests/cases/tt.toml by default, or `make model MODEL_CASE=...`), and
+corner from a TOML file (the measured tt case by default, or `make model MODEL_CASE=...`), and
 `doc/loop_noise.py` draws doc/loop_noise.png from the same file.
 
 ## Blocks
