@@ -114,9 +114,9 @@ loop bench's fits and its measured phase noise from the dco_noise bench, all on 
 
 <!-- begin tables written by doc/loop_model.py -->
 
-These tables were written by doc/loop_model.py from `make model` at commit b1cd70599b. Every figure is from the model.
+These tables were written by doc/loop_model.py from `make model` at commit 6a1e1c30cc. Every figure is from the model.
 
-Case tests/cases/tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
+Case tests/cases/budget_tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
 
 | Figure | kp g_p 0.101 | kp g_p 0.112 | kp g_p 0.123 |
 |---|---|---|---|
