@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""Loop and model benches: block fits at the corner, the loop model, the settling run and the ten-cycle run."""
+"""Loop bench: block fits at the corner, the settling run, the ten-cycle run and the model beside them."""
 
 import math
-import os
 import pathlib
-import shutil
 import subprocess
 import sys
-import threading
-import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -16,11 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import run_values, settling as settling_measure, spur, waveform  # noqa: E402
 from measure.tdc_decode import Decoder  # noqa: E402
-from model import noise, parameters, reset, sequencer, simulate  # noqa: E402
-from model.transfer import Transfer  # noqa: E402
-from benches.dco_noise import measure_dco_noise  # noqa: E402
+from model import parameters, simulate  # noqa: E402
+from benches.shared import CPU_SECONDS, BenchError, T_REF, corner, plain_deck, stop_all  # noqa: E402
 
-T_REF = 20e-9
 SET_POINT = T_REF / 64
 N_DIV = 16
 F_TARGET_MHZ = 800.0
@@ -45,116 +39,6 @@ ALIGN_EDGES = 5
 
 # loop gain against the plant gain g_p, in LSB of drift a cycle for each fine code
 KP_TARGET = 0.11
-# Every run that holds the TDC ring uses the same time-step control, so calibration and loop
-# agree. With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum
-# step against a 10 ps one; trtol=1 holds it within 0.5% at any maximum step.
-MAX_STEP = "100p"
-# A 1 Tohm shunt on every node (under 2 pA) gives the floating nodes of the dynamic flops a DC
-# path. Without it the operating point of the whole loop at ff failed gmin and source stepping,
-# and the transient fallback started the bias block near zero current, so the DCO ran 12% slow for
-# the first 100 ns.
-TRAN_OPTIONS = ".option method=trap klu trtol=1 rshunt=1e12"
-# Device bypass saves about a third of the CPU of the runs without the transistor DCO and moved
-# no TDC read in the calibration run at tt, but it slowed the 800 MHz DCO by about 9%.
-FRONT_END_OPTIONS = TRAN_OPTIONS + " bypass=1"
-# Where gmin and source stepping both fail (the whole loop at ff), ngspice falls back to a
-# transient operating point that by default runs 10 us of the oscillating loop. 2 ns is enough.
-OPERATING_POINT = "optran 1 1 1 100p 2n 0"
-
-HAND_SPICE = ["refrx", "bias", "pfd", "tdc_core", "tdc_count", "dco", "mmd", "div2", "outbuf"]
-
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by the sign-off simulator: " + ", ".join(missing) + " unset")
-    return {
-        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-def deck_head(run, title):
-    # the leaves come from the sign-off netlist, the levels above from spice/
-    lines = [f"* {title}", f".include {run['header']}", f".include {run['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in HAND_SPICE]
-    lines += [f".param vdd={run['vdd']}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
-    return lines
-
-
-def plain_deck(run, name, deck, parameters, includes=()):
-    """Runs a deck from benches/ in its own folder, beside the loop_fit.spice that it includes:
-    the kit and cells, the hand SPICE, the given includes and the fitted values as .param lines."""
-    folder = run["dir"] / name
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {run['header']}", f".include {run['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in HAND_SPICE]
-    lines += [f".param vdd={run['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in parameters.items()]
-    lines += list(includes)
-    (folder / "loop_fit.spice").write_text("\n".join(lines) + "\n")
-    text = (ROOT / "benches" / deck).read_text().rstrip()
-    if not text.endswith(".end"):
-        raise BenchError(f"benches/{deck} does not end with .end")
-    return ngspice(run, name, text[:-len(".end")].rstrip().splitlines())
-
-
-CPU_SECONDS = {}
-RUNNING = set()
-GUARD = threading.Lock()
-STOPPING = threading.Event()
-
-
-def ngspice(run, name, lines, account=None):
-    """Runs one deck in its own folder and returns the `name = value` lines it printed."""
-    folder = run["dir"] / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".end", ""]))
-    # without these ngspice spends about 30 s checking the kit's models
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / f"{name}.log"
-    with GUARD:
-        if STOPPING.is_set():
-            raise BenchError(f"{name} not started, another run failed")
-        with open(log, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
-        RUNNING.add(process)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    with GUARD:
-        RUNNING.discard(process)
-    account = account or name
-    CPU_SECONDS[account] = CPU_SECONDS.get(account, 0.0) + usage.ru_utime + usage.ru_stime
-    text = log.read_text()
-    if process.returncode != 0 or "simulation interrupted" in text.lower():
-        raise BenchError(f"ngspice failed in {deck} (exit {process.returncode}): see {log.name}")
-    return folder, run_values.read_values(text)
-
-
-def stop_all():
-    """Ends every ngspice run still going, so that a failure costs no more CPU."""
-    with GUARD:
-        STOPPING.set()
-        for process in RUNNING:
-            process.kill()
 
 
 def bits(prefix, width, value):
@@ -164,69 +48,18 @@ def bits(prefix, width, value):
 # DCO fit
 
 def dco_deck(run, codes, dividers=False, deck=None, ratio=False):
-    """Frequency of the transistor DCO for each (band, fine) pair.
+    """Frequency of the transistor DCO for each (band, fine) pair, in one run.
 
-    The band search and the fit load dco_out with five kit inverters, which draw what mmd and div2
-    draw, because the dividers make each point about four times slower. One point with the real
-    dividers then scales the fit.
+    The band search and the fit load dco_out with five kit inverters (benches/loop_dco.sp). One
+    point with the real dividers (benches/loop_dco_dividers.sp) then scales the fit.
     """
-    lines = deck_head(run, "DCO frequency at chosen codes")
-    lines += [
-        "xbias ibias_dco ibias_tdc vdd vss bias",
-        "xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        "xdco " + " ".join(f"b{i}" for i in reversed(range(5))) + " "
-        + " ".join(f"f{i}" for i in reversed(range(10))) + " ibias_dco dco_out vdd vss dco",
-    ]
-    if dividers:
-        lines += ["xmmd dco_out n4 n3 n2 n1 n0 div vdd vss mmd",
-                  "xdiv2 dco_out clk2 vdd vss div2", "cclk2 clk2 vss 20f"]
-        # the divider drives the PFD and the logic's clock buffer, as in the loop
-        lines += ["xpfd vss div vss vss win sgn_raw vdd vss pfd", kit_buffer("div", "clk_div_a")]
-    else:
-        lines += [f"xload{i} dco_out vss vss vdd vdd load{i} sky130_fd_sc_hd__inv_2" for i in range(5)]
-    for name, value in bits("n", 5, N_DIV):
-        lines.append(f"r{name} {name} {'vdd' if value else 'vss'} 1k")
-    for i in range(5):
-        lines.append(f"vb{i} b{i}s 0 0")
-        lines.append(f"rb{i} b{i}s b{i} 1k")
-    for i in range(10):
-        lines.append(f"vf{i} f{i}s 0 0")
-        lines.append(f"rf{i} f{i}s f{i} 1k")
-    # kick the ring off its balance point
-    lines += [".ic v(xdco.ring1)=0", ".option method=trap klu", ".control", "set num_threads=1"]
-    for index, (band, fine) in enumerate(codes):
-        for i in range(5):
-            lines.append(f"alter vb{i} dc={run['vdd'] if (band >> i) & 1 else 0}")
-        for i in range(10):
-            lines.append(f"alter vf{i} dc={run['vdd'] if (fine >> i) & 1 else 0}")
-        lines += [
-            f"tran 10p {'80n' if ratio else '40n'} 0 10p",
-            "meas tran t_first when v(dco_out)={vdd/2} rise=10",
-            "meas tran t_last when v(dco_out)={vdd/2} rise=20",
-            f"let f_{index} = 10 / (t_last - t_first) / 1e6",
-            f"echo \"f_{index} = $&f_{index}\"",
-        ]
-        # The divider's period against the DCO's, from its first two edges. The edges are taken at
-        # a quarter of the supply and the lowest level of the second high phase is reported
-        # beside them, so a runt on the high phase shows without moving the count.
-        if ratio:
-            lines += [
-                "meas tran t_div1 when v(div)={vdd/4} rise=1",
-                "meas tran t_div2 when v(div)={vdd/4} rise=2",
-                "meas tran t_fall2 when v(div)={vdd/4} fall=2",
-                "meas tran t_dco1 when v(dco_out)={vdd/2} rise=10",
-                "meas tran t_dco2 when v(dco_out)={vdd/2} rise=26",
-                f"let ratio_{index} = 16 * (t_div2 - t_div1) / (t_dco2 - t_dco1)",
-                f"echo \"ratio_{index} = $&ratio_{index}\"",
-                "let high_from = t_div2 + 300e-12",
-                "let high_to = t_fall2 - 300e-12",
-                "meas tran high_low min v(div) from=$&high_from to=$&high_to",
-                f"let high_low_{index} = high_low / {run['vdd']}",
-                f"echo \"high_low_{index} = $&high_low_{index}\"",
-            ]
-    lines += [".endc"]
     deck = deck or ("dco_dividers" if dividers else "dco_fit")
-    folder, values = ngspice(run, deck, lines, account="dco_dividers" if dividers else "dco_fit")
+    fit = {"count": len(codes)}
+    if dividers:
+        fit["ratio"] = int(ratio)
+    vectors = {"band": [band for band, _ in codes], "fine": [fine for _, fine in codes]}
+    _, values = plain_deck(run, deck, "loop_dco_dividers.sp" if dividers else "loop_dco.sp", fit,
+                           vectors=vectors, account="dco_dividers" if dividers else "dco_fit")
     if ratio:
         for index in range(len(codes)):
             key = f"ratio_{index}"
@@ -303,35 +136,11 @@ def solve_fine(coefficients, f_mhz):
 WORD = ([f"cnta{i}" for i in reversed(range(7))] + [f"cntb{i}" for i in reversed(range(7))]
         + [f"ph{i}" for i in reversed(range(7))] + ["sgn"])
 
-
-def front_end(ref_start):
-    return [f".param ref_start={ref_start:.6e}", f".include {ROOT / 'benches' / 'loop_front_end.spice'}"]
-
-
-def kit_buffer(source, target, cell="sky130_fd_sc_hd__buf_2"):
-    return f"xbuf_{target} {source} vss vss vdd vdd {target} {cell}"
-
-
-def word_measures(capture_times):
-    """meas lines that read every word bit at each capture instant."""
-    lines = []
-    for k, instant in enumerate(capture_times):
-        for name in WORD:
-            lines.append(f"meas tran w{k}{name} find v({name}) at={instant:.6e}")
-            lines.append(f"echo \"w{k}{name} = $&w{k}{name}\"")
-    return lines
+FRONT_END = f".include {ROOT / 'benches' / 'loop_front_end.spice'}"
 
 
 def words_from(values, count, vdd):
     return run_values.read_words(values, count, vdd, WORD)
-
-
-def edge_measures(prefix, vector, count, direction="rise"):
-    lines = []
-    for k in range(1, count + 1):
-        lines.append(f"meas tran {prefix}{k} when {vector}={{vdd/2}} {direction}={k}")
-        lines.append(f"echo \"{prefix}{k} = $&{prefix}{k}\"")
-    return lines
 
 
 edge_times = run_values.edge_times
@@ -355,46 +164,17 @@ def decode(words):
 # G_full needs far less, and fast cycles are the costly ones.
 CAL_SLOW = 12
 CAL_FAST = 4
-# The model bench takes B only to set the model's ring rate, which the model's own calibration then
-# reads as the logic does, so six slow reads (a sixth of a state) serve; the increment across the
-# switch is dropped, so three fast cycles give two reads of B + G_full, each within 1 of about 350.
-MODEL_CAL_SLOW = 6
-MODEL_CAL_FAST = 3
 
 
 def calibrate_tdc(run, slow_cycles=CAL_SLOW, fast_cycles=CAL_FAST):
-    vdd = run["vdd"]
     ref_start = 5e-9
     edges = slow_cycles + fast_cycles + 1
     switch = ref_start + slow_cycles * T_REF + 12e-9
     stop = ref_start + (edges - 1) * T_REF + 12e-9
-    captures = [ref_start + k * T_REF + T_REF / 2 for k in range(edges)]
-    lines = deck_head(run, "TDC calibration windows on transistors")
-    lines += front_end(ref_start)
-    lines += [
-        f"vcs cs 0 pwl(0 {vdd} {switch:.6e} {vdd} {switch + 100e-12:.6e} 0)",
-        f"vcf cf 0 pwl(0 0 {switch:.6e} 0 {switch + 100e-12:.6e} {vdd})",
-        kit_buffer("cs", "cal_slow_a"),
-        kit_buffer("cf", "cal_fast_a"),
-        kit_buffer("vss", "div_a"),
-        "xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        FRONT_END_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        OPERATING_POINT,
-        f"tran 2p {stop:.6e} 0 {MAX_STEP}",
-        "meas tran t_src when v(refsrc)={vdd/2} rise=1",
-        "meas tran t_in when v(ref_in)={vdd/2} rise=1",
-        "meas tran t_out when v(ref)={vdd/2} rise=1",
-        "let receiver_ps = (t_out - t_in) * 1e12",
-        "echo \"receiver_ps = $&receiver_ps\"",
-        "let source_ps = (t_out - t_src) * 1e12",
-        "echo \"source_ps = $&source_ps\"",
-    ]
-    lines += word_measures(captures)
-    lines += [".endc"]
-    _, values = ngspice(run, "tdc_cal", lines)
-    increments = decode(words_from(values, edges, vdd))
+    fit = {"ref_start": f"{ref_start:.6e}", "switch": f"{switch:.6e}", "switch_end": f"{switch + 100e-12:.6e}",
+           "stop": f"{stop:.6e}", "edges": edges, "first_capture": f"{ref_start + T_REF / 2:.6e}"}
+    _, values = plain_deck(run, "tdc_cal", "loop_tdc_calibration.sp", fit, [FRONT_END])
+    increments = decode(words_from(values, edges, run["vdd"]))
 
     # increment j spans edges j - 1 to j, and the one across the switch is mixed
     slow = [d for d in increments[1:slow_cycles + 1] if d is not None]
@@ -537,7 +317,7 @@ def settling_run(run, dco, tdc, gains):
     })
     compile_logic(folder, "loop_settle_top", verilog)
     fit = {"ref_start": f"{ref_start:.6e}", "stop": f"{stop:.6e}", "cycles": SETTLE_CYCLES}
-    _, values = plain_deck(run, "settling", "loop_settling.sp", fit, front_end(ref_start)[1:])
+    _, values = plain_deck(run, "settling", "loop_settling.sp", fit, [FRONT_END])
     errors = phase_errors(values)
     if len(errors) < SETTLE_CYCLES - 2:
         raise BenchError(f"settling run paired {len(errors)} edges, {SETTLE_CYCLES} expected")
@@ -573,19 +353,10 @@ def dco_align(run, dco, fine):
     control, and leaves out the front end, whose only tie to the DCO is the bias block's mirror
     gate. It costs about a fifth of a cycle of the whole deck.
     """
-    lines = deck_head(run, "DCO and its loads at the preset codes, as the ten-cycle run holds them")
-    lines += [
-        "xbias ibias_dco ibias_tdc vdd vss bias",
-        "xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-    ]
-    lines += [f"v{name} {name}_b 0 {level:g}" for name, level in code_levels(run, dco["band"], fine)]
-    lines.append(DCO_SIDE)
     stop = (ALIGN_EDGES + 1.3) * T_REF
-    lines += [TRAN_OPTIONS, ".control", "set num_threads=1", OPERATING_POINT,
-              f"tran 2p {stop:.6e} 0 {MAX_STEP}"]
-    lines += edge_measures("td", "v(div_a)", ALIGN_EDGES)
-    lines += [".endc"]
-    _, values = ngspice(run, "dco_align", lines)
+    fit = {"stop": f"{stop:.6e}", "edges": ALIGN_EDGES}
+    fit.update((f"level_{name}", f"{level:g}") for name, level in code_levels(run, dco["band"], fine))
+    _, values = plain_deck(run, "dco_align", "loop_dco_align.sp", fit, [DCO_SIDE])
     divs = edge_times(values, "td")[:ALIGN_EDGES]
     if len(divs) < ALIGN_EDGES:
         raise BenchError(f"the transistor DCO and divider gave {len(divs)} edges in {stop * 1e9:.0f} ns")
@@ -627,7 +398,7 @@ def ten_cycle_run(run, dco, tdc, gains):
            "div_edges": edges + 4, "adc_edges": 8 * (edges + 3), "first_capture": f"{captures[0]:.6e}",
            "measure_from": f"{measure_from:.6e}"}
     fit.update((f"level_{name}", f"{level:g}") for name, level in code_levels(run, dco["band"], fine))
-    _, values = plain_deck(run, "ten_cycle", "loop_ten_cycle.sp", fit, front_end(ref_start)[1:] + [DCO_SIDE])
+    _, values = plain_deck(run, "ten_cycle", "loop_ten_cycle.sp", fit, [FRONT_END, DCO_SIDE])
     if "power_mw" not in values:
         raise BenchError("supply power of the ten-cycle run was not measured")
     errors = phase_errors(values)
@@ -674,182 +445,6 @@ def model_agreement(corner, settling):
         raise BenchError(f"model against the settling run: {error}") from None
     return {"percent": percent, "cycle": cycle, "measured": measured, "modelled": modelled,
             "first_read": good[0]}
-
-
-# Model bench: the loop from reset on the model, fitted to the blocks at this corner
-
-SEARCH_FINE = 512
-FIT_FINES = [0, 256, 512, 768, 1023]
-TARGET_BANDWIDTH_MHZ = 2.0
-
-DCO_NOISE_BENCH = measure_dco_noise
-
-
-class MeasuredOscillator:
-    """The transistor DCO at this corner, measured band by band as the model first asks for it.
-
-    The band search reads f at fine 512 alone, and a band where the loop closes gets five fine
-    codes and a cubic. Every point is taken with the inverter load and scaled by the ratio of one
-    point with the real mmd and div2 as load, as in the loop bench's fit.
-    """
-
-    divide = N_DIV
-
-    def __init__(self, run):
-        self.run = run
-        (unloaded,) = dco_deck(run, [(sequencer.RESET_BAND, SEARCH_FINE)], deck="dco_reset")
-        (loaded,) = dco_deck(run, [(sequencer.RESET_BAND, SEARCH_FINE)], dividers=True, ratio=True)
-        self.scale = loaded / unloaded
-        self.points = {(sequencer.RESET_BAND, SEARCH_FINE): loaded * 1e6}
-        self.cubics = {}
-        self.table = {}
-
-    def frequency(self, band, fine):
-        if band in self.cubics:
-            return self.cubics[band].frequency(band, fine)
-        if fine == SEARCH_FINE:
-            if (band, fine) not in self.points:
-                (f_mhz,) = dco_deck(self.run, [(band, fine)], deck=f"dco_band{band}")
-                self.points[(band, fine)] = f_mhz * self.scale * 1e6
-            return self.points[(band, fine)]
-        return self.fit(band).frequency(band, fine)
-
-    def fit(self, band):
-        if band not in self.cubics:
-            freqs = dco_deck(self.run, [(band, fine) for fine in FIT_FINES], deck=f"dco_fit{band}")
-            self.table[band] = [(fine, f * self.scale) for fine, f in zip(FIT_FINES, freqs)]
-            self.cubics[band] = parameters.Oscillator.from_points(
-                {band: [(fine, f * 1e6) for fine, f in self.table[band]]}, N_DIV)
-        return self.cubics[band]
-
-
-def dco_noise(run, band, fine):
-    """Device noise of the transistor DCO at the lock codes, or None while its bench is missing."""
-    if DCO_NOISE_BENCH is None:
-        return None
-    result = DCO_NOISE_BENCH(run["header"], run["netlist"], band, fine, run["dir"] / "dco_noise")
-    CPU_SECONDS["dco_noise"] = result.cpu_seconds
-    return parameters.Noise(**result)
-
-
-def start_figures(oscillator, converter, start):
-    """The lock codes and calibrated gains of one start from reset, with its settling."""
-    trace, logic = start.trace, start.startup.logic
-    band = trace.bands[-1]
-    cubic = oscillator.fit(band)
-    lock_fine = cubic.lock_fine(band)
-    corner = parameters.Corner(f"start {start.divider_phase:g}, {start.ring_start:g}", cubic, converter, band,
-                               round(lock_fine), start.startup.gain)
-    return {
-        "divider_phase": start.divider_phase, "ring_start": start.ring_start, "settle": start.settle,
-        "lock_time": None if logic.lock_cycle is None else (logic.lock_cycle + reset.RESET_SYNC_CYCLES) * T_REF,
-        "final": start.settling.final, "corner": corner, "band": band, "lock_fine": lock_fine,
-        "plant_sums": logic.plant_sums, "cal_fail": logic.cal_fail, "band_steps": logic.band_steps,
-        "slow_code": logic.slow_count, "fast_code": logic.fast_gain,
-        "steps": {name: trace.entered(state) for state, name in sequencer.STATE_NAMES.items()},
-    }
-
-
-def model_bench():
-    started = time.process_time()
-    run = corner()
-    run["netlist"].read_text()
-    oscillator = MeasuredOscillator(run)
-    tdc = calibrate_tdc(run, MODEL_CAL_SLOW, MODEL_CAL_FAST)
-    converter = parameters.Converter(tdc["b"], tdc["g_full"])
-
-    print("block benches at this corner (schematic):")
-    print(f"  DCO f at band 16, fine 512: {oscillator.points[(16, 512)] / 1e6:.2f} MHz with mmd and div2 as load "
-          f"(inverter load scaled by {oscillator.scale:.4f}), divider ratio {DIVIDER_RATIOS[0]:.3f}, "
-          f"lowest level of its high phase {DIVIDER_HIGH_LOWS[0]:.2f} of the supply")
-    print(f"  TDC B {tdc['b']:.2f}, G_full {tdc['g_full']:.2f}, LSB {tdc['lsb'] * 1e12:.1f} ps")
-
-    model_started = time.process_time()
-    starts = [start_figures(oscillator, converter, start) for start in reset.run(oscillator, converter)]
-    model_seconds = time.process_time() - model_started
-    for band in sorted(oscillator.table):
-        points = ", ".join(f"{fine}: {f:.2f}" for fine, f in oscillator.table[band])
-        print(f"  DCO band {band}, MHz at fine codes {points}")
-    searched = sorted(band for band, fine in oscillator.points if fine == SEARCH_FINE)
-    print(f"  DCO bands read at fine 512 by the band search: {searched}")
-
-    print(f"model from reset, {reset.CYCLES} cycles from each of {len(starts)} starts (divider phase in "
-          f"DCO cycles over N, ring start in states):")
-    figures = []
-    for result in starts:
-        corner_model = result["corner"]
-        transfer = Transfer.of(corner_model)
-        measured_gain = [value / 65536 for value in result["plant_sums"]]
-        steps = ", ".join(f"{name} {cycle}" for name, cycle in result["steps"].items() if cycle is not None)
-        print(f"  divider phase {result['divider_phase']:g}, ring {result['ring_start']:g}: band {result['band']}, "
-              f"lock fine {result['lock_fine']:.1f}, "
-              f"band steps {result['band_steps']}, B {result['slow_code'] / 16:.4g}, G_full {result['fast_code']}, "
-              f"cal_fail {int(result['cal_fail'])}")
-        lock = "no lock" if result["lock_time"] is None else f"lock at {result['lock_time'] * 1e6:.2f} us"
-        print(f"    steps entered at cycle: {steps}; {lock}")
-        print(f"    g_p {corner_model.plant_gain:.4f} LSB a code, measured by the gain calibration as "
-              f"{', '.join(f'{g:.4f}' for g in measured_gain)}; kp {corner_model.kp.value:.4g} "
-              f"(kp g_p {corner_model.kp.value * corner_model.plant_gain:.4f}), ki {corner_model.kp.integral:.4g} "
-              f"(ki g_p {corner_model.kp.integral * corner_model.plant_gain:.5f})")
-        try:
-            bandwidth, peaking = transfer.bandwidth(), transfer.peaking_db()
-            margin = transfer.phase_margin_deg()
-        except parameters.ParameterError as error:
-            raise BenchError(f"closed loop after calibration: {error}") from None
-        estimate = noise.jitter(corner_model, transfer, sources=("tdc", "fine"))
-        settle = "does not settle and hold" if result["settle"] is None else f"{result['settle'] * 1e6:.2f} us"
-        print(f"    bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB, phase margin {margin:.1f} deg, "
-              f"settled {settle}, final mean error {(result['final'] - SET_POINT) * 1e12:.1f} ps from the set-point")
-        figures.append({"bandwidth": bandwidth, "peaking": peaking, "settle": result["settle"],
-                        "tdc": estimate.parts["tdc"], "fine": estimate.parts["fine"], "result": result})
-
-    # the DCO's device noise, where its bench has run
-    first = starts[0]
-    measured_noise = dco_noise(run, first["band"], first["corner"].fine)
-    jitter_total = None
-    if measured_noise is not None:
-        noisy = parameters.Corner(first["corner"].name, first["corner"].oscillator, converter, first["band"],
-                                  first["corner"].fine, first["corner"].kp, measured_noise)
-        estimate = noise.jitter(noisy)
-        jitter_total = estimate.total
-        figures[0]["dco"] = estimate.parts["dco"]
-
-    cpu = time.process_time() - started + sum(CPU_SECONDS.values())
-    print("CPU time:")
-    for name, seconds in sorted(CPU_SECONDS.items()):
-        print(f"  {name}: {seconds / 60:.2f} CPU minutes")
-    print(f"  model and bench script: {time.process_time() - started:.1f} CPU seconds, of which the "
-          f"{len(starts)} starts from reset {model_seconds:.1f}, without the DCO decks they called")
-    print("jitter is an estimate of the 400 MHz ADC clock from 10 kHz to 20 MHz: TDC quantisation from the "
-          "fitted LSB and the fine-code step from the fitted DCO, each first-order shaped (the TDC by its ring, the "
-          "fine code by the filter's dither) and filtered by the loop")
-    if jitter_total is None:
-        print("  the DCO's device noise has not been measured at this corner, so jitter_ps and jitter_dco_ps "
-              "are not printed")
-
-    widest = max(figures, key=lambda item: abs(item["bandwidth"] / 1e6 - TARGET_BANDWIDTH_MHZ))
-    print(f"bandwidth_mhz = {widest['bandwidth'] / 1e6:.4f}")
-    print(f"peaking_db = {max(item['peaking'] for item in figures):.4f}")
-    settles = [item["settle"] for item in figures]
-    worst, median = reset.worst_and_median(settles)
-    if median is not None:
-        print(f"  settle from reset, median of the starts that settled: {median * 1e6:.3f} us")
-    if worst is not None:
-        print(f"settle_us = {worst * 1e6:.3f}")
-    else:
-        print(f"  {settles.count(None)} of {len(settles)} starts did not settle within 20 ps and hold "
-              f"{reset.HOLD_CYCLES} cycles, so settle_us is not printed")
-    locks = [item["result"]["lock_time"] for item in figures]
-    if all(value is not None for value in locks):
-        print(f"lock_us = {max(locks) * 1e6:.3f}")
-    print(f"jitter_tdc_ps = {max(item['tdc'] for item in figures) * 1e12:.3f}")
-    print(f"jitter_fine_ps = {max(item['fine'] for item in figures) * 1e12:.3f}")
-    if jitter_total is not None:
-        print(f"jitter_dco_ps = {figures[0]['dco'] * 1e12:.3f}")
-        print(f"jitter_ps = {jitter_total * 1e12:.3f}")
-    print(f"cal_fail = {int(any(item['result']['cal_fail'] for item in figures))}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
-    return 0
 
 
 # Verdicts and figures
@@ -1023,15 +618,5 @@ def main():
     return 0
 
 
-def model_main():
-    try:
-        return model_bench()
-    except (BenchError, waveform.WaveformError, parameters.ParameterError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        for name, seconds in sorted(CPU_SECONDS.items()):
-            print(f"  {name}: {seconds / 60:.1f} CPU minutes", file=sys.stderr)
-        return 1
-
-
 if __name__ == "__main__":
-    sys.exit(model_main() if sys.argv[1:] == ["--model"] else main())
+    sys.exit(main())

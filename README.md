@@ -237,14 +237,19 @@ reading at the run's own first good read, because the decode reads only once it 
 offset, which took until edge 4 at ff and edge 2 at tt and ss in the whole run. With the model
 reading from edge 2 at ff as well, the whole run before printed 26.2% there.
 
-Both runs are plain decks, benches/loop_settling.sp and benches/loop_ten_cycle.sp, which include the
-front end (benches/loop_front_end.spice) and, in the ten-cycle run, the DCO side
-(benches/loop_dco_side.spice). The script writes a loop_fit.spice beside each deck with the kit and
-cell includes and the fitted values as .param lines, compiles the logic with its preset codes, and
-reads figures, edges, words and settling through measure/ (run_values and settling), so it keeps only
-the fitting, running and judging.
+Every deck of the loop and model benches is a plain deck in benches/: the DCO with its inverter load
+(loop_dco.sp) and with mmd and div2 (loop_dco_dividers.sp), the TDC calibration
+(loop_tdc_calibration.sp), the DCO alignment run (loop_dco_align.sp), the settling run
+(loop_settling.sp) and the ten-cycle run (loop_ten_cycle.sp). They include the front end
+(benches/loop_front_end.spice) and the DCO side of the ten-cycle run (benches/loop_dco_side.spice) where
+they need them. The script writes a loop_fit.spice beside each deck with the kit and cell includes and
+the fitted values as .param lines, and the DCO decks step through their codes in one run from .csparam
+values. The ngspice runner, the corner's environment, the hand SPICE list and that include file come
+from benches/shared.py. benches/loop.py compiles the logic with
+its preset codes and reads figures, edges, words and settling through measure/ (run_values and
+settling), so it keeps only the fitting, running and judging.
 
-The model bench (`python3 benches/loop.py --model`) is the same script. It measures the DCO, divider and
+The model bench (benches/model.py) uses the loop bench's DCO and TDC decks. It measures the DCO, divider and
 TDC through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at its corner: the DCO band by band as the model's band
 search reaches it (fine 512 for a band the search only reads, five fine codes and a cubic for a band
 where the loop closes), one point with mmd and div2 as load that scales the DCO and checks that the

@@ -228,7 +228,7 @@ known, and an increment needs two valid reads in a row.
 
 ## Model bench
 
-The model bench (`python3 benches/loop.py --model`, bench `model` in signoff/mayro.toml) fits the model
+The model bench (`python3 benches/model.py`, bench `model` in signoff/mayro.toml) fits the model
 to the transistor blocks at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs it from
 reset. It shares no result with the loop bench and writes no cache.
 
