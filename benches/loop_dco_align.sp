@@ -1,7 +1,4 @@
 * DCO and its loads at the preset codes, as the ten-cycle run holds them
-* loop_fit.spice is written by the bench script beside this deck: the kit and cell includes, the
-* DCO side and the run's .param values (the code levels, stop and edges).
-.include loop_fit.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -30,6 +27,12 @@ vn3 n3_b 0 {level_n3}
 vn2 n2_b 0 {level_n2}
 vn1 n1_b 0 {level_n1}
 vn0 n0_b 0 {level_n0}
+
+* loop_fit.spice is written by the bench script beside this deck: the kit and cell includes, the
+* run's .param values (the code levels, stop and edges) and the DCO side. It comes after the code
+* sources because the element order sets ngspice's matrix order and so its rounding. With the DCO
+* side first, these edges moved by up to 0.3 ps, and they place the ten-cycle run's reference.
+.include loop_fit.spice
 
 * the ten-cycle run's time-step control, without device bypass, which slowed the DCO by about 9%
 .option method=trap klu trtol=1 rshunt=1e12
