@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import phase_noise  # noqa: E402
 from measure.waveform import edges, read_wrdata  # noqa: E402
+from benches.shared import BenchError  # noqa: E402
 
 OFFSET_HZ = 1e6
 # two points a decade, as ngspice's noise sweep places them
@@ -54,10 +55,6 @@ DRIFT = 10
 
 # without ng_nomodcheck ngspice spends about 30 s checking the kit's models
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)

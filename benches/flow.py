@@ -11,6 +11,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.shared import BenchError  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 REPORT_TCL = ROOT / "flow" / "report.tcl"
@@ -22,10 +25,6 @@ REPORTS = BUILD / "reports" / STAGE
 
 # the power figure is the flow's own estimate at this corner
 POWER_CORNER = "slow"
-
-
-class BenchError(Exception):
-    pass
 
 
 def flow_environment():

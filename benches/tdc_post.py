@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'
 from measure.tdc_decode import PHASE_MODULUS, STATES, Decoder, ring_state  # noqa: E402
 from measure.tdc_linearity import ring_linearity  # noqa: E402
 from measure.waveform import WaveformError, edges, read_wrdata  # noqa: E402
+from benches.shared import T_REF, BenchError  # noqa: E402
 
-T_REF = 20e-9
 SEGMENTS = ['lead_in', 'slow', 'setpoint', 'fast']
 SAMPLES = dict(lead_in=4, slow=3, setpoint=5, fast=2)
 COLUMNS = (['ref', 'segment', 'sgn', 'div', 'div_lead', 'sgn_lead'] + [f'ph{i}' for i in range(7)]
@@ -21,10 +21,6 @@ SETTLE = 1
 
 # a decoded increment may differ from the ring's own phase by a state at each end
 TOLERANCE = 2
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def load(path, columns):

@@ -11,9 +11,9 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 from measure.tdc_decode import BANK_A_FIRST, BANK_A_LAST, STATES, Decoder, ring_state  # noqa: E402
+from benches.shared import SPICEINIT, BenchError  # noqa: E402
 
 HAND_SPICE = ["refrx", "pfd", "bias", "tdc_core", "tdc_count"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 WORD = [f"ph{i}" for i in range(7)] + [f"cnta{i}" for i in range(7)] + [f"cntb{i}" for i in range(7)]
 
 # Reference in ns: 1 ns ramps from 5 ns on, so the logic's falling edge starts at 15 ns. The divider
@@ -35,10 +35,6 @@ GAPS = [3, 4, 5]
 
 # the sequencer's read checks: a slow D under 128 states, a fast one under 1024
 SLOW_LIMIT, FAST_LIMIT = 128, 1024
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def starts():

@@ -21,9 +21,9 @@ import tdc_post as post  # noqa: E402
 from tdc_post import STATES, BenchError  # noqa: E402
 from measure.tdc_decode import BANK_A_FIRST, BANK_A_LAST, COUNT_MODULUS  # noqa: E402
 from measure.waveform import edges  # noqa: E402
+from benches.shared import SPICEINIT  # noqa: E402
 
 HAND_SPICE = ["refrx", "pfd", "bias", "tdc_core", "tdc_count"]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 COLUMNS = (["ref", "div"] + [f"ph{i}" for i in range(7)] + [f"cnta{i}" for i in range(7)]
            + [f"cntb{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + ["qa6", "qb6"])
 VECTORS = (["v(ref)", "v(div)"] + [f"v(ph{i})" for i in range(7)] + [f"v(cnta{i})" for i in range(7)]
