@@ -35,8 +35,10 @@ rfine3 fines fine3 1k
 rfine2 fines fine2 1k
 rfine1 fines fine1 1k
 rfine0 fines fine0 1k
+vfilt filts 0 0
+rfilt filts filt_fast 1k
 
-xdco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias dco_out vdd 0 dco
+xdco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filt_fast ibias dco_out vdd 0 dco
 
 * load: stand-in for the mmd and div2 clock inputs
 * Five inv_2 inputs take the 20 fF that mmd (N = 16) and div2 draw from

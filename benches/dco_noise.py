@@ -27,13 +27,13 @@ SETTLE = 8e-9
 
 # Nodes that take kicks and whose noise current is read. Stage 1 stands for all three, which are
 # the same circuit, so its devices' noise counts three times.
-STAGE_NODES = {"out": "xdco.ring1", "ps": "xdco.xstage1.ps", "ns": "xdco.xstage1.ns"}
-BIAS_NODES = {"pbias": "xdco.pbias", "nbias": "xdco.nbias"}
+STAGE_NODES = {"out": "xdco.ring1"}
+BIAS_NODES = {"vring": "xdco.vring"}
 STAGES = 3
-# The ring nodes, stage 1's inner nodes and both bias lines are held at their transient levels for
-# .noise, so every device of stage 1 and of the bias lines sits at its bias point of the cycle.
-HELD = {"ring1": "xdco.ring1", "ring2": "xdco.ring2", "ring3": "xdco.ring3", "ps": "xdco.xstage1.ps",
-        "ns": "xdco.xstage1.ns", "pbias": "xdco.pbias", "nbias": "xdco.nbias"}
+# The ring nodes and the ring's current-fed rail are held at their transient levels for .noise, so
+# every device of stage 1 and of the current source sits at its bias point of the cycle. The filtered
+# gate pgate is slow and is not held: its noise reaches the held rail through the source's gm.
+HELD = {"ring1": "xdco.ring1", "ring2": "xdco.ring2", "ring3": "xdco.ring3", "vring": "xdco.vring"}
 STAGE_DEVICES = "m.xdco.xstage1."
 
 # kicks: count, charge and cycles apart for each node. Twelve kicks a ring node, three cycles
@@ -120,7 +120,7 @@ def dco_circuit(header, netlist, vdd, band, fine):
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
              "xbias ibias_dco ibias_tdc vdd vss bias", "xtdcbias ibias_tdc vbn_tdc vdd vss tdc_bias",
              "xdco " + " ".join(f"b{i}" for i in reversed(range(5))) + " "
-             + " ".join(f"f{i}" for i in reversed(range(10))) + " ibias_dco dco_out vdd vss dco"]
+             + " ".join(f"f{i}" for i in reversed(range(10))) + " vss ibias_dco dco_out vdd vss dco"]
     # five kit inverters take what mmd and div2 draw from dco_out
     lines += [f"xload{i} dco_out vss vss vdd vdd load{i} sky130_fd_sc_hd__inv_2" for i in range(5)]
     lines += [f"rb{i} b{i} {'vdd' if (band >> i) & 1 else 'vss'} 1k" for i in range(5)]
@@ -223,7 +223,7 @@ def noise_run(folder, circuit, levels):
     for name, node in HELD.items():
         lines.append(f"vhold_{name} {node} 0 dc {levels[name][0]:.6f}")
     sensed = {**STAGE_NODES, **BIAS_NODES}
-    holds = {"out": "ring1", "ps": "ps", "ns": "ns", "pbias": "pbias", "nbias": "nbias"}
+    holds = {"out": "ring1", "vring": "vring"}
     for node in sensed:
         lines.append(f"hsense_{node} sense_{node} 0 vhold_{holds[node]} 1")
     # noise needs an input with an AC value; this one drives nothing
@@ -346,7 +346,8 @@ def measure_dco_noise(header, netlist, band, fine, folder):
         sources=by_source, cpu={"cycle": cpu_cycle, "kicks": cpu_kicks, "noise": cpu_noise})
 
 
-BLOCKS = [("ring stages", "m.xdco.xstage"), ("DCO bias and fine DAC", "m.xdco.xbias."), ("bias block", ".xbias.x")]
+BLOCKS = [("ring stages", "m.xdco.xstage"), ("DCO bias and gate filter", "xdco.xbias."),
+          ("ring current and fine DAC", "m.xdco.xsource."), ("bias block", ".xbias.x")]
 
 
 def by_block(sources):

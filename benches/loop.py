@@ -175,7 +175,7 @@ def dco_deck(run, codes, dividers=False, deck=None, ratio=False):
         "xbias ibias_dco ibias_tdc vdd vss bias",
         "xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
         "xdco " + " ".join(f"b{i}" for i in reversed(range(5))) + " "
-        + " ".join(f"f{i}" for i in reversed(range(10))) + " ibias_dco dco_out vdd vss dco",
+        + " ".join(f"f{i}" for i in reversed(range(10))) + " vss ibias_dco dco_out vdd vss dco",
     ]
     if dividers:
         lines += ["xmmd dco_out n4 n3 n2 n1 n0 div vdd vss mmd",

@@ -22,7 +22,7 @@ xbuf_n2 n2_b vss vss vdd vdd n2 sky130_fd_sc_hd__buf_1
 xbuf_n1 n1_b vss vss vdd vdd n1 sky130_fd_sc_hd__buf_1
 xbuf_n0 n0_b vss vss vdd vdd n0 sky130_fd_sc_hd__buf_1
 
-xdco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias_dco dco_out vdd vss dco
+xdco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vss ibias_dco dco_out vdd vss dco
 xmmd dco_out n4 n3 n2 n1 n0 div_a vdd vss mmd
 xbuf_clk_div_a div_a vss vss vdd vdd clk_div_a sky130_fd_sc_hd__buf_2
 xdiv2 dco_out clk2 vdd vss div2

@@ -1,14 +1,17 @@
 * MAYRO digitally controlled oscillator
 
-.subckt dco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias dco_out vdd vss
+.subckt dco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filt_fast ibias dco_out vdd vss
 
-* bias and fine DAC
-xbias ibias fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pbias nbias vdd vss dco_bias
+* bias and gate filter
+xbias ibias filt_fast pbias pgate vdd vss dco_bias
 
-* three-stage ring
-xstage1 ring3 ring1 tap1 pbias nbias vdd vss dco_stage
-xstage2 ring1 ring2 tap2 pbias nbias vdd vss dco_stage
-xstage3 ring2 ring3 tap3 pbias nbias vdd vss dco_stage
+* ring current and fine DAC
+xsource pgate fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vdd vss dco_source
+
+* three-stage current-fed ring
+xstage1 ring3 ring1 tap1 vring vdd vss dco_stage
+xstage2 ring1 ring2 tap2 vring vdd vss dco_stage
+xstage3 ring2 ring3 tap3 vring vdd vss dco_stage
 
 * band capacitors
 * A set band bit opens its switches, so the frequency rises with the band code.
@@ -23,7 +26,8 @@ xbuf tap3 dco_out vdd vss dco_buf
 
 * estimated wire loads, about 0.1 fF a micrometre
 Cpbias pbias vss 6f
-Cnbias nbias vss 6f
+Cpgate pgate vss 20f
+Cvring vring vss 20f
 Cring1 ring1 vss 4f
 Cring2 ring2 vss 4f
 Cring3 ring3 vss 4f
