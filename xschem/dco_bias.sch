@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vss}
 T {two units of M3: 40 uA into the main diode,
 enough that its noise is below the filtered
 resistor's} 40 534 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 0 0 0 {name=M5 L=2.0 W=0.42 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 360 0 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 400 30 0 0 {name=l19 lab=pbias}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 360 200 0 0 {name=l23 lab=vss}
 T {gate filter, about 1 MOhm of xhigh poly
 (0.35/175): with pgate's 35 pF the corner is
 near 5 kHz} 420 134 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 400 0 0 {name=MC1 L=5 W=20 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 400 0 0 {name=MC1 L=5 W=20 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 360 400 0 0 {name=l25 lab=pgate}
 C {lab_pin.sym} 400 430 0 0 {name=l26 lab=vdd}
@@ -60,21 +60,21 @@ C {lab_pin.sym} 400 400 0 0 {name=l27 lab=vdd}
 T {filter capacitor, 2,400 um2 of gate to vdd, so
 pgate follows the supply like the sources' own
 gates} 420 334 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 600 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 600 0 0 {name=M6 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l28 lab=pgate}
 C {lab_pin.sym} 360 600 0 0 {name=l29 lab=filt_fast}
 C {lab_pin.sym} 400 630 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 400 600 0 0 {name=l31 lab=vss}
 T {shorts R1 while filt_fast is high; 2 um settles
 pgate's 35 pF in about 30 ns} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l32 lab=pgate}
 C {lab_pin.sym} 740 0 0 0 {name=l33 lab=filt_fastb}
 C {lab_pin.sym} 780 30 0 0 {name=l34 lab=pgate}
 C {lab_pin.sym} 780 0 0 0 {name=l35 lab=vss}
 T {half of M6 with source and drain on pgate: takes
 back M6's channel charge when filt_fast falls} 800 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=M8 L=1 W=0.42 nf=1 mult=1200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=M8 L=2.0 W=0.42 nf=1 mult=1200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 170 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 740 200 0 0 {name=l37 lab=rep}
 C {lab_pin.sym} 780 230 0 0 {name=l38 lab=rep}

@@ -18,7 +18,7 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=fine0}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vring}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB L=1 W=0.42 nf=1 mult=4000 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB L=2.0 W=0.42 nf=1 mult=4000 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vring}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {base current, 4000 units of the DAC's 0.42/1
 unit so that the fine span tracks over corners;
 L = 1 um for flicker} 40 -66 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MU0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MU0 L=2.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=pgate}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=cell0}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 360 200 0 0 {name=l22 lab=fine0}
 C {lab_pin.sym} 400 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 400 200 0 0 {name=l24 lab=vss}
 T {code inverter, half the pull-up's width} 420 166 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 400 0 0 {name=MU1 L=1 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 400 0 0 {name=MU1 L=2.0 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 360 400 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 400 430 0 0 {name=l27 lab=cell1}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 740 400 0 0 {name=l42 lab=fine1}
 C {lab_pin.sym} 780 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l44 lab=vss}
 T {code inverter, half the pull-up's width} 800 366 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 600 0 0 {name=MU2 L=1 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 600 0 0 {name=MU2 L=2.0 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 740 600 0 0 {name=l46 lab=pgate}
 C {lab_pin.sym} 780 630 0 0 {name=l47 lab=cell2}
@@ -125,21 +125,21 @@ C {lab_pin.sym} 1120 600 0 0 {name=l62 lab=fine2}
 C {lab_pin.sym} 1160 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1160 600 0 0 {name=l64 lab=vss}
 T {code inverter, half the pull-up's width} 1180 566 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MU3 L=1 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MU3 L=2.0 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1500 0 0 0 {name=l66 lab=pgate}
 C {lab_pin.sym} 1540 30 0 0 {name=l67 lab=cell3}
 C {lab_pin.sym} 1540 0 0 0 {name=l68 lab=vdd}
 T {8 units for bit 3: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 1560 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 200 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 200 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 170 0 0 {name=l69 lab=cell3}
 C {lab_pin.sym} 1500 200 0 0 {name=l70 lab=fineb3}
 C {lab_pin.sym} 1540 230 0 0 {name=l71 lab=vring}
 C {lab_pin.sym} 1540 200 0 0 {name=l72 lab=vdd}
-T {steers bit 3 into the ring; 0.42 um drops under
+T {steers bit 3 into the ring; 0.5 um drops under
 50 mV at the bit's current} 1560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MD3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 370 0 0 {name=l73 lab=cell3}
 C {lab_pin.sym} 1500 400 0 0 {name=l74 lab=fine3}
 C {lab_pin.sym} 1540 430 0 0 {name=l75 lab=dummy}
@@ -158,21 +158,21 @@ C {lab_pin.sym} 1880 0 0 0 {name=l82 lab=fine3}
 C {lab_pin.sym} 1920 30 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1920 0 0 0 {name=l84 lab=vss}
 T {code inverter, half the pull-up's width} 1940 -34 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MU4 L=1 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MU4 L=2.0 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1880 200 0 0 {name=l86 lab=pgate}
 C {lab_pin.sym} 1920 230 0 0 {name=l87 lab=cell4}
 C {lab_pin.sym} 1920 200 0 0 {name=l88 lab=vdd}
 T {16 units for bit 4: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 1940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 0 {name=l89 lab=cell4}
 C {lab_pin.sym} 1880 400 0 0 {name=l90 lab=fineb4}
 C {lab_pin.sym} 1920 430 0 0 {name=l91 lab=vring}
 C {lab_pin.sym} 1920 400 0 0 {name=l92 lab=vdd}
-T {steers bit 4 into the ring; 0.42 um drops under
-50 mV at the bit's current} 1940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MD4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {steers bit 4 into the ring; 1 um drops under 50
+mV at the bit's current} 1940 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 570 0 0 {name=l93 lab=cell4}
 C {lab_pin.sym} 1880 600 0 0 {name=l94 lab=fine4}
 C {lab_pin.sym} 1920 630 0 0 {name=l95 lab=dummy}
@@ -191,21 +191,21 @@ C {lab_pin.sym} 2260 200 0 0 {name=l102 lab=fine4}
 C {lab_pin.sym} 2300 230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2300 200 0 0 {name=l104 lab=vss}
 T {code inverter, half the pull-up's width} 2320 166 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 400 0 0 {name=MU5 L=1 W=0.42 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 400 0 0 {name=MU5 L=2.0 W=0.42 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 370 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 2260 400 0 0 {name=l106 lab=pgate}
 C {lab_pin.sym} 2300 430 0 0 {name=l107 lab=cell5}
 C {lab_pin.sym} 2300 400 0 0 {name=l108 lab=vdd}
 T {32 units for bit 5: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 2320 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 600 0 0 {name=MS5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 600 0 0 {name=MS5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 570 0 0 {name=l109 lab=cell5}
 C {lab_pin.sym} 2260 600 0 0 {name=l110 lab=fineb5}
 C {lab_pin.sym} 2300 630 0 0 {name=l111 lab=vring}
 C {lab_pin.sym} 2300 600 0 0 {name=l112 lab=vdd}
-T {steers bit 5 into the ring; 0.5 um drops under
-50 mV at the bit's current} 2320 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 0 0 0 {name=MD5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {steers bit 5 into the ring; 2 um drops under 50
+mV at the bit's current} 2320 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 0 0 0 {name=MD5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 -30 0 0 {name=l113 lab=cell5}
 C {lab_pin.sym} 2640 0 0 0 {name=l114 lab=fine5}
 C {lab_pin.sym} 2680 30 0 0 {name=l115 lab=dummy}
@@ -224,21 +224,21 @@ C {lab_pin.sym} 2640 400 0 0 {name=l122 lab=fine5}
 C {lab_pin.sym} 2680 430 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 2680 400 0 0 {name=l124 lab=vss}
 T {code inverter, half the pull-up's width} 2700 366 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 600 0 0 {name=MU6 L=1 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 600 0 0 {name=MU6 L=2.0 W=0.42 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 570 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 2640 600 0 0 {name=l126 lab=pgate}
 C {lab_pin.sym} 2680 630 0 0 {name=l127 lab=cell6}
 C {lab_pin.sym} 2680 600 0 0 {name=l128 lab=vdd}
 T {64 units for bit 6: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 2700 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 0 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 0 0 0 {name=MS6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 -30 0 0 {name=l129 lab=cell6}
 C {lab_pin.sym} 3020 0 0 0 {name=l130 lab=fineb6}
 C {lab_pin.sym} 3060 30 0 0 {name=l131 lab=vring}
 C {lab_pin.sym} 3060 0 0 0 {name=l132 lab=vdd}
-T {steers bit 6 into the ring; 1 um drops under 50
+T {steers bit 6 into the ring; 4 um drops under 50
 mV at the bit's current} 3080 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 200 0 0 {name=MD6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 200 0 0 {name=MD6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 170 0 0 {name=l133 lab=cell6}
 C {lab_pin.sym} 3020 200 0 0 {name=l134 lab=fine6}
 C {lab_pin.sym} 3060 230 0 0 {name=l135 lab=dummy}
@@ -257,21 +257,21 @@ C {lab_pin.sym} 3020 600 0 0 {name=l142 lab=fine6}
 C {lab_pin.sym} 3060 630 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3060 600 0 0 {name=l144 lab=vss}
 T {code inverter, half the pull-up's width} 3080 566 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 0 0 0 {name=MU7 L=1 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 0 0 0 {name=MU7 L=2.0 W=0.42 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3440 -30 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 3400 0 0 0 {name=l146 lab=pgate}
 C {lab_pin.sym} 3440 30 0 0 {name=l147 lab=cell7}
 C {lab_pin.sym} 3440 0 0 0 {name=l148 lab=vdd}
 T {128 units for bit 7: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 3460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 200 0 0 {name=MS7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 200 0 0 {name=MS7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3440 170 0 0 {name=l149 lab=cell7}
 C {lab_pin.sym} 3400 200 0 0 {name=l150 lab=fineb7}
 C {lab_pin.sym} 3440 230 0 0 {name=l151 lab=vring}
 C {lab_pin.sym} 3440 200 0 0 {name=l152 lab=vdd}
-T {steers bit 7 into the ring; 2 um drops under 50
+T {steers bit 7 into the ring; 8 um drops under 50
 mV at the bit's current} 3460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 400 0 0 {name=MD7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 400 0 0 {name=MD7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3440 370 0 0 {name=l153 lab=cell7}
 C {lab_pin.sym} 3400 400 0 0 {name=l154 lab=fine7}
 C {lab_pin.sym} 3440 430 0 0 {name=l155 lab=dummy}
@@ -290,21 +290,21 @@ C {lab_pin.sym} 3780 0 0 0 {name=l162 lab=fine7}
 C {lab_pin.sym} 3820 30 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 3820 0 0 0 {name=l164 lab=vss}
 T {code inverter, half the pull-up's width} 3840 -34 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 200 0 0 {name=MU8 L=1 W=0.42 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 200 0 0 {name=MU8 L=2.0 W=0.42 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 170 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 3780 200 0 0 {name=l166 lab=pgate}
 C {lab_pin.sym} 3820 230 0 0 {name=l167 lab=cell8}
 C {lab_pin.sym} 3820 200 0 0 {name=l168 lab=vdd}
 T {256 units for bit 8: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 3840 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 400 0 0 {name=MS8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 400 0 0 {name=MS8 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 370 0 0 {name=l169 lab=cell8}
 C {lab_pin.sym} 3780 400 0 0 {name=l170 lab=fineb8}
 C {lab_pin.sym} 3820 430 0 0 {name=l171 lab=vring}
 C {lab_pin.sym} 3820 400 0 0 {name=l172 lab=vdd}
-T {steers bit 8 into the ring; 4 um drops under 50
+T {steers bit 8 into the ring; 16 um drops under 50
 mV at the bit's current} 3840 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 600 0 0 {name=MD8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 600 0 0 {name=MD8 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 570 0 0 {name=l173 lab=cell8}
 C {lab_pin.sym} 3780 600 0 0 {name=l174 lab=fine8}
 C {lab_pin.sym} 3820 630 0 0 {name=l175 lab=dummy}
@@ -323,21 +323,21 @@ C {lab_pin.sym} 4160 200 0 0 {name=l182 lab=fine8}
 C {lab_pin.sym} 4200 230 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 4200 200 0 0 {name=l184 lab=vss}
 T {code inverter, half the pull-up's width} 4220 166 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4180 400 0 0 {name=MU9 L=1 W=0.42 nf=1 mult=512 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4180 400 0 0 {name=MU9 L=2.0 W=0.42 nf=1 mult=512 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4200 370 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 4160 400 0 0 {name=l186 lab=pgate}
 C {lab_pin.sym} 4200 430 0 0 {name=l187 lab=cell9}
 C {lab_pin.sym} 4200 400 0 0 {name=l188 lab=vdd}
 T {512 units for bit 9: 0.42/1 is the smallest unit
 near 0.5 uA at the base's density} 4220 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4180 600 0 0 {name=MS9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4180 600 0 0 {name=MS9 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 0 {name=l189 lab=cell9}
 C {lab_pin.sym} 4160 600 0 0 {name=l190 lab=fineb9}
 C {lab_pin.sym} 4200 630 0 0 {name=l191 lab=vring}
 C {lab_pin.sym} 4200 600 0 0 {name=l192 lab=vdd}
-T {steers bit 9 into the ring; 8 um drops under 50
+T {steers bit 9 into the ring; 32 um drops under 50
 mV at the bit's current} 4220 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4560 0 0 0 {name=MD9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 0 0 0 {name=MD9 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4580 -30 0 0 {name=l193 lab=cell9}
 C {lab_pin.sym} 4540 0 0 0 {name=l194 lab=fine9}
 C {lab_pin.sym} 4580 30 0 0 {name=l195 lab=dummy}
@@ -356,18 +356,12 @@ C {lab_pin.sym} 4540 400 0 0 {name=l202 lab=fine9}
 C {lab_pin.sym} 4580 430 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 4580 400 0 0 {name=l204 lab=vss}
 T {code inverter, half the pull-up's width} 4600 366 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4560 600 0 0 {name=MDP L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 600 0 0 {name=MDP L=0.5 W=40.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4580 570 0 0 {name=l205 lab=dummy}
-C {lab_pin.sym} 4540 600 0 0 {name=l206 lab=dmid}
-C {lab_pin.sym} 4580 630 0 0 {name=l207 lab=dmid}
-C {lab_pin.sym} 4580 600 0 0 {name=l208 lab=vdd}
-T {dummy load, upper diode: with MDN it holds the
-dummy near the ring rail at half the DAC's
-current} 4600 534 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4940 0 0 0 {name=MDN L=0.3 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4960 -30 0 0 {name=l209 lab=dmid}
-C {lab_pin.sym} 4920 0 0 0 {name=l210 lab=dmid}
-C {lab_pin.sym} 4960 30 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 4960 0 0 0 {name=l212 lab=vss}
-T {dummy load, lower diode, half MDP's width like
-the ring's pull-down} 4980 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4540 600 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 4580 630 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 4580 600 0 0 {name=l208 lab=dummy}
+T {dummy load: a pfet diode like the ring's pull-
+ups, so it tracks the rail; 24 um puts it at the
+rail's voltage at half the DAC's current with a
+slope that offsets the rail's own rise} 4600 518 0 0 0.2 0.2 {}
