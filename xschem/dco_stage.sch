@@ -15,25 +15,28 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vring}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vring}
-T {pull-up from the current-fed rail: 136 um sets
-the rail near 1.3 V at 2 to 2.5 mA, which leaves
-the source's headroom at 1.71 V; twice min L for
-flicker} 40 -82 0 0 0.2 0.2 {}
+T {pull-up from the shared rail vring. At 136 um
+the rail sits near 1.34 V with 2.2 mA at tt,
+which leaves the source units their headroom at
+1.71 V. L = 0.3 um, twice the minimum, for
+flicker. Body on the rail so the body effect
+does not raise the rail} 40 -114 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 L=0.3 W=68 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {pull-down, half the pull-up's width for equal
-edges at about 1.3 V; twice min L for flicker} 40 150 0 0 0.2 0.2 {}
+T {pull-down straight to vss, half of M2's width
+because the nfet is about twice as strong at the
+rail's 1.3 V. L = 0.3 um for flicker} 40 134 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=out}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=tap}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
-T {tap from vdd restores full swing; 2 um is weak
-enough that the 1.3 V high level still lets M5
-pull the tap to ground} 40 334 0 0 0.2 0.2 {}
+T {tap from vdd restores full swing for the buffer.
+2 um stays weaker than M5 when the ring node's
+high level is only the rail's 1.3 V} 40 334 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=tap}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=out}
