@@ -30,93 +30,102 @@ C {lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
 T {nref diode at 20 uA, L = 1 um for flicker} 40 366 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l13 lab=pbias}
+C {lab_pin.sym} 20 570 0 0 {name=l13 lab=msink}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=nref}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vss}
 T {two units of M3, 40 uA, so that M5 is a whole
 number (80) of source units} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 0 0 0 {name=M5 L=2.0 W=0.42 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 360 0 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 400 30 0 0 {name=l19 lab=pbias}
-C {lab_pin.sym} 400 0 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 380 0 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=pbias}
+C {lab_pin.sym} 360 0 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 400 30 0 0 {name=l19 lab=msink}
+C {lab_pin.sym} 400 0 0 0 {name=l20 lab=vss}
+T {always on, one unit of M11, so M4 and M10 see
+the same drain voltage and the replica's density
+matches the main diode's} 420 -66 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 200 0 0 {name=M5 L=2.0 W=0.42 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 360 200 0 0 {name=l22 lab=pbias}
+C {lab_pin.sym} 400 230 0 0 {name=l23 lab=pbias}
+C {lab_pin.sym} 400 200 0 0 {name=l24 lab=vdd}
 T {main diode, 80 of the source's 0.42/2 units at
 40 uA: the ring's density, so pbias is the gate
-voltage that the source units need} 420 -66 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 200 0 0 {name=R1 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 380 170 0 0 {name=l21 lab=pbias}
-C {lab_pin.sym} 380 230 0 0 {name=l22 lab=pgate}
-C {lab_pin.sym} 360 200 0 0 {name=l23 lab=vss}
+voltage that the source units need} 420 134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 400 0 0 {name=R1 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 380 370 0 0 {name=l25 lab=pbias}
+C {lab_pin.sym} 380 430 0 0 {name=l26 lab=pgate}
+C {lab_pin.sym} 360 400 0 0 {name=l27 lab=vss}
 T {gate filter, 0.35/175 xhigh poly, 1.3 MOhm at
 tt. With pgate's 60 pF the corner is near 2 kHz,
-and R1's own noise is filtered by the same RC} 420 134 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 380 400 0 0 {name=MC1 L=5 W=20 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 360 400 0 0 {name=l25 lab=pgate}
-C {lab_pin.sym} 400 430 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 400 400 0 0 {name=l27 lab=vdd}
+and R1's own noise is filtered by the same RC} 420 334 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 600 0 0 {name=MC1 L=5 W=20 nf=1 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 360 600 0 0 {name=l29 lab=pgate}
+C {lab_pin.sym} 400 630 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 400 600 0 0 {name=l31 lab=vdd}
 T {filter capacitor, 48 x 20/5 (4,800 um2) of gate
 to vdd, so pgate follows the supply as the
 sources' gate-source voltage needs. Its size
 keeps the charge that a code step couples in
 through the sources' drains to about 1% of the
-step} 420 286 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 600 0 0 {name=M6 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l28 lab=pgate}
-C {lab_pin.sym} 360 600 0 0 {name=l29 lab=filt_fast}
-C {lab_pin.sym} 400 630 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 400 600 0 0 {name=l31 lab=vss}
+step} 420 486 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M6 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l32 lab=pgate}
+C {lab_pin.sym} 740 0 0 0 {name=l33 lab=filt_fast}
+C {lab_pin.sym} 780 30 0 0 {name=l34 lab=pbias}
+C {lab_pin.sym} 780 0 0 0 {name=l35 lab=vss}
 T {shorts R1 while filt_fast is high. 4 um lets the
 replica settle pgate's 60 pF well inside the
-start step} 420 534 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l32 lab=pgate}
-C {lab_pin.sym} 740 0 0 0 {name=l33 lab=filt_fastb}
-C {lab_pin.sym} 780 30 0 0 {name=l34 lab=pgate}
-C {lab_pin.sym} 780 0 0 0 {name=l35 lab=vss}
+start step} 800 -66 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 170 0 0 {name=l36 lab=pgate}
+C {lab_pin.sym} 740 200 0 0 {name=l37 lab=filt_fastb}
+C {lab_pin.sym} 780 230 0 0 {name=l38 lab=pgate}
+C {lab_pin.sym} 780 200 0 0 {name=l39 lab=vss}
 T {half of M6 with source and drain on pgate,
 driven the other way: it takes up M6's channel
-charge when filt_fast falls} 800 -66 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=M8 L=2.0 W=0.42 nf=1 mult=1200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 170 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 740 200 0 0 {name=l37 lab=rep}
-C {lab_pin.sym} 780 230 0 0 {name=l38 lab=rep}
-C {lab_pin.sym} 780 200 0 0 {name=l39 lab=vdd}
+charge when filt_fast falls} 800 134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 400 0 0 {name=M8 L=2.0 W=0.42 nf=1 mult=1200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 370 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 740 400 0 0 {name=l41 lab=rep}
+C {lab_pin.sym} 780 430 0 0 {name=l42 lab=rep}
+C {lab_pin.sym} 780 400 0 0 {name=l43 lab=vdd}
 T {replica diode, 1,200 units, 15 times M5 at the
 same density, so pbias keeps its voltage in fast
-mode} 800 134 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 370 0 0 {name=l40 lab=rep}
-C {lab_pin.sym} 740 400 0 0 {name=l41 lab=filt_fast}
-C {lab_pin.sym} 780 430 0 0 {name=l42 lab=pbias}
-C {lab_pin.sym} 780 400 0 0 {name=l43 lab=vss}
+mode} 800 334 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 600 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 570 0 0 {name=l44 lab=rep}
+C {lab_pin.sym} 740 600 0 0 {name=l45 lab=filt_fast}
+C {lab_pin.sym} 780 630 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 780 600 0 0 {name=l47 lab=vss}
 T {joins the replica to pbias while filt_fast is
 high. It sits on pbias's side, so only M6 and M7
-touch pgate} 800 334 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 600 0 0 {name=M10 L=1 W=4 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 570 0 0 {name=l44 lab=rsink}
-C {lab_pin.sym} 740 600 0 0 {name=l45 lab=nref}
-C {lab_pin.sym} 780 630 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 780 600 0 0 {name=l47 lab=vss}
-T {replica sink, 30 units of M3 for 600 uA, 15
-times M4} 800 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 -30 0 0 {name=l48 lab=rep}
-C {lab_pin.sym} 1120 0 0 0 {name=l49 lab=filt_fast}
-C {lab_pin.sym} 1160 30 0 0 {name=l50 lab=rsink}
+touch pgate} 800 534 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M10 L=1 W=4 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 -30 0 0 {name=l48 lab=rsink}
+C {lab_pin.sym} 1120 0 0 0 {name=l49 lab=nref}
+C {lab_pin.sym} 1160 30 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1160 0 0 0 {name=l51 lab=vss}
-T {turns the replica's current off when filt_fast
-falls. 4 um drops little at 600 uA} 1180 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 200 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 170 0 0 {name=l52 lab=vdd}
+T {replica sink, 30 units of M3 for 600 uA, 15
+times M4} 1180 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 170 0 0 {name=l52 lab=rep}
 C {lab_pin.sym} 1120 200 0 0 {name=l53 lab=filt_fast}
-C {lab_pin.sym} 1160 230 0 0 {name=l54 lab=filt_fastb}
-C {lab_pin.sym} 1160 200 0 0 {name=l55 lab=vdd}
-T {filt_fast inverter for M7} 1180 166 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 370 0 0 {name=l56 lab=filt_fastb}
+C {lab_pin.sym} 1160 230 0 0 {name=l54 lab=rsink}
+C {lab_pin.sym} 1160 200 0 0 {name=l55 lab=vss}
+T {turns the replica's current off when filt_fast
+falls. 15 units of M14, so both sinks drop the
+same voltage at the same density} 1180 134 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 400 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 370 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1120 400 0 0 {name=l57 lab=filt_fast}
-C {lab_pin.sym} 1160 430 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1160 400 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1160 430 0 0 {name=l58 lab=filt_fastb}
+C {lab_pin.sym} 1160 400 0 0 {name=l59 lab=vdd}
 T {filt_fast inverter for M7} 1180 366 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 600 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 570 0 0 {name=l60 lab=filt_fastb}
+C {lab_pin.sym} 1120 600 0 0 {name=l61 lab=filt_fast}
+C {lab_pin.sym} 1160 630 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1160 600 0 0 {name=l63 lab=vss}
+T {filt_fast inverter for M7} 1180 566 0 0 0.2 0.2 {}
