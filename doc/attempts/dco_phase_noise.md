@@ -1,0 +1,263 @@
+# DCO phase noise
+
+The jitter budget gives the DCO at most -97 dBc/Hz at 1 MHz from 800 MHz, with a flicker corner of at
+most 300 kHz. The ring's frequency follows the current in its starve devices, and that current is the
+bias block's 20 uA multiplied by about 290 in two mirror steps (into nref and the fine DAC, then into
+pbias and nbias). The fractional noise of every current in that chain therefore reaches the ring as
+fractional frequency noise, scaled by the ring's sensitivity (about 0.24 of a relative change in its
+current near 800 MHz). The ring's own devices add up to about -107 dBc/Hz, so nearly all of the noise
+comes from the bias chain.
+
+Every figure below comes from the dco_noise bench on schematics at band 21 and fine 482 at tt (near
+800 MHz), and is an estimate from the impulse sensitivity and `.noise`, not a noise simulation. The
+parts are thermal and flicker at 1 MHz.
+
+| Attempt | What changed | L(1 MHz) | Thermal, flicker | Flicker corner | f |
+|---|---|---|---|---|---|
+| 0 | The tree as it stood: bias_core feeds both the TDC and the DCO | -78.7 dBc/Hz | -80.9, -82.6 | 649 kHz | 800.2 MHz |
+| 1 | An RC filter on a mirror gate, worked out by hand only | | | | |
+| 2 | Eight bias_core copies on one shared gate line feed the DCO alone | -84.4 dBc/Hz | -87.4, -87.5 | 968 kHz | 800.2 MHz |
+| 3 | As 2, with the DCO's own mirrors sized for flicker (below) | -85.8 dBc/Hz | -88.1, -89.6 | 660 kHz | 803.3 MHz |
+| 4 | As 3, the eight copies drawn as one leaf (bias_dco) at L = 4 um, and nref at 40 uA | -85.3 dBc/Hz | -86.5, -91.5 | 264 kHz | 775.1 MHz |
+| 5 | bias_dco redesigned for a larger voltage across its resistor (below) | -89.5 dBc/Hz | -91.5, -93.8 | 558 kHz | 801.8 MHz |
+| 6 | As 5, with K = 32 in bias_dco, the DAC's reference at 40 uA into 160 units, and the nbias diode at twice its length and width | -88.5 dBc/Hz | -90.3, -93.0 | 505 kHz | 767.4 MHz |
+| 7 | As 6, with the nbias diode as before | -90.1 dBc/Hz | -92.2, -94.3 | 590 kHz | 802.6 MHz |
+
+Attempt 7 was 11.4 dB better than the tree it started from and still 6.9 dB short of the budget at tt.
+Its own reference was later taken out of the tree again, because the whole sign-off run with it took 236
+CPU minutes against a budget of 200, and the DCO went back to attempt 0's bias chain until the gate
+filter below (attempts 8 to 10). At the other corners it was run at codes near 800 MHz on the new tuning curves, because the
+DCO's current moved there (below).
+
+| Corner | Codes | f | L(1 MHz) before | L(1 MHz) now | Flicker corner before, now |
+|---|---|---|---|---|---|
+| tt, 27 C | band 21, fine 482 | 802.6 MHz | -78.7 dBc/Hz | -90.1 dBc/Hz | 649, 590 kHz |
+| ss, 125 C | band 26, fine 600 | 806.4 MHz | -81.9 dBc/Hz | -92.5 dBc/Hz | 433, 398 kHz |
+| ff, -40 C | band 12, fine 600 | 801.8 MHz | -73.2 dBc/Hz | -87.9 dBc/Hz | 927, 782 kHz |
+
+The figures before were taken at the old lock codes (ss band 25, fine 701; ff band 15, fine 562), which
+now give 777 and 848 MHz. The flicker corner is still over 300 kHz at tt and ff. It falls only as fast as
+the flicker parts fall against the thermal ones, and most of the work here cut the thermal parts.
+
+The DCO draws 5.70 mW at 802 MHz at tt (band 21, fine 482), against 5.57 mW before, because nref and the
+DAC's reference now carry 40 uA each. Both figures are over the plan's 5 mW. The bias block draws
+0.26 mW at tt, against 0.11 mW before, and 0.14 to 0.24 mW in the bias bench over corners and
+temperature.
+
+## Start-up
+
+From a 100 ns supply ramp at tt, the DCO's first edge comes 263 ns after the ramp begins, and it is within
+0.5% of its final frequency at 0.5 us and within 0.013% (about one fine code) at 0.9 us. At ss and -40 C
+(1.71 V) the first edge comes at 362 ns, and the error is 0.79% at 0.5 us, 0.06% at 0.9 us and 0.004% at
+1.0 us. The slow node is bias_dco's vn, which carries about 17 pF of gate (MN2 at K = 32 and L = 4 um) and
+settles with a time constant of about 130 ns at tt. Attempt 3, with eight small cores, was within 0.1%
+at 0.24 us. These runs are ngspice transients of the DCO with the bias block and its dco_noise load,
+outside the benches.
+
+## Fine step response
+
+A 16-code step of the fine code at band 21 and fine 482 (tt, through the testbench's 1 kOhm with a 50 ps
+edge) moves the DCO by 2.61 MHz. Its frequency reaches 99.5% of the step in the first 5 ns, dips to 93.7%
+15 to 20 ns after the step and comes back with a time constant of about 18 ns (98.5% after 40 ns). The
+tree before these changes overshot to 117.7% and came back with a time constant of about 14 ns. Both
+tails most likely come from the fine code's step coupling into the mirror gates behind pbias. The new
+bias chain made the tail smaller (6% against 18% of the step) with a similar time constant. These runs
+are ngspice transients outside the benches (run folder exp, step_old.sp and step_cut7.sp).
+
+## Attempt 1: RC filter on a mirror gate
+
+A filter must not slow the start step of 1 us, so its time constant is at most about 150 ns, and its pole
+sits near 1 MHz, where it takes off only about 3 dB. With the few picofarads that fit, R is 50 to 75 kOhm,
+and that resistor's own noise at the mirror gate is about 25 nV/sqrt(Hz) at 1 MHz. With the mirror at a
+gm/I of 10 this alone is about -89 dBc/Hz at the ring, worse than what the filter removes. The filter
+was dropped without a simulation. A pole far enough below 1 MHz to help would need several microseconds
+to settle.
+
+## Attempts 2 and 3: a separate, averaged reference
+
+The bench's ranking put bias_core's diode (xbias.xcore.xmn1) first at -81.2 dBc/Hz, and the rest of
+bias_core at about -90 each. In a beta multiplier with K = 4 the diode's gate noise reaches vn about three
+times over, and only 86 mV falls across the resistor, so the core's fractional noise is high. The TDC keeps
+bias_core and its own output, so the TDC's bias is untouched. For the DCO, eight copies of bias_core on one
+line average their uncorrelated noise and give 8.1 dB less from the bias block (attempt 2).
+
+Attempt 3 sized the DCO's own mirrors for flicker, keeping every W/L and so every current. The ibias
+diode, the nref mirror and the DAC's reference mirror went from L = 1 to 2 um, the nref diode and the
+base-current mirror to L = 3 um, and the DAC's reference diode from 20 to 80 units at 20 uA (M8 from one
+unit to four), so the DAC's LSB stays 250 nA. The DCO's bias chain went from -88.0 to -91.6 dBc/Hz. The
+frequency rose by 0.4%.
+
+A run from a 100 ns supply ramp showed the DCO within 0.1% of its final frequency 240 ns after the ramp
+began and within 0.002% at 280 ns, well inside the 1 us start step (ngspice transient of the DCO with the
+bias block, tt, run folder exp, start_new.sp).
+
+## Attempt 4: one leaf at L = 4 um
+
+Drawing the eight copies as one leaf at twice the length (same W/L) cut their flicker as expected, but the
+longer devices moved the core's balance. Only 80 mV fell across the resistor, the output fell to 18.1 uA,
+and the thermal part rose by 1.6 dB. The frequency fell to 775 MHz. It was dropped.
+
+## Attempt 5: a larger voltage across the resistor
+
+We swept the reference alone, reading the fractional noise at 1 MHz of the current that it drives into the
+DCO's ibias diode (`.noise`, tt). The figures are relative, because they leave out the ring's sensitivity.
+
+| Reference | Output | Across R | Fractional noise at 1 MHz |
+|---|---|---|---|
+| bias_core alone | 20.7 uA | 86 mV | -121.6 dB |
+| eight bias_core copies (attempt 2) | 20.7 uA | 86 mV | -129.4 dB |
+| eight copies at L = 4 um (attempt 4) | 18.1 uA | 80 mV | -130.4 dB |
+| K = 16, W/L 2 at L = 4 um, R 48 um, four units | 20.3 uA | 144 mV | -131.4 dB |
+| K = 16, W/L 1 at L = 4 um, R 60 um, two units | 20.5 uA | 171 mV | -133.6 dB |
+| K = 16, W/L 1 at L = 4 um, R 60 um, four units (kept) | 20.5 uA | 171 mV | -135.3 dB |
+| K = 16, W/L 1 at L = 4 um, R 60 um, eight units | 20.5 uA | 171 mV | -136.4 dB |
+| K = 32, W/L 1 at L = 4 um, R 66 um, four units (attempt 7) | 20.6 uA | 189 mV | -136.1 dB |
+| K = 32, as above with MN2 at L = 2 um | 20.2 uA | 185 mV | -135.0 dB |
+
+A narrower diode runs in stronger inversion and a larger K puts more of the gate voltage across the
+resistor, which both lower the noise. The price is that the current follows the mobility more than
+bias_core does. Over corners and temperature the kept reference gives 15.4 to 18.6 uA at ss (bias_core
+18.4 to 23.1 uA), 21.1 to 25.1 uA at ff (18.2 to 22.8 uA) and 19.3 to 22.0 uA at tt from -40 to 125 C.
+The W/L 2 version tracks bias_core within 7% but is 3.9 dB noisier. Eight units gain only 1.1 dB
+over four, for another 80 uA, so four were kept, with 80 uA in the core. In attempt 7 (K = 32) the
+bias bench reads 19.5 to 22.1 uA at tt, 15.3 to 18.6 uA at ss and 22.3 to 25.4 uA at ff over -40 to
+125 C, where bias_core gives 17.1 to 22.3 uA everywhere.
+
+With attempt 5 the nref diode also runs at 40 uA (two units, and M2 eight units), which took its part
+from -97.1 to -99.9 dBc/Hz.
+
+## Attempts 6 and 7: K = 32 and a quieter DAC reference
+
+At ff and -40 C the reference's diode was still the largest part (-90.9 dBc/Hz), because the core runs
+there with only 161 mV across its resistor. With K = 32 and the resistor at 66 um the sweep above gives
+-136.1 dB at tt and -134.8 dB at ff and -40 C, against -135.3 and -132.6 dB for K = 16, for the same
+current. The DAC's reference mirror went to 40 uA (M8 eight units) into a 160-unit diode, so the LSB is
+still 250 nA. Attempt 6 also drew the nbias diode at 11.2/0.6 instead of 5.6/0.3 for a quarter of its
+flicker, but at L = 0.6 um its threshold no longer matches the ring's 0.3 um starve device, nbias fell and
+the DCO ran at 767 MHz at its 800 MHz codes, so that change was dropped (attempt 7).
+
+## Where the rest is
+
+At tt the largest parts after attempt 7 are the reference's output device (xbias.xdco.xmn5, -95.6 dBc/Hz),
+the nbias diode's flicker (xdco.xbias.xm7, -98.1), the DCO's ibias diode (xm1, -98.7), the reference's
+diode (xbias.xdco.xmn1, -99.3) and the nref diode (xm3, -99.9). Most of these carry the 20 uA that crosses
+from the bias block to the DCO, where a device at a gm/I of 5 to 10 reaches -95 to -99 dBc/Hz on its own
+thermal noise. Reaching -97 dBc/Hz in all would need each of about six such parts near -105. That needs
+the crossing current several times larger (the bias bench holds it to 10 to 40 uA) or source
+degeneration of the output device and the DCO's diode, for which the 1.71 V supply leaves only a few
+hundred millivolts between them. The nbias diode must keep the ring's channel length, so its flicker can
+only fall with more current in the nbias branch (about 0.6 mW for 3 dB).
+
+## Attempts 8 to 10: a filtered gate and a current-fed ring
+
+### Topology
+
+Every mirror between the bias block and the ring multiplies a small current's noise up to the ring's, so
+the devices that deliver the ring's current now take their gate through an RC low-pass, and the resistor's
+own noise is filtered by the same RC. The fine DAC must then sit under the filtered gate, with its units
+steered between the ring and a dummy, so that a code step reaches the ring at once.
+
+The per-stage starve devices of attempt 0 would have needed a DAC on every stage's pull-up and pull-down
+node, six arrays in all. One shared pull-up node and one shared pull-down node need only two, but the two
+arrays must then match at every corner: by KCL the same current flows through both nodes, so the side with
+more current leaves saturation and the frequency follows the smaller side. We feed the ring from one side
+only. A single pfet current source, its units on the filtered gate `pgate`, feeds a shared rail `vring`,
+and the three inverters sit between `vring` and vss with their pull-downs unstarved. A tap inverter from
+vdd on each stage restores full swing. Only one line is filtered, one DAC is needed, and its units are
+copies of the base source's unit, so the fine span (the DAC's share of the current) holds over corners.
+A further gain is that every slow node reaches the ring through one fast node, `vring`, whose impulse
+sensitivity the dco_noise bench measures with its kicks.
+
+The rail settles where the ring's current draw equals the source's current, near 1.34 V at tt. The
+frequency follows the current with a sensitivity near 0.75, against 0.24 for the lightly starved ring,
+so the DAC needs only a quarter of the current for its span: 1,023 units against 4,000 in the base.
+
+| Net | What it is |
+|---|---|
+| pbias | main diode, low impedance, set by the bias block's current |
+| pgate | the filtered gate of the source units, the only slow node |
+| vring | the ring's current-fed rail |
+| dummy | where the DAC's units go when their bit is low |
+
+### Devices
+
+| Leaf | Device | Size | Purpose |
+|---|---|---|---|
+| dco_stage | M2 | pfet 136/0.3, nf 8, body on vring | pull-up from the rail |
+| dco_stage | M3 | nfet 68/0.3, nf 8 | pull-down to vss |
+| dco_stage | M4, M5 | pfet 2/0.15, nfet 1/0.15 | tap from vdd |
+| dco_source | MB | pfet 0.42/2, m 4,000 | base current into vring |
+| dco_source | MU0 to MU9 | pfet 0.42/2, m 1 to 512 | DAC units |
+| dco_source | MS0 to MS9, MD0 to MD9 | pfet 0.42 to 32 um by 0.15 um | steering pairs to vring and dummy |
+| dco_source | MIP, MIN | pfet 1/0.15, nfet 0.5/0.15 | code inverters |
+| dco_source | MDP | pfet 40/0.5, nf 2, diode to vss | dummy load |
+| dco_bias | M1, M2 | pfet 4/1, m 4 each | input diode and copy into nref |
+| dco_bias | M3, M4 | nfet 4/1, m 1 and 2 | nref diode, 40 uA main sink |
+| dco_bias | M14 | nfet 0.42/0.15, gate on vdd | under-the-sink twin of M11 |
+| dco_bias | M5 | pfet 0.42/2, m 80 | main diode (pbias) |
+| dco_bias | R1 | res_xhigh_po_0p35, L = 175 um | gate filter, 1.29 MOhm at tt |
+| dco_bias | MC1 | pfet 20/5, m 48, to vdd | filter capacitor |
+| dco_bias | M6, M7 | nfet 4/0.15 and 2/0.15 | R1's short and its charge compensation |
+| dco_bias | M8 | pfet 0.42/2, m 1,200 | replica diode, 15 times M5 |
+| dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias |
+| dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink and its switch |
+| dco_bias | M12, M13 | pfet 1/0.15, nfet 0.5/0.15 | filt_fast inverter |
+
+pgate carries about 60 pF (an AC check at the operating point at tt): the source units' gates and MC1.
+With R1 the corner is near 2 kHz. While `filt_fast` is high, M6 shorts R1, and M8 with its 600 uA sink
+joins pbias through M9, so pbias stays at the same density and voltage while pgate is slewed and settled.
+M7, half of M6 and driven the other way, takes up M6's channel charge when `filt_fast` falls. M9 sits on
+pbias's side, so only M6 and M7 touch pgate.
+
+### What each attempt changed and measured
+
+All figures are from schematics at tt, 27 C, band 24 (near 800 MHz), with ngspice transients outside the
+benches in build/checks of the worktree (decks kick_*.sp, sc_*.sp, fall_*.sp and ramp_*.sp), unless a
+bench is named.
+
+| Attempt | What changed | What it measured |
+|---|---|---|
+| 8 | The topology above with source units at 0.42/1, MC1 at 24 x 20/5, M6 at 2 um and a pfet-over-nfet diode stack as the dummy | dco bench met at tt, ss and ff. A 16-code step (fine 504 to 520) moved pgate by -120 uV and left a tail of about a third of the step, decaying with the RC |
+| 9 | The dummy at 1.77 V had put the units on it into triode, so a unit steered to the rail changed its gate charge. The dummy became a single diode near the rail's voltage, the units went to 0.42/2 (a lower gm/I, which takes the gate's frequency gain from about 8 GHz/V, estimated from the step runs, to the 4.2 GHz/V measured below), MC1 doubled and M6 doubled | tail after 20 ns (against a run held at the final code): +2.1% with an nfet diode 2.5/0.5, +1.7% with the longer units, then with a pfet diode 24/0.5 +0.8% at fine 480, +3.6% at 200 and -0.8% at 800, and with the pfet diode at 40/0.5 (kept) -0.4 to -0.6% at 504, +0.3 to +1.0% at 200 and -0.5 to -1.0% at 800 |
+| 10 | pbias moved by 3.1 mV when `filt_fast` fell, because the replica's sink switch dropped more than M4's drain. M11 became 15 units of an always-on switch M14 under M4 | pbias in fast and slow mode agree within 1 uV at tt, ss and ff, at -40 and 125 C (operating points) |
+
+A code step still reaches pgate in two ways, through the source units' drain capacitance. The rail rises
+by about 0.9 mV for 16 codes and pulls pgate up through 5,000 units, and the dummy falls as its current
+drops and pulls it down through the units left on it. The pfet diode's slope makes the two cancel near
+mid-code, and the remaining error is set by how the dummy's slope follows the code.
+
+### Phase noise
+
+The dco_noise bench, at the codes nearest 800 MHz (schematic, estimate):
+
+| Corner | Codes | f | L(1 MHz) | Thermal, flicker | Flicker corner |
+|---|---|---|---|---|---|
+| tt, 27 C | band 24, fine 512 | 797.5 MHz | -108.8 dBc/Hz | -109.5, -116.9 | 362 kHz |
+| ss, 125 C | band 24, fine 512 | 811.6 MHz | -109.4 dBc/Hz | -110.5, -116.1 | 331 kHz |
+| ff, -40 C | band 26, fine 500 | 801.5 MHz | -107.8 dBc/Hz | -108.3, -117.0 | 392 kHz |
+
+At tt the base source's own drain noise is the largest part (-111.1 dBc/Hz thermal), then the ring's
+pull-downs and pull-ups (-120 to -119.6), while the bias block now gives -124.0 and -126.1 and the DCO's
+bias leaf -133.2 and -130.3. The bench holds `vring` and reads the filtered chain's noise where it enters
+the rail through the source's gm. The kit's xhigh poly resistor has a behavioural body, which is silent in
+`.noise`, so R1's own noise is missing there. By hand, 4kT/R1 into pgate's 60 pF at 1 MHz gives 0.30
+nV/sqrt(Hz), or -120.9 dBc/Hz with the gain below, which takes the tt total to about -108.5 dBc/Hz.
+
+The slow node was also checked on its own: `.noise` of v(pgate) at the operating point, with Kv = -4.24
+GHz/V from two runs with plus and minus 1 nA into pgate (792.0 and 802.9 MHz for 2.58 mV). The bias block
+and the DCO's bias leaf give 0.26 nV/sqrt(Hz) at 1 MHz, or -122.2 dBc/Hz (flicker -125.9), within 1.2 dB
+of the bench's sum of the same sources. This is an estimate of our own, from schematics at tt.
+
+### Start step and filt_fast
+
+From a 100 ns supply ramp with `filt_fast` high (band 24, fine 512, ramp_*.sp), the DCO is within 0.1% of
+its final frequency at 0.66 us at tt and at 0.9 us at ss, 125 C, 1.71 V and high R (-0.10% at 0.9 us,
+-0.03% at 1.0 us). In both, pgate follows pbias within a time constant of about 80 ns, and pbias itself
+follows the bias block, which is still settling at 0.9 us at ss.
+
+When `filt_fast` falls (fall_tt_f.sp against fall_tt_ctl.sp, which keeps it high), pgate moves by about
++3 uV, 13 kHz or a tenth of a fine code, and pbias in slow mode settles within 1 uV of its fast-mode value.
+pbias jumps by about 40 mV for 20 ns as the replica lets go, which reaches pgate only through R1. Random
+mismatch was not simulated. By hand, M4 against M10 (8 um2 of gate) gives about 2% of current, or about
+2 mV at pbias, which the filter carries to pgate over about 80 us: tens of fine codes, which the loop
+tracks but which exceeds one code.
