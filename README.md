@@ -80,27 +80,29 @@ The DCO's second cut moved the bias block to an n-diffusion resistor, which hold
 in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside its limit.
 
 The DCO's phase noise is an estimate, because ngspice's devices are silent in transient. The dco_noise
-bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on each node of one ring
-stage and at 5 on each bias line, which gives each node's impulse sensitivity (within 0.03 dB at tt of
-24 and 6 kicks, in half the CPU time). It then runs `.noise` with
-the ring, stage and bias nodes held at 24 points of the cycle, which gives each device's noise current
-into them, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap
-inverters are left out, because their noise moves the edges at dco_out without building up in the ring's
-phase. At tt the ring stage's own ISF has an rms of 1.05 and a dc of 0.11 (q_max 948 fC), and kicks of
-twice the charge give the rms and dc of every node's ISF within 3%.
+bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on a ring node and at 5 on
+the ring's current-fed rail, which gives each node's impulse sensitivity. It then runs `.noise` with the
+ring nodes and the rail held at 24 points of the cycle, which gives each device's noise current into
+them, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
+are left out, because their noise moves the edges at dco_out without building up in the ring's phase.
 
-The ring devices add up to -107 dBc/Hz at 1 MHz at tt. The bias block's current noise, mirrored into the
-ring, gives -81 dBc/Hz thermal and -83 flicker, and the DCO's own bias mirrors (mostly the nref and nfine
-diodes) -90 to -92. The DCO therefore misses the budget's -97 dBc/Hz by 18 dB at tt, 15 at ss and 24 at
-ff. A one-off check outside the benches agrees: the DC frequency sensitivity to current into the DCO's
-ibias input (-9.6 MHz a uA) times the noise current that the bias block drives into it (17.3 pA/sqrt(Hz)
-at 1 MHz) gives -78.6 dBc/Hz at tt. The model cases in tests/cases/dco_cut2_*.toml put these figures,
-each corner's fine step and the gain code for kp g_p = 0.11 into the loop model. With the filter's
-first-order dither the fine step leaves white phase error and costs 0.94, 0.87 and 1.63 ps at tt, ss and
-ff on those cases (2.86, 2.59 and 4.92 ps if it were plainly truncated; doc/loop_model.md), and the model
-bench of the clean-clone run gives 0.95, 0.44 and 1.41 ps on its own fits, inside the jitter budget's
-1.5 ps.
+The DCO's ring is fed from one side: pfet source units on a filtered gate (pgate) feed a shared rail
+(vring), and the inverters sit between the rail and vss. pgate is the only slow node. It reaches the
+ring only through the source's current into the rail, so the bench reads the whole filtered bias chain
+where it enters the held rail. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
+corner near 2 kHz, and the fine DAC's units sit under the same gate and are steered between the rail and
+a dummy. On schematics at the codes nearest 800 MHz the bench gives -108.8, -109.4 and -107.8 dBc/Hz at
+1 MHz at tt, ss and ff (flicker corners 362, 331 and 392 kHz), where the tree before the filter gave
+-78.7, -81.9 and -73.2. The kit's xhigh poly resistor has a behavioural body that is silent in `.noise`,
+and by hand the filter resistor's own noise is -120.9 dBc/Hz at tt, which these figures leave out.
+doc/attempts/dco_phase_noise.md has the design, each attempt with its figures, the start step and the
+fine step's tail.
 
+The model cases in tests/cases/dco_cut2_*.toml hold the DCO's figures from before the gate filter, with
+each corner's fine step and the gain code for kp g_p = 0.11. With the filter's first-order dither the
+fine step leaves white phase error and costs 0.94, 0.87 and 1.63 ps at tt, ss and ff on those cases
+(2.86, 2.59 and 4.92 ps if it were plainly truncated; doc/loop_model.md), and the model bench of the
+clean-clone run gives 0.95, 0.44 and 1.41 ps on its own fits, inside the jitter budget's 1.5 ps.
 
 ## Using it
 
@@ -112,7 +114,7 @@ make test              # unit tests, then `signoff run` on every configuration i
 ```
 
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
-The leaf schematics are the sources, and each device's note gives the reason for its size (the DCO's leaves still give only the role). `make logic` runs the
+The leaf schematics are the sources, and each device's note gives the reason for its size. `make logic` runs the
 cocotb bench of the logic, `make flow` the OpenROAD flow, `make model` the loop model at one corner
 (`MODEL_CASE=tests/cases/tt.toml` by default), `make model-doc` rewrites the loop model's result tables
 from it, and `make plots` remakes the PNG plots in doc/.
