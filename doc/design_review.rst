@@ -392,9 +392,9 @@ Review of the third landing
 The third landing was read again as a design review, with the DCO's bias
 lines checked for frequency noise with and without a gate filter, the model
 run from reset over 32 starting phases and up to 10,000 cycles, and the
-routed logic timed with the reference at 40% and 60% duty. Findings that
-belong to the quiet DCO (1, 2, 6, 9, 13's circuit part and 14) are not covered
-yet and stand in ``signoff/pending``.
+routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
+9, 13's circuit bench and 14 are not covered yet and stand in
+``signoff/pending``.
 
 .. list-table:: Findings on the third landing
    :header-rows: 1
@@ -413,15 +413,21 @@ yet and stand in ``signoff/pending``.
      - An RC low-pass of at most 20 kHz at the gates of the devices that
        deliver the ring's current, shorted through the start step, with the
        fine DAC steered under the filter.
-     - Not covered yet (``jitter`` and ``dco_phase_noise`` in
-       ``signoff/pending``). The logic drives ``filt_fast`` already.
+     - The row ``jitter`` in the model bench (2.83, 3.01 and 2.82 ps at
+       tt, ss and ff on schematics, estimate) and the dco_noise bench. The
+       ring is fed from one side through pfet units on the filtered gate
+       ``pgate``, and the DAC's units are steered between the ring's rail
+       and a dummy (doc/attempts/dco_phase_noise.md).
    * - 2
      - The phase-noise bench takes every node's sensitivity from charge
        kicks, so a filtered gate reads as zero or wrong.
      - serious
      - Kv of each slow node from small steps, and ``.noise`` of the
        Kv-weighted sum.
-     - Not covered yet: it comes with the gate filter.
+     - Partly. The ring is fed from one side, so the filtered gate reaches
+       the ring only through the rail, whose kicks the bench takes, and
+       ``.noise`` carries the gate's noise into the held rail. The Kv path
+       is not in the bench yet.
    * - 3
      - The sequencer and calibrations existed only in Python, lock and
        ``cal_fail`` were tied to 0, and the model's reset gains were not the
@@ -517,7 +523,9 @@ yet and stand in ``signoff/pending``.
      - A replica diode 10 to 20 times stronger while ``filt_fast`` is high,
        and a start step that ends when two 32-cycle counts agree.
      - The start step's rule is in the RTL and in the lockstep case. The
-       circuit is not covered yet.
+       circuit's start from a supply ramp was run outside the benches
+       (within 0.1% at 0.66 us at tt and 0.9 us at ss, 125 C, high R); its
+       short bench is not written yet.
    * - 14
      - Sixteen more set-point windows cost about 1.6 minutes in each of 14
        tdc runs.
@@ -525,9 +533,10 @@ yet and stand in ``signoff/pending``.
      - G_full from four fast cycles and B from 16 to 32 slow ones.
      - Not covered yet: it comes with the 16-window static phase error.
 
-The minor findings of that review: the starve devices' length, the DAC's
-carry under mismatch, the loop bench's structure and dco_stage's size notes
-come with the quiet DCO and are not covered yet. The model's reset gains now
+The minor findings of that review: the source units that deliver the ring's
+current are now 2 um long, and dco_stage's notes give the reason for each
+width. The DAC's carry under mismatch and the loop bench's structure are not
+covered yet. The model's reset gains now
 come from the package that the RTL uses. The pending rows were rewritten to
 give the figure, the run and the next step. The logic's port and register
 tables are in ``doc/logic.md``, and there is no top-level subcircuit yet.
