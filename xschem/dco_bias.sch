@@ -70,15 +70,15 @@ sources' gate-source voltage needs. Its size
 keeps the charge that a code step couples in
 through the sources' drains to about 1% of the
 step} 420 486 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M6 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M6 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l32 lab=pgate}
 C {lab_pin.sym} 740 0 0 0 {name=l33 lab=filt_fast}
 C {lab_pin.sym} 780 30 0 0 {name=l34 lab=pbias}
 C {lab_pin.sym} 780 0 0 0 {name=l35 lab=vss}
-T {shorts R1 while filt_fast is high. 4 um lets the
+T {shorts R1 while filt_fast is high. 8 um lets the
 replica settle pgate's 60 pF well inside the
 start step} 800 -66 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=M7 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 170 0 0 {name=l36 lab=pgate}
 C {lab_pin.sym} 740 200 0 0 {name=l37 lab=filt_fastb}
 C {lab_pin.sym} 780 230 0 0 {name=l38 lab=pgate}

@@ -197,7 +197,7 @@ so the DAC needs only a quarter of the current for its span: 1,023 units against
 | dco_bias | M5 | pfet 0.42/2, m 80 | main diode (pbias) |
 | dco_bias | R1 | res_xhigh_po_0p35, L = 175 um | gate filter, 1.29 MOhm at tt |
 | dco_bias | MC1 | pfet 20/5, m 48, to vdd | filter capacitor |
-| dco_bias | M6, M7 | nfet 4/0.15 and 2/0.15 | R1's short and its charge compensation |
+| dco_bias | M6, M7 | nfet 8/0.15 and 4/0.15 | R1's short and its charge compensation |
 | dco_bias | M8 | pfet 0.42/2, m 1,200 | replica diode, 15 times M5 |
 | dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias |
 | dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink and its switch |
