@@ -9,7 +9,7 @@ vss vss 0 0
 * slower, so one point with them scales the fit.
 xbias ibias_dco ibias_tdc vdd vss bias
 xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
-xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 ibias_dco dco_out vdd vss dco
+xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vss ibias_dco dco_out vdd vss dco
 xload0 dco_out vss vss vdd vdd load0 sky130_fd_sc_hd__inv_2
 xload1 dco_out vss vss vdd vdd load1 sky130_fd_sc_hd__inv_2
 xload2 dco_out vss vss vdd vdd load2 sky130_fd_sc_hd__inv_2

@@ -8,7 +8,7 @@ vss vss 0 0
 
 xbias ibias_dco ibias_tdc vdd vss bias
 xtdcload ibias_tdc ibias_tdc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
-xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 ibias_dco dco_out vdd vss dco
+xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vss ibias_dco dco_out vdd vss dco
 xmmd dco_out n4 n3 n2 n1 n0 div vdd vss mmd
 xdiv2 dco_out clk2 vdd vss div2
 cclk2 clk2 vss 20f
