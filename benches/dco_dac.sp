@@ -79,7 +79,7 @@ tran 20p 30n 0 20p
 let vavg = fail
 let tper = fail
 meas tran vavg avg v(xdco.vring) from=15n to=30n
-meas tran tper trig v(dco_out) val=0.9 rise=1 td=15n targ v(dco_out) val=0.9 rise=5 td=15n
+meas tran tper trig v(dco_out) val=0.9 rise=2 td=15n targ v(dco_out) val=0.9 rise=6 td=15n
 if tper > 0
   let vmean = vavg
 end

@@ -57,6 +57,9 @@ let vsup = @vlevel[dc]
 let half = vsup/2
 let fail = -1e30
 let crossings = 16
+* A window starts at the second rising crossing after its start time, because ngspice can
+* misplace a crossing that falls within the first time step after td.
+let last = crossings + 1
 let tmax = 20p
 let release = 10n
 let tcheck = 1u
@@ -74,8 +77,8 @@ tran $&tmax $&tstop 0 $&tmax
 let tper = fail
 let tearly_per = fail
 let vfinal = fail
-meas tran tper trig v(dco_out) val=$&half rise=1 td=$&tcheck targ v(dco_out) val=$&half rise=$&crossings td=$&tcheck
-meas tran tearly_per trig v(dco_out) val=$&half rise=1 td=$&tearly targ v(dco_out) val=$&half rise=$&crossings td=$&tearly
+meas tran tper trig v(dco_out) val=$&half rise=2 td=$&tcheck targ v(dco_out) val=$&half rise=$&last td=$&tcheck
+meas tran tearly_per trig v(dco_out) val=$&half rise=2 td=$&tearly targ v(dco_out) val=$&half rise=$&last td=$&tearly
 meas tran vfinal avg v(vdd) from=$&tearly to=$&tcheck
 if tper > 0 and tearly_per > 0 and vfinal > 0.99*vsup
   let fstart = (crossings - 1)/tper
@@ -101,8 +104,8 @@ alter @vhold[pulse] = [ 1 0 $&release 100p 100p 1 2 ]
 tran $&tmax $&tstop 0 $&tmax
 let tper = fail
 let tearly_per = fail
-meas tran tper trig v(dco_out) val=$&half rise=1 td=$&tcheck targ v(dco_out) val=$&half rise=$&crossings td=$&tcheck
-meas tran tearly_per trig v(dco_out) val=$&half rise=1 td=$&tearly targ v(dco_out) val=$&half rise=$&crossings td=$&tearly
+meas tran tper trig v(dco_out) val=$&half rise=2 td=$&tcheck targ v(dco_out) val=$&half rise=$&last td=$&tcheck
+meas tran tearly_per trig v(dco_out) val=$&half rise=2 td=$&tearly targ v(dco_out) val=$&half rise=$&last td=$&tearly
 if tper > 0 and tearly_per > 0
   let ffinal = (crossings - 1)/tper
   let fref_early = (crossings - 1)/tearly_per

@@ -76,8 +76,10 @@ let release = 10n
 let tstep = 55n
 let after = 20n
 let observe = 140n
-let periods = 8
 let crossings = 16
+* A window starts at the second rising crossing after its start time, because ngspice can
+* misplace a crossing that falls within the first time step after td.
+let last = crossings + 1
 let spacing = 20n
 let tmax = 10p
 
@@ -112,11 +114,11 @@ while searching = 1
   let bit = b % 2
   let v = bit*vsup
   alter vband0 dc = $&v
-  tran $&tmax 25n 0 $&tmax
-  let tper = fail
-  meas tran tper trig v(dco_out) val=$&half rise=1 td=12n targ v(dco_out) val=$&half rise=$&periods td=12n
-  if tper > 0
-    let fprobe[b] = (periods - 1)/tper
+  tran $&tmax 35n 0 $&tmax
+  let tprobe = fail
+  meas tran tprobe trig v(dco_out) val=$&half rise=2 td=12n targ v(dco_out) val=$&half rise=5 td=12n
+  if tprobe > 0
+    let fprobe[b] = 3/tprobe
   else
     let fprobe[b] = 0
   end
@@ -186,6 +188,8 @@ while run < 3
 end
 
 * frequency in windows on a fixed time grid, from each run
+* The period of a window is the slope of a straight line through its crossing times, which
+* averages the interpolation error of each crossing.
 * run 0: fine 512 from its own operating point, stepped to 528 at tstep
 * run 1: fine 528 from its own operating point
 * run 2: fine 528 with filt_fast high from its own operating point, falling at tstep
@@ -216,11 +220,27 @@ while run < 3
   let k = 0
   while k < nwin
     let t0 = release + 5n + k*spacing
-    let tper = fail
-    meas tran tper trig v(dco_out) val=$&half rise=1 td=$&t0 targ v(dco_out) val=$&half rise=$&crossings td=$&t0
-    if tper > 0
+    let n = 0
+    let sum_j = 0
+    let sum_t = 0
+    let sum_jj = 0
+    let sum_jt = 0
+    let j = 2
+    while j <= last
+      let tcross = fail
+      meas tran tcross when v(dco_out)=$&half rise=$&j td=$&t0
+      if tcross > t0
+        let n = n + 1
+        let sum_j = sum_j + j
+        let sum_t = sum_t + tcross - t0
+        let sum_jj = sum_jj + j*j
+        let sum_jt = sum_jt + j*(tcross - t0)
+      end
+      let j = j + 1
+    end
+    if n = crossings
       let i = run*nwin + k
-      let fwin[i] = (crossings - 1)/tper
+      let fwin[i] = (n*sum_jj - sum_j*sum_j)/(n*sum_jt - sum_j*sum_t)
     end
     let k = k + 1
   end
