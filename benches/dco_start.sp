@@ -43,11 +43,9 @@ xload4 dco_out 0 0 vddl vddl load4 sky130_fd_sc_hd__inv_2
 xload5 dco_out 0 0 vddl vddl load5 sky130_fd_sc_hd__inv_2
 
 * gate hold for the run from the operating point, as in the dco_step bench
-vholdp holdp 0 0
-vholdn holdn 0 0
+vgate held 0 0
 vhold hold 0 pulse(0 0 1 100p 100p 1 2)
-shold_p holdp xdco.pgate hold 0 gatehold
-shold_n holdn xdco.ngate hold 0 gatehold
+shold held xdco.pgate hold 0 gatehold
 .model gatehold sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .control
@@ -70,7 +68,6 @@ let fearly = 0
 let ffinal = 0
 let fref_early = 0
 let vp = 0
-let vn = 0
 
 * run 0: the supply ramp
 tran $&tmax $&tstop 0 $&tmax
@@ -96,10 +93,8 @@ alter @vbias[pulse] = [ $&vsup $&vsup 0 100n 100n 1 2 ]
 alter @vlogic[pulse] = [ $&vsup $&vsup 0 100n 100n 1 2 ]
 op
 let vp = v(xdco.pgate)
-let vn = v(xdco.ngate)
 destroy
-alter vholdp dc = $&vp
-alter vholdn dc = $&vn
+alter vgate dc = $&vp
 alter @vhold[pulse] = [ 1 0 $&release 100p 100p 1 2 ]
 tran $&tmax $&tstop 0 $&tmax
 let tper = fail

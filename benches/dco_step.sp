@@ -51,14 +51,12 @@ xload5 dco_out 0 0 vddl vddl load5 sky130_fd_sc_hd__inv_2
 
 * gate hold while the ring starts
 * The ring's start moves the mean voltage under the current devices, and their gate overlap
-* would carry that step onto the filtered gates, where it would last for the filter's time
-* constant. The gates are therefore held at their own operating point until the ring runs,
-* and then released by an ideal switch, so the run starts from the settled state.
-vholdp holdp 0 0
-vholdn holdn 0 0
+* would carry that step onto the filtered gate, where it would last for the filter's time
+* constant. The gate is therefore held at its own operating point until the ring runs, and
+* then released by an ideal switch, so the run starts from the settled state.
+vgate held 0 0
 vhold hold 0 pulse(0 0 1 100p 100p 1 2)
-shold_p holdp xdco.pgate hold 0 gatehold
-shold_n holdn xdco.ngate hold 0 gatehold
+shold held xdco.pgate hold 0 gatehold
 .model gatehold sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * kick the ring off its balance point
@@ -166,8 +164,7 @@ let v = bit*vsup
 alter vband0 dc = $&v
 
 * operating points for the gate hold, at fine 512 and 528 with filt_fast low and high
-let gate_p = vector(3)
-let gate_n = vector(3)
+let gate = vector(3)
 let run = 0
 while run < 3
   let f4 = vsup
@@ -181,8 +178,7 @@ while run < 3
   alter @vfine4[pulse] = [ $&f4 $&f4 1 100p 100p 1 2 ]
   alter @vfilt[pulse] = [ $&ff $&ff 1 100p 100p 1 2 ]
   op
-  let gate_p[run] = v(xdco.pgate)
-  let gate_n[run] = v(xdco.ngate)
+  let gate[run] = v(xdco.pgate)
   destroy
   let run = run + 1
 end
@@ -201,10 +197,8 @@ let fwin = vector(3*nwin)*0
 let tstop = tstep + after + observe + spacing
 let run = 0
 while run < 3
-  let vp = gate_p[run]
-  let vn = gate_n[run]
-  alter vholdp dc = $&vp
-  alter vholdn dc = $&vn
+  let vp = gate[run]
+  alter vgate dc = $&vp
   alter @vhold[pulse] = [ 1 0 $&release 100p 100p 1 2 ]
   if run = 0
     alter @vfine4[pulse] = [ 0 $&vsup $&tstep 100p 100p 1 2 ]
@@ -312,14 +306,12 @@ if ok = 1
     end
     let f528_mhz = f528/1e6
     let code_khz = code_hz/1e3
-    let gate_p_mv = 1e3*(gate_p[2] - gate_p[1])
-    let gate_n_mv = 1e3*(gate_n[2] - gate_n[1])
+    let gate_mv = 1e3*(gate[2] - gate[1])
     echo "f528_mhz = $&f528_mhz"
     echo "code_khz = $&code_khz"
     echo "fall_step_codes = $&fall_codes"
     echo "filt_static_codes = $&static_codes"
-    echo "gate_p_filt_mv = $&gate_p_mv"
-    echo "gate_n_filt_mv = $&gate_n_mv"
+    echo "gate_filt_mv = $&gate_mv"
     echo "tail_pct = $&tail_pct"
     echo "filt_fall_codes = $&filt_fall"
   end

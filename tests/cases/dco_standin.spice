@@ -38,8 +38,6 @@ sfast replica pgate filt_fast vss fastswitch
 .model fastswitch sw vt=0.9 vh=0.1 ron={r_fast} roff=1e15
 ckick fine4 pgate {c_code_kick}
 cinject filt_fast pgate {c_switch_kick}
-rngate ngate vss 1meg
-cngate ngate vss 1p
 
 * oscillator: phase in cycles on a 1 F integrator, which starts at 0 at the operating point
 bfrequency frequency vss v = f_base + f_band*v(band) + f_code*v(code) + gate_gain*(v(pgate) - v(diode))
