@@ -62,12 +62,15 @@ let tmax = 20p
 let release = 10n
 let tcheck = 1u
 let tearly = 600n
-let tstop = tcheck + 30n
+let tgate = tcheck - 20n
+let tstop = tcheck + 40n
 let fstart = 0
 let fearly = 0
 let ffinal = 0
 let fref_early = 0
 let vp = 0
+let gate_start = 0
+let gate_final = 0
 
 * run 0: the supply ramp
 tran $&tmax $&tstop 0 $&tmax
@@ -77,6 +80,9 @@ let vfinal = fail
 meas tran tper trig v(dco_out) val=$&half rise=2 td=$&tcheck targ v(dco_out) val=$&half rise=$&last td=$&tcheck
 meas tran tearly_per trig v(dco_out) val=$&half rise=2 td=$&tearly targ v(dco_out) val=$&half rise=$&last td=$&tearly
 meas tran vfinal avg v(vdd) from=$&tearly to=$&tcheck
+let gate = fail
+meas tran gate avg v(xdco.pgate) from=$&tgate to=$&tcheck
+let gate_start = gate
 if tper > 0 and tearly_per > 0 and vfinal > 0.99*vsup
   let fstart = (crossings - 1)/tper
   let fearly = (crossings - 1)/tearly_per
@@ -101,13 +107,17 @@ let tper = fail
 let tearly_per = fail
 meas tran tper trig v(dco_out) val=$&half rise=2 td=$&tcheck targ v(dco_out) val=$&half rise=$&last td=$&tcheck
 meas tran tearly_per trig v(dco_out) val=$&half rise=2 td=$&tearly targ v(dco_out) val=$&half rise=$&last td=$&tearly
+let gate = fail
+meas tran gate avg v(xdco.pgate) from=$&tgate to=$&tcheck
+let gate_final = gate
 if tper > 0 and tearly_per > 0
   let ffinal = (crossings - 1)/tper
   let fref_early = (crossings - 1)/tearly_per
 end
 destroy
 
-if fstart > 0 and ffinal > 0
+if fstart > 0 and ffinal > 0 and gate_start > 0 and gate_final > 0
+  let gate_error_mv = 1e3*(gate_start - gate_final)
   let start_error_pct = 100*abs(fstart - ffinal)/ffinal
   let early_error_pct = 100*abs(fearly - ffinal)/ffinal
   let final_creep_pct = 100*(ffinal - fref_early)/ffinal
@@ -117,6 +127,7 @@ if fstart > 0 and ffinal > 0
   echo "f_start_mhz = $&f_start_mhz"
   echo "early_error_pct = $&early_error_pct"
   echo "final_creep_pct = $&final_creep_pct"
+  echo "gate_error_mv = $&gate_error_mv"
   echo "start_error_pct = $&start_error_pct"
 else
   echo "error: the DCO does not oscillate at 600 ns or 1 us, or the supply is not up"
