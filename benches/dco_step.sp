@@ -189,9 +189,10 @@ end
 * run 0: fine 512 from its own operating point, stepped to 528 at tstep
 * run 1: fine 528 from its own operating point
 * run 2: fine 528 with filt_fast high from its own operating point, falling at tstep
-* Every run starts its ring from the operating point, and the ring's frequency creeps by several
-* fine codes over the first few hundred nanoseconds after that. The runs are therefore compared
-* window by window at equal times, which cancels the creep, and never against a mean.
+* Every run starts its ring from the operating point, and the ring's frequency then creeps by
+* several fine codes over a few hundred nanoseconds while the floating plates of the open band
+* capacitors charge. The runs are therefore compared window by window at equal times, which
+* cancels the creep.
 let nwin = floor((tstep + after + observe - release - 5n)/spacing)
 let fwin = vector(3*nwin)*0
 let tstop = tstep + after + observe + spacing

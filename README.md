@@ -149,6 +149,9 @@ with low R and C) and every row of the specification.
 | Bench | What it runs |
 |---|---|
 | dco | the DCO fed by the bias block (its TDC output into the tdc_core bias leaf), with a kit-inverter load equal to mmd and div2, every band at fine 0 and 1023, at -40 and 125 C |
+| dco_step | the DCO as in the dco bench at the band nearest 800 MHz: a 16-code fine step (512 to 528) and a fall of filt_fast, each compared window by window with a run that starts at the final code from its own operating point, with the filtered gate held until the ring runs |
+| dco_start | the DCO and the bias block from a 100 ns supply ramp with filt_fast high at band 16, fine 512, against a run from the operating point read at the same time (1 us), at tt and ss |
+| dco_dac | the fine DAC's current into the ring's rail, held at its mean running voltage, at fine 0, 511, 512 and 1023, in 10 mismatch samples at tt |
 | tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point and a sign copy with the divider first, at every corner, in 10 mismatch samples at tt, and at ff, 1.71 V and 125 C |
 | tdc_walk | the same front end with the sample instant walked across all 14 ring states in slow and in divider-lead mode, each walk with a carry through bits 0 to 6 |
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
