@@ -57,11 +57,14 @@ signoff: netlist
 
 test: pytest signoff
 
+# The noise plot takes the model case that the model bench writes from its own run.
 plots: netlist
 	signoff sim signoff/mayro.toml dco --corner tt
 	signoff sim signoff/mayro.toml loop --corner tt
+	signoff sim signoff/mayro.toml model --corner tt
 	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/loop_noise.py $(MODEL_CASE)
+	$(PYTHON) doc/loop_noise.py build/signoff/mayro.sim.model/spec/model/tt/case.toml \
+	  "model bench at tt, signoff sim at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -93,6 +93,43 @@ def start_figures(oscillator, converter, start):
     }
 
 
+def write_case(run, first, converter, oscillator, measured_noise):
+    """The first start's corner as a model case (case.toml in the run folder), so that make model and
+    the noise plot can be run on exactly what this bench measured."""
+    corner_model = first["corner"]
+    band = first["band"]
+    points = ", ".join(f"[{fine}, {f:.4f}]" for fine, f in oscillator.table[band])
+    lines = [
+        f"# {run['name']}, written by benches/model.py from its run at this corner (schematic): the DCO fit",
+        "# of the lock band with mmd and div2 as load, the TDC calibration, the gain code of the first",
+        "# start from reset and the dco_noise bench at its lock codes",
+        f"corner = \"{run['name']}\"",
+        "",
+        "[dco]",
+        f"band = {band}",
+        f"fine = {corner_model.fine}",
+        "",
+        "[dco.points]",
+        f"{band} = [{points}]",
+        "",
+        "[tdc]",
+        f"slow_count = {converter.slow_count:.4f}",
+        f"fast_gain = {converter.fast_gain:.4f}",
+        "",
+        "[filter]",
+        f"kp_mantissa = {corner_model.kp.mantissa}",
+        f"kp_shift = {corner_model.kp.shift}",
+    ]
+    if measured_noise is not None:
+        lines += ["", "[noise]", f"dco_dbc_hz = {measured_noise.dco_dbc_hz:.3f}",
+                  f"offset_hz = {measured_noise.offset_hz:g}",
+                  f"flicker_corner_hz = {measured_noise.flicker_corner_hz:.1f}"]
+    path = run["dir"] / "case.toml"
+    path.write_text("\n".join(lines) + "\n")
+    parameters.load(path)
+    print(f"  model case of the first start written to {path}")
+
+
 def model_bench():
     started = time.process_time()
     run = corner()
@@ -156,6 +193,8 @@ def model_bench():
         estimate = noise.jitter(noisy)
         jitter_total = estimate.total
         figures[0]["dco"] = estimate.parts["dco"]
+
+    write_case(run, first, converter, oscillator, measured_noise)
 
     cpu = time.process_time() - started + sum(CPU_SECONDS.values())
     print("CPU time:")

@@ -20,8 +20,8 @@ LABELS = {"dco": "DCO device noise", "tdc": "TDC quantisation", "fine": "fine-co
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: doc/loop_noise.py CASE.toml")
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: doc/loop_noise.py CASE.toml [RUN]")
     case = pathlib.Path(sys.argv[1])
     corner = parameters.load(case)
     f = noise.offsets()
@@ -45,7 +45,8 @@ def main():
     axis.set_ylabel("L(f) at 400 MHz (dBc/Hz)")
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
-    axis.set_title(f"ADC clock phase noise, model estimate\n(case {case.name} at commit {commit})", fontsize=8)
+    source = sys.argv[2] if len(sys.argv) == 3 else f"case {case.name} at commit {commit}"
+    axis.set_title(f"ADC clock phase noise at {corner.name}, model estimate\n({source})", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6.5, loc="lower left")
     figure.tight_layout()
