@@ -74,18 +74,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=M6 L=0.15 W=8.0 nf=1 mult=1 ad="'
 C {lab_pin.sym} 780 -30 0 0 {name=l32 lab=pgate}
 C {lab_pin.sym} 740 0 0 0 {name=l33 lab=filt_fast}
 C {lab_pin.sym} 780 30 0 0 {name=l34 lab=pbias}
-C {lab_pin.sym} 780 0 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 780 0 0 0 {name=l35 lab=pbias}
 T {shorts R1 while filt_fast is high. 8 um lets the
 replica settle pgate's 60 pF well inside the
-start step} 800 -66 0 0 0.2 0.2 {}
+start step. M6 and M7 sit in their own p-well
+over deep n-well, tied to pbias: their n+ on
+pgate then has no voltage across it and leaks
+nothing through R1, where a p-well at vss
+leaked 0.2 nA at 125 C, five codes} 800 -136 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=M7 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 170 0 0 {name=l36 lab=pgate}
 C {lab_pin.sym} 740 200 0 0 {name=l37 lab=filt_fastb}
 C {lab_pin.sym} 780 230 0 0 {name=l38 lab=pgate}
-C {lab_pin.sym} 780 200 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 780 200 0 0 {name=l39 lab=pbias}
 T {half of M6 with source and drain on pgate,
 driven the other way: it takes up M6's channel
-charge when filt_fast falls} 800 134 0 0 0.2 0.2 {}
+charge when filt_fast falls. In M6's p-well} 800 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 400 0 0 {name=M8 L=2.0 W=0.42 nf=1 mult=1200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 740 400 0 0 {name=l41 lab=rep}
@@ -129,3 +133,10 @@ C {lab_pin.sym} 1120 600 0 0 {name=l61 lab=filt_fast}
 C {lab_pin.sym} 1160 630 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1160 600 0 0 {name=l63 lab=vss}
 T {filt_fast inverter for M7} 1180 566 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1520 0 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=60e-12 perim=32e-6 spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 0 {name=l64 lab=pbias}
+C {lab_pin.sym} 1520 -30 0 0 {name=l65 lab=vdd}
+T {M6 and M7's p-well to its deep n-well at vdd,
+10 by 6 um. Its leakage goes into pbias, which
+the 40 uA diode holds, and is the same in fast
+and slow mode} 1560 -50 0 0 0.2 0.2 {}

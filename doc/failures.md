@@ -49,6 +49,12 @@ does not meet the same problem twice.
   the fine DAC's switches, which leaves the DAC's step response alone, and quieter, larger-area mirror
   diodes are the likely fix. The TDC ring takes its bias from the same block.
 
+- **Filter switch leaked into the filtered gate at 125 C.** The n+ diffusions of R1's short (M6) and its
+  charge dummy (M7) sit on pgate above a grounded p-well, and their 0.2 nA through R1's 1.3 MOhm moved
+  the DCO by 5 to 6 fine codes between `filt_fast` high and low at ss, tt and ff. The two nfets now sit
+  in a p-well over deep n-well that is tied to pbias, so their junctions on pgate have no voltage across
+  them.
+
 ## TDC
 
 - **Ring ran fast while the window was low.** The window driver's output names were swapped.

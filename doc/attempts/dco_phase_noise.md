@@ -198,6 +198,7 @@ so the DAC needs only a quarter of the current for its span: 1,023 units against
 | dco_bias | R1 | res_xhigh_po_0p35, L = 175 um | gate filter, 1.29 MOhm at tt |
 | dco_bias | MC1 | pfet 20/5, m 48, to vdd | filter capacitor |
 | dco_bias | M6, M7 | nfet 8/0.15 and 4/0.15 | R1's short and its charge compensation |
+| dco_bias | D1 | p-well to deep n-well, 10 by 6 um | the isolated p-well of M6 and M7, tied to pbias |
 | dco_bias | M8 | pfet 0.42/2, m 1,200 | replica diode, 15 times M5 |
 | dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias |
 | dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink and its switch |
@@ -261,3 +262,41 @@ pbias jumps by about 40 mV for 20 ns as the replica lets go, which reaches pgate
 mismatch was not simulated. By hand, M4 against M10 (8 um2 of gate) gives about 2% of current, or about
 2 mV at pbias, which the filter carries to pgate over about 80 us: tens of fine codes, which the loop
 tracks but which exceeds one code.
+
+## Attempts 11 to 13: the filter switch, the replica and the DAC's carries
+
+### Attempt 11: R1's short in its own p-well
+
+With `filt_fast` low, the n+ diffusions of M6 and M7 sit on pgate at 0.6 to 0.85 V above the grounded
+p-well. At 125 C they leak about 0.2 nA through R1, which leaves pgate 0.20 to 0.27 mV below pbias and
+the DCO 5 to 6 codes faster than with `filt_fast` high. The dco_step bench read a static difference of
+-5.72 codes at ss (schematic, signoff sim of dco_step at ss on commit 3719f38).
+
+A pfet short would leak the other way from its n-well at vdd, and with pgate at 0.6 V at ss its gate
+drive from 0 V is only about a threshold. M6 and M7 therefore stay nfets, but now sit in their own
+p-well over deep n-well, and the p-well is tied to pbias. The junctions on pgate then have no voltage
+across them, and the p-well's own leakage into the deep n-well (D1, at vdd) goes into pbias, which the
+40 uA diode holds in both modes. With the body on its source, M6 also loses its body effect and is
+stronger at the same 8 um.
+
+Operating points of the DCO with its bias block (band 24, fine 512, schematic, ngspice decks outside the
+benches in build/checks of the worktree) give pgate minus pbias with `filt_fast` low:
+
+| Corner | p-well at vss | p-well at pbias |
+|---|---|---|
+| ss, 1.71 V, 125 C | -265 uV | +0.03 uV |
+| tt, 1.8 V, 27 C | -2.4 uV | +0.01 uV |
+| tt, 1.8 V, 125 C | -231 uV | +0.02 uV |
+| ff, 1.89 V, 125 C | -197 uV | +0.01 uV |
+
+The dco_step bench (signoff sim of dco_step, schematic) then reads:
+
+| Corner | fall_step_codes | filt_static_codes | filt_fall_codes |
+|---|---|---|---|
+| tt | 0.23 | 0.33 | 0.33 |
+| ss | 0.68 | 0.79 | 0.79 |
+| ff | 0.40 | 0.09 | 0.40 |
+
+The static figure no longer follows the operating points, whose gate difference is now below 1 uV. It
+comes from the first window after the ring starts, where the slow-mode gate still carries what the
+ring's start coupled onto it through the source units, and at ss it takes most of the row's margin.
