@@ -1,4 +1,4 @@
-DCO fine DAC at the 511 to 512 carry, into the ring's current node held at its operating voltage
+DCO fine DAC at the 511 to 512 carry and the filter switch, into the ring's current node held at its operating voltage
 .param vdd=1.8
 
 .include spice/bias.spice
@@ -12,7 +12,7 @@ vbias vddb 0 {vdd}
 xbiasgen ibias ibias_tdc vddb 0 bias
 xtdcbias ibias_tdc vbn_tdc vddb 0 tdc_bias
 
-* codes through 1 kohm, band 16 and filt_fast low
+* codes and filt_fast through 1 kohm, band 16
 vband4 band4s 0 {vdd}
 vfine9 fine9s 0 0
 vfine8 fine8s 0 0
@@ -24,6 +24,7 @@ vfine3 fine3s 0 0
 vfine2 fine2s 0 0
 vfine1 fine1s 0 0
 vfine0 fine0s 0 0
+vfilt filts 0 0
 rband4 band4s band4 1k
 rband3 0 band3 1k
 rband2 0 band2 1k
@@ -39,7 +40,7 @@ rfine3 fine3s fine3 1k
 rfine2 fine2s fine2 1k
 rfine1 fine1s fine1 1k
 rfine0 fine0s fine0 1k
-rfilt 0 filt_fast 1k
+rfilt filts filt_fast 1k
 
 xdco band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filt_fast ibias dco_out vdd 0 dco
 
@@ -67,6 +68,7 @@ let vsup = @vsupply[dc]
 let fail = -1e30
 let vmean = fail
 let current = vector(4)*0
+let filt = vector(2)*0
 let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 511
@@ -105,6 +107,25 @@ if vmean > 0
     destroy
     let k = k + 1
   end
+
+  * filt_fast high and low at fine 512
+  * With filt_fast high at an operating point, the replica's one-shot has fired, so R1 is
+  * shorted and the main diode alone sets the gate.
+  let code = 512
+  let bit = 9
+  while bit >= 0
+    let v = vsup*(floor(code/2^bit) % 2)
+    alter vfine$&bit dc = $&v
+    let bit = bit - 1
+  end
+  op
+  let filt[0] = i(vnode)
+  destroy
+  alter vfilt dc = $&vsup
+  op
+  let filt[1] = i(vnode)
+  destroy
+  alter vfilt dc = 0
 end
 
 if ok = 1
@@ -120,6 +141,10 @@ if ok = 1
     echo "full_scale_ua = $&full_ua"
     echo "carry_dnl_lsb = $&carry_dnl_lsb"
     echo "carry_lsb = $&carry_lsb"
+    let filt_codes = (filt[1] - filt[0])/lsb
+    let filt_mismatch_codes = abs(filt_codes)
+    echo "filt_codes = $&filt_codes"
+    echo "filt_mismatch_codes = $&filt_mismatch_codes"
   else
     echo "error: the DAC's full scale is zero"
   end

@@ -200,9 +200,14 @@ so the DAC needs only a quarter of the current for its span: 1,023 units against
 | dco_bias | M6, M7 | nfet 8/0.15 and 4/0.15 | R1's short and its charge compensation |
 | dco_bias | D1 | p-well to deep n-well, 10 by 6 um | the isolated p-well of M6 and M7, tied to pbias |
 | dco_bias | M8 | pfet 0.42/2, m 1,200 | replica diode, 15 times M5 |
-| dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias |
-| dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink and its switch |
+| dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias while `rep_on` is high |
+| dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink (gate `ngate`) and its always-on twin of M14 |
 | dco_bias | M12, M13 | pfet 1/0.15, nfet 0.5/0.15 | filt_fast inverter |
+| dco_bias | R2, MC2 | res_xhigh_po_0p35, L = 175 um, and nfet gate 10/10 | the one-shot's delay (`delay`) |
+| dco_bias | M15 to M18 | pfet 2/0.15, nfet 0.5/0.15 | NOR of `filt_fastb` and `delay` |
+| dco_bias | M19 to M22 | pfet 1 and 2/0.15, nfet 0.5 and 1/0.15 | two inverters into `rep_on` |
+| dco_bias | M23 to M26, M29, M30 | pfet 1/0.15, nfet 0.5/0.15 | `rep_sink` and its complement |
+| dco_bias | M27, M28 | nfet 1/0.15 and 0.5/0.15 | join M10's gate to nref, or ground it |
 
 pgate carries about 60 pF (an AC check at the operating point at tt): the source units' gates and MC1.
 With R1 the corner is near 2 kHz. While `filt_fast` is high, M6 shorts R1, and M8 with its 600 uA sink
@@ -298,5 +303,6 @@ The dco_step bench (signoff sim of dco_step, schematic) then reads:
 | ff | 0.40 | 0.09 | 0.40 |
 
 The static figure no longer follows the operating points, whose gate difference is now below 1 uV. It
-comes from the first window after the ring starts, where the slow-mode gate still carries what the
-ring's start coupled onto it through the source units, and at ss it takes most of the row's margin.
+comes from the transient runs, in the first window after the ring starts, while the replica still drove
+pbias in the run with `filt_fast` high. With the replica off in that run (attempt 13), it fell to 0.21
+codes at ss.
