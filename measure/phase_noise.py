@@ -198,6 +198,114 @@ def flicker_corner(offsets, thermal, flicker):
     return float(np.exp(logs[index] - ratio[index] / slopes[index]))
 
 
+def segment_frequency(crossings, start, stop):
+    """Frequency of the crossings between start and stop, one period shared by every kind."""
+    rows, observed = [], []
+    for index, times in enumerate(crossings):
+        inside = times[(times >= start) & (times <= stop)]
+        if len(inside) < 3:
+            raise PhaseNoiseError(f"crossings[{index}]: {len(inside)} between {start:.4e} and {stop:.4e} s, "
+                                  "at least 3 needed")
+        for cycle, moment in enumerate(inside):
+            row = np.zeros(1 + len(crossings))
+            row[0] = cycle
+            row[1 + index] = 1
+            rows.append(row)
+            observed.append(moment)
+    matrix, observed = np.array(rows), np.array(observed)
+    solution, *_ = np.linalg.lstsq(matrix, observed, rcond=None)
+    period = solution[0]
+    if period <= 0:
+        raise PhaseNoiseError(f"crossings between {start:.4e} and {stop:.4e} s do not advance")
+    residual = observed - matrix @ solution
+    # standard error of the period, from the scatter of the crossings about the fit
+    spread = np.sqrt(np.sum(residual ** 2) / max(len(observed) - matrix.shape[1], 1))
+    error = spread / np.sqrt(np.sum((matrix[:, 0] - matrix[:, 0].mean()) ** 2))
+    return 1 / period, error / period ** 2
+
+
+# A step smaller than this share of the frequency is taken as no response at all.
+LEAST_SHIFT = 1e-5
+# the gains of the two signs of step must agree this closely
+STEP_MISMATCH = 0.2
+
+
+def frequency_gain(crossings, segments, steps, settle):
+    """Frequency gain of each stepped node, in Hz a volt, and the unstepped frequency.
+
+    crossings holds one array per kind of crossing, each with one time a cycle. segments holds
+    the (start, stop) time of each part of the run, and steps the voltage step on each node in
+    each part (segments x nodes), at most one node stepped a part. Every node needs a step of
+    each sign and the run at least one unstepped part. Crossings less than settle after a part
+    starts are left out. A stepped part is compared with the unstepped frequency drawn straight
+    between the unstepped parts on either side, which takes out a slow drift. The gain is the
+    central difference of the two signs, which must agree within STEP_MISMATCH and each move the
+    frequency by more than LEAST_SHIFT of it and by more than 20 standard errors. Returns the
+    frequency of the first unstepped part and the gains.
+    """
+    kinds = [_flat(times, f"crossings[{index}]") for index, times in enumerate(crossings)]
+    for index, times in enumerate(kinds):
+        if np.any(np.diff(times) <= 0):
+            raise PhaseNoiseError(f"crossings[{index}]: times do not increase")
+    segments = np.asarray(segments, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if segments.ndim != 2 or segments.shape[1] != 2 or len(segments) == 0:
+        raise PhaseNoiseError("segments: expected (start, stop) pairs")
+    if steps.ndim != 2 or len(steps) != len(segments) or steps.shape[1] == 0:
+        raise PhaseNoiseError(f"steps: shape {steps.shape}, expected ({len(segments)}, nodes)")
+    if not (np.all(np.isfinite(segments)) and np.all(np.isfinite(steps))):
+        raise PhaseNoiseError("segments and steps must be finite")
+    if np.any(segments[:, 1] <= segments[:, 0] + settle) or np.any(segments[1:, 0] < segments[:-1, 1]):
+        raise PhaseNoiseError("segments: each must outlast settle and follow the one before")
+    if np.any(np.count_nonzero(steps, axis=1) > 1):
+        raise PhaseNoiseError("steps: more than one node stepped in one segment")
+
+    measured = [segment_frequency(kinds, start + settle, stop) for start, stop in segments]
+    frequency = np.array([value for value, _ in measured])
+    error = np.array([value for _, value in measured])
+    middle = segments.mean(axis=1)
+
+    # unstepped frequency at every part, by straight lines between the unstepped parts
+    still = np.flatnonzero(~steps.any(axis=1))
+    if len(still) == 0:
+        raise PhaseNoiseError("steps: no unstepped segment to compare with")
+    reference = np.interp(middle, middle[still], frequency[still])
+    floor = np.sqrt(np.max(error[still]) ** 2 + error ** 2)
+
+    gains = []
+    for node in range(steps.shape[1]):
+        signs = {}
+        for sign in (1, -1):
+            chosen = np.flatnonzero(np.sign(steps[:, node]) == sign)
+            if len(chosen) == 0:
+                raise PhaseNoiseError(f"node {node}: no {'positive' if sign > 0 else 'negative'} step")
+            shift = frequency[chosen] - reference[chosen]
+            if np.any(np.abs(shift) < np.maximum(LEAST_SHIFT * reference[chosen], 20 * floor[chosen])):
+                raise PhaseNoiseError(f"node {node}: a {steps[chosen[0], node] * 1e3:+.1f} mV step moved the "
+                                      f"frequency by {shift[0]:+.4g} Hz, too little to measure")
+            signs[sign] = (shift.sum(), steps[chosen, node].sum(), np.mean(shift / steps[chosen, node]))
+        upper, lower = signs[1][2], signs[-1][2]
+        if upper * lower <= 0 or abs(upper - lower) > STEP_MISMATCH * max(abs(upper), abs(lower)):
+            raise PhaseNoiseError(f"node {node}: gains of {upper:.4g} and {lower:.4g} Hz/V from the two signs of "
+                                  "step do not agree")
+        gains.append((signs[1][0] - signs[-1][0]) / (signs[1][1] - signs[-1][1]))
+    return float(frequency[still[0]]), np.array(gains)
+
+
+def fm_phase_noise(frequency_noise, offsets):
+    """Single-sideband phase noise L(f) = S_f / (2 f^2), linear in 1/Hz, of a frequency noise
+    given as a one-sided amplitude density in Hz/sqrt(Hz) at each offset (last axis)."""
+    offsets = _flat(offsets, "offsets")
+    frequency_noise = np.asarray(frequency_noise, dtype=float)
+    if frequency_noise.ndim == 0 or frequency_noise.shape[-1] != len(offsets):
+        raise PhaseNoiseError(f"frequency noise: shape {frequency_noise.shape}, expected {len(offsets)} offsets last")
+    if not np.all(np.isfinite(frequency_noise)) or np.any(frequency_noise < 0):
+        raise PhaseNoiseError("frequency noise: must be finite and not negative")
+    if np.any(offsets <= 0):
+        raise PhaseNoiseError("offsets: must be positive")
+    return frequency_noise ** 2 / (2 * offsets ** 2)
+
+
 def dbc(value):
     """A linear single-sideband phase noise as dBc/Hz, minus infinity for none."""
     with np.errstate(divide="ignore"):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.phase_noise import (PhaseNoiseError, dbc, flicker_corner, isf_figures, kick_sensitivity, on_grid,
+from measure.phase_noise import (PhaseNoiseError, dbc, flicker_corner, fm_phase_noise, frequency_gain, isf_figures,
+                                 kick_sensitivity, on_grid,
                                  ssb_phase_noise)
 
 PERIOD = 1.25e-9
@@ -195,3 +196,108 @@ def test_garbled_corner_fails(garble):
         offsets, thermal, flicker = offsets[:1], thermal[:1], flicker[:1]
     with pytest.raises(PhaseNoiseError):
         flicker_corner(offsets, thermal, flicker)
+
+
+# frequency gain from steps
+
+F0 = 800e6
+STEP_V = 4e-3
+SEGMENT = 10 / F0
+
+
+def stepped_run(gains, pattern, drift=0.0, curvature=0.0):
+    """Crossings of three kinds of an oscillator whose frequency moves with the steps at once."""
+    steps = np.array(pattern, dtype=float)
+    segments = np.array([(k * SEGMENT, (k + 1) * SEGMENT) for k in range(len(steps))])
+    frequency = F0 + steps @ np.array(gains) + curvature * (steps ** 2).sum(axis=1)
+    kinds = []
+    for offset in (0.0, 0.31, 0.64):
+        times, phase, moment = [], offset, 0.0
+        # integrate the phase segment by segment, with a drift linear in time
+        grid = np.linspace(0, segments[-1, 1], 200001)
+        rate = np.interp(grid, segments.ravel(), np.repeat(frequency, 2)) + drift * grid
+        phase = offset + np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(grid))])
+        cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
+        times = np.interp(cycles, phase, grid)
+        kinds.append(times[1:])
+    return kinds, segments, steps
+
+
+PATTERN = [[0, 0], [STEP_V, 0], [0, 0], [-STEP_V, 0], [0, 0], [0, STEP_V], [0, 0], [0, -STEP_V], [0, 0]]
+
+
+def test_gain_known_answer():
+    kinds, segments, steps = stepped_run([-2.5e9, 1.2e9], PATTERN)
+    base, gains = frequency_gain(kinds, segments, steps, 0.2 * SEGMENT)
+    assert base == pytest.approx(F0, rel=1e-7)
+    assert gains == pytest.approx([-2.5e9, 1.2e9], rel=1e-4)
+
+
+def test_gain_follows_the_node_order():
+    kinds, segments, steps = stepped_run([1.2e9, -2.5e9], PATTERN)
+    _, gains = frequency_gain(kinds, segments, steps, 0.2 * SEGMENT)
+    assert gains == pytest.approx([1.2e9, -2.5e9], rel=1e-4)
+    swapped = [[row[1], row[0]] for row in PATTERN]
+    kinds, segments, steps = stepped_run([1.2e9, -2.5e9], swapped)
+    _, gains = frequency_gain(kinds, segments, steps, 0.2 * SEGMENT)
+    assert gains == pytest.approx([1.2e9, -2.5e9], rel=1e-4)
+
+
+def test_gain_takes_out_drift_and_curvature():
+    # 0.2% a microsecond of drift, and a bend that the central difference cancels
+    kinds, segments, steps = stepped_run([-2.5e9, 1.2e9], PATTERN, drift=F0 * 2e-3 / 1e-6, curvature=1e10)
+    _, gains = frequency_gain(kinds, segments, steps, 0.2 * SEGMENT)
+    assert gains == pytest.approx([-2.5e9, 1.2e9], rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["did not move", "one sign moved", "signs disagree", "no negative step",
+                                    "no still segment", "two nodes at once", "too few crossings", "missing kind"])
+def test_garbled_gain_runs_fail(garble):
+    gains, pattern, settle = [-2.5e9, 1.2e9], [list(row) for row in PATTERN], 0.2 * SEGMENT
+    run = [list(row) for row in pattern]
+    if garble == "did not move":
+        gains = [-2.5e9, 0.0]
+    elif garble == "one sign moved":
+        # the frequency reads the same for the negative step as for no step
+        run[3] = [0, 0]
+    elif garble == "signs disagree":
+        run[3] = [-2 * STEP_V, 0]
+    elif garble == "no negative step":
+        pattern[7] = run[7] = [0, STEP_V]
+    elif garble == "no still segment":
+        for index in (0, 2, 4, 6, 8):
+            pattern[index] = run[index] = [STEP_V, 0]
+    elif garble == "two nodes at once":
+        pattern[1] = run[1] = [STEP_V, STEP_V]
+    elif garble == "too few crossings":
+        settle = 0.8 * SEGMENT
+    kinds, segments, _ = stepped_run(gains, run)
+    if garble == "missing kind":
+        kinds[1] = np.array([])
+    with pytest.raises(PhaseNoiseError):
+        frequency_gain(kinds, segments, pattern, settle)
+
+
+def test_frequency_noise_known_answer():
+    # 100 Hz/sqrt(Hz) at 1 MHz: S_f 1e4 Hz^2/Hz, L = 1e4 / (2 x 1e12) = 5e-9, -83.0 dBc/Hz
+    offsets = [1e5, 1e6]
+    level = fm_phase_noise([[100.0, 100.0], [0.0, 10.0]], offsets)
+    assert level[0, 1] == pytest.approx(5e-9, rel=1e-12)
+    assert dbc(level[0, 1]) == pytest.approx(-83.01, abs=0.01)
+    assert level[0, 0] == pytest.approx(100 * level[0, 1], rel=1e-12)
+    assert level[1, 1] == pytest.approx(5e-11, rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["wrong length", "negative", "nan", "zero offset"])
+def test_garbled_frequency_noise_fails(garble):
+    noise, offsets = [100.0, 100.0], [1e5, 1e6]
+    if garble == "wrong length":
+        noise = [100.0]
+    elif garble == "negative":
+        noise = [100.0, -1.0]
+    elif garble == "nan":
+        noise = [100.0, np.nan]
+    else:
+        offsets = [0.0, 1e6]
+    with pytest.raises(PhaseNoiseError):
+        fm_phase_noise(noise, offsets)
