@@ -43,3 +43,41 @@ def test_sources_that_miss_the_output_fail(tmp_path):
 def test_table_without_names_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_noise(write(tmp_path / "noise.txt", NAMES[1:], [ROW]))
+
+
+def test_table_without_the_output_fails(tmp_path):
+    names, row = NAMES[:-1], ROW[:-1]
+    with pytest.raises(bench.BenchError):
+        bench.read_noise(write(tmp_path / "noise.txt", names, [row]))
+
+
+def test_table_with_no_noise_fails(tmp_path):
+    # an output that no source reaches, as a gain-weighted sum with its gains at zero gives
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    with pytest.raises(bench.BenchError):
+        bench.read_noise(write(tmp_path / "noise.txt", names, [[1e6, 0.0, 0.0]]))
+
+
+def test_gain_pattern_steps_each_node_both_ways():
+    steps = bench.gain_pattern(["pgate", "ngate"])
+    step = bench.GAIN_STEP
+    assert steps == [[0, 0], [step, 0], [0, 0], [-step, 0], [0, 0], [0, step], [0, 0], [0, -step], [0, 0]]
+
+
+def test_dco_ports_by_name():
+    ports = ["band4", "band3", "band2", "band1", "band0"] + [f"fine{i}" for i in range(9, -1, -1)]
+    plain = bench.dco_connections(ports + ["ibias", "dco_out", "vdd", "vss"])
+    assert plain[:6] == ["b4", "b3", "b2", "b1", "b0", "f9"] and plain[-4:] == ["ibias_dco", "dco_out", "vdd", "vss"]
+    filtered = bench.dco_connections(ports[:-1] + ["filt_fast", "fine0", "ibias", "dco_out", "vdd", "vss"])
+    assert filtered[13:16] == ["f1", "vss", "f0"]
+    with pytest.raises(bench.BenchError):
+        bench.dco_connections(ports + ["ibias", "dco_out", "vdd", "vss", "trim"])
+
+
+def test_slow_nodes_take_kicks_only_when_asked():
+    period = 1.25e-9
+    plain, _ = bench.kick_schedule(period, bench.STAGE_NODES)
+    both, _ = bench.kick_schedule(period, {**bench.STAGE_NODES, **bench.SLOW_NODES})
+    assert {node for node, _, _ in plain} == set(bench.STAGE_NODES)
+    assert {node for node, _, _ in both} == set(bench.STAGE_NODES) | set(bench.SLOW_NODES)
+    assert both[:len(plain)] == plain

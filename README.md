@@ -86,6 +86,16 @@ ring nodes and the rail held at 24 points of the cycle, which gives each device'
 them, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
 are left out, because their noise moves the edges at dco_out without building up in the ring's phase.
 
+The slow nodes (SLOW_NODES in the bench) take no kicks, because a node that recovers over many cycles
+reads as a wrong sensitivity or none. Each is instead held by a source and stepped by 4 mV either way in
+a short transient, which gives its frequency gain Kv in Hz/V. With the ring held, `.noise` of the sum of
+Kv times each slow node gives their frequency noise S_f together, with their correlation, and
+L(f) = S_f / (2 f^2). Each device keeps its own part through both paths. With `--at kick_slow=1` the
+slow nodes take kicks as well and the bench prints both paths' figures for them, which is a fair check
+only while those nodes recover within a few cycles. On the DCO before the gate filter, with pbias and
+nbias as the slow nodes, at tt (band 21, fine 482, schematic) that run gave -78.66 dBc/Hz at 1 MHz from
+the two lines by their kicks and -77.82 dBc/Hz by their frequency gain, about 0.85 dB apart.
+
 The DCO's ring is fed from one side: pfet source units on a filtered gate (pgate) feed a shared rail
 (vring), and the inverters sit between the rail and vss. pgate is the only slow node. It reaches the
 ring only through the source's current into the rail, so the bench reads the whole filtered bias chain
@@ -160,7 +170,7 @@ with low R and C) and every row of the specification.
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
 | refrx, bias, pfd, mmd | one block each, for the project's own rows |
 | tdc_repeat | the tdc bench's front end through four fast calibrations, each from a different ring phase, with cal_fast timed as the sequencer times it. No row reads it, so `signoff run` skips it |
-| dco_noise | the DCO at given codes (`--at band=B --at fine=F`), fed by the bias block: impulse sensitivity and device noise, as above. No row reads it, so `signoff run` skips it; the model bench calls the same function at its lock codes |
+| dco_noise | the DCO at given codes (`--at band=B --at fine=F`), fed by the bias block: impulse sensitivity, the bias lines' frequency gain and device noise, as above (`--at kick_slow=1` kicks the bias lines too, for the check of both paths). No row reads it, so `signoff run` skips it; the model bench calls the same function at its lock codes |
 | model | the DCO, divider and TDC at the corner, then the loop model from reset (below) |
 | loop | the block fits at the corner, the settling run and the ten-cycle run (below), and the model beside the settling run |
 | logic | the cocotb bench of the RTL and the Icarus reset test |
