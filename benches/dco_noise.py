@@ -165,14 +165,19 @@ def dco_circuit(header, netlist, vdd, band, fine):
     return lines
 
 
+# A kick that lands on an edge can push the node back across the level for a picosecond or two, so
+# the edges are taken with hysteresis about the middle of the ring's swing.
+HYSTERESIS = 0.1
+
+
 def crossings(time, value, level):
-    return [edges(time, value, level, "rising"), edges(time, value, level, "falling")]
+    return [edges(time, value, level, "rising", HYSTERESIS), edges(time, value, level, "falling", HYSTERESIS)]
 
 
 # free-running cycle
 
-def waveform_run(folder, circuit, vdd):
-    """Period, one cycle of the held nodes' levels and q_max of stage 1's output."""
+def waveform_run(folder, circuit):
+    """Period, the middle of the ring's swing, one cycle of the held nodes' levels and q_max of stage 1's output."""
     probes = [f"v({node})" for node in HELD.values()]
     currents = ["@m.xdco.xstage1.xm2.msky130_fd_pr__pfet_01v8[id]", "@m.xdco.xstage1.xm3.msky130_fd_pr__nfet_01v8[id]"]
     stop = SETTLE + 8e-9
@@ -184,7 +189,8 @@ def waveform_run(folder, circuit, vdd):
     time, values = read_wrdata(folder / "cycle.txt", vectors=len(probes) + 2)
     settled = time >= SETTLE
     time, values = time[settled], values[:, settled]
-    rises = edges(time, values[0], vdd / 2, "rising")
+    middle = float(values[0].max() + values[0].min()) / 2
+    rises = edges(time, values[0], middle, "rising", HYSTERESIS)
     if len(rises) < 4:
         raise BenchError(f"the DCO made {len(rises)} rising edges in {stop * 1e9:.0f} ns")
     period = float(np.mean(np.diff(rises[-4:])))
@@ -198,7 +204,7 @@ def waveform_run(folder, circuit, vdd):
     window = (time >= start) & (time <= start + period)
     net = values[-2][window] - values[-1][window]
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (net[1:] + net[:-1]) * np.diff(time[window]))])
-    return period, levels, float(charge.max() - charge.min()), cpu
+    return period, middle, levels, float(charge.max() - charge.min()), cpu
 
 
 # impulse sensitivity
@@ -220,7 +226,7 @@ def kick_schedule(period, kicked):
     return kicks, moment + 2 * period
 
 
-def kick_run(folder, circuit, vdd, period, targets):
+def kick_run(folder, circuit, middle, period, targets):
     kicks, stop = kick_schedule(period, targets)
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     lines = ["* DCO charge kicks"] + circuit
@@ -240,7 +246,7 @@ def kick_run(folder, circuit, vdd, period, targets):
     # ring1's rising edge first, so phases count from it as in the waveform run
     kinds = []
     for value in values:
-        kinds += crossings(time[settled], value[settled], vdd / 2)
+        kinds += crossings(time[settled], value[settled], middle)
     times = np.array([moment for _, moment, _ in kicks])
     settles = np.array([settle for _, _, settle in kicks])
     fitted, phases, shifts = phase_noise.kick_sensitivity(kinds, times, KICK_CHARGE, settles, DRIFT)
@@ -349,7 +355,7 @@ def gain_pattern(names):
     return steps
 
 
-def gain_run(folder, circuit, vdd, period, levels):
+def gain_run(folder, circuit, middle, period, levels):
     """Frequency gain in Hz/V of each slow node, its level stepped by a source that holds it.
 
     The source holds the node at its mean level of the free-running cycle, so the gain is the
@@ -375,7 +381,7 @@ def gain_run(folder, circuit, vdd, period, levels):
     settled = time >= SETTLE
     kinds = []
     for value in values:
-        kinds += crossings(time[settled], value[settled], vdd / 2)
+        kinds += crossings(time[settled], value[settled], middle)
     _, gains = phase_noise.frequency_gain(kinds, segments, steps, GAIN_SETTLE * period)
     return dict(zip(names, gains)), cpu
 
@@ -453,11 +459,11 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
     folder = pathlib.Path(folder)
     vdd = header_vdd(header)
     circuit = dco_circuit(header, netlist, vdd, band, fine)
-    period, levels, q_max, cpu_cycle = waveform_run(folder, circuit, vdd)
+    period, middle, levels, q_max, cpu_cycle = waveform_run(folder, circuit)
     kicked = {**STAGE_NODES, **(SLOW_NODES if kick_slow else {})}
-    fitted, sensitivity, cpu_kicks = kick_run(folder, circuit, vdd, period, kicked)
+    fitted, sensitivity, cpu_kicks = kick_run(folder, circuit, middle, period, kicked)
     sources, cpu_noise = noise_run(folder, circuit, levels, kicked)
-    gains, cpu_gain = gain_run(folder, circuit, vdd, period, levels)
+    gains, cpu_gain = gain_run(folder, circuit, middle, period, levels)
     slow_noise, cpu_slow = frequency_noise_run(folder, circuit, levels, gains)
 
     # fast nodes by their kicks
