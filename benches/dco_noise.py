@@ -90,6 +90,7 @@ class DcoNoise(Mapping):
     sources: dict
     slow_sources: dict
     gains: dict
+    bodies: dict
     kicked_slow: float | None
     cpu: dict
 
@@ -386,14 +387,55 @@ def gain_run(folder, circuit, middle, period, levels):
     return dict(zip(names, gains)), cpu
 
 
-def frequency_noise_run(folder, circuit, levels, gains):
-    """Frequency noise of the slow nodes by source, Hz/sqrt(Hz) at each offset, total and flicker.
+# The kit's poly resistors have a behavioural body, which .noise leaves silent, so only their heads
+# (rend1, rend2) show in the table. Each such body gets a noise current of its own resistance across
+# its inner nodes t1 and t2, the resistance read from a copy of the resistor at 1 mV.
+SILENT_BODY = re.compile(r"^r\.(.+)\.rend1$")
+BODY_TEST = 1e-3
 
-    .noise reads the gain-weighted sum of the slow nodes, which keeps their correlation, with the
-    fast nodes held at their levels of phase 0.
-    """
-    # One bias point is enough, because no device at a slow node sees the ring: at tt the 24
-    # phases of the cycle gave the same densities to four digits.
+
+def silent_bodies(sources):
+    """Paths of the kit resistors whose heads are among the noise sources and whose body is not."""
+    found = [SILENT_BODY.match(source) for source in sources]
+    return sorted(match.group(1) for match in found if match and f"r.{match.group(1)}.rbody" not in sources)
+
+
+def subcircuits(circuit):
+    """Element lines of every subcircuit in the files that the circuit includes, and of the circuit as ''."""
+    bodies = {"": [line for line in circuit if line and line[0] not in ".*"]}
+    for line in circuit:
+        if not line.startswith(".include "):
+            continue
+        text = re.sub(r"\n\+", " ", pathlib.Path(line.split(None, 1)[1]).read_text())
+        cell = None
+        for row in text.splitlines():
+            words = row.split()
+            if not words or row.startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cell = words[1].lower()
+                bodies[cell] = []
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif cell is not None:
+                bodies[cell].append(row)
+    return bodies
+
+
+def kit_instance(path, bodies):
+    """The element line of the kit cell that a hierarchical path (xdco.xbias.xr1.x0) runs into."""
+    cell = ""
+    for name in path.split("."):
+        line = next((row for row in bodies.get(cell, []) if row.split()[0].lower() == name), None)
+        if line is None:
+            raise BenchError(f"no instance {name} on the way to {path}")
+        cell = [word for word in line.split() if "=" not in word][-1].lower()
+        if cell not in bodies:
+            return line
+    raise BenchError(f"{path} ends inside the project's own subcircuits")
+
+
+def frequency_noise_deck(circuit, levels, gains, bodies):
     lines = ["* DCO frequency noise of the slow bias nodes"] + circuit
     for name, node in FAST_HELD.items():
         lines.append(f"vhold_{name} {node} 0 dc {levels[name][0]:.6f}")
@@ -402,17 +444,68 @@ def frequency_noise_run(folder, circuit, levels, gains):
         lines.append(f"egain_{name} fm_{name} {total} {SLOW_NODES[name]} 0 {gain:.6e}")
         total = f"fm_{name}"
     lines += ["vinput input 0 dc 0 ac 1", "rinput input 0 1k"]
-    lines += [".option sparse", ".control", "set wr_vecnames", "set wr_singlescale",
-              f"noise v({total}) vinput {noise_sweep()} 1", "setplot noise1", "wrdata frequency_noise.txt all",
-              ".endc"]
-    _, cpu = run_deck(folder, "frequency_noise", lines)
 
+    # a copy of each silent resistor from 1 mV to ground, and its body's noise through a copying source
+    cells = subcircuits(circuit)
+    control = []
+    for index, path in enumerate(bodies):
+        words = kit_instance(path, cells).split()
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if len(nodes) != 3:
+            raise BenchError(f"{path}: expected a resistor with r0, r1 and sub, found {' '.join(words)}")
+        lines += [f"xbodytest_{index} bodytest_{index} 0 0 " + " ".join(words[1 + len(nodes):]),
+                  f"vbodytest_{index} bodytest_{index} 0 dc {BODY_TEST:g}",
+                  f"rbody_{index} bodynoise_{index} 0 1", f"vbody_{index} bodynoise_{index} 0 0",
+                  f"fbody_{index} {path}.t1 {path}.t2 vbody_{index} 1"]
+        control += [f"let body = {BODY_TEST:g} / abs(i(vbodytest_{index}))", f"set body_{index} = \"$&body\"",
+                    f'echo "body {index} = $body_{index}"']
+    if bodies:
+        control = ["op"] + control + ["destroy all"]
+        control += [f"alter rbody_{index} resistance = $body_{index}" for index in range(len(bodies))]
+    lines += [".option sparse", ".control", "set wr_vecnames", "set wr_singlescale"] + control + [
+        f"noise v({total}) vinput {noise_sweep()} 1", "setplot noise1", "wrdata frequency_noise.txt all", ".endc"]
+    return lines
+
+
+def frequency_noise_run(folder, circuit, levels, gains):
+    """Frequency noise of the slow nodes by source, Hz/sqrt(Hz) at each offset, total and flicker, and
+    the resistance of each silent resistor body that was added.
+
+    .noise reads the gain-weighted sum of the slow nodes, which keeps their correlation, with the
+    fast nodes held at their levels of phase 0. Where the table shows a silent body, the run is
+    made again with that body's noise.
+    """
+    # One bias point is enough, because no device at a slow node sees the ring: at tt the 24
+    # phases of the cycle gave the same densities to four digits.
     path = folder / "frequency_noise.txt"
-    if not path.exists():
-        raise BenchError(f"{path} was not written: see {folder / 'frequency_noise.log'}")
-    frequency, columns = read_noise(path)
+    bodies, cpu = [], 0.0
+    while True:
+        text, seconds = run_deck(folder, "frequency_noise", frequency_noise_deck(circuit, levels, gains, bodies))
+        cpu += seconds
+        if not path.exists():
+            raise BenchError(f"{path} was not written: see {folder / 'frequency_noise.log'}")
+        frequency, columns = read_noise(path)
+        silent = silent_bodies(columns)
+        if not silent or bodies:
+            break
+        bodies = silent
+        path.unlink()
+
+    resistance = {}
+    for index, body in enumerate(bodies):
+        match = re.search(rf"^body {index} = ([0-9.eE+-]+)$", text, re.MULTILINE)
+        density = columns.get(f"rbody_{index}", (np.zeros(1),))[0]
+        if not match or not np.all(density > 0):
+            raise BenchError(f"{body}: its body's noise was not added, see {folder / 'frequency_noise.log'}")
+        resistance[body] = float(match.group(1))
+        columns[f"r.{body}.rbody"] = columns.pop(f"rbody_{index}")
+    # the copies sit on nets of their own, so their noise reaches nothing
+    columns = {source: parts for source, parts in columns.items() if "xbodytest_" not in source}
+    if silent_bodies(columns):
+        raise BenchError(f"{path}: resistor bodies still silent: {', '.join(silent_bodies(columns))}")
     picks = offset_picks(path, frequency)
-    return {source: (density[picks], flicker[picks]) for source, (density, flicker) in columns.items()}, cpu
+    noise = {source: (density[picks], flicker[picks]) for source, (density, flicker) in columns.items()}
+    return noise, resistance, cpu
 
 
 # phase noise
@@ -464,7 +557,7 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
     fitted, sensitivity, cpu_kicks = kick_run(folder, circuit, middle, period, kicked)
     sources, cpu_noise = noise_run(folder, circuit, levels, kicked)
     gains, cpu_gain = gain_run(folder, circuit, middle, period, levels)
-    slow_noise, cpu_slow = frequency_noise_run(folder, circuit, levels, gains)
+    slow_noise, bodies, cpu_slow = frequency_noise_run(folder, circuit, levels, gains)
 
     # fast nodes by their kicks
     at = AT_OFFSET
@@ -496,7 +589,7 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
         flicker_dbc_hz=float(phase_noise.dbc(flicker_total[at])),
         isf_rms=isf_rms, isf_dc=isf_dc, frequency_hz=float(1 / fitted), q_max=q_max,
         sources={name: (float(parts[0][at]), float(parts[1][at])) for name, parts in by_source.items()},
-        slow_sources=slow_sources, gains=gains, kicked_slow=kicked_slow,
+        slow_sources=slow_sources, gains=gains, bodies=bodies, kicked_slow=kicked_slow,
         cpu={"cycle": cpu_cycle, "kicks": cpu_kicks, "noise": cpu_noise, "gain": cpu_gain, "slow": cpu_slow})
 
 
@@ -531,6 +624,8 @@ def main():
     print(f"DCO at band {band}, fine {fine}: {result.frequency_hz / 1e6:.2f} MHz, q_max {result.q_max * 1e15:.0f} fC")
     print(f"slow nodes' frequency gain from {GAIN_STEP * 1e3:g} mV steps of each sign: "
           + ", ".join(f"{name} {gain / 1e9:+.3f} GHz/V" for name, gain in result.gains.items()))
+    for body, resistance in result.bodies.items():
+        print(f"resistor body {body}, silent in .noise, given the noise of its {resistance / 1e6:.3f} MOhm")
     print("phase noise at 1 MHz by block (thermal, flicker, dBc/Hz):")
     for block, (thermal, flicker) in by_block(result.sources).items():
         print(f"  {block}: {phase_noise.dbc(thermal):.1f}, {phase_noise.dbc(flicker):.1f}")

@@ -81,3 +81,24 @@ def test_slow_nodes_take_kicks_only_when_asked():
     assert {node for node, _, _ in plain} == set(bench.STAGE_NODES)
     assert {node for node, _, _ in both} == set(bench.STAGE_NODES) | set(bench.SLOW_NODES)
     assert both[:len(plain)] == plain
+
+
+def test_silent_bodies_are_found_by_their_heads():
+    sources = {"r.xdco.xbias.xr1.x0.rend1": 0, "r.xdco.xbias.xr1.x0.rend2": 0, "r.xbias.xcore.xr1.r0": 0,
+               "r.xa.xr2.x0.rend1": 0, "r.xa.xr2.x0.rbody": 0, "m.xdco.xsource.xmb.msky130_fd_pr__pfet_01v8": 0}
+    assert bench.silent_bodies(sources) == ["xdco.xbias.xr1.x0"]
+    assert bench.silent_bodies({**sources, "r.xdco.xbias.xr1.x0.rbody": 0}) == []
+
+
+def test_kit_instance_follows_the_hierarchy(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt dco_bias ibias pbias pgate vdd vss\n"
+                     "XR1 pgate pbias vss sky130_fd_pr__res_xhigh_po_0p35 L=175\n+ mult=1 m=1\n.ends\n"
+                     ".subckt dco ibias vdd vss\nxbias ibias pbias pgate vdd vss dco_bias\n.ends\n")
+    circuit = [f".include {cells}", "vdd vdd 0 1.8", "xdco ibias vdd 0 dco"]
+    line = bench.kit_instance("xdco.xbias.xr1.x0", bench.subcircuits(circuit))
+    assert line.split() == ["XR1", "pgate", "pbias", "vss", "sky130_fd_pr__res_xhigh_po_0p35", "L=175", "mult=1", "m=1"]
+    with pytest.raises(bench.BenchError):
+        bench.kit_instance("xdco.xfilter.xr1.x0", bench.subcircuits(circuit))
+    with pytest.raises(bench.BenchError):
+        bench.kit_instance("xdco.xbias", bench.subcircuits(circuit))

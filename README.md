@@ -90,9 +90,11 @@ The slow nodes (SLOW_NODES in the bench) take no kicks, because a node that reco
 reads as a wrong sensitivity or none. Each is instead held by a source and stepped by 4 mV either way in
 a short transient, which gives its frequency gain Kv in Hz/V. With the ring held, `.noise` of the sum of
 Kv times each slow node gives their frequency noise S_f together, with their correlation, and
-L(f) = S_f / (2 f^2). Each device keeps its own part through both paths. With `--at kick_slow=1` the
-slow nodes take kicks as well and the bench prints both paths' figures for them, which is a fair check
-only while those nodes recover within a few cycles. On the DCO before the gate filter, with pbias and
+L(f) = S_f / (2 f^2). Each device keeps its own part through both paths. The body of the kit's poly
+resistors is behavioural and silent in `.noise`, so where one shows only its heads on the slow path, the
+bench reads its resistance from a copy of it at 1 mV and adds that resistance's thermal noise across the
+body. With `--at kick_slow=1` the slow nodes take kicks as well and the bench prints both paths' figures
+for them, which is a fair check only while those nodes recover within a few cycles. On the DCO before the gate filter, with pbias and
 nbias as the slow nodes, at tt (band 21, fine 482, schematic) that run gave -78.66 dBc/Hz at 1 MHz from
 the two lines by their kicks and -77.82 dBc/Hz by their frequency gain, about 0.85 dB apart.
 
