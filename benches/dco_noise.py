@@ -28,16 +28,20 @@ SETTLE = 8e-9
 
 # Nodes that take kicks and whose noise current is read. Stage 1 stands for all three, which are
 # the same circuit, so its devices' noise counts three times.
-STAGE_NODES = {"out": "xdco.ring1", "ps": "xdco.xstage1.ps", "ns": "xdco.xstage1.ns"}
+STAGE_NODES = {"out": "xdco.ring1"}
 STAGES = 3
-# Bias lines of the ring, which recover too slowly for a kick to read. Each gets its frequency gain
-# from small steps of its level, and .noise of the gain-weighted sum gives their frequency noise.
-SLOW_NODES = {"pbias": "xdco.pbias", "nbias": "xdco.nbias"}
+# The ring's current-fed rail, shared by the three stages, takes the fewer and wider kicks of a node
+# that recovers over several cycles.
+BIAS_NODES = {"vring": "xdco.vring"}
+# Nodes that recover too slowly for a kick to read, here the source units' filtered gate. Each gets
+# its frequency gain from small steps of its level, and .noise of the gain-weighted sum gives their
+# frequency noise.
+SLOW_NODES = {"pgate": "xdco.pgate"}
 RINGS = {"ring1": "xdco.ring1", "ring2": "xdco.ring2", "ring3": "xdco.ring3"}
-# The ring nodes, stage 1's inner nodes and the slow nodes are held at their transient levels for the
-# kicks' .noise, so every device of stage 1 sits at its bias point of the cycle and the slow nodes'
-# own noise is left to the frequency path.
-FAST_HELD = {**RINGS, "ps": "xdco.xstage1.ps", "ns": "xdco.xstage1.ns"}
+# The ring nodes, the rail and the slow nodes are held at their transient levels for the kicks'
+# .noise, so every device of stage 1 and of the ring's current source sits at its bias point of the
+# cycle and the slow nodes' own noise is left to the frequency path.
+FAST_HELD = {**RINGS, **BIAS_NODES}
 HELD = {**FAST_HELD, **SLOW_NODES}
 STAGE_DEVICES = "m.xdco.xstage1."
 
@@ -50,8 +54,8 @@ KICK_CHARGE = 10e-15
 KICK_WIDTH = 2e-12
 RING_SPACING = 3
 BIAS_SPACING = 8
-# Crossings this soon after a kick are left out of the phase fit. Diode-loaded bias nodes recover
-# over several cycles.
+# Crossings this soon after a kick are left out of the phase fit. The rail, and a slow node that
+# takes kicks for the check, recover over several cycles.
 RING_SETTLE = 1.5
 BIAS_SETTLE = 6
 PHASES = 24
@@ -211,7 +215,7 @@ def waveform_run(folder, circuit):
 # impulse sensitivity
 
 def kick_schedule(period, kicked):
-    """(node, time, settle) of every kick, stage nodes first, then any slow node in kicked."""
+    """(node, time, settle) of every kick, stage nodes first, then the other nodes in kicked."""
     kicks = []
     moment = SETTLE + 2 * period
     for node in STAGE_NODES:
@@ -553,7 +557,7 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
     vdd = header_vdd(header)
     circuit = dco_circuit(header, netlist, vdd, band, fine)
     period, middle, levels, q_max, cpu_cycle = waveform_run(folder, circuit)
-    kicked = {**STAGE_NODES, **(SLOW_NODES if kick_slow else {})}
+    kicked = {**STAGE_NODES, **BIAS_NODES, **(SLOW_NODES if kick_slow else {})}
     fitted, sensitivity, cpu_kicks = kick_run(folder, circuit, middle, period, kicked)
     sources, cpu_noise = noise_run(folder, circuit, levels, kicked)
     gains, cpu_gain = gain_run(folder, circuit, middle, period, levels)
@@ -561,7 +565,7 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
 
     # fast nodes by their kicks
     at = AT_OFFSET
-    names, thermal_parts, flicker_parts = kick_parts(sensitivity, sources, list(STAGE_NODES))
+    names, thermal_parts, flicker_parts = kick_parts(sensitivity, sources, list(STAGE_NODES) + list(BIAS_NODES))
     by_source = {name: [thermal_parts[i], flicker_parts[i]] for i, name in enumerate(names)}
     kicked_slow = None
     if kick_slow:
@@ -593,7 +597,8 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
         cpu={"cycle": cpu_cycle, "kicks": cpu_kicks, "noise": cpu_noise, "gain": cpu_gain, "slow": cpu_slow})
 
 
-BLOCKS = [("ring stages", "m.xdco.xstage"), ("DCO bias and fine DAC", "m.xdco.xbias."), ("bias block", ".xbias.x")]
+BLOCKS = [("ring stages", "m.xdco.xstage"), ("DCO bias and gate filter", "xdco.xbias."),
+          ("ring current and fine DAC", "m.xdco.xsource."), ("bias block", ".xbias.x")]
 
 
 def by_block(sources):
