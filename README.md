@@ -82,8 +82,8 @@ in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside 
 The DCO's phase noise is an estimate, because ngspice's devices are silent in transient. The dco_noise
 bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on a ring node and at 5 on
 the ring's current-fed rail, which gives each node's impulse sensitivity. It then runs `.noise` with the
-ring nodes and the rail held at 24 points of the cycle, which gives each device's noise current into
-them, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
+ring nodes, the rail and the slow nodes held at 24 points of the cycle, which gives each device's noise
+current into the ring node and the rail, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
 are left out, because their noise moves the edges at dco_out without building up in the ring's phase.
 
 The slow nodes (SLOW_NODES in the bench) take no kicks, because a node that recovers over many cycles
@@ -99,14 +99,23 @@ nbias as the slow nodes, at tt (band 21, fine 482, schematic) that run gave -78.
 the two lines by their kicks and -77.82 dBc/Hz by their frequency gain, about 0.85 dB apart.
 
 The DCO's ring is fed from one side: pfet source units on a filtered gate (pgate) feed a shared rail
-(vring), and the inverters sit between the rail and vss. pgate is the only slow node. It reaches the
-ring only through the source's current into the rail, so the bench reads the whole filtered bias chain
-where it enters the held rail. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
+(vring), and the inverters sit between the rail and vss. pgate is the only slow node, and the bench
+takes it by its frequency gain. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
 corner near 2 kHz, and the fine DAC's units sit under the same gate and are steered between the rail and
-a dummy. On schematics at the codes nearest 800 MHz the bench gives -108.8, -109.4 and -107.8 dBc/Hz at
-1 MHz at tt, ss and ff (flicker corners 362, 331 and 392 kHz), where the tree before the filter gave
--78.7, -81.9 and -73.2. The kit's xhigh poly resistor has a behavioural body that is silent in `.noise`,
-and by hand the filter resistor's own noise is -120.9 dBc/Hz at tt, which these figures leave out.
+a dummy. The table gives the dco_noise bench on schematics at codes near 800 MHz, with the filter
+resistor's body noise added as above. The tree before the filter gave -78.7, -81.9 and -73.2 dBc/Hz.
+
+| Corner | Codes | f | L(1 MHz) | Flicker corner | Through pgate | Kv of pgate | R1 |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | band 24, fine 628 | 800.0 MHz | -108.4 dBc/Hz | 146 kHz | -117.4 dBc/Hz | -4.29 GHz/V | 1.29 MOhm |
+| ss, 125 C | band 25, fine 534 | 803.0 MHz | -109.0 dBc/Hz | 82 kHz | -120.8 dBc/Hz | -2.95 GHz/V | 1.48 MOhm |
+| ff, -40 C | band 26, fine 553 | 801.3 MHz | -107.3 dBc/Hz | 190 kHz | -114.8 dBc/Hz | -5.93 GHz/V | 1.10 MOhm |
+
+At every corner the largest part is the base source's own drain noise (MB, -111.2, -112.1 and -110.1
+dBc/Hz thermal), then stage 1's pull-down and pull-up as the ring's share, then R1's body through pgate
+(-119.7, -122.3 and -117.2). The flicker corners are lower than the kick path alone gives (318 kHz at
+tt, with pgate left free), because the filtered path's thermal part rises as 1/f^4 below 1 MHz. The loop
+model still takes the DCO as its level at 1 MHz and a flicker corner, which does not follow that slope.
 doc/attempts/dco_phase_noise.md has the design, each attempt with its figures, the start step and the
 fine step's tail.
 

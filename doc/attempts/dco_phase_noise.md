@@ -248,6 +248,24 @@ GHz/V from two runs with plus and minus 1 nA into pgate (792.0 and 802.9 MHz for
 and the DCO's bias leaf give 0.26 nV/sqrt(Hz) at 1 MHz, or -122.2 dBc/Hz (flicker -125.9), within 1.2 dB
 of the bench's sum of the same sources. This is an estimate of our own, from schematics at tt.
 
+### pgate by its frequency gain
+
+The dco_noise bench now takes pgate as a slow node. It holds pgate in the kicks' `.noise`, steps it by
+4 mV either way for its frequency gain, and runs `.noise` of the gain times v(pgate), with R1's body
+noise added from R1's own resistance. Before the gate filter, with pbias and nbias as the slow nodes at
+tt (band 21, fine 482, `--at kick_slow=1`), the kicks gave -78.66 dBc/Hz at 1 MHz from the two lines and
+the frequency gain -77.82 dBc/Hz, 0.85 dB apart. On this DCO (schematic, estimate):
+
+| Corner | Codes | f | L(1 MHz) | Through pgate | Flicker corner |
+|---|---|---|---|---|---|
+| tt, 27 C | band 24, fine 628 | 800.0 MHz | -108.4 dBc/Hz | -117.4 dBc/Hz | 146 kHz |
+| ss, 125 C | band 25, fine 534 | 803.0 MHz | -109.0 dBc/Hz | -120.8 dBc/Hz | 82 kHz |
+| ff, -40 C | band 26, fine 553 | 801.3 MHz | -107.3 dBc/Hz | -114.8 dBc/Hz | 190 kHz |
+
+R1's body gives -119.7, -122.3 and -117.2 dBc/Hz of those (-120.9 by hand above at tt). At tt the
+same codes read -108.7 dBc/Hz and a flicker corner of 318 kHz with pgate left free and read through the
+rail.
+
 ### Start step and filt_fast
 
 From a 100 ns supply ramp with `filt_fast` high (band 24, fine 512, ramp_*.sp), the DCO is within 0.1% of
