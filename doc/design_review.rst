@@ -424,10 +424,12 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - serious
      - Kv of each slow node from small steps, and ``.noise`` of the
        Kv-weighted sum.
-     - Partly. The ring is fed from one side, so the filtered gate reaches
-       the ring only through the rail, whose kicks the bench takes, and
-       ``.noise`` carries the gate's noise into the held rail. The Kv path
-       is not in the bench yet.
+     - The dco_noise bench holds ``pgate`` in the kicks' ``.noise`` and
+       takes it by its Kv from 4 mV steps and ``.noise`` of Kv v(pgate),
+       with the filter resistor's body noise, which the kit's model leaves
+       silent, added. Before the filter, with pbias and nbias as the slow
+       nodes at tt, the two paths read -78.66 and -77.82 dBc/Hz at 1 MHz
+       (``--at kick_slow=1``, schematic).
    * - 3
      - The sequencer and calibrations existed only in Python, lock and
        ``cal_fail`` were tied to 0, and the model's reset gains were not the
