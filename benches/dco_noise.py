@@ -97,6 +97,7 @@ class DcoNoise(Mapping):
     bodies: dict
     kicked_slow: float | None
     cpu: dict
+    points: tuple = ()
 
     @property
     def slow_dbc_hz(self):
@@ -106,7 +107,7 @@ class DcoNoise(Mapping):
     def cpu_seconds(self):
         return sum(self.cpu.values())
 
-    MODEL_KEYS = ("dco_dbc_hz", "offset_hz", "flicker_corner_hz")
+    MODEL_KEYS = ("dco_dbc_hz", "offset_hz", "flicker_corner_hz", "points")
 
     def __getitem__(self, key):
         if key not in self.MODEL_KEYS:
@@ -594,7 +595,9 @@ def measure_dco_noise(header, netlist, band, fine, folder, kick_slow=False):
         isf_rms=isf_rms, isf_dc=isf_dc, frequency_hz=float(1 / fitted), q_max=q_max,
         sources={name: (float(parts[0][at]), float(parts[1][at])) for name, parts in by_source.items()},
         slow_sources=slow_sources, gains=gains, bodies=bodies, kicked_slow=kicked_slow,
-        cpu={"cycle": cpu_cycle, "kicks": cpu_kicks, "noise": cpu_noise, "gain": cpu_gain, "slow": cpu_slow})
+        cpu={"cycle": cpu_cycle, "kicks": cpu_kicks, "noise": cpu_noise, "gain": cpu_gain, "slow": cpu_slow},
+        points=tuple((offset, float(phase_noise.dbc(thermal + flicker)))
+                     for offset, thermal, flicker in zip(NOISE_OFFSETS, thermal_total, flicker_total)))
 
 
 BLOCKS = [("ring stages", "m.xdco.xstage"), ("DCO bias and gate filter", "xdco.xbias."),

@@ -124,6 +124,9 @@ def write_case(run, first, converter, oscillator, measured_noise):
         lines += ["", "[noise]", f"dco_dbc_hz = {measured_noise.dco_dbc_hz:.3f}",
                   f"offset_hz = {measured_noise.offset_hz:g}",
                   f"flicker_corner_hz = {measured_noise.flicker_corner_hz:.1f}"]
+        if measured_noise.points:
+            pairs = ", ".join(f"[{offset:.6g}, {level:.3f}]" for offset, level in measured_noise.points)
+            lines += [f"points = [{pairs}]"]
     path = run["dir"] / "case.toml"
     path.write_text("\n".join(lines) + "\n")
     parameters.load(path)

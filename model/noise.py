@@ -26,7 +26,17 @@ def dco_free_running(noise, f):
     """Single-sideband phase noise of the free-running DCO, linear, 1/Hz.
 
     The level is the whole phase noise at the offset, flicker included, as a bench reads it.
+    Measured points, where given, are followed between them (straight in log-log) and carried on
+    as 1/f^2 above the last and 1/f^3 below the first.
     """
+    if noise.points:
+        known = numpy.log10(numpy.array([offset for offset, _ in noise.points]))
+        levels = numpy.array([level for _, level in noise.points]) / 10
+        where = numpy.log10(f)
+        inside = numpy.interp(where, known, levels)
+        above = levels[-1] - 2 * (where - known[-1])
+        below = levels[0] - 3 * (where - known[0])
+        return 10 ** numpy.where(where > known[-1], above, numpy.where(where < known[0], below, inside))
     measured = 10 ** (noise.dco_dbc_hz / 10)
     corner = noise.flicker_corner_hz
     return measured * (noise.offset_hz / f) ** 2 * (1 + corner / f) / (1 + corner / noise.offset_hz)

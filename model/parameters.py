@@ -161,11 +161,17 @@ class Converter:
 @dataclass(frozen=True)
 class Noise:
     """DCO device noise as phase noise at the DCO: its level at an offset, flicker included,
-    and the flicker corner. The defaults are the jitter budget's, not a measurement."""
+    and the flicker corner. The defaults are the jitter budget's, not a measurement.
+
+    points, where a bench gives them, are the measured phase noise (offset in Hz, dBc/Hz) at
+    rising offsets, and then set the shape: a filtered bias gate falls as 1/f^4 above its corner,
+    which a level and a flicker corner cannot follow.
+    """
 
     dco_dbc_hz: float = -97.0
     offset_hz: float = 1e6
     flicker_corner_hz: float = 300e3
+    points: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.dco_dbc_hz, (int, float)) or not -200 < self.dco_dbc_hz < -20:
@@ -173,6 +179,17 @@ class Noise:
         _positive("phase noise offset", self.offset_hz)
         if self.flicker_corner_hz < 0:
             raise ParameterError(f"flicker corner must not be negative, got {self.flicker_corner_hz}")
+        try:
+            points = tuple((float(offset), float(level)) for offset, level in self.points)
+        except (TypeError, ValueError):
+            raise ParameterError(f"noise points must be (offset, dBc/Hz) pairs, got {self.points!r}") from None
+        object.__setattr__(self, "points", points)
+        if points:
+            offsets = [offset for offset, _ in points]
+            if len(points) < 2 or offsets[0] <= 0 or any(b <= a for a, b in zip(offsets, offsets[1:])):
+                raise ParameterError(f"noise points need two or more rising positive offsets, got {offsets}")
+            if any(not -200 < level < -20 for _, level in points):
+                raise ParameterError(f"noise points hold a level that is not a phase noise level: {points}")
 
 
 @dataclass(frozen=True)

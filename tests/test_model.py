@@ -258,6 +258,39 @@ def test_dco_noise_integral_by_hand(tt):
     assert result.parts["dco"] == pytest.approx(expected, rel=0.01)
 
 
+def test_dco_noise_points_follow_the_level_and_corner(tt):
+    """Points taken from the level-and-corner shape give the same DCO jitter as that shape."""
+    shaped = parameters.Noise(-100.0, 1e6, 200e3)
+    offsets = [10 ** (4 + k / 2) for k in range(7)]
+    levels = 10 * numpy.log10(noise.dco_free_running(shaped, numpy.array(offsets)))
+    measured = parameters.Noise(-100.0, 1e6, 200e3, tuple(zip(offsets, levels)))
+    by_shape = parameters.Corner("shape", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp, shaped)
+    by_points = parameters.Corner("points", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp, measured)
+    assert noise.jitter(by_points).parts["dco"] == pytest.approx(noise.jitter(by_shape).parts["dco"], rel=0.02)
+
+
+def test_dco_noise_points_carry_a_steep_slow_part(tt):
+    """A 1/f^4 part below 1 MHz, which a level and corner would miss, adds to the jitter. The points
+    run from 10 kHz to 10 MHz, and above them the noise falls as 1/f^2."""
+    offsets = numpy.array([10 ** (4 + k / 2) for k in range(7)])
+    plain = -100.0 + 20 * numpy.log10(1e6 / offsets)
+    steep = 10 * numpy.log10(10 ** (plain / 10) + 10 ** ((-115.0 + 40 * numpy.log10(1e6 / offsets)) / 10))
+    def corner(levels):
+        measured = parameters.Noise(-100.0, 1e6, 0.0, tuple(zip(offsets, levels)))
+        return parameters.Corner("c", tt.oscillator, tt.converter, tt.band, tt.fine, tt.kp, measured)
+    assert noise.jitter(corner(steep)).parts["dco"] > 1.05 * noise.jitter(corner(plain)).parts["dco"]
+    free = noise.dco_free_running(corner(steep).noise, numpy.array([1e5, 2e7]))
+    assert 10 * numpy.log10(free[0]) == pytest.approx(steep[2], abs=0.01)
+    assert 10 * numpy.log10(free[1]) == pytest.approx(steep[-1] - 20 * numpy.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("points", [((1e4, -80.0),), ((1e5, -80.0), (1e4, -90.0)), ((1e4, -80.0), (1e5, 3.0)),
+                                    ((1e4,), (1e5, -90.0)), "garbled"])
+def test_dco_noise_points_that_are_not_a_spectrum_fail(points):
+    with pytest.raises(ParameterError):
+        parameters.Noise(-100.0, 1e6, 0.0, points)
+
+
 def test_shaped_quantisation_against_time_domain():
     """Full-band variance of the loop's divider phase against a recursion with random q."""
     loop = calibrated()

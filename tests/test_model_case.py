@@ -22,7 +22,7 @@ def first_start(fine=403):
 
 def test_case_reads_back_as_the_measured_corner(tmp_path):
     first, converter, oscillator = first_start()
-    noise = parameters.Noise(-108.8, 1e6, 362e3)
+    noise = parameters.Noise(-108.8, 1e6, 362e3, ((1e4, -40.5), (1e5, -78.25), (1e6, -108.8)))
     model_bench.write_case({"name": "tt", "dir": tmp_path}, first, converter, oscillator, noise)
     case = parameters.load(tmp_path / "case.toml")
     assert case.name == "tt"
@@ -30,6 +30,7 @@ def test_case_reads_back_as_the_measured_corner(tmp_path):
     assert (case.kp.mantissa, case.kp.shift) == (15, 7)
     assert case.noise.dco_dbc_hz == pytest.approx(-108.8)
     assert case.noise.flicker_corner_hz == pytest.approx(362e3)
+    assert case.noise.points == ((1e4, -40.5), (1e5, -78.25), (1e6, -108.8))
 
 
 def test_case_without_noise_keeps_the_budget_default(tmp_path):
