@@ -91,9 +91,9 @@ The DCO's ring is fed from one side: pfet source units on a filtered gate (pgate
 ring only through the source's current into the rail, so the bench reads the whole filtered bias chain
 where it enters the held rail. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
 corner near 2 kHz, and the fine DAC's units sit under the same gate and are steered between the rail and
-a dummy. On schematics at the codes nearest 800 MHz the bench gives -108.8, -109.4 and -107.8 dBc/Hz at
-1 MHz at tt, ss and ff (flicker corners 362, 331 and 392 kHz), where the tree before the filter gave
--78.7, -81.9 and -73.2. The kit's xhigh poly resistor has a behavioural body that is silent in `.noise`,
+a dummy. On schematics at codes near 800 MHz the bench gives -108.9, -109.3 and -107.9 dBc/Hz at 1 MHz
+at tt, ss and ff (flicker corners 362, 290 and 416 kHz), where the tree before the filter gave -78.7,
+-81.9 and -73.2. The kit's xhigh poly resistor has a behavioural body that is silent in `.noise`,
 and by hand the filter resistor's own noise is -120.9 dBc/Hz at tt, which these figures leave out.
 doc/attempts/dco_phase_noise.md has the design, each attempt with its figures, the start step and the
 fine step's tail.

@@ -220,6 +220,7 @@ bench is named.
 | 8 | The topology above with source units at 0.42/1, MC1 at 24 x 20/5, M6 at 2 um and a pfet-over-nfet diode stack as the dummy | dco bench met at tt, ss and ff. A 16-code step (fine 504 to 520) moved pgate by -120 uV and left a tail of about a third of the step, decaying with the RC |
 | 9 | The dummy at 1.77 V had put the units on it into triode, so a unit steered to the rail changed its gate charge. The dummy became a single diode near the rail's voltage, the units went to 0.42/2 (a lower gm/I, which takes the gate's frequency gain from about 8 GHz/V, estimated from the step runs, to the 4.2 GHz/V measured below), MC1 doubled and M6 doubled | tail after 20 ns (against a run held at the final code): +2.1% with an nfet diode 2.5/0.5, +1.7% with the longer units, then with a pfet diode 24/0.5 +0.8% at fine 480, +3.6% at 200 and -0.8% at 800, and with the pfet diode at 40/0.5 (kept) -0.4 to -0.6% at 504, +0.3 to +1.0% at 200 and -0.5 to -1.0% at 800 |
 | 10 | pbias moved by 3.1 mV when `filt_fast` fell, because the replica's sink switch dropped more than M4's drain. M11 became 15 units of an always-on switch M14 under M4 | pbias in fast and slow mode agree within 1 uV at tt, ss and ff, at -40 and 125 C (operating points) |
+| 11 | R1's short M6 from 4 to 8 um, and M7 with it, because pgate trailed pbias through the start step at ss | within 0.1% of the final frequency from 0.72 us at ss, 125 C and high R, against 0.91 us (below) |
 
 A code step still reaches pgate in two ways, through the source units' drain capacitance. The rail rises
 by about 0.9 mV for 16 codes and pulls pgate up through 5,000 units, and the dummy falls as its current
@@ -228,36 +229,63 @@ mid-code, and the remaining error is set by how the dummy's slope follows the co
 
 ### Phase noise
 
-The dco_noise bench, at the codes nearest 800 MHz (schematic, estimate):
+The dco_noise bench on commit b222146, at codes near 800 MHz (schematic, estimate):
 
 | Corner | Codes | f | L(1 MHz) | Thermal, flicker | Flicker corner |
 |---|---|---|---|---|---|
-| tt, 27 C | band 24, fine 512 | 797.5 MHz | -108.8 dBc/Hz | -109.5, -116.9 | 362 kHz |
-| ss, 125 C | band 24, fine 512 | 811.6 MHz | -109.4 dBc/Hz | -110.5, -116.1 | 331 kHz |
-| ff, -40 C | band 26, fine 500 | 801.5 MHz | -107.8 dBc/Hz | -108.3, -117.0 | 392 kHz |
+| tt, 27 C | band 24, fine 512 | 784.9 MHz | -108.9 dBc/Hz | -109.7, -116.7 | 362 kHz |
+| ss, 125 C | band 24, fine 512 | 776.3 MHz | -109.3 dBc/Hz | -110.2, -116.3 | 290 kHz |
+| ff, -40 C | band 26, fine 500 | 793.8 MHz | -107.9 dBc/Hz | -108.6, -116.2 | 416 kHz |
 
 At tt the base source's own drain noise is the largest part (-111.1 dBc/Hz thermal), then the ring's
-pull-downs and pull-ups (-120 to -119.6), while the bias block now gives -124.0 and -126.1 and the DCO's
-bias leaf -133.2 and -130.3. The bench holds `vring` and reads the filtered chain's noise where it enters
-the rail through the source's gm. The kit's xhigh poly resistor has a behavioural body, which is silent in
-`.noise`, so R1's own noise is missing there. By hand, 4kT/R1 into pgate's 60 pF at 1 MHz gives 0.30
-nV/sqrt(Hz), or -120.9 dBc/Hz with the gain below, which takes the tt total to about -108.5 dBc/Hz.
+pull-downs and pull-ups (-120 to -119.6), while the bias block gives -124.0 and -126.1 and the DCO's bias
+leaf -133.2 and -130.3. The bench holds `vring` and reads the filtered chain's noise where it enters the
+rail through the source's gm. The model bench with these parts (commit 78cacc9) gives jitter_ps of
+2.83, 3.01 and 2.82 ps at tt, ss and ff, of which the DCO gives 1.97, 1.88 and 2.24 ps.
 
-The slow node was also checked on its own: `.noise` of v(pgate) at the operating point, with Kv = -4.24
-GHz/V from two runs with plus and minus 1 nA into pgate (792.0 and 802.9 MHz for 2.58 mV). The bias block
-and the DCO's bias leaf give 0.26 nV/sqrt(Hz) at 1 MHz, or -122.2 dBc/Hz (flicker -125.9), within 1.2 dB
-of the bench's sum of the same sources. This is an estimate of our own, from schematics at tt.
+The kit's xhigh poly resistor has a behavioural body, which is silent in `.noise`, so R1's own noise is
+missing from the bench. By hand, 4kT/R1 into pgate's capacitance at 1 MHz gives the figures below, which
+take the totals to about -108.6, -109.1 and -107.6 dBc/Hz.
+
+The slow node was also checked on its own: `.noise` of v(pgate) at the operating point, times Kv from two
+runs with plus and minus 1 nA into pgate (noise_pgate_*.sp and kv.py in build/checks, schematic, our own
+estimate):
+
+| Corner | Kv | R1, C at pgate | Bias block and bias leaf | R1 by hand | Filtered chain in all |
+|---|---|---|---|---|---|
+| tt, 27 C | -4.22 GHz/V | 1.29 MOhm, 59.9 pF (2.1 kHz) | -122.5 dBc/Hz | -120.9 dBc/Hz | -118.6 dBc/Hz |
+| ss, 125 C | -2.86 GHz/V | 1.48 MOhm, 59.9 pF (1.8 kHz) | -127.6 dBc/Hz | -123.7 dBc/Hz | -122.2 dBc/Hz |
+| ff, -40 C | -5.88 GHz/V | 1.10 MOhm, 60.3 pF (2.4 kHz) | -119.7 dBc/Hz | -118.5 dBc/Hz | -116.1 dBc/Hz |
+
+At tt the first column is within 1.4 dB of the bench's sum of the same sources (-121.1 dBc/Hz). The
+capacitance comes from an AC check at the operating point, where the ring stands still and the source
+units are in triode, so it is a little high for a running ring.
 
 ### Start step and filt_fast
 
-From a 100 ns supply ramp with `filt_fast` high (band 24, fine 512, ramp_*.sp), the DCO is within 0.1% of
-its final frequency at 0.66 us at tt and at 0.9 us at ss, 125 C, 1.71 V and high R (-0.10% at 0.9 us,
--0.03% at 1.0 us). In both, pgate follows pbias within a time constant of about 80 ns, and pbias itself
-follows the bias block, which is still settling at 0.9 us at ss.
+From a 100 ns supply ramp with `filt_fast` high (band 24, fine 512, ramp_*_g.sp on commit b222146), the
+DCO is within 0.1% of its final frequency from 0.53 us at tt and from 0.72 us at ss, 125 C, 1.71 V and
+high R (-0.12% at 0.7 us, -0.02% at 0.8 us). With R1's short at 4 um, as in commit 78cacc9, the same run
+at ss reached 0.1% only at 0.91 us, because pgate trailed pbias by 0.25 mV at 0.9 us. Both runs follow
+the bias block, which is still settling at 0.6 us at ss.
 
-When `filt_fast` falls (fall_tt_f.sp against fall_tt_ctl.sp, which keeps it high), pgate moves by about
-+3 uV, 13 kHz or a tenth of a fine code, and pbias in slow mode settles within 1 uV of its fast-mode value.
-pbias jumps by about 40 mV for 20 ns as the replica lets go, which reaches pgate only through R1. Random
-mismatch was not simulated. By hand, M4 against M10 (8 um2 of gate) gives about 2% of current, or about
-2 mV at pbias, which the filter carries to pgate over about 80 us: tens of fine codes, which the loop
-tracks but which exceeds one code.
+When `filt_fast` falls (fall_tt_f_g.sp against fall_tt_ctl_g.sp, which keeps it high, at tt), pgate moves
+by about -2 uV, 8 kHz or a sixteenth of a fine code, and pbias in slow mode settles within 1 uV of its
+fast-mode value (operating points at tt, ss and ff, at -40 and 125 C). pbias jumps by about 40 mV for 20
+ns as the replica lets go, which reaches pgate only through R1. Random mismatch was not simulated. By
+hand, M4 against M10 (8 um2 of gate) gives about 2% of current, or about 2 mV at pbias, which the filter
+carries to pgate over about 100 us: tens of fine codes, which the loop tracks but which exceeds one code.
+
+### Fine step
+
+A 16-code step through the testbench's 1 kOhm with a 50 ps edge, against runs held at each code from
+their operating points (sc_*.sp, stepcheck.py), leaves these tails, as a share of the step, averaged over
+20 ns windows from 20 to 120 ns after the step:
+
+| Corner | Band | fine 504 to 520 | fine 200 to 216 | fine 800 to 816 |
+|---|---|---|---|---|
+| tt, 27 C | 24 | -0.05 to -0.61% (2.11 MHz) | +0.30 to +0.98% (2.15 MHz) | -0.49 to -0.95% (2.04 MHz) |
+| ss, 125 C, 1.71 V | 25 | -0.21 to -0.57% (1.92 MHz) | +0.92 to +1.09% (2.00 MHz) | -0.84 to -1.39% (1.82 MHz) |
+| ff, -40 C, 1.89 V | 26 | -0.75 to +0.50% (2.30 MHz) | -0.06 to +0.50% (2.31 MHz) | -0.35 to -1.11% (2.22 MHz) |
+
+These runs were made on commit 78cacc9, whose source and DAC are those of commit b222146.
