@@ -524,7 +524,7 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
        and a start step that ends when two 32-cycle counts agree.
      - The start step's rule is in the RTL and in the lockstep case. The
        circuit's start from a supply ramp was run outside the benches
-       (within 0.1% at 0.66 us at tt and 0.9 us at ss, 125 C, high R); its
+       (within 0.1% from 0.53 us at tt and 0.72 us at ss, 125 C, high R); its
        short bench is not written yet.
    * - 14
      - Sixteen more set-point windows cost about 1.6 minutes in each of 14
