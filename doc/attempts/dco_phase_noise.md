@@ -289,3 +289,18 @@ their operating points (sc_*.sp, stepcheck.py), leaves these tails, as a share o
 | ff, -40 C, 1.89 V | 26 | -0.75 to +0.50% (2.30 MHz) | -0.06 to +0.50% (2.31 MHz) | -0.35 to -1.11% (2.22 MHz) |
 
 These runs were made on commit 78cacc9, whose source and DAC are those of commit b222146.
+
+### Fine DAC carry under mismatch
+
+Three samples of the kit's mismatch (seeds 1 to 3, tt, band 24, carry_*.sp and carry.py in build/checks)
+give these steps at fine 510 to 513, where one code is 127 to 148 kHz:
+
+| Sample | 510 to 511 | 511 to 512 | 512 to 513 |
+|---|---|---|---|
+| 1 | 127.5 kHz | 19.8 kHz | 128.6 kHz |
+| 2 | 141.2 kHz | 91.8 kHz | 148.1 kHz |
+| 3 | 127.2 kHz | 303.5 kHz | 124.8 kHz |
+
+The carry stays monotonic in all three, with a DNL from -0.85 to +1.37 codes, which fits the 512 units of
+bit 9 against the 511 of bits 0 to 8 at about 0.2% of current each. Three samples say little about the
+tail, and this is not a bench.
