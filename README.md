@@ -115,7 +115,8 @@ At every corner the largest part is the base source's own drain noise (MB, -111.
 dBc/Hz thermal), then stage 1's pull-down and pull-up as the ring's share, then R1's body through pgate
 (-119.7, -122.3 and -117.2). The flicker corners are lower than the kick path alone gives (318 kHz at
 tt, with pgate left free), because the filtered path's thermal part rises as 1/f^4 below 1 MHz. The loop
-model still takes the DCO as its level at 1 MHz and a flicker corner, which does not follow that slope.
+model takes the bench's phase noise at its seven offsets (10 kHz to 10 MHz) and follows them, so that
+slope is integrated.
 doc/attempts/dco_phase_noise.md has the design, each attempt with its figures, the start step and the
 fine step's tail.
 
