@@ -16,9 +16,9 @@ xstage3 ring2 ring3 tap3 vring vdd vss dco_stage
 * band capacitors
 * A set band bit opens its switches, so the frequency rises with the band code.
 xdecode band4 band3 band2 band1 band0 sel4 sel3 sel2 sel1 sel0 vdd vss dco_decode
-xbank1 ring1 sel4 sel3 sel2 sel1 sel0 vss dco_bank
-xbank2 ring2 sel4 sel3 sel2 sel1 sel0 vss dco_bank
-xbank3 ring3 sel4 sel3 sel2 sel1 sel0 vss dco_bank
+xbank1 ring1 sel4 sel3 sel2 sel1 sel0 vdd vss dco_bank
+xbank2 ring2 sel4 sel3 sel2 sel1 sel0 vdd vss dco_bank
+xbank3 ring3 sel4 sel3 sel2 sel1 sel0 vdd vss dco_bank
 
 * output
 * Only tap3 is buffered. The other taps keep the three ring nodes equally loaded.
