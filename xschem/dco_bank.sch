@@ -36,8 +36,8 @@ C {lab_pin.sym} 0 430 0 0 {name=l8 lab=hold0}
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=vss}
 T {plate hold, 0.35/27 xhigh poly, 200 kOhm at tt
 (230 kOhm at ss). With the unit's 24 fF the time
-constant is 5 ns, so an open plate is within 1 mV
-of vdd 40 ns after a ramp or a band change.
+constant is 5 ns, so an open plate is within
+10 mV of vdd 25 ns after a band change.
 200 kOhm is 20 times the unit's reactance at
 800 MHz, so the open capacitor stays open and the
 ring node loses only about 4 uS a unit. R1 sits on
@@ -51,7 +51,7 @@ T {hold switch, minimum size, on only while sel0 is
 low and M1 is off. Its 10 kOhm adds 5% to R1.
 The plate is held at vdd, where M1's drain junction
 is reverse-biased hardest and has its lowest
-capacitance. The plate swings about 0.6 V either
+capacitance. The plate swings 0.6 to 0.7 V either
 side of vdd, and its only junction is M1's n+ drain,
 so nothing on it is forward-biased. A long pfet in
 place of R1 would put its on channel, about 6 fF,
