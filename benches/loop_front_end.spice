@@ -1,24 +1,16 @@
-* Front end of the loop decks: reference, receiver, bias, PFD and TDC on transistors
-* Needs the parameters vdd and ref_start.
+* Front end of the loop decks: the TDC front end on transistors behind the reference source
+* Needs the parameters vdd and ref_start, and the hand SPICE of refrx, bias, pfd, tdc_core and tdc_count.
+.include ../spice/tdc_front_end.spice
+.include front_end_step.spice
 
 * reference through a 50 ohm source and the pad
 vrefsrc refsrc 0 pulse(0 {vdd} {ref_start} 1n 1n 9n 20n)
 rrefsrc refsrc ref_in 50
 cpad ref_in 0 2p
-xrx ref_in ref vdd vss refrx
-xclkroot ref vss vss vdd vdd clk_ref_a sky130_fd_sc_hd__clkbuf_4
 
-xbias ibias_dco ibias_tdc vdd vss bias
-xpfd ref div_a cal_fast_a cal_slow_a win sgn_raw vdd vss pfd
-xcore win ibias_tdc ref ph6 ph5 ph4 ph3 ph2 ph1 ph0 qa0 qb0 vdd vss tdc_core
-xcnt qa0 qb0 ref sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0 cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd vss tdc_count
-
-* start the TDC ring off its balance point
-.ic v(xcore.x0)=0
-
-* Start the PFD cleared. At ss the operating point left it one divider edge ahead, so every window
-* ran from the divider edge to the next reference edge and read the divider 18.7 ns early.
-.ic v(xpfd.up)=0 v(xpfd.dn)=0
+xfront ref_in div_a cal_fast_a cal_slow_a ref ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0 cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn
++ clk_ref_a ibias_dco vdd vss tdc_front_end
 
 * each word bit and the clock root feed one kit flop of the logic
 cload_cnta6 cnta6 vss 2f

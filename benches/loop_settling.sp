@@ -15,7 +15,7 @@ abridge_in [clk_ref_a cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0 cntb6 cntb5 cntb
 * messages a run) and once in a while lost a reference edge. An output delay as long as the
 * largest step lets every output wait for the step's end.
 alogic [clk_ref_a_d cnta6_d cnta5_d cnta4_d cnta3_d cnta2_d cnta1_d cnta0_d cntb6_d cntb5_d cntb4_d cntb3_d cntb2_d cntb1_d cntb0_d ph6_d ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d sgn_d] [div_d cal_fast_d cal_slow_d] logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["loop_settle_top.vvp"] delay=100e-12
+.model logic_model d_cosim simulation="ivlng" sim_args=["loop_settle_top.vvp"] delay={front_end_max_step}
 abridge_out [div_d cal_fast_d cal_slow_d] [div_b cal_fast_b cal_slow_b] bridge_out
 xbuf_div_a div_b vss vss vdd vdd div_a sky130_fd_sc_hd__buf_2
 xbuf_cal_fast_a cal_fast_b vss vss vdd vdd cal_fast_a sky130_fd_sc_hd__buf_2
@@ -25,14 +25,14 @@ xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 * the bridges give half supply at the operating point, and the logic's outputs start low
 .ic v(div_a)=0 v(cal_fast_a)=0 v(cal_slow_a)=0
 
-.option method=trap klu trtol=1 rshunt=1e12 bypass=1
+.option klu rshunt=1e12 bypass=1
 .csparam stop={stop}
 .csparam cycles={cycles}
 
 .control
 set num_threads=1
 optran 1 1 1 100p 2n 0
-tran 2p $&stop 0 100p
+tran 2p $&stop 0 $&front_end_max_step
 
 * Edges at the PFD's inputs. A failed measure keeps the -1 set before it, so it prints nothing.
 let k = 1

@@ -24,7 +24,7 @@ xbuf_cal_slow_a cal_slow_b vss vss vdd vdd cal_slow_a sky130_fd_sc_hd__buf_2
 .ic v(band4)={level_band4} v(band3)={level_band3} v(band2)={level_band2} v(band1)={level_band1} v(band0)={level_band0} v(fine9)={level_fine9} v(fine8)={level_fine8} v(fine7)={level_fine7} v(fine6)={level_fine6} v(fine5)={level_fine5} v(fine4)={level_fine4} v(fine3)={level_fine3} v(fine2)={level_fine2} v(fine1)={level_fine1} v(fine0)={level_fine0} v(n4)={level_n4} v(n3)={level_n3} v(n2)={level_n2} v(n1)={level_n1} v(n0)={level_n0}
 .ic v(cal_fast_a)=0 v(cal_slow_a)=0
 
-.option method=trap klu trtol=1 rshunt=1e12
+.option klu rshunt=1e12
 .csparam stop={stop}
 .csparam ref_edges={ref_edges}
 .csparam div_edges={div_edges}
@@ -36,7 +36,7 @@ xbuf_cal_slow_a cal_slow_b vss vss vdd vdd cal_slow_a sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 optran 1 1 1 100p 2n 0
-tran 2p $&stop 0 100p
+tran 2p $&stop 0 $&front_end_max_step
 
 * Edges of the reference, the divider and the ADC clock at the far end of its tree. A failed
 * measure keeps the value set before it, so it prints nothing.

@@ -1,14 +1,15 @@
-TDC bench: refrx, bias, pfd, tdc_core and tdc_count through calibration, set-point and a divider lead
+TDC bench: the TDC front end through calibration, sixteen set-point windows and a divider lead
 .include spice/refrx.spice
 .include spice/pfd.spice
 .include spice/bias.spice
 .include spice/tdc_core.spice
 .include spice/tdc_count.spice
+.include spice/tdc_front_end.spice
+.include benches/front_end_step.spice
 
 .param vdd=1.8
 
 Vdd vdd 0 {vdd}
-Vtdc vdd_tdc 0 {vdd}
 Vss vss 0 0
 
 * Reference. The first reads come 5 to 5.5 ns apart, which walks the sample across the ring
@@ -24,11 +25,16 @@ Vref ref_src 0 pwl(
 + 44.5000n 0 48.5000n 0 49.5000n {vdd} 53.5000n {vdd} 54.5000n 0 58.5000n 0 59.5000n {vdd} 63.5000n {vdd}
 + 64.5000n 0 78.5000n 0 79.5000n {vdd} 83.5000n {vdd} 84.5000n 0 98.5000n 0 99.5000n {vdd} 103.5000n {vdd}
 + 104.5000n 0 118.5000n 0 119.5000n {vdd} 123.5000n {vdd} 124.5000n 0 138.5000n 0 139.5000n {vdd} 143.5000n {vdd}
-+ 144.5000n 0 146.5000n 0 147.5000n {vdd} 151.5000n {vdd} 152.5000n 0 156.5000n 0 157.5000n {vdd} 158.5000n {vdd}
-+ 159.5000n 0)
++ 144.5000n 0 158.5000n 0 159.5000n {vdd} 163.5000n {vdd} 164.5000n 0 178.5000n 0 179.5000n {vdd} 183.5000n {vdd}
++ 184.5000n 0 198.5000n 0 199.5000n {vdd} 203.5000n {vdd} 204.5000n 0 218.5000n 0 219.5000n {vdd} 223.5000n {vdd}
++ 224.5000n 0 238.5000n 0 239.5000n {vdd} 243.5000n {vdd} 244.5000n 0 258.5000n 0 259.5000n {vdd} 263.5000n {vdd}
++ 264.5000n 0 278.5000n 0 279.5000n {vdd} 283.5000n {vdd} 284.5000n 0 298.5000n 0 299.5000n {vdd} 303.5000n {vdd}
++ 304.5000n 0 318.5000n 0 319.5000n {vdd} 323.5000n {vdd} 324.5000n 0 338.5000n 0 339.5000n {vdd} 343.5000n {vdd}
++ 344.5000n 0 358.5000n 0 359.5000n {vdd} 363.5000n {vdd} 364.5000n 0 378.5000n 0 379.5000n {vdd} 383.5000n {vdd}
++ 384.5000n 0 398.5000n 0 399.5000n {vdd} 403.5000n {vdd} 404.5000n 0 406.5000n 0 407.5000n {vdd} 411.5000n {vdd}
++ 412.5000n 0 416.5000n 0 417.5000n {vdd} 418.5000n {vdd} 419.5000n 0)
 Rref ref_src ref_in 50
 Cpad ref_in vss 2p
-Xrx ref_in ref vdd vss refrx
 
 * Divider, 312.5 ps after the reference at the PFD. It runs through the slow calibration too,
 * where cal_slow holds the window shut, so the PFD is clear when that ends.
@@ -37,9 +43,28 @@ Vdiv div_src 0 pwl(
 + 44.8725n 0 49.7725n 0 49.8725n {vdd} 54.7725n {vdd} 54.8725n 0 59.7725n 0 59.8725n {vdd} 64.7725n {vdd}
 + 64.8725n 0 79.7725n 0 79.8725n {vdd} 84.7725n {vdd} 84.8725n 0 99.7725n 0 99.8725n {vdd} 104.7725n {vdd}
 + 104.8725n 0 119.7725n 0 119.8725n {vdd} 124.7725n {vdd} 124.8725n 0 139.7725n 0 139.8725n {vdd} 144.7725n {vdd}
-+ 144.8725n 0 147.7725n 0 147.8725n {vdd} 151.7725n {vdd} 151.8725n 0 157.7725n 0 157.8725n {vdd} 162.7725n {vdd}
-+ 162.8725n 0)
++ 144.8725n 0 159.7725n 0 159.8725n {vdd} 164.7725n {vdd} 164.8725n 0 179.7725n 0 179.8725n {vdd} 184.7725n {vdd}
++ 184.8725n 0 199.7725n 0 199.8725n {vdd} 204.7725n {vdd} 204.8725n 0 219.7725n 0 219.8725n {vdd} 224.7725n {vdd}
++ 224.8725n 0 239.7725n 0 239.8725n {vdd} 244.7725n {vdd} 244.8725n 0 259.7725n 0 259.8725n {vdd} 264.7725n {vdd}
++ 264.8725n 0 279.7725n 0 279.8725n {vdd} 284.7725n {vdd} 284.8725n 0 299.7725n 0 299.8725n {vdd} 304.7725n {vdd}
++ 304.8725n 0 319.7725n 0 319.8725n {vdd} 324.7725n {vdd} 324.8725n 0 339.7725n 0 339.8725n {vdd} 344.7725n {vdd}
++ 344.8725n 0 359.7725n 0 359.8725n {vdd} 364.7725n {vdd} 364.8725n 0 379.7725n 0 379.8725n {vdd} 384.7725n {vdd}
++ 384.8725n 0 399.7725n 0 399.8725n {vdd} 404.7725n {vdd} 404.8725n 0 407.7725n 0 407.8725n {vdd} 411.7725n {vdd}
++ 411.8725n 0 417.7725n 0 417.8725n {vdd} 422.7725n {vdd} 422.8725n 0)
 Xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+
+* Calibration controls from the logic, switched at the falling reference edge
+Vslow slow_src 0 pwl(0 {vdd} 53.5000n {vdd} 53.6000n 0)
+Xslow slow_src vss vss vdd vdd cal_slow sky130_fd_sc_hd__buf_2
+Vfast fast_src 0 pwl(0 0 403.5000n 0 403.6000n {vdd} 418.5000n {vdd} 418.6000n 0)
+Xfast fast_src vss vss vdd vdd cal_fast sky130_fd_sc_hd__buf_2
+
+Xfront ref_in div cal_fast cal_slow ref ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0 cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn
++ clk_ref ibias_dco vdd vss tdc_front_end
+
+* DCO bias input as a pfet diode
+Xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 
 * Sign copy: a second PFD and tdc_count's sign cell. Its divider comes through a copy of the
 * reference's source and receiver, so its last edge, at the second fast read, leads by about
@@ -50,36 +75,27 @@ Vlead lead_src 0 pwl(
 + 43.8125n 0 48.8125n 0 49.8125n {vdd} 52.8125n {vdd} 53.8125n 0 58.8125n 0 59.8125n {vdd} 62.8125n {vdd}
 + 63.8125n 0 78.8125n 0 79.8125n {vdd} 82.8125n {vdd} 83.8125n 0 98.8125n 0 99.8125n {vdd} 102.8125n {vdd}
 + 103.8125n 0 118.8125n 0 119.8125n {vdd} 122.8125n {vdd} 123.8125n 0 138.8125n 0 139.8125n {vdd} 142.8125n {vdd}
-+ 143.8125n 0 146.8125n 0 147.8125n {vdd} 149.8125n {vdd} 150.8125n 0 156.4300n 0 157.4300n {vdd} 158.4300n {vdd}
-+ 159.4300n 0)
++ 143.8125n 0 158.8125n 0 159.8125n {vdd} 162.8125n {vdd} 163.8125n 0 178.8125n 0 179.8125n {vdd} 182.8125n {vdd}
++ 183.8125n 0 198.8125n 0 199.8125n {vdd} 202.8125n {vdd} 203.8125n 0 218.8125n 0 219.8125n {vdd} 222.8125n {vdd}
++ 223.8125n 0 238.8125n 0 239.8125n {vdd} 242.8125n {vdd} 243.8125n 0 258.8125n 0 259.8125n {vdd} 262.8125n {vdd}
++ 263.8125n 0 278.8125n 0 279.8125n {vdd} 282.8125n {vdd} 283.8125n 0 298.8125n 0 299.8125n {vdd} 302.8125n {vdd}
++ 303.8125n 0 318.8125n 0 319.8125n {vdd} 322.8125n {vdd} 323.8125n 0 338.8125n 0 339.8125n {vdd} 342.8125n {vdd}
++ 343.8125n 0 358.8125n 0 359.8125n {vdd} 362.8125n {vdd} 363.8125n 0 378.8125n 0 379.8125n {vdd} 382.8125n {vdd}
++ 383.8125n 0 398.8125n 0 399.8125n {vdd} 402.8125n {vdd} 403.8125n 0 406.8125n 0 407.8125n {vdd} 409.8125n {vdd}
++ 410.8125n 0 416.4300n 0 417.4300n {vdd} 418.4300n {vdd} 419.4300n 0)
 Rlead lead_src lead_in 50
 Clead lead_in vss 2p
 Xrxlead lead_in div_lead vdd vss refrx
 Xpfdlead ref div_lead vss vdd win_lead sgn_raw_lead vdd vss pfd
-Xsignlead ref sgn_raw_lead sgn_lead vdd_tdc vss tdc_sign
+Xsignlead ref sgn_raw_lead sgn_lead vdd vss tdc_sign
 Cwin_lead win_lead vss 2f
 Csgn_lead sgn_lead vss 2f
 
-* Calibration controls from the logic, switched at the falling reference edge.
-Vslow slow_src 0 pwl(0 {vdd} 53.5000n {vdd} 53.6000n 0)
-Xslow slow_src vss vss vdd vdd cal_slow sky130_fd_sc_hd__buf_2
-Vfast fast_src 0 pwl(0 0 143.5000n 0 143.6000n {vdd} 158.5000n {vdd} 158.6000n 0)
-Xfast fast_src vss vss vdd vdd cal_fast sky130_fd_sc_hd__buf_2
-
-* bias, with the DCO's input as a pfet diode
-Xbias ibias_dco ibias_tdc vdd vss bias
-Xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
-
-Xpfd ref div cal_fast cal_slow win sgn_raw vdd vss pfd
-Xcore win ibias_tdc ref ph6 ph5 ph4 ph3 ph2 ph1 ph0 qa0 qb0 vdd_tdc vss tdc_core
-Xcount qa0 qb0 ref sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0
-+ cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd_tdc vss tdc_count
-
 * segment number, a marker for the post script only
 Vsegment segment 0 pwl(
-+ 0.0000n 0 26.5000n 0 26.5010n 1 56.5000n 1 56.5010n 2 145.5000n 2 145.5010n 3)
++ 0.0000n 0 26.5000n 0 26.5010n 1 56.5000n 1 56.5010n 2 405.5000n 2 405.5010n 3)
 
-* logic flop inputs
+* logic flop inputs and the logic's clock root
 Cph0 ph0 vss 2f
 Cph1 ph1 vss 2f
 Cph2 ph2 vss 2f
@@ -102,26 +118,25 @@ Ccntb4 cntb4 vss 2f
 Ccntb5 cntb5 vss 2f
 Ccntb6 cntb6 vss 2f
 Csgn sgn vss 2f
+Cclk_ref clk_ref vss 20f
 
-* The run starts from the operating point with x0 held low, so the bias is settled and the ring
-* starts at once; a symmetric ring can otherwise sit at its midpoint in simulation.
-.ic v(xcore.x0)=0
-.option method=trap klu
+.option klu
 
 .control
 set num_threads=1
 save v(ref) v(segment) v(sgn) v(div) v(div_lead) v(sgn_lead) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 + v(cnta0) v(cnta1) v(cnta2) v(cnta3) v(cnta4) v(cnta5) v(cnta6)
 + v(cntb0) v(cntb1) v(cntb2) v(cntb3) v(cntb4) v(cntb5) v(cntb6)
-+ v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6)
-* The loop bench's step control (trtol=1, 100 ps maximum step) reads G_full 4% higher at ff but
-* takes 1.2 times the CPU here, so this bench keeps a 40 ps maximum step and the default trtol.
-tran 10p 160n 0 40p
++ v(xfront.xcore.b0) v(xfront.xcore.b1) v(xfront.xcore.b2) v(xfront.xcore.b3) v(xfront.xcore.b4)
++ v(xfront.xcore.b5) v(xfront.xcore.b6)
+tran 10p 420n 0 $&front_end_max_step
 wrdata tdc_words.txt v(ref) v(segment) v(sgn) v(div) v(div_lead) v(sgn_lead) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6)
 + v(cnta0) v(cnta1) v(cnta2) v(cnta3) v(cnta4) v(cnta5) v(cnta6)
 + v(cntb0) v(cntb1) v(cntb2) v(cntb3) v(cntb4) v(cntb5) v(cntb6)
-+ v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6)
-* Run time for the README. This ngspice build has no getrusage, so it prints the elapsed time.
++ v(xfront.xcore.b0) v(xfront.xcore.b1) v(xfront.xcore.b2) v(xfront.xcore.b3) v(xfront.xcore.b4)
++ v(xfront.xcore.b5) v(xfront.xcore.b6)
+* Run time for the README. This ngspice build has no getrusage, so it prints the elapsed time,
+* which is the CPU time of a run alone on its core.
 rusage totalcputime
 .endc
 .end

@@ -6,12 +6,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 from measure.tdc_decode import PHASE_MODULUS, STATES, Decoder, ring_state  # noqa: E402
-from measure.tdc_linearity import ring_linearity  # noqa: E402
+from measure.tdc_linearity import ring_linearity, static_phase_error  # noqa: E402
 from measure.waveform import WaveformError, edges, read_wrdata  # noqa: E402
 from benches.shared import T_REF, BenchError  # noqa: E402
 
 SEGMENTS = ['lead_in', 'slow', 'setpoint', 'fast']
-SAMPLES = dict(lead_in=4, slow=3, setpoint=5, fast=2)
+SAMPLES = dict(lead_in=4, slow=3, setpoint=18, fast=2)
 COLUMNS = (['ref', 'segment', 'sgn', 'div', 'div_lead', 'sgn_lead'] + [f'ph{i}' for i in range(7)]
            + [f'cnta{i}' for i in range(7)] + [f'cntb{i}' for i in range(7)] + [f'b{i}' for i in range(7)])
 
@@ -206,26 +206,29 @@ def analyse(time, waves):
         raise BenchError(f'G_full = {gain} is not positive')
 
     # Set-point over the windows after the first SETTLE; the increment that ends at a read holds
-    # the window opened at the read before. Each end is read 1.5 ns or more after the window
-    # before it has closed, so the ring runs slow from then on.
+    # the window opened at the read before. Each read's phase comes from the ring's slow edges
+    # from 1.5 ns after the window before it has closed.
     steady = setpoint[SETTLE + 1:]
-    ends = reads.samples[[steady[0] - 1, steady[-1]]]
-    starts = reads.samples[[steady[0] - 2, steady[-1] - 1]] + 1.5e-9
     decoded(steady[0] - 1, steady[-1])
-    setpoint_exact = np.diff(slow_phase(rising, falling, slow_period, ends, starts))[0] / len(steady)
+    ends = reads.samples[steady[0] - 1:steady[-1] + 1]
+    starts = reads.samples[steady[0] - 2:steady[-1]] + 1.5e-9
+    increments = np.diff(slow_phase(rising, falling, slow_period, ends, starts))
+    cycles = np.diff(ends)
 
     # the window at the PFD's inputs, in the cycles that the set-point span holds
     windows = steady - 1
     div_rises = edges(time, waves['div'], half, 'rising')
-    true_ps = []
+    true_windows = []
     for k in windows:
         following = div_rises[(div_rises > reads.samples[k]) & (div_rises < reads.samples[k] + T_REF / 4)]
         if len(following) != 1:
             raise BenchError(f'set-point cycle {k} has {len(following)} divider edges')
-        true_ps.append((following[0] - reads.samples[k]) * 1e12)
-    true_ps = float(np.mean(true_ps))
-    cycle = (ends[1] - ends[0]) / len(steady)
-    reported_ps = (setpoint_exact - slow_exact * cycle / T_REF) / gain_exact * T_REF * 1e12
+        true_windows.append(following[0] - reads.samples[k])
+    try:
+        error = static_phase_error(true_windows, increments, cycles, slow_exact, gain_exact, T_REF)
+    except WaveformError as failure:
+        raise BenchError(f'static phase error: {failure}') from None
+    start_states = len(set(np.floor(phase[windows]).astype(int) % STATES))
 
     # state widths in each mode, between the two fast reads and over the slow calibration
     try:
@@ -243,7 +246,9 @@ def analyse(time, waves):
     lead_ps = (lead - before[0]) * 1e12
 
     return {
-        'static_phase_error_ps': true_ps - reported_ps, 'setpoint_window_ps': true_ps,
+        'static_phase_error_ps': error.mean * 1e12, 'static_phase_error_spread_ps': error.spread * 1e12,
+        'setpoint_windows': len(windows), 'setpoint_start_states': start_states,
+        'setpoint_window_ps': float(np.mean(true_windows)) * 1e12,
         'b_counts': slow_count, 'g_full_counts': gain, 'lsb_ps': T_REF / gain * 1e12,
         'dnl_lsb': linearity.dnl, 'fast_state_ps': fast_period / STATES * 1e12,
         'slow_state_ps': slow_period / STATES * 1e12,

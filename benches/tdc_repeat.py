@@ -10,10 +10,11 @@ import numpy as np
 BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+import front_end  # noqa: E402
 from measure.tdc_decode import BANK_A_FIRST, BANK_A_LAST, STATES, Decoder, ring_state  # noqa: E402
 from benches.shared import SPICEINIT, BenchError  # noqa: E402
 
-HAND_SPICE = ["refrx", "pfd", "bias", "tdc_core", "tdc_count"]
 WORD = [f"ph{i}" for i in range(7)] + [f"cnta{i}" for i in range(7)] + [f"cntb{i}" for i in range(7)]
 
 # Reference in ns: 1 ns ramps from 5 ns on, so the logic's falling edge starts at 15 ns. The divider
@@ -71,11 +72,11 @@ def fast_control(first, low="0", high="{vdd}"):
 def deck(run, samples):
     stop = REF_START + T_REF * (samples - 1) + T_REF / 2
     lines = ["* TDC fast calibration, repeated", f".include {run['header']}", f".include {run['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in HAND_SPICE]
-    lines += [f".param vdd={run['vdd']}", "Vdd vdd 0 {vdd}", "Vtdc vdd_tdc 0 {vdd}", "Vss vss 0 0"]
+    lines += front_end.includes()
+    lines += [f".param vdd={run['vdd']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines += [
         f"Vref ref_src 0 pulse(0 {{vdd}} {REF_START}n 1n 1n 9n {T_REF}n)",
-        "Rref ref_src ref_in 50", "Cpad ref_in vss 2p", "Xrx ref_in ref vdd vss refrx",
+        "Rref ref_src ref_in 50", "Cpad ref_in vss 2p",
         f"Vdiv div_src 0 pulse(0 {{vdd}} {DIV_START}n 0.1n 0.1n 4.9n {T_REF}n)",
         "Xdiv div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
     ]
@@ -89,28 +90,18 @@ def deck(run, samples):
     ]
     lines += ["Vfast fast_src 0 pwl("] + pwl(fast_control(starts()))
     lines[-1] += ")"
-    lines += [
-        "Xfast fast_src vss vss vdd vdd cal_fast sky130_fd_sc_hd__buf_2",
-        "Xbias ibias_dco ibias_tdc vdd vss bias",
-        "Xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        "Xpfd ref div cal_fast cal_slow win sgn_raw vdd vss pfd",
-        "Xcore win ibias_tdc ref ph6 ph5 ph4 ph3 ph2 ph1 ph0 qa0 qb0 vdd_tdc vss tdc_core",
-        "Xcount qa0 qb0 ref sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0",
-        "+ cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd_tdc vss tdc_count",
-    ]
-
-    # logic flop inputs
-    lines += [f"C{net} {net} vss 2f" for net in WORD + ["sgn"]]
-    lines += [".ic v(xcore.x0)=0 v(xpfd.up)=0 v(xpfd.dn)=0", ".option method=trap klu", ".control",
-              "set num_threads=1", "save v(ref) v(win) " + " ".join(f"v({net})" for net in WORD),
-              f"tran 10p {stop:.4f}n 0 40p"]
+    lines += ["Xfast fast_src vss vss vdd vdd cal_fast sky130_fd_sc_hd__buf_2"]
+    lines += front_end.front_end()
+    lines += [".option klu", ".control", "set num_threads=1",
+              "save v(ref) v(xfront.win) " + " ".join(f"v({net})" for net in WORD),
+              front_end.transient("10p", f"{stop:.4f}n")]
 
     # each word at the logic's capture, just before the falling reference edge
     for k in range(samples):
         at = REF_START + T_REF * k + CAPTURE - REF_START
         for net in WORD:
             lines.append(f"meas tran w{k}{net} find v({net}) at={at:.4f}n")
-        lines.append(f"meas tran win{k} find v(win) at={at - T_REF / 2 - 0.5:.4f}n")
+        lines.append(f"meas tran win{k} find v(xfront.win) at={at - T_REF / 2 - 0.5:.4f}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -17,18 +17,18 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
+import front_end  # noqa: E402
 import tdc_post as post  # noqa: E402
 from tdc_post import STATES, BenchError  # noqa: E402
 from measure.tdc_decode import BANK_A_FIRST, BANK_A_LAST, COUNT_MODULUS  # noqa: E402
 from measure.waveform import edges  # noqa: E402
 from benches.shared import SPICEINIT  # noqa: E402
 
-HAND_SPICE = ["refrx", "pfd", "bias", "tdc_core", "tdc_count"]
 COLUMNS = (["ref", "div"] + [f"ph{i}" for i in range(7)] + [f"cnta{i}" for i in range(7)]
            + [f"cntb{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + ["qa6", "qb6"])
 VECTORS = (["v(ref)", "v(div)"] + [f"v(ph{i})" for i in range(7)] + [f"v(cnta{i})" for i in range(7)]
-           + [f"v(cntb{i})" for i in range(7)] + [f"v(xcore.b{i})" for i in range(7)]
-           + ["v(xcount.qa6)", "v(xcount.qb6)"])
+           + [f"v(cntb{i})" for i in range(7)] + [f"v(xfront.xcore.b{i})" for i in range(7)]
+           + ["v(xfront.xcount.qa6)", "v(xfront.xcount.qb6)"])
 
 # Schedule in ns, as the start of each source ramp. The lead-in reads learn the bank offset as in
 # the tdc bench; slow reads go between SLOW_FIRST and SLOW_LAST.
@@ -88,13 +88,13 @@ def presets(vdd):
     Stage i holds its bit on s1 and the complement on qn. Its master holds the bit while its
     clock (the complement of bit i - 1) is low, and the complement while it is high.
     """
-    lines = [".ic v(xcore.x0)=0 v(qa0)=0 v(qb0)=0"]
+    lines = [".ic v(xfront.qa0)=0 v(xfront.qb0)=0"]
     for bank, value in PRESET.items():
         for i in range(1, 7):
             bit, below = (value >> i) & 1, (value >> (i - 1)) & 1
             master = bit if below else 1 - bit
-            stage = f"xcount.x{bank}{i}"
-            nodes = {f"{stage}.s1": bit, f"xcount.q{bank}{i}": 1 - bit, f"{stage}.m1": master,
+            stage = f"xfront.xcount.x{bank}{i}"
+            nodes = {f"{stage}.s1": bit, f"xfront.xcount.q{bank}{i}": 1 - bit, f"{stage}.m1": master,
                      f"{stage}.m2": 1 - master, f"{stage}.ckb": below}
             lines.append(".ic " + " ".join(f"v({node})={level * vdd:g}" for node, level in nodes.items()))
     return lines
@@ -104,11 +104,11 @@ def deck(run, name, plan):
     reads = sorted(plan["slow"] + plan["fast"])
     stop = reads[-1] + 5.0
     lines = [f"* TDC walk, {name}", f".include {run['header']}", f".include {run['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in HAND_SPICE]
-    lines += [f".param vdd={run['vdd']}", "Vdd vdd 0 {vdd}", "Vtdc vdd_tdc 0 {vdd}", "Vss vss 0 0"]
+    lines += front_end.includes()
+    lines += [f".param vdd={run['vdd']}", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     lines += ["Vref ref_src 0 pwl("] + pwl(reference(reads, stop))
     lines[-1] += ")"
-    lines += ["Rref ref_src ref_in 50", "Cpad ref_in vss 2p", "Xrx ref_in ref vdd vss refrx"]
+    lines += ["Rref ref_src ref_in 50", "Cpad ref_in vss 2p"]
     lines += ["Vdiv div_src 0 pwl("] + pwl(divider(plan["div"]))
     lines[-1] += ")"
     lines += [
@@ -116,19 +116,12 @@ def deck(run, name, plan):
         f"Vslow slow_src 0 pwl(0 {{vdd}} {RELEASE:.4f}n {{vdd}} {RELEASE + 0.1:.4f}n 0)",
         "Xslow slow_src vss vss vdd vdd cal_slow sky130_fd_sc_hd__buf_2",
         "Xfast vss vss vss vdd vdd cal_fast sky130_fd_sc_hd__buf_2",
-        "Xbias ibias_dco ibias_tdc vdd vss bias",
-        "Xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5",
-        "Xpfd ref div cal_fast cal_slow win sgn_raw vdd vss pfd",
-        "Xcore win ibias_tdc ref ph6 ph5 ph4 ph3 ph2 ph1 ph0 qa0 qb0 vdd_tdc vss tdc_core",
-        "Xcount qa0 qb0 ref sgn_raw cnta6 cnta5 cnta4 cnta3 cnta2 cnta1 cnta0",
-        "+ cntb6 cntb5 cntb4 cntb3 cntb2 cntb1 cntb0 sgn vdd_tdc vss tdc_count",
     ]
-    # logic flop inputs
-    lines += [f"C{net} {net} vss 2f" for net in [f"ph{i}" for i in range(7)] + [f"cnta{i}" for i in range(7)]
-              + [f"cntb{i}" for i in range(7)] + ["sgn"]]
+    lines += front_end.front_end()
     lines += presets(run["vdd"])
-    lines += [".option method=trap klu", ".control", "set num_threads=1", "save " + " ".join(VECTORS),
-              f"tran 10p {stop:.4f}n 0 40p uic", "wrdata walk.txt " + " ".join(VECTORS), ".endc", ".end", ""]
+    lines += [".option klu", ".control", "set num_threads=1", "save " + " ".join(VECTORS),
+              front_end.transient("10p", f"{stop:.4f}n", "uic"), "wrdata walk.txt " + " ".join(VECTORS),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -137,10 +130,12 @@ def simulate(run, name, plan):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "walk.sp").write_text(deck(run, name, plan))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "walk.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "walk.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    with open(folder / "walk.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "walk.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
         raise BenchError(f"ngspice failed in {folder}: see walk.log")
+    run["cpu_s"] = run.get("cpu_s", 0.0) + usage.ru_utime + usage.ru_stime
     time, waves = post.load(folder / "walk.txt", COLUMNS)
     return Run(time, waves, run["vdd"] / 2, plan)
 
@@ -385,6 +380,7 @@ def main():
     except BenchError as error:
         print(f"tdc_walk: {error}", file=sys.stderr)
         sys.exit(1)
+    figures["cpu_s"] = run["cpu_s"]
     post.show(figures)
 
 

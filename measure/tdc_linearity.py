@@ -99,3 +99,39 @@ def worst(values, center=0.0):
     if values.ndim != 1 or len(values) == 0:
         raise ValueError("no values to choose from")
     return float(values[np.argmax(np.abs(values - center))])
+
+
+@dataclass
+class StaticPhaseError:
+    mean: float  # seconds, true window minus reported window, over every window
+    spread: float  # seconds, mean of the first half of the windows minus that of the second
+    errors: np.ndarray  # seconds, one a window
+
+
+def static_phase_error(true_windows, increments, cycles, slow_count, gain, reference_period):
+    """The window at the PFD minus the window the TDC reports, window by window, with its spread.
+
+    Window k lasts true_windows[k] at the PFD's inputs and moves the ring on by increments[k]
+    states over a cycle of cycles[k] seconds. It reports (D - B cycle / T_ref) / G_full T_ref,
+    with B = slow_count and G_full = gain counted over T_ref. The windows follow each other as
+    in lock, so a window's error depends on the ring state it starts in. The spread is the
+    difference between the means of the first and the second half of the windows (the odd one
+    out of an odd count goes to neither), so it shows how far the mean still moves with the
+    choice of windows.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (true_windows, increments, cycles)]
+    if any(values.ndim != 1 for values in arrays) or len({len(values) for values in arrays}) != 1:
+        raise WaveformError("windows, increments and cycles must be lists of one length")
+    true_windows, increments, cycles = arrays
+    if len(true_windows) < 2:
+        raise WaveformError(f"{len(true_windows)} windows: at least two are needed for a spread")
+    if not all(np.all(np.isfinite(values)) for values in arrays) or not np.isfinite(slow_count):
+        raise WaveformError("a window, increment, cycle or B is not a number")
+    if not gain > 0 or not reference_period > 0 or np.any(cycles <= 0):
+        raise WaveformError("G_full, T_ref and every cycle must be positive")
+
+    reported = (increments - slow_count * cycles / reference_period) / gain * reference_period
+    errors = true_windows - reported
+    half = len(errors) // 2
+    spread = float(np.mean(errors[:half]) - np.mean(errors[-half:]))
+    return StaticPhaseError(float(np.mean(errors)), spread, errors)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure.tdc_decode import Decoder, Reader, ring_state
-from measure.tdc_linearity import Calibration, calibrate, ring_linearity, window_time, worst
+from measure.tdc_linearity import (Calibration, calibrate, ring_linearity, static_phase_error, window_time,
+                                   worst)
 from measure.waveform import WaveformError
 
 T_REF = 20e-9
@@ -298,3 +299,64 @@ def test_worst_both_orders():
     assert worst([0.28, 0.21], center=0.25) == 0.21
     with pytest.raises(ValueError):
         worst([])
+
+
+# static phase error over consecutive set-point windows
+
+def setpoint_windows(offset, count=16, slow_count=20.7, gain=325.0, pattern=0.0):
+    """Windows of 312.5 ps that the TDC reads offset wider, with a per-window error pattern in seconds."""
+    true_windows = np.full(count, 312.5e-12)
+    cycles = np.full(count, T_REF) + 1e-12 * np.arange(count)
+    extra = np.resize(np.atleast_1d(pattern), count)
+    increments = slow_count * cycles / T_REF + gain * (true_windows + offset + extra) / T_REF
+    return true_windows, increments, cycles, slow_count, gain, T_REF
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_static_phase_error_known_offset(offset):
+    # a TDC that reads the window 30 ps wide puts the lock point 30 ps early, and the other way round
+    result = static_phase_error(*setpoint_windows(offset))
+    assert result.mean == pytest.approx(-offset, abs=1e-16)
+    assert result.spread == pytest.approx(0.0, abs=1e-16)
+    assert len(result.errors) == 16
+
+
+def test_static_phase_error_scales_with_gain():
+    # counts made with twice the gain but judged with the true one read the window twice as wide
+    true_windows, increments, cycles, slow_count, gain, period = setpoint_windows(0.0, gain=650.0)
+    result = static_phase_error(true_windows, increments, cycles, slow_count, 325.0, period)
+    assert result.mean == pytest.approx(-312.5e-12, abs=1e-16)
+
+
+def test_static_phase_error_spread_from_halves():
+    # the first eight windows read 10 ps wider than the last eight
+    pattern = [10e-12] * 8 + [0.0] * 8
+    result = static_phase_error(*setpoint_windows(0.0, pattern=np.array(pattern)))
+    assert result.mean == pytest.approx(-5e-12, abs=1e-16)
+    assert result.spread == pytest.approx(-10e-12, abs=1e-16)
+    swapped = static_phase_error(*setpoint_windows(0.0, pattern=np.array(pattern[::-1])))
+    assert swapped.spread == pytest.approx(10e-12, abs=1e-16)
+
+
+def test_static_phase_error_alternating_pattern_averages_out():
+    # a window-to-window pattern of a ring state either way leaves mean and spread at zero
+    result = static_phase_error(*setpoint_windows(0.0, pattern=np.array([20e-12, -20e-12])))
+    assert result.mean == pytest.approx(0.0, abs=1e-16)
+    assert result.spread == pytest.approx(0.0, abs=1e-16)
+    assert np.ptp(result.errors) == pytest.approx(40e-12, abs=1e-16)
+
+
+def test_static_phase_error_refuses_bad_input():
+    true_windows, increments, cycles, slow_count, gain, period = setpoint_windows(0.0)
+    with pytest.raises(WaveformError):
+        static_phase_error(true_windows[:-1], increments, cycles, slow_count, gain, period)
+    with pytest.raises(WaveformError):
+        static_phase_error(true_windows[:1], increments[:1], cycles[:1], slow_count, gain, period)
+    garbled = increments.copy()
+    garbled[3] = np.nan
+    with pytest.raises(WaveformError):
+        static_phase_error(true_windows, garbled, cycles, slow_count, gain, period)
+    with pytest.raises(WaveformError):
+        static_phase_error(true_windows, increments, cycles, slow_count, 0.0, period)
+    with pytest.raises(WaveformError):
+        static_phase_error(true_windows, increments, cycles, float("nan"), gain, period)
