@@ -1,5 +1,6 @@
 """Decodes the TDC bench's sampled words and prints its figures."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -263,10 +264,24 @@ def show(figures):
         print(f'{name} = {value:.4g}' if isinstance(value, float) else f'{name} = {value}')
 
 
-def main():
+def run_seconds(path):
+    """The run time that the deck's rusage line printed; on a core of its own it is the CPU time."""
     try:
-        time, waves = load(os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'tdc_words.txt'), COLUMNS)
+        text = open(path).read()
+    except OSError as error:
+        raise BenchError(f'{path}: {error.strerror}') from None
+    match = re.findall(r'^Total elapsed time \(seconds\) = +([0-9.]+)', text, re.M)
+    if not match:
+        raise BenchError(f'{path} holds no run time')
+    return float(match[-1])
+
+
+def main():
+    folder = os.environ.get('SIGNOFF_DIR', '.')
+    try:
+        time, waves = load(os.path.join(folder, 'tdc_words.txt'), COLUMNS)
         figures = analyse(time, waves)
+        figures['run_s'] = run_seconds(os.path.join(folder, 'run.log'))
     except BenchError as error:
         print(f'tdc_post: {error}', file=sys.stderr)
         sys.exit(1)
