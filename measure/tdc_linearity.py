@@ -104,7 +104,7 @@ def worst(values, center=0.0):
 @dataclass
 class StaticPhaseError:
     mean: float  # seconds, true window minus reported window, over every window
-    spread: float  # seconds, mean of the first half of the windows minus that of the second
+    spread: float  # seconds, between the means of the first and the second half of the windows
     errors: np.ndarray  # seconds, one a window
 
 
@@ -114,10 +114,10 @@ def static_phase_error(true_windows, increments, cycles, slow_count, gain, refer
     Window k lasts true_windows[k] at the PFD's inputs and moves the ring on by increments[k]
     states over a cycle of cycles[k] seconds. It reports (D - B cycle / T_ref) / G_full T_ref,
     with B = slow_count and G_full = gain counted over T_ref. The windows follow each other as
-    in lock, so a window's error depends on the ring state it starts in. The spread is the
-    difference between the means of the first and the second half of the windows (the odd one
-    out of an odd count goes to neither), so it shows how far the mean still moves with the
-    choice of windows.
+    in lock, so a window's error depends on the ring state it starts in. The spread is the size
+    of the difference between the means of the first and the second half of the windows (the
+    odd one out of an odd count goes to neither), so it shows how far the mean still moves with
+    the choice of windows.
     """
     arrays = [np.asarray(values, dtype=float) for values in (true_windows, increments, cycles)]
     if any(values.ndim != 1 for values in arrays) or len({len(values) for values in arrays}) != 1:
@@ -133,5 +133,5 @@ def static_phase_error(true_windows, increments, cycles, slow_count, gain, refer
     reported = (increments - slow_count * cycles / reference_period) / gain * reference_period
     errors = true_windows - reported
     half = len(errors) // 2
-    spread = float(np.mean(errors[:half]) - np.mean(errors[-half:]))
+    spread = float(abs(np.mean(errors[:half]) - np.mean(errors[-half:])))
     return StaticPhaseError(float(np.mean(errors)), spread, errors)

@@ -333,8 +333,9 @@ def test_static_phase_error_spread_from_halves():
     pattern = [10e-12] * 8 + [0.0] * 8
     result = static_phase_error(*setpoint_windows(0.0, pattern=np.array(pattern)))
     assert result.mean == pytest.approx(-5e-12, abs=1e-16)
-    assert result.spread == pytest.approx(-10e-12, abs=1e-16)
+    assert result.spread == pytest.approx(10e-12, abs=1e-16)
     swapped = static_phase_error(*setpoint_windows(0.0, pattern=np.array(pattern[::-1])))
+    assert swapped.mean == pytest.approx(-5e-12, abs=1e-16)
     assert swapped.spread == pytest.approx(10e-12, abs=1e-16)
 
 
