@@ -469,7 +469,13 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - serious
      - One front-end subcircuit for the tdc bench, the loop and the walk,
        and the mean of at least 16 windows with its spread.
-     - Not covered yet: it comes with the quiet DCO's work on the front end.
+     - ``tdc_front_end`` in spice/ serves the tdc bench, the walk,
+       tdc_repeat and the loop decks, with one step control in
+       benches/front_end_step.spice. The tdc bench's 16 windows and their
+       spread feed ``static_phase_error`` and
+       ``static_phase_error_corners``. The spread is 12.1 ps at ss, and at
+       ff every window opens at the same ring phase (signoff/pending,
+       ``tdc_setpoint_windows``).
    * - 7
      - The model counted the fine code's step as white frequency error,
        where the filter's dither leaves white phase error.
@@ -531,7 +537,11 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
        tdc runs.
      - minor
      - G_full from four fast cycles and B from 16 to 32 slow ones.
-     - Not covered yet: it comes with the 16-window static phase error.
+     - Not taken: the bench already takes B and G_full from the ring's own
+       periods over three slow reads and one fast interval. With the step
+       control that the figure needs, a set-point cycle costs about 14.5
+       CPU s at tt and a run 231 to 351 s (signoff/pending,
+       ``tdc_bench_time``).
 
 The minor findings of that review: the source units that deliver the ring's
 current are now 2 um long, and dco_stage's notes give the reason for each

@@ -63,9 +63,16 @@ signoff/pending with their reasons.
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.476 / +0.121 ns, 0 (5,346 cells, 10.5 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
-The static phase error is the mean of three set-point windows, read from the ring's own edges. A
-window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
-states above the slow count in turn), so each figure carries about 10 ps from the choice of windows. The DCO tuning curves are in
+The static phase error is the mean over sixteen set-point windows, each read from the ring's own edges.
+The windows come 20 ns apart after one settling window, as in lock, so the ring's phase carries over
+from each to the next. The bench prints the spread beside it, the size of the difference between the
+means of the first and the last eight windows, and the number of ring states in which the windows open.
+At tt the windows' errors lie within -38.2 to -30.0 ps and the halves agree within 0.4 ps, although the
+windows open in only 7 of the 14 states. At ss a window that opens at some ring phases reads 0.8 to 0.9
+states more than the rest, so the halves differ by 12.1 ps, and at ff the ring turns exactly twice a
+cycle, so every window opens at the same phase (doc/failures.md, signoff/pending). The three-window
+figures of earlier runs (-49.3 ps at tt) came from the default truncation tolerance, under which the
+windows at tt read 4.65 to 5.28 states above the slow count. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
 from that run.
 
@@ -155,7 +162,7 @@ with low R and C) and every row of the specification.
 | dco_step | the DCO as in the dco bench at the band nearest 800 MHz: a 16-code fine step (512 to 528) and a fall of filt_fast, each compared window by window with a run that starts at the final code from its own operating point, with the filtered gate held until the ring runs |
 | dco_start | the DCO and the bias block from a 100 ns supply ramp with filt_fast high at band 16, fine 512, against a run from the operating point read at the same time (1 us), at tt and ss |
 | dco_dac | the fine DAC's current into the ring's rail, held at its mean running voltage, at fine 0, 511, 512 and 1023, in 10 mismatch samples at tt |
-| tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point and a sign copy with the divider first, at every corner, in 10 mismatch samples at tt, and at ff, 1.71 V and 125 C |
+| tdc | the TDC front end (`tdc_front_end`: refrx, bias, pfd, tdc_core, tdc_count and the logic's clock-root buffer) with the logic's flop inputs and the DCO's bias input as load: slow and fast calibration, one settling and sixteen set-point windows 20 ns apart, and a sign copy with the divider first, at every corner, in 10 mismatch samples at tt, and at ff, 1.71 V and 125 C |
 | tdc_walk | the same front end with the sample instant walked across all 14 ring states in slow and in divider-lead mode, each walk with a carry through bits 0 to 6 |
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
 | refrx, bias, pfd, mmd | one block each, for the project's own rows |
@@ -232,8 +239,11 @@ ki as kp (5/8) 2^-6, so ki g_p is about 0.00108.
 
 `locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
 from the ten-cycle run. The two runs go to two ngspice processes at once, one core each, and the first
-failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses `trtol=1`
-and a 1 Tohm shunt on every node, and the runs without the transistor DCO also use device bypass
+failure ends both. The bench prints the CPU time of every run it makes. The settling and ten-cycle
+decks take their time-step control (`trtol=1` and a 100 ps maximum step) from
+benches/front_end_step.spice through the front end, as the tdc bench, the walk and tdc_repeat do, and
+the TDC calibration deck states the same values in benches/loop.py. Every loop deck adds a 1 Tohm
+shunt on every node, and the runs without the transistor DCO also use device bypass
 (doc/failures.md says why). What each part of the bench costs, and the time-step options that were tried
 and not taken, are in doc/attempts/loop_bench_time.md. The loop bench then runs the loop model
 (model/simulate.py) with the same fits, gain codes and preset codes, from the settling run's own first
@@ -247,7 +257,8 @@ Every deck of the loop and model benches is a plain deck in benches/: the DCO wi
 (loop_dco.sp) and with mmd and div2 (loop_dco_dividers.sp), the TDC calibration
 (loop_tdc_calibration.sp), the DCO alignment run (loop_dco_align.sp), the settling run
 (loop_settling.sp) and the ten-cycle run (loop_ten_cycle.sp). They include the front end
-(benches/loop_front_end.spice) and the DCO side of the ten-cycle run (benches/loop_dco_side.spice) where
+(benches/loop_front_end.spice, the reference source and the loads around the `tdc_front_end`
+subcircuit of spice/tdc_front_end.spice) and the DCO side of the ten-cycle run (benches/loop_dco_side.spice) where
 they need them. The script writes a loop_fit.spice beside each deck with the kit and cell includes and
 the fitted values as .param lines, and the DCO decks step through their codes in one run from .csparam
 values. The ngspice runner, the corner's environment, the hand SPICE list and that include file come

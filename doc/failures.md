@@ -128,6 +128,18 @@ does not meet the same problem twice.
   states 27 times of 31 and read only 10 states, so it was not kept. The likely cause is the edge in
   flight as the ring drops back to slow, which finishes at the slow current of its direction, so
   rising and falling outputs finish at different speeds. It is open in signoff/pending.
+- **A set-point window reads 0.8 to 0.9 states more when it opens at some ring phases at ss.** Of
+  sixteen windows 20 ns apart, three read 3.72 to 3.90 states above the slow count and the rest 2.86
+  to 3.30, so their static phase errors run from -53.4 to +31.2 ps (tdc bench at ss on the schematic,
+  signoff sim of commit 38f1db2). It looks like the walk's step at ff that depends on the phase at
+  which the window switches. The ring moves on about 20.1 states a cycle at ss, so sixteen windows
+  open in only 9 of the 14 states and the means of their halves differ by 12.1 ps. Not mended.
+- **The ring turns exactly twice a cycle at ff.** The slow count (20.67) and the set-point's window
+  (7.3 states) add up to 28.0, and from the fourth set-point window on the ring moves on 28.00 states a
+  cycle within 0.05, so every window opens at the same phase (6.3 states) and the quantisation error
+  stops moving (tdc bench at ff on the schematic, signoff sim of commit 38f1db2). In lock the static
+  phase error then depends on the phase at which the ring sits, which one run does not show. Not
+  mended.
 - **A walk that held the window open read 14 states at ff.** Its fast reads were taken with cal_fast
   holding the ring fast, so no read saw the window close, and it counted the ring's states at the sample
   edges rather than the codes read. The walk went back to divider-lead reads counted by code.
@@ -406,3 +418,13 @@ does not meet the same problem twice.
   reads a divider-first window, which the tdc_walk bench covers. The deck is now 160 ns long. Set-point
   windows 10 ns apart were tried and dropped: a window reads about 0.8 states more after 20 ns of slow
   running than after 10 ns at ff, which moved the static phase error by 37 ps.
+- **The spread of the set-point windows came from the time step.** With the default truncation
+  tolerance and a 40 ps maximum step the windows at tt read 4.65 to 5.28 states above the slow count,
+  and three of them gave -49.3 ps. With `trtol=1` and a 100 ps maximum step, the loop's control,
+  sixteen windows at tt read 5.53 to 5.63 states above it, their errors run from -38.2 to -30.0 ps
+  (mean -32.7 ps, halves 0.4 ps apart) and G_full reads 333.4 against 325.4. On the same deck at tt,
+  `trtol=3` took 58% of the CPU but moved the window at the PFD by 14 ps and the mean to -21.8 ps,
+  with windows from -34.3 to -10.1 ps, and device bypass took 73% of the CPU but moved three windows
+  by 6.6 to 9.3 ps and parted the halves by 4.9 ps. Every deck that holds the front end now takes its
+  step control from benches/front_end_step.spice. Set-point cycles of 10 and 20 ns in turn at ff, with
+  `trtol=1`, read 14.8 ps apart, so the windows keep the whole reference period.
