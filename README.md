@@ -22,7 +22,9 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
 each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
-on a clean clone with an empty HOME), which ended SIGNOFF OPEN. Rows not yet met stand in
+on a clean clone with an empty HOME), which ended SIGNOFF OPEN, except the tdc bench's rows, which come
+from `signoff sim` runs of the sixteen-window deck of commit 38f1db2 on one core (each corner, the 10
+mismatch samples at tt and the fast-hot crossing). The walk gave the same figures at tt on that commit. Rows not yet met stand in
 signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
@@ -39,14 +41,15 @@ signoff/pending with their reasons.
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
 | DCO phase noise at 1 MHz from 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -78.7 dBc/Hz | -81.9 dBc/Hz | -73.2 dBc/Hz | dco_noise bench, schematic |
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 649 kHz | 433 kHz | 927 kHz | dco_noise bench, schematic |
-| Static phase error, nominal | within 50 ps | -49.3 ps | +24.6 ps | -7.0 ps | tdc bench, schematic |
-| Static phase error, 10 mismatch samples at tt | within 50 ps | -31.6 to +3.7 ps | | | tdc bench, schematic |
-| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.5 ps | 77.9 ps | 49.3 ps | tdc bench, schematic |
-| TDC sign, divider 89 to 98 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
-| TDC at ff, 1.71 V and 125 C, bad reads (own row) | none | | | 0 (B 18.7, sign 1) | tdc bench at the fast-hot crossing, schematic |
-| TDC DNL, fast states (stretch) | at most 0.3 LSB | 0.07 nominal, 0.12 to 0.33 in mismatch | 0.02 | 0.10 | tdc bench, schematic |
+| Static phase error, nominal | within 50 ps | -32.7 ps | +9.2 ps | +5.1 ps | tdc bench, mean of 16 set-point windows, schematic |
+| Static phase error, 10 mismatch samples at tt | within 50 ps | -24.9 to +37.5 ps | | | tdc bench, mean of 16 set-point windows, schematic |
+| Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (every window at one ring phase) | tdc bench, schematic |
+| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 60.0 ps | 77.3 ps | 47.2 ps | tdc bench, schematic |
+| TDC sign, divider 67 to 117 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
+| TDC at ff, 1.71 V and 125 C, bad reads (own row) | none | | | 0 (B 18.7, sign 1; -21.6 ps) | tdc bench at the fast-hot crossing, schematic |
+| TDC DNL, fast states (stretch) | at most 0.3 LSB | 0.06 nominal, 0.15 to 0.34 in mismatch | 0.01 | 0.09 | tdc bench, schematic |
 | TDC slow count B | | 20.7 | 17.3 | 20.7 | tdc bench, schematic |
-| TDC slow states, widest / narrowest | | 986 / 975 ps nominal, up to 1245 / 823 ps in mismatch | 1244 / 1078 ps | 1050 / 868 ps | tdc bench, schematic |
+| TDC slow states, widest / narrowest | | 995 / 969 ps nominal, up to 1348 / 728 ps in mismatch | 1249 / 1076 ps | 1053 / 869 ps | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 11 | tdc_walk bench, schematic |
 | Lock on transistors (both runs) | locked = 1 | 1 | 1 | 1 | loop bench, see below |
@@ -302,6 +305,15 @@ times that each run prints:
 | bias | 6 | 0.1 | about 1 s |
 | logic | 1 | 0.7 | 40 s |
 | flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 30, the rest of the run | they print no CPU time; the flow took 15.0 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 195 s on 8 cores |
+
+The tdc bench with sixteen set-point windows and the front end's step control took 204, 231 and 351 s
+at tt, ss and ff, and 207 to 264 s in the 10 mismatch samples at tt (`signoff sim` on one core, commit
+38f1db2; a first tt run with other simulations on the machine took 331 s), against 102, 93 and 122 s
+for the three-window deck with its 40 ps step (commit 5c719b4, the same way). A 20 ns set-point cycle
+holds about 536 time points, near the old deck's density, so the cost is the cycles themselves, and
+sixteen more windows add 2 to 4 minutes a run where the review estimated 1.6. The fast-hot crossing
+took 219 s, so the 14 runs of a sign-off come to about 55 CPU minutes against 18.9, and the walk took
+258 s at tt with the same step control (signoff/pending, tdc_bench_time).
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
 `/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner at
