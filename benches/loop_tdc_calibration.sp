@@ -13,14 +13,13 @@ xbuf_cal_fast_a cf vss vss vdd vdd cal_fast_a sky130_fd_sc_hd__buf_2
 xbuf_div_a vss vss vss vdd vdd div_a sky130_fd_sc_hd__buf_2
 xdcoload ibias_dco ibias_dco vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 
-* Every run that holds the TDC ring uses the same time-step control, so calibration and loop agree.
-* With the default truncation tolerance the fast ring read 5% slow at a 40 ps maximum step against a
-* 10 ps one, and trtol=1 holds it within 0.5% at any maximum step. A 1 Tohm shunt on every node
-* (under 2 pA) gives the floating nodes of the dynamic flops a DC path. Without it the operating point
-* of the whole loop at ff failed gmin and source stepping, and the transient fallback started the bias
-* block near zero current. Device bypass saves about a third of the CPU of the runs without the
-* transistor DCO and moved no TDC read here at tt.
-.option method=trap klu trtol=1 rshunt=1e12 bypass=1
+* The time-step control comes with the front end from front_end_step.spice, as in every run that
+* holds the TDC ring, so calibration and loop agree. A 1 Tohm shunt on every node (under 2 pA) gives
+* the floating nodes of the dynamic flops a DC path. Without it the operating point of the whole loop
+* at ff failed gmin and source stepping, and the transient fallback started the bias block near zero
+* current. Device bypass saves about a third of the CPU of the runs without the transistor DCO and
+* moved no TDC read here at tt.
+.option klu rshunt=1e12 bypass=1
 .csparam stop={stop}
 .csparam edges={edges}
 .csparam first_capture={first_capture}
@@ -30,7 +29,7 @@ set num_threads=1
 * Where gmin and source stepping both fail, ngspice falls back to a transient operating point that
 * by default runs 10 us of the circuit. 2 ns is enough.
 optran 1 1 1 100p 2n 0
-tran 2p $&stop 0 100p
+tran 2p $&stop 0 $&front_end_max_step
 
 * delay of the reference receiver, from the pad and from the source
 meas tran t_src when v(refsrc)={vdd/2} rise=1

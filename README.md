@@ -23,7 +23,7 @@ Every figure is on schematics with junction areas and estimated wire loads (no b
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
 each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
 on a clean clone with an empty HOME), which ended SIGNOFF OPEN, except the tdc bench's rows, which come
-from `signoff sim` runs of the sixteen-window deck of commit 38f1db2 on one core (each corner, the 10
+from `signoff sim` runs of the sixteen-window deck of commit dc5c3a0 on one core (each corner, the 10
 mismatch samples at tt and the fast-hot crossing). The walk gave the same figures at tt on that commit. Rows not yet met stand in
 signoff/pending with their reasons.
 
@@ -176,15 +176,12 @@ with low R and C) and every row of the specification.
 | logic | the cocotb bench of the RTL and the Icarus reset test |
 | flow | the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5% derate |
 
-The tdc deck prints its own run time as the last line of its log, through ngspice's `rusage`. This
-ngspice build has no getrusage, so the line gives the elapsed time of the run, which is its CPU time on
-one thread. The deck reads 14 samples in 160 ns of simulated time, with 4,500 to 4,800 time points, where
-it read 17 samples in 263.5 ns with 7,200 to 7,500 points before. With three to five other simulations on
-the eight cores it took 97 s at tt, 93 s at ss, 139 s at ff and 100 s at the fast-hot crossing. The old
-deck took 139 to 178 s with less on the machine, and at its CPU time a point the new one would take
-87 to 113 s. In CI
-the bench runs 14 times: 10 mismatch samples at tt, one run at each corner and one at ff, 1.71 V and
-125 C.
+The tdc deck prints its own run time as the last line of its log, through ngspice's `rusage`, and the
+post script prints it as `run_s`. This ngspice build has no getrusage, so the line gives the elapsed
+time of the run, which is its CPU time on one thread. The deck reads 27 samples in 420 ns of simulated
+time with about 12,400 time points at tt, where the three-window deck read 14 in 160 ns with 4,500 to
+4,800. In CI the bench runs 14 times: 10 mismatch samples at tt, one run at each corner and one at ff,
+1.71 V and 125 C. Its run times are given with the CPU time of the whole run below.
 
 The tdc_repeat bench checks that G_full repeats when both end points are read with the ring slow. It
 raises cal_fast on the falling reference edge after one sample and lowers it on the falling edge 32
@@ -242,12 +239,12 @@ ki as kp (5/8) 2^-6, so ki g_p is about 0.00108.
 
 `locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
 from the ten-cycle run. The two runs go to two ngspice processes at once, one core each, and the first
-failure ends both. The bench prints the CPU time of every run it makes. The settling and ten-cycle
-decks take their time-step control (`trtol=1` and a 100 ps maximum step) from
+failure ends both. The bench prints the CPU time of every run it makes. The TDC calibration, settling
+and ten-cycle decks take their time-step control (`trtol=1` and a 100 ps maximum step) from
 benches/front_end_step.spice through the front end, as the tdc bench, the walk and tdc_repeat do, and
-the TDC calibration deck states the same values in benches/loop.py. Every loop deck adds a 1 Tohm
-shunt on every node, and the runs without the transistor DCO also use device bypass
-(doc/failures.md says why). What each part of the bench costs, and the time-step options that were tried
+the DCO alignment deck states the same values for the DCO alone. Every loop deck adds a 1 Tohm shunt
+on every node, and the runs without the transistor DCO also use device bypass (doc/failures.md says
+why). What each part of the bench costs, and the time-step options that were tried
 and not taken, are in doc/attempts/loop_bench_time.md. The loop bench then runs the loop model
 (model/simulate.py) with the same fits, gain codes and preset codes, from the settling run's own first
 divider edge, and `step_error_pct` is the largest cycle-by-cycle difference between the model's phase
@@ -308,7 +305,7 @@ times that each run prints:
 
 The tdc bench with sixteen set-point windows and the front end's step control took 204, 231 and 351 s
 at tt, ss and ff, and 207 to 264 s in the 10 mismatch samples at tt (`signoff sim` on one core, commit
-38f1db2; a first tt run with other simulations on the machine took 331 s), against 102, 93 and 122 s
+dc5c3a0; a first tt run with other simulations on the machine took 331 s), against 102, 93 and 122 s
 for the three-window deck with its 40 ps step (commit 5c719b4, the same way). A 20 ns set-point cycle
 holds about 536 time points, near the old deck's density, so the cost is the cycles themselves, and
 sixteen more windows add 2 to 4 minutes a run where the review estimated 1.6. The fast-hot crossing
