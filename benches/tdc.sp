@@ -17,7 +17,7 @@ Vss vss 0 0
 * learned at the first or second read at tt, ss, ff and the fast-hot crossing). The slow
 * and fast calibration reads come 10 ns apart, and the post script scales their counts to T_ref.
 * Set-point windows keep the whole reference period, because a window's count depends on how long
-* the ring ran slow before it (about 0.8 states more after 20 ns than after 10 ns at ff).
+* the ring runs slow around it (at ff, windows in 10 and 20 ns cycles in turn read 15 ps apart).
 Vref ref_src 0 pwl(
 + 0.0000n 0 3.0000n 0 4.0000n {vdd} 5.5000n {vdd} 6.5000n 0 8.0000n 0 9.0000n {vdd} 11.0000n {vdd}
 + 12.0000n 0 13.5000n 0 14.5000n {vdd} 16.0000n {vdd} 17.0000n 0 18.5000n 0 19.5000n {vdd} 23.5000n {vdd}

@@ -131,13 +131,13 @@ does not meet the same problem twice.
 - **A set-point window reads 0.8 to 0.9 states more when it opens at some ring phases at ss.** Of
   sixteen windows 20 ns apart, three read 3.72 to 3.90 states above the slow count and the rest 2.86
   to 3.30, so their static phase errors run from -53.4 to +31.2 ps (tdc bench at ss on the schematic,
-  signoff sim of commit 38f1db2). It looks like the walk's step at ff that depends on the phase at
+  signoff sim of commit dc5c3a0). It looks like the walk's step at ff that depends on the phase at
   which the window switches. The ring moves on about 20.1 states a cycle at ss, so sixteen windows
   open in only 9 of the 14 states and the means of their halves differ by 12.1 ps. Not mended.
 - **The ring turns exactly twice a cycle at ff.** The slow count (20.67) and the set-point's window
   (7.3 states) add up to 28.0, and from the fourth set-point window on the ring moves on 28.00 states a
   cycle within 0.05, so every window opens at the same phase (6.3 states) and the quantisation error
-  stops moving (tdc bench at ff on the schematic, signoff sim of commit 38f1db2). In lock the static
+  stops moving (tdc bench at ff on the schematic, signoff sim of commit dc5c3a0). In lock the static
   phase error then depends on the phase at which the ring sits, which one run does not show. Not
   mended.
 - **A walk that held the window open read 14 states at ff.** Its fast reads were taken with cal_fast
