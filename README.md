@@ -24,7 +24,8 @@ nothing is extracted), and the model rows come from the loop model fitted to tho
 each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
 on a clean clone with an empty HOME), which ended SIGNOFF OPEN, except the tdc bench's rows, which come
 from `signoff sim` runs of the sixteen-window deck of commit dc5c3a0 on one core (each corner, the 10
-mismatch samples at tt and the fast-hot crossing). The walk gave the same figures at tt on that commit. Rows not yet met stand in
+mismatch samples at tt and the fast-hot crossing). On that commit the walk gave the same figures at tt,
+and at ff it read 12 divider-lead states where the row below has 11. Rows not yet met stand in
 signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
