@@ -211,7 +211,9 @@ The loop model's plant let cal_fast override cal_slow, which the circuit does no
 nor the logic bench saw it. The sequencer now drops cal_slow while cal_fast is high (the second row),
 and G_full is then within 0.3% of the 256.7 that the tdc bench reads at ss (its 77.9 ps LSB above).
 The second row was run as `--at slow_release=1` before that timing became the bench's default, and the
-default run on commit f8b6188 gave 255.9 in all four calibrations again (904 s of CPU). The resolution of either run is one state in 32 cycles, 0.012% of G_full.
+default run on commit f8b6188 gave 255.9 in all four calibrations again (904 s of CPU). With the one front end and its
+step control (commit dc5c3a0) it gives 258.8 in all four, within 0.1% of the 258.7 that the tdc bench
+reads at ss, in 1,600 CPU s. The resolution of either run is one state in 32 cycles, 0.012% of G_full.
 
 A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
