@@ -424,10 +424,12 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - serious
      - Kv of each slow node from small steps, and ``.noise`` of the
        Kv-weighted sum.
-     - Partly. The ring is fed from one side, so the filtered gate reaches
-       the ring only through the rail, whose kicks the bench takes, and
-       ``.noise`` carries the gate's noise into the held rail. The Kv path
-       is not in the bench yet.
+     - The dco_noise bench holds ``pgate`` in the kicks' ``.noise`` and
+       takes it by its Kv from 4 mV steps and ``.noise`` of Kv v(pgate),
+       with the filter resistor's body noise, which the kit's model leaves
+       silent, added. Before the filter, with pbias and nbias as the slow
+       nodes at tt, the two paths read -78.66 and -77.82 dBc/Hz at 1 MHz
+       (``--at kick_slow=1``, schematic).
    * - 3
      - The sequencer and calibrations existed only in Python, lock and
        ``cal_fail`` were tied to 0, and the model's reset gains were not the
@@ -469,7 +471,13 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - serious
      - One front-end subcircuit for the tdc bench, the loop and the walk,
        and the mean of at least 16 windows with its spread.
-     - Not covered yet: it comes with the quiet DCO's work on the front end.
+     - ``tdc_front_end`` in spice/ serves the tdc bench, the walk,
+       tdc_repeat and the loop decks, with one step control in
+       benches/front_end_step.spice. The tdc bench's 16 windows and their
+       spread feed ``static_phase_error`` and
+       ``static_phase_error_corners``. The spread is 12.1 ps at ss, and at
+       ff every window opens at the same ring phase (signoff/pending,
+       ``tdc_setpoint_windows``).
    * - 7
      - The model counted the fine code's step as white frequency error,
        where the filter's dither leaves white phase error.
@@ -524,14 +532,18 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
        and a start step that ends when two 32-cycle counts agree.
      - The start step's rule is in the RTL and in the lockstep case. The
        circuit's start from a supply ramp was run outside the benches
-       (within 0.1% at 0.66 us at tt and 0.9 us at ss, 125 C, high R); its
+       (within 0.1% from 0.53 us at tt and 0.72 us at ss, 125 C, high R); its
        short bench is not written yet.
    * - 14
      - Sixteen more set-point windows cost about 1.6 minutes in each of 14
        tdc runs.
      - minor
      - G_full from four fast cycles and B from 16 to 32 slow ones.
-     - Not covered yet: it comes with the 16-window static phase error.
+     - Not taken: the bench already takes B and G_full from the ring's own
+       periods over three slow reads and one fast interval. With the step
+       control that the figure needs, a set-point cycle costs about 14.5
+       CPU s at tt and a run 231 to 351 s (signoff/pending,
+       ``tdc_bench_time``).
 
 The minor findings of that review: the source units that deliver the ring's
 current are now 2 um long, and dco_stage's notes give the reason for each

@@ -22,7 +22,10 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
 each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
-on a clean clone with an empty HOME), which ended SIGNOFF OPEN. Rows not yet met stand in
+on a clean clone with an empty HOME), which ended SIGNOFF OPEN, except the tdc bench's rows, which come
+from `signoff sim` runs of the sixteen-window deck of commit dc5c3a0 on one core (each corner, the 10
+mismatch samples at tt and the fast-hot crossing). On that commit the walk gave the same figures at tt,
+and at ff it read 12 divider-lead states where the row below has 11. Rows not yet met stand in
 signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
@@ -39,14 +42,15 @@ signoff/pending with their reasons.
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
 | DCO phase noise at 1 MHz from 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -78.7 dBc/Hz | -81.9 dBc/Hz | -73.2 dBc/Hz | dco_noise bench, schematic |
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 649 kHz | 433 kHz | 927 kHz | dco_noise bench, schematic |
-| Static phase error, nominal | within 50 ps | -49.3 ps | +24.6 ps | -7.0 ps | tdc bench, schematic |
-| Static phase error, 10 mismatch samples at tt | within 50 ps | -31.6 to +3.7 ps | | | tdc bench, schematic |
-| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 61.5 ps | 77.9 ps | 49.3 ps | tdc bench, schematic |
-| TDC sign, divider 89 to 98 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
-| TDC at ff, 1.71 V and 125 C, bad reads (own row) | none | | | 0 (B 18.7, sign 1) | tdc bench at the fast-hot crossing, schematic |
-| TDC DNL, fast states (stretch) | at most 0.3 LSB | 0.07 nominal, 0.12 to 0.33 in mismatch | 0.02 | 0.10 | tdc bench, schematic |
+| Static phase error, nominal | within 50 ps | -32.7 ps | +9.2 ps | +5.1 ps | tdc bench, mean of 16 set-point windows, schematic |
+| Static phase error, 10 mismatch samples at tt | within 50 ps | -24.9 to +37.5 ps | | | tdc bench, mean of 16 set-point windows, schematic |
+| Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (every window at one ring phase) | tdc bench, schematic |
+| TDC LSB, T_ref / G_full (own row) | at most 90 ps | 60.0 ps | 77.3 ps | 47.2 ps | tdc bench, schematic |
+| TDC sign, divider 67 to 117 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
+| TDC at ff, 1.71 V and 125 C, bad reads (own row) | none | | | 0 (B 18.7, sign 1; -21.6 ps) | tdc bench at the fast-hot crossing, schematic |
+| TDC DNL, fast states (stretch) | at most 0.3 LSB | 0.06 nominal, 0.15 to 0.34 in mismatch | 0.01 | 0.09 | tdc bench, schematic |
 | TDC slow count B | | 20.7 | 17.3 | 20.7 | tdc bench, schematic |
-| TDC slow states, widest / narrowest | | 986 / 975 ps nominal, up to 1245 / 823 ps in mismatch | 1244 / 1078 ps | 1050 / 868 ps | tdc bench, schematic |
+| TDC slow states, widest / narrowest | | 995 / 969 ps nominal, up to 1348 / 728 ps in mismatch | 1249 / 1076 ps | 1053 / 869 ps | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 11 | tdc_walk bench, schematic |
 | Lock on transistors (both runs) | locked = 1 | 1 | 1 | 1 | loop bench, see below |
@@ -63,9 +67,16 @@ signoff/pending with their reasons.
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.476 / +0.121 ns, 0 (5,346 cells, 10.5 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
-The static phase error is the mean of three set-point windows, read from the ring's own edges. A
-window's count depends on where in a state it starts (at tt the windows read 4.65, 5.28, 4.72 and 5.25
-states above the slow count in turn), so each figure carries about 10 ps from the choice of windows. The DCO tuning curves are in
+The static phase error is the mean over sixteen set-point windows, each read from the ring's own edges.
+The windows come 20 ns apart after one settling window, as in lock, so the ring's phase carries over
+from each to the next. The bench prints the spread beside it, the size of the difference between the
+means of the first and the last eight windows, and the number of ring states in which the windows open.
+At tt the windows' errors lie within -38.2 to -30.0 ps and the halves agree within 0.4 ps, although the
+windows open in only 7 of the 14 states. At ss a window that opens at some ring phases reads 0.8 to 0.9
+states more than the rest, so the halves differ by 12.1 ps, and at ff the ring turns exactly twice a
+cycle, so every window opens at the same phase (doc/failures.md, signoff/pending). The three-window
+figures of earlier runs (-49.3 ps at tt) came from the default truncation tolerance, under which the
+windows at tt read 4.65 to 5.28 states above the slow count. The DCO tuning curves are in
 doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
 from that run.
 
@@ -82,19 +93,41 @@ in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside 
 The DCO's phase noise is an estimate, because ngspice's devices are silent in transient. The dco_noise
 bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on a ring node and at 5 on
 the ring's current-fed rail, which gives each node's impulse sensitivity. It then runs `.noise` with the
-ring nodes and the rail held at 24 points of the cycle, which gives each device's noise current into
-them, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
+ring nodes, the rail and the slow nodes held at 24 points of the cycle, which gives each device's noise
+current into the ring node and the rail, thermal and flicker apart, and Hajimiri's sums give L(f). The output buffer and the tap inverters
 are left out, because their noise moves the edges at dco_out without building up in the ring's phase.
 
+The slow nodes (SLOW_NODES in the bench) take no kicks, because a node that recovers over many cycles
+reads as a wrong sensitivity or none. Each is instead held by a source and stepped by 4 mV either way in
+a short transient, which gives its frequency gain Kv in Hz/V. With the ring held, `.noise` of the sum of
+Kv times each slow node gives their frequency noise S_f together, with their correlation, and
+L(f) = S_f / (2 f^2). Each device keeps its own part through both paths. The body of the kit's poly
+resistors is behavioural and silent in `.noise`, so where one shows only its heads on the slow path, the
+bench reads its resistance from a copy of it at 1 mV and adds that resistance's thermal noise across the
+body. With `--at kick_slow=1` the slow nodes take kicks as well and the bench prints both paths' figures
+for them, which is a fair check only while those nodes recover within a few cycles. On the DCO before the gate filter, with pbias and
+nbias as the slow nodes, at tt (band 21, fine 482, schematic) that run gave -78.66 dBc/Hz at 1 MHz from
+the two lines by their kicks and -77.82 dBc/Hz by their frequency gain, about 0.85 dB apart.
+
 The DCO's ring is fed from one side: pfet source units on a filtered gate (pgate) feed a shared rail
-(vring), and the inverters sit between the rail and vss. pgate is the only slow node. It reaches the
-ring only through the source's current into the rail, so the bench reads the whole filtered bias chain
-where it enters the held rail. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
+(vring), and the inverters sit between the rail and vss. pgate is the only slow node, and the bench
+takes it by its frequency gain. The gate filter (1.3 MOhm of xhigh poly and about 60 pF at tt) puts its
 corner near 2 kHz, and the fine DAC's units sit under the same gate and are steered between the rail and
-a dummy. On schematics at the codes nearest 800 MHz the bench gives -108.8, -109.4 and -107.8 dBc/Hz at
-1 MHz at tt, ss and ff (flicker corners 362, 331 and 392 kHz), where the tree before the filter gave
--78.7, -81.9 and -73.2. The kit's xhigh poly resistor has a behavioural body that is silent in `.noise`,
-and by hand the filter resistor's own noise is -120.9 dBc/Hz at tt, which these figures leave out.
+a dummy. The table gives the dco_noise bench on schematics at codes near 800 MHz, with the filter
+resistor's body noise added as above. The tree before the filter gave -78.7, -81.9 and -73.2 dBc/Hz.
+
+| Corner | Codes | f | L(1 MHz) | Flicker corner | Through pgate | Kv of pgate | R1 |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | band 24, fine 628 | 800.0 MHz | -108.4 dBc/Hz | 146 kHz | -117.4 dBc/Hz | -4.29 GHz/V | 1.29 MOhm |
+| ss, 125 C | band 25, fine 534 | 803.0 MHz | -109.0 dBc/Hz | 82 kHz | -120.8 dBc/Hz | -2.95 GHz/V | 1.48 MOhm |
+| ff, -40 C | band 26, fine 553 | 801.3 MHz | -107.3 dBc/Hz | 190 kHz | -114.8 dBc/Hz | -5.93 GHz/V | 1.10 MOhm |
+
+At every corner the largest part is the base source's own drain noise (MB, -111.2, -112.1 and -110.1
+dBc/Hz thermal), then stage 1's pull-down and pull-up as the ring's share, then R1's body through pgate
+(-119.7, -122.3 and -117.2). The flicker corners are lower than the kick path alone gives (318 kHz at
+tt, with pgate left free), because the filtered path's thermal part rises as 1/f^4 below 1 MHz. The loop
+model takes the bench's phase noise at its seven offsets (10 kHz to 10 MHz) and follows them, so that
+slope is integrated.
 doc/attempts/dco_phase_noise.md has the design, each attempt with its figures, the start step and the
 fine step's tail.
 
@@ -155,26 +188,23 @@ with low R and C) and every row of the specification.
 | dco_step | the DCO as in the dco bench at the band nearest 800 MHz: a 16-code fine step (512 to 528) and a fall of filt_fast, each compared window by window with a run that starts at the final code from its own operating point, with the filtered gate held until the ring runs |
 | dco_start | the DCO and the bias block from a 100 ns supply ramp with filt_fast high at band 16, fine 512, against a run from the operating point read at the same time (1 us), at tt and ss |
 | dco_dac | the fine DAC's current into the ring's rail, held at its mean running voltage, at fine 0, 511, 512 and 1023, in 10 mismatch samples at tt |
-| tdc | refrx, bias, pfd, tdc_core and tdc_count: slow and fast calibration, the set-point and a sign copy with the divider first, at every corner, in 10 mismatch samples at tt, and at ff, 1.71 V and 125 C |
+| tdc | the TDC front end (`tdc_front_end`: refrx, bias, pfd, tdc_core, tdc_count and the logic's clock-root buffer) with the logic's flop inputs and the DCO's bias input as load: slow and fast calibration, one settling and sixteen set-point windows 20 ns apart, and a sign copy with the divider first, at every corner, in 10 mismatch samples at tt, and at ff, 1.71 V and 125 C |
 | tdc_walk | the same front end with the sample instant walked across all 14 ring states in slow and in divider-lead mode, each walk with a carry through bits 0 to 6 |
 | clkout | div2 and outbuf into the ADC clock tree (0.2 pF, 100 ohm, 0.8 pF and a kit clkbuf_16) at 800 MHz |
 | refrx, bias, pfd, mmd | one block each, for the project's own rows |
 | tdc_repeat | the tdc bench's front end through four fast calibrations, each from a different ring phase, with cal_fast timed as the sequencer times it. No row reads it, so `signoff run` skips it |
-| dco_noise | the DCO at given codes (`--at band=B --at fine=F`), fed by the bias block: impulse sensitivity and device noise, as above. No row reads it, so `signoff run` skips it; the model bench calls the same function at its lock codes |
+| dco_noise | the DCO at given codes (`--at band=B --at fine=F`), fed by the bias block: impulse sensitivity, the bias lines' frequency gain and device noise, as above (`--at kick_slow=1` kicks the bias lines too, for the check of both paths). No row reads it, so `signoff run` skips it; the model bench calls the same function at its lock codes |
 | model | the DCO, divider and TDC at the corner, then the loop model from reset (below) |
 | loop | the block fits at the corner, the settling run and the ten-cycle run (below), and the model beside the settling run |
 | logic | the cocotb bench of the RTL and the Icarus reset test |
 | flow | the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners with a 5% derate |
 
-The tdc deck prints its own run time as the last line of its log, through ngspice's `rusage`. This
-ngspice build has no getrusage, so the line gives the elapsed time of the run, which is its CPU time on
-one thread. The deck reads 14 samples in 160 ns of simulated time, with 4,500 to 4,800 time points, where
-it read 17 samples in 263.5 ns with 7,200 to 7,500 points before. With three to five other simulations on
-the eight cores it took 97 s at tt, 93 s at ss, 139 s at ff and 100 s at the fast-hot crossing. The old
-deck took 139 to 178 s with less on the machine, and at its CPU time a point the new one would take
-87 to 113 s. In CI
-the bench runs 14 times: 10 mismatch samples at tt, one run at each corner and one at ff, 1.71 V and
-125 C.
+The tdc deck prints its own run time as the last line of its log, through ngspice's `rusage`, and the
+post script prints it as `run_s`. This ngspice build has no getrusage, so the line gives the elapsed
+time of the run, which is its CPU time on one thread. The deck reads 27 samples in 420 ns of simulated
+time with about 12,400 time points at tt, where the three-window deck read 14 in 160 ns with 4,500 to
+4,800. In CI the bench runs 14 times: 10 mismatch samples at tt, one run at each corner and one at ff,
+1.71 V and 125 C. Its run times are given with the CPU time of the whole run below.
 
 The tdc_repeat bench checks that G_full repeats when both end points are read with the ring slow. It
 raises cal_fast on the falling reference edge after one sample and lowers it on the falling edge 32
@@ -203,7 +233,9 @@ The loop model's plant let cal_fast override cal_slow, which the circuit does no
 nor the logic bench saw it. The sequencer now drops cal_slow while cal_fast is high (the second row),
 and G_full is then within 0.3% of the 256.7 that the tdc bench reads at ss (its 77.9 ps LSB above).
 The second row was run as `--at slow_release=1` before that timing became the bench's default, and the
-default run on commit f8b6188 gave 255.9 in all four calibrations again (904 s of CPU). The resolution of either run is one state in 32 cycles, 0.012% of G_full.
+default run on commit f8b6188 gave 255.9 in all four calibrations again (904 s of CPU). With the one front end and its
+step control (commit dc5c3a0) it gives 258.8 in all four, within 0.1% of the 258.7 that the tdc bench
+reads at ss, in 1,600 CPU s. The resolution of either run is one state in 32 cycles, 0.012% of G_full.
 
 A run with every analog block as transistors until settled would take far more than 30 minutes a corner,
 so the loop bench makes the two runs that the specification allows. Before them it fits a behavioural DCO
@@ -232,9 +264,12 @@ ki as kp (5/8) 2^-6, so ki g_p is about 0.00108.
 
 `locked` is 1 only when both pass. `settle_ns` comes from the settling run, and `power_mw` and `spur_dbc`
 from the ten-cycle run. The two runs go to two ngspice processes at once, one core each, and the first
-failure ends both. The bench prints the CPU time of every run it makes. Every loop deck uses `trtol=1`
-and a 1 Tohm shunt on every node, and the runs without the transistor DCO also use device bypass
-(doc/failures.md says why). What each part of the bench costs, and the time-step options that were tried
+failure ends both. The bench prints the CPU time of every run it makes. The TDC calibration, settling
+and ten-cycle decks take their time-step control (`trtol=1` and a 100 ps maximum step) from
+benches/front_end_step.spice through the front end, as the tdc bench, the walk and tdc_repeat do, and
+the DCO alignment deck states the same values for the DCO alone. Every loop deck adds a 1 Tohm shunt
+on every node, and the runs without the transistor DCO also use device bypass (doc/failures.md says
+why). What each part of the bench costs, and the time-step options that were tried
 and not taken, are in doc/attempts/loop_bench_time.md. The loop bench then runs the loop model
 (model/simulate.py) with the same fits, gain codes and preset codes, from the settling run's own first
 divider edge, and `step_error_pct` is the largest cycle-by-cycle difference between the model's phase
@@ -247,7 +282,8 @@ Every deck of the loop and model benches is a plain deck in benches/: the DCO wi
 (loop_dco.sp) and with mmd and div2 (loop_dco_dividers.sp), the TDC calibration
 (loop_tdc_calibration.sp), the DCO alignment run (loop_dco_align.sp), the settling run
 (loop_settling.sp) and the ten-cycle run (loop_ten_cycle.sp). They include the front end
-(benches/loop_front_end.spice) and the DCO side of the ten-cycle run (benches/loop_dco_side.spice) where
+(benches/loop_front_end.spice, the reference source and the loads around the `tdc_front_end`
+subcircuit of spice/tdc_front_end.spice) and the DCO side of the ten-cycle run (benches/loop_dco_side.spice) where
 they need them. The script writes a loop_fit.spice beside each deck with the kit and cell includes and
 the fitted values as .param lines, and the DCO decks step through their codes in one run from .csparam
 values. The ngspice runner, the corner's environment, the hand SPICE list and that include file come
@@ -291,6 +327,15 @@ times that each run prints:
 | bias | 6 | 0.1 | about 1 s |
 | logic | 1 | 0.7 | 40 s |
 | flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 30, the rest of the run | they print no CPU time; the flow took 15.0 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 195 s on 8 cores |
+
+The tdc bench with sixteen set-point windows and the front end's step control took 204, 231 and 351 s
+at tt, ss and ff, and 207 to 264 s in the 10 mismatch samples at tt (`signoff sim` on one core, commit
+dc5c3a0; a first tt run with other simulations on the machine took 331 s), against 102, 93 and 122 s
+for the three-window deck with its 40 ps step (commit 5c719b4, the same way). A 20 ns set-point cycle
+holds about 536 time points, near the old deck's density, so the cost is the cycles themselves, and
+sixteen more windows add 2 to 4 minutes a run where the review estimated 1.6. The fast-hot crossing
+took 219 s, so the 14 runs of a sign-off come to about 55 CPU minutes against 18.9, and the walk took
+258 s at tt with the same step control (signoff/pending, tdc_bench_time).
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
 `/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner at
