@@ -144,13 +144,16 @@ C {lab_pin.sym} 1900 -30 0 0 {name=l66 lab=filt_fast}
 C {lab_pin.sym} 1900 30 0 0 {name=l67 lab=delay}
 C {lab_pin.sym} 1880 0 0 0 {name=l68 lab=vss}
 T {replica one-shot: filt_fast through R2 into
-MC2. 0.35/175 xhigh poly} 1940 -66 0 0 0.2 0.2 {}
+MC2. 0.35/175 xhigh poly, as R1: with MC2 the
+replica lets go 0.42 to 0.71 us after filt_fast
+rises over corners, after its slew} 1940 -66 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MC2 L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1880 200 0 0 {name=l70 lab=delay}
 C {lab_pin.sym} 1920 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1920 200 0 0 {name=l72 lab=vss}
-T {one-shot capacitor, nfet gate 10/10} 1940 134 0 0 0.2 0.2 {}
+T {one-shot capacitor, nfet gate 10/10, about
+0.9 pF once delay is above its threshold} 1940 134 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1880 400 0 0 {name=l74 lab=filt_fastb}
@@ -192,7 +195,8 @@ C {lab_pin.sym} 2640 600 0 0 {name=l102 lab=rep_off}
 C {lab_pin.sym} 2680 630 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2680 600 0 0 {name=l104 lab=vss}
 T {two inverters sharpen the NOR's slow edge into
-rep_on, which drives M9 alone} 2700 -50 0 0 0.2 0.2 {}
+rep_on, which drives M9 alone. The second is
+2/1 um for M9's 4 um gate} 2700 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 0 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 -30 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 3020 0 0 0 {name=l106 lab=rep_on}
@@ -213,8 +217,8 @@ C {lab_pin.sym} 3060 570 0 0 {name=l117 lab=rep_sink}
 C {lab_pin.sym} 3020 600 0 0 {name=l118 lab=rep_onb}
 C {lab_pin.sym} 3060 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3060 600 0 0 {name=l120 lab=vss}
-T {rep_sink, rep_on buffered, so the sink lets go
-only after M9 has opened} 3080 -50 0 0 0.2 0.2 {}
+T {rep_sink, rep_on buffered by minimum inverters,
+so the sink lets go only after M9 has opened} 3080 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3420 0 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3440 -30 0 0 {name=l121 lab=ngate}
 C {lab_pin.sym} 3400 0 0 0 {name=l122 lab=rep_sink}
@@ -236,10 +240,12 @@ C {lab_pin.sym} 3400 600 0 0 {name=l134 lab=rep_sink}
 C {lab_pin.sym} 3440 630 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 3440 600 0 0 {name=l136 lab=vss}
 T {M27 joins M10's gate to nref, and M28 grounds
-it once M27 has opened. Cutting M10's drain
+it once M27 has opened. M27 at 1 um charges M10's
+gate in a few ns; M28 is minimum. Cutting M10's drain
 instead took it into triode, and its channel
 charge pulled nref down and M4's current with it,
 which pushed pgate up by about 40 codes} 3460 -50 0 0 0.2 0.2 {}
 T {a NOR of filt_fastb and delay: the replica
 drives pbias from filt_fast's rise until delay
-crosses the NOR's threshold} 1940 334 0 0 0.2 0.2 {}
+crosses the NOR's threshold. The series pfets are
+twice the inverters' 1 um} 1940 334 0 0 0.2 0.2 {}

@@ -54,6 +54,12 @@ does not meet the same problem twice.
   the DCO by 5 to 6 fine codes between `filt_fast` high and low at ss, tt and ff. The two nfets now sit
   in a p-well over deep n-well that is tied to pbias, so their junctions on pgate have no voltage across
   them.
+- **The replica set the filtered gate under mismatch.** The replica diode and its sink, which drive pbias
+  while `filt_fast` is high, match the main diode and its sink only to a few percent, so pgate settled to
+  the replica's voltage and moved the DCO by up to about 130 fine codes over 80 us after `filt_fast`
+  fell. A one-shot from `filt_fast` inside the bias leaf now turns the replica off after its slew, while
+  R1 is still shorted, and the main diode alone sets the gate before the start step ends. The replica's
+  sink is turned off at its gate after its join switch has opened, because cutting its drain kicked nref.
 
 ## TDC
 

@@ -367,3 +367,63 @@ The static figure no longer follows the operating points, whose gate difference 
 comes from the transient runs, in the first window after the ring starts, while the replica still drove
 pbias in the run with `filt_fast` high. With the replica off in that run (attempt 13), it fell to 0.21
 codes at ss.
+
+### Attempt 13: the replica for the slew only
+
+The replica diode M8 is 15 times M5 and its sink M10 15 times M4, but the two pairs match only to a few
+percent under mismatch. While the replica drives pbias, pgate settles to the replica's voltage rather
+than M5's, and when `filt_fast` falls R1 carries the difference to pgate over about 80 us. The replica is
+now used only for the slew. A one-shot inside the bias leaf turns it off while R1 is still shorted, so
+that M5 alone sets pbias and pgate, with a time constant of about 0.22 us at ss, before the sequencer
+lowers `filt_fast`.
+
+`filt_fast` charges MC2 (nfet gate, 10 by 10 um) through R2 (xhigh poly, 0.35 by 175 um) into `delay`.
+A NOR of `filt_fastb` and `delay` is high from the rise of `filt_fast` until `delay` crosses its
+threshold, and two inverters sharpen it into `rep_on`, which drives M9. With `filt_fast` high at an
+operating point the one-shot has already fired, so the replica is off. Two details of the turn-off
+mattered more than the delay:
+
+- M11 drops about 1 V at its 600 uA, so on the same gate as M9 it starves the sink while M9 still joins
+  the replica to pbias. A slow edge left M8's current in pbias and pgate 150 codes high, a sharp edge 40.
+- Cutting the sink at its drain takes M10 into triode, and its channel charge pulls nref and M4's current
+  down for tens of nanoseconds. The sink is now turned off at its gate: M27 joins M10's gate (`ngate`) to
+  nref and opens after M9 (on `rep_sink`, `rep_on` buffered), and M28 grounds `ngate` after M27 has
+  opened. M11 stays on, as the twin of M14.
+
+The one-shot fires (`rep_on` through half the supply) at these times after `filt_fast` rises with the
+supply ramp, and pgate then reads, against its operating point with `filt_fast` low (schematic, st_*.sp in
+build/checks of the worktree: band 0, fine 0, the ring's rail held at 1.3 V, a 100 ns ramp, current in
+fine codes):
+
+| Corner | One-shot | 0.8 us | 1.0 us | 1.28 us | 2.0 us |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.53 us | 0.18 | 0.06 | 0.01 | 0.00 |
+| ss, 1.71 V, 125 C | 0.71 us | 0.74 | 0.30 | 0.09 | 0.00 |
+| ss, 1.71 V, -40 C | 0.50 us | 3.26 | 1.12 | 0.25 | 0.01 |
+| ff, 1.89 V, 125 C | 0.54 us | 1.60 | 0.55 | 0.12 | 0.00 |
+| ff, 1.89 V, -40 C | 0.42 us | -0.01 | 0.00 | 0.00 | 0.00 |
+
+With the replica always on, the same run at ss reads 63 codes at 0.5 us and 1.0 at 0.8 us, so the
+replica's slew is over before the latest one-shot. Under mismatch (seeds 1 to 8 of the kit's mismatch at
+ss, 1.71 V, 125 C, the same decks) pgate reads -55 to +53 codes at 0.8 us, -23 to +22 at 1.0 us, -6.5 to
++6.4 at 1.28 us and -0.27 to +0.27 at 2.0 us, so the start step, which ends when two 32-cycle counts
+(0.64 us each) agree within one count (about 0.2% of f, 13 codes), ends with the gate on M5's own
+voltage within a few codes.
+
+The paragraph on the fall of `filt_fast` under "Start step and filt_fast" describes the replica before
+this attempt. The replica now lets go about 0.5 us after `filt_fast` rises, with R1 shorted, and the fall
+of `filt_fast` only opens M6.
+
+The benches (signoff sim, schematic) read:
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| dco_step, commit 8f66e9c | filt_fall_codes (fall step, static) | 0.27 (0.27, 0.09) | 0.39 (0.39, 0.21) | 0.45 (0.45, 0.02) |
+| dco_start, commit c8e940a | start_error_pct (gate error at 1 us) | 0.051% (0.11 mV) | 0.095% (0.28 mV) | not run |
+| dco_dac, commit c8e940a, 10 samples | filt_mismatch_codes | at most 4e-5 | not run | not run |
+
+dco_start now includes the band bank's held plates from main. Its gate error at ss is much larger than
+the decks above give for the ring held still (13 uV at 1.0 us), and the same run from the operating point
+still creeps by 0.37% between 0.6 and 1 us, so the ring's start and the bank's plates likely set most of
+it. The dco_dac row takes the operating points only, where the one-shot has fired. It therefore catches
+a replica left on or a switch that leaks, not the transient above.
