@@ -49,6 +49,18 @@ does not meet the same problem twice.
   the fine DAC's switches, which leaves the DAC's step response alone, and quieter, larger-area mirror
   diodes are the likely fix. The TDC ring takes its bias from the same block.
 
+- **Filter switch leaked into the filtered gate at 125 C.** The n+ diffusions of R1's short (M6) and its
+  charge dummy (M7) sit on pgate above a grounded p-well, and their 0.2 nA through R1's 1.3 MOhm moved
+  the DCO by 5 to 6 fine codes between `filt_fast` high and low at ss, tt and ff. The two nfets now sit
+  in a p-well over deep n-well that is tied to pbias, so their junctions on pgate have no voltage across
+  them.
+- **The replica set the filtered gate under mismatch.** The replica diode and its sink, which drive pbias
+  while `filt_fast` is high, match the main diode and its sink only to a few percent, so pgate settled to
+  the replica's voltage and moved the DCO by up to about 130 fine codes over 80 us after `filt_fast`
+  fell. A one-shot from `filt_fast` inside the bias leaf now turns the replica off after its slew, while
+  R1 is still shorted, and the main diode alone sets the gate before the start step ends. The replica's
+  sink is turned off at its gate after its join switch has opened, because cutting its drain kicked nref.
+
 ## TDC
 
 - **Ring ran fast while the window was low.** The window driver's output names were swapped.

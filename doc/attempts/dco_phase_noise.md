@@ -198,10 +198,16 @@ so the DAC needs only a quarter of the current for its span: 1,023 units against
 | dco_bias | R1 | res_xhigh_po_0p35, L = 175 um | gate filter, 1.29 MOhm at tt |
 | dco_bias | MC1 | pfet 20/5, m 48, to vdd | filter capacitor |
 | dco_bias | M6, M7 | nfet 8/0.15 and 4/0.15 | R1's short and its charge compensation |
+| dco_bias | D1 | p-well to deep n-well, 10 by 6 um | the isolated p-well of M6 and M7, tied to pbias |
 | dco_bias | M8 | pfet 0.42/2, m 1,200 | replica diode, 15 times M5 |
-| dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias |
-| dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink and its switch |
+| dco_bias | M9 | nfet 4/0.15 | joins the replica to pbias while `rep_on` is high |
+| dco_bias | M10, M11 | nfet 4/1 m 30, nfet 0.42/0.15 m 15 | replica sink (gate `ngate`) and its always-on twin of M14 |
 | dco_bias | M12, M13 | pfet 1/0.15, nfet 0.5/0.15 | filt_fast inverter |
+| dco_bias | R2, MC2 | res_xhigh_po_0p35, L = 175 um, and nfet gate 10/10 | the one-shot's delay (`delay`) |
+| dco_bias | M15 to M18 | pfet 2/0.15, nfet 0.5/0.15 | NOR of `filt_fastb` and `delay` |
+| dco_bias | M19 to M22 | pfet 1 and 2/0.15, nfet 0.5 and 1/0.15 | two inverters into `rep_on` |
+| dco_bias | M23 to M26, M29, M30 | pfet 1/0.15, nfet 0.5/0.15 | `rep_sink` and its complement |
+| dco_bias | M27, M28 | nfet 1/0.15 and 0.5/0.15 | join M10's gate to nref, or ground it |
 
 pgate carries about 60 pF (an AC check at the operating point at tt): the source units' gates and MC1.
 With R1 the corner is near 2 kHz. While `filt_fast` is high, M6 shorts R1, and M8 with its 600 uA sink
@@ -322,3 +328,102 @@ give these steps at fine 510 to 513, where one code is 127 to 148 kHz:
 The carry stays monotonic in all three, with a DNL from -0.85 to +1.37 codes, which fits the 512 units of
 bit 9 against the 511 of bits 0 to 8 at about 0.2% of current each. Three samples say little about the
 tail, and this is not a bench.
+
+## Attempts 12 to 14: the filter switch, the replica and the DAC's carries
+
+### Attempt 12: R1's short in its own p-well
+
+With `filt_fast` low, the n+ diffusions of M6 and M7 sit on pgate at 0.6 to 0.85 V above the grounded
+p-well. At 125 C they leak about 0.2 nA through R1, which leaves pgate 0.20 to 0.27 mV below pbias and
+the DCO 5 to 6 codes faster than with `filt_fast` high. The dco_step bench read a static difference of
+-5.72 codes at ss (schematic, signoff sim of dco_step at ss on commit 3719f38).
+
+A pfet short would leak the other way from its n-well at vdd, and with pgate at 0.6 V at ss its gate
+drive from 0 V is only about a threshold. M6 and M7 therefore stay nfets, but now sit in their own
+p-well over deep n-well, and the p-well is tied to pbias. The junctions on pgate then have no voltage
+across them, and the p-well's own leakage into the deep n-well (D1, at vdd) goes into pbias, which the
+40 uA diode holds in both modes. With the body on its source, M6 also loses its body effect and is
+stronger at the same 8 um.
+
+Operating points of the DCO with its bias block (band 24, fine 512, schematic, ngspice decks outside the
+benches in build/checks of the worktree) give pgate minus pbias with `filt_fast` low:
+
+| Corner | p-well at vss | p-well at pbias |
+|---|---|---|
+| ss, 1.71 V, 125 C | -265 uV | +0.03 uV |
+| tt, 1.8 V, 27 C | -2.4 uV | +0.01 uV |
+| tt, 1.8 V, 125 C | -231 uV | +0.02 uV |
+| ff, 1.89 V, 125 C | -197 uV | +0.01 uV |
+
+The dco_step bench (signoff sim of dco_step, schematic) then reads:
+
+| Corner | fall_step_codes | filt_static_codes | filt_fall_codes |
+|---|---|---|---|
+| tt | 0.23 | 0.33 | 0.33 |
+| ss | 0.68 | 0.79 | 0.79 |
+| ff | 0.40 | 0.09 | 0.40 |
+
+The static figure no longer follows the operating points, whose gate difference is now below 1 uV. It
+comes from the transient runs, in the first window after the ring starts, while the replica still drove
+pbias in the run with `filt_fast` high. With the replica off in that run (attempt 13), it fell to 0.21
+codes at ss.
+
+### Attempt 13: the replica for the slew only
+
+The replica diode M8 is 15 times M5 and its sink M10 15 times M4, but the two pairs match only to a few
+percent under mismatch. While the replica drives pbias, pgate settles to the replica's voltage rather
+than M5's, and when `filt_fast` falls R1 carries the difference to pgate over about 80 us. The replica is
+now used only for the slew. A one-shot inside the bias leaf turns it off while R1 is still shorted, so
+that M5 alone sets pbias and pgate, with a time constant of about 0.22 us at ss, before the sequencer
+lowers `filt_fast`.
+
+`filt_fast` charges MC2 (nfet gate, 10 by 10 um) through R2 (xhigh poly, 0.35 by 175 um) into `delay`.
+A NOR of `filt_fastb` and `delay` is high from the rise of `filt_fast` until `delay` crosses its
+threshold, and two inverters sharpen it into `rep_on`, which drives M9. With `filt_fast` high at an
+operating point the one-shot has already fired, so the replica is off. Two details of the turn-off
+mattered more than the delay:
+
+- M11 drops about 1 V at its 600 uA, so on the same gate as M9 it starves the sink while M9 still joins
+  the replica to pbias. A slow edge left M8's current in pbias and pgate 150 codes high, a sharp edge 40.
+- Cutting the sink at its drain takes M10 into triode, and its channel charge pulls nref and M4's current
+  down for tens of nanoseconds. The sink is now turned off at its gate: M27 joins M10's gate (`ngate`) to
+  nref and opens after M9 (on `rep_sink`, `rep_on` buffered), and M28 grounds `ngate` after M27 has
+  opened. M11 stays on, as the twin of M14.
+
+The one-shot fires (`rep_on` through half the supply) at these times after `filt_fast` rises with the
+supply ramp, and pgate then reads, against its operating point with `filt_fast` low (schematic, st_*.sp in
+build/checks of the worktree: band 0, fine 0, the ring's rail held at 1.3 V, a 100 ns ramp, current in
+fine codes):
+
+| Corner | One-shot | 0.8 us | 1.0 us | 1.28 us | 2.0 us |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.53 us | 0.18 | 0.06 | 0.01 | 0.00 |
+| ss, 1.71 V, 125 C | 0.71 us | 0.74 | 0.30 | 0.09 | 0.00 |
+| ss, 1.71 V, -40 C | 0.50 us | 3.26 | 1.12 | 0.25 | 0.01 |
+| ff, 1.89 V, 125 C | 0.54 us | 1.60 | 0.55 | 0.12 | 0.00 |
+| ff, 1.89 V, -40 C | 0.42 us | -0.01 | 0.00 | 0.00 | 0.00 |
+
+With the replica always on, the same run at ss reads 63 codes at 0.5 us and 1.0 at 0.8 us, so the
+replica's slew is over before the latest one-shot. Under mismatch (seeds 1 to 8 of the kit's mismatch at
+ss, 1.71 V, 125 C, the same decks) pgate reads -55 to +53 codes at 0.8 us, -23 to +22 at 1.0 us, -6.5 to
++6.4 at 1.28 us and -0.27 to +0.27 at 2.0 us, so the start step, which ends when two 32-cycle counts
+(0.64 us each) agree within one count (about 0.2% of f, 13 codes), ends with the gate on M5's own
+voltage within a few codes.
+
+The paragraph on the fall of `filt_fast` under "Start step and filt_fast" describes the replica before
+this attempt. The replica now lets go about 0.5 us after `filt_fast` rises, with R1 shorted, and the fall
+of `filt_fast` only opens M6.
+
+The benches (signoff sim, schematic) read:
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| dco_step, commit 8f66e9c | filt_fall_codes (fall step, static) | 0.27 (0.27, 0.09) | 0.39 (0.39, 0.21) | 0.45 (0.45, 0.02) |
+| dco_start, commit c8e940a | start_error_pct (gate error at 1 us) | 0.051% (0.11 mV) | 0.095% (0.28 mV) | not run |
+| dco_dac, commit c8e940a, 10 samples | filt_mismatch_codes | at most 4e-5 | not run | not run |
+
+dco_start now includes the band bank's held plates from main. Its gate error at ss is much larger than
+the decks above give for the ring held still (13 uV at 1.0 us), and the same run from the operating point
+still creeps by 0.37% between 0.6 and 1 us, so the ring's start and the bank's plates likely set most of
+it. The dco_dac row takes the operating points only, where the one-shot has fired. It therefore catches
+a replica left on or a switch that leaks, not the transient above.
