@@ -405,6 +405,15 @@ def silent_bodies(sources):
     return sorted(match.group(1) for match in found if match and f"r.{match.group(1)}.rbody" not in sources)
 
 
+def reaches_nothing(sources, body):
+    """True when a kit resistor's heads give no noise at all at the output, as with a resistor whose
+    far end sits on a held node (the band bank's plate holds). Its body then gives none either."""
+    heads = [sources.get(f"r.{body}.rend{end}") for end in (1, 2)]
+    if any(head is None for head in heads):
+        return False
+    return all(not np.any(np.asarray(head[0]) > 0) for head in heads)
+
+
 def subcircuits(circuit):
     """Element lines of every subcircuit in the files that the circuit includes, and of the circuit as ''."""
     bodies = {"": [line for line in circuit if line and line[0] not in ".*"]}
@@ -500,7 +509,7 @@ def frequency_noise_run(folder, circuit, levels, gains):
     for index, body in enumerate(bodies):
         match = re.search(rf"^body {index} = ([0-9.eE+-]+)$", text, re.MULTILINE)
         density = columns.get(f"rbody_{index}", (np.zeros(1),))[0]
-        if not match or not np.all(density > 0):
+        if not match or not (np.all(density > 0) or reaches_nothing(columns, body)):
             raise BenchError(f"{body}: its body's noise was not added, see {folder / 'frequency_noise.log'}")
         resistance[body] = float(match.group(1))
         columns[f"r.{body}.rbody"] = columns.pop(f"rbody_{index}")

@@ -498,7 +498,10 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - The plots showed a design that was not measured.
      - serious
      - Every plot from a named run of the current tree.
-     - Not covered yet: the plots are remade with the quiet DCO.
+     - ``make plots`` runs the dco, loop and model benches at tt and draws
+       the three plots from those runs, with the run and commit in each
+       title. The noise plot takes the model case that the model bench
+       writes from its own run.
    * - 10
      - The coarse plant gain came from the band search's counts, which
        measure the capacitor step.
@@ -530,10 +533,10 @@ routed logic timed with the reference at 40% and 60% duty. Findings 2, 6,
      - serious
      - A replica diode 10 to 20 times stronger while ``filt_fast`` is high,
        and a start step that ends when two 32-cycle counts agree.
-     - The start step's rule is in the RTL and in the lockstep case. The
-       circuit's start from a supply ramp was run outside the benches
-       (within 0.1% from 0.53 us at tt and 0.72 us at ss, 125 C, high R); its
-       short bench is not written yet.
+     - The start step's rule is in the RTL and in the lockstep case. Row
+       ``dco_start_up`` of the dco_start bench (from a 100 ns supply ramp
+       with ``filt_fast`` high, within 0.1% of the final frequency at 1 us
+       at tt and at ss, which runs at 125 C with high R).
    * - 14
      - Sixteen more set-point windows cost about 1.6 minutes in each of 14
        tdc runs.
@@ -552,3 +555,70 @@ covered yet. The model's reset gains now
 come from the package that the RTL uses. The pending rows were rewritten to
 give the figure, the run and the next step. The logic's port and register
 tables are in ``doc/logic.md``, and there is no top-level subcircuit yet.
+
+Review of the gate-filtered DCO
+-------------------------------
+
+The DCO's ring became a current-fed ring, whose rail is fed by pfet units on
+one RC-filtered gate, in place of per-stage starve devices. One reviewer with
+no part in the design read the specification, the plan and the new circuit,
+and ran the tuning bench, the fine-step bench and decks of its own at ss, tt
+and ff with ten mismatch seeds. The rail was found 6 to 8 times less
+sensitive to a supply step than the old starved stages (+1.1 MHz for 10 mV at
+ss, 125 C, against +8.4 MHz), the taps restore full swing at every corner,
+the gate capacitor stays in strong inversion, and the filter resistor's
+noise is about -124 dBc/Hz at 1 MHz.
+
+.. list-table:: Findings on the gate-filtered DCO
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Under mismatch the replica diode leaves the filtered gate 4 to 6 mV
+       off the main diode's level, so the DCO drifts by 50 to 150 fine codes
+       with a time constant of about 77 us after ``filt_fast`` falls (ten
+       seeds at each corner). Most of it arrives after first lock, which
+       tracks it.
+     - serious
+     - A one-shot from ``filt_fast`` (a poly resistor into a MOS
+       capacitor and a NOR) turns the replica off 0.42 to 0.71 us after
+       ``filt_fast`` rises, with the resistor still shorted, so the main
+       diode alone sets the gate before ``filt_fast`` falls. Eight seeds at
+       ss, 125 C were within 6.5 codes at 1.28 us and 0.27 codes at 2.0 us
+       in decks outside the benches.
+     - Row ``dco_filter_mismatch`` of the dco_dac bench (ten mismatch
+       samples at tt, static difference at most 1 code) and row
+       ``dco_filter_switch`` of the dco_step bench. The drift during the
+       start step itself is covered only by those outside decks.
+   * - 2
+     - The diffusions of the resistor's short and its dummy leak about
+       0.2 nA into the filtered gate at 125 C, so ``filt_fast`` falling
+       moves the DCO by 5 to 6 fine codes with nominal devices (dco_step
+       at ss read 5.72 codes against 1).
+     - minor
+     - The short and its dummy sit in a p-well over deep n-well, tied to
+       pbias, so their junctions have no voltage across them. pgate is
+       within 0.03 uV of pbias at every corner and temperature.
+     - Row ``dco_filter_switch`` (dco_step at tt, ss and ff).
+   * - 3
+     - The DAC's binary carries go backwards in four of ten mismatch seeds
+       at ss, 125 C (-1.06 LSB at 512), and the row reads only the 511 to
+       512 carry.
+     - minor
+     - Not done yet: the top four bits decoded into 15 equal segments of
+       64 units, with larger units.
+     - Row ``dco_dac_carry``, which still misses and stands in
+       ``signoff/pending``. It reads only the 511 to 512 carry.
+   * - 4
+     - The DCO draws 5.35 mW at tt, 125 C and 5.82 mW at ff, 125 C against
+       the plan's 5 mW for the block, because the unselected DAC current
+       goes to the dummy.
+     - minor
+     - None: the specification's 22 mW for the whole is not at risk (the
+       lock run's analog power is 7.47 mW at tt).
+     - The dco bench's power_mw and the lock run's power row.

@@ -4,6 +4,7 @@ import importlib.util
 import math
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -88,6 +89,15 @@ def test_silent_bodies_are_found_by_their_heads():
                "r.xa.xr2.x0.rend1": 0, "r.xa.xr2.x0.rbody": 0, "m.xdco.xsource.xmb.msky130_fd_pr__pfet_01v8": 0}
     assert bench.silent_bodies(sources) == ["xdco.xbias.xr1.x0"]
     assert bench.silent_bodies({**sources, "r.xdco.xbias.xr1.x0.rbody": 0}) == []
+
+
+def test_a_resistor_whose_heads_give_nothing_reaches_nothing():
+    quiet = (np.zeros(7), np.zeros(7))
+    loud = (np.full(7, 1e-9), np.zeros(7))
+    assert bench.reaches_nothing({"r.xb.xr1.x0.rend1": quiet, "r.xb.xr1.x0.rend2": quiet}, "xb.xr1.x0")
+    assert not bench.reaches_nothing({"r.xb.xr1.x0.rend1": quiet, "r.xb.xr1.x0.rend2": loud}, "xb.xr1.x0")
+    assert not bench.reaches_nothing({"r.xb.xr1.x0.rend1": loud, "r.xb.xr1.x0.rend2": quiet}, "xb.xr1.x0")
+    assert not bench.reaches_nothing({"r.xb.xr1.x0.rend1": quiet}, "xb.xr1.x0")
 
 
 def test_kit_instance_follows_the_hierarchy(tmp_path):
