@@ -427,3 +427,6 @@ the decks above give for the ring held still (13 uV at 1.0 us), and the same run
 still creeps by 0.37% between 0.6 and 1 us, so the ring's start and the bank's plates likely set most of
 it. The dco_dac row takes the operating points only, where the one-shot has fired. It therefore catches
 a replica left on or a switch that leaks, not the transient above.
+
+The dco bench's rows hold at tt, ss and ff, at -40 and 125 C, on this leaf (signoff sim on commit
+574c4d8, schematic): fine span 15.2 to 18.0%, low end 325 to 552 MHz, high end 924 to 1228 MHz.
