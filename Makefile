@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 # the measured tt case of this tree; tests/cases/budget_tt.toml holds the jitter budget's DCO
-MODEL_CASE ?= tests/cases/dco_cut2_tt.toml
+MODEL_CASE ?= tests/cases/measured_tt.toml
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/*.sch)

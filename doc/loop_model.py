@@ -17,7 +17,7 @@ END = "<!-- end tables written by doc/loop_model.py -->"
 GAIN_CASE = "tests/cases/budget_tt.toml"
 # the same codes on a DCO 10% weaker and 10% stronger, as a calibration error gives
 GAIN_SCALES = (0.9, 1.0, 1.1)
-CORNER_CASES = ("tests/cases/dco_cut2_tt.toml", "tests/cases/dco_cut2_ss.toml", "tests/cases/dco_cut2_ff.toml")
+CORNER_CASES = ("tests/cases/measured_tt.toml", "tests/cases/measured_ss.toml", "tests/cases/measured_ff.toml")
 
 ROWS = [
     ("bandwidth_mhz", "bandwidth_mhz", "{:.2f}"),

@@ -50,10 +50,15 @@ def main(argv=None):
     print(f"  g_p {values['plant_gain']:.4f} LSB a code, kp {corner.kp.value:.4g} "
           f"(kp g_p {values['kp_gp']:.4f}), ki {corner.kp.integral:.4g} (ki g_p {values['ki_gp']:.5f})")
     noise_parameters = corner.noise
-    print(f"  jitter is an estimate from DCO phase noise of {noise_parameters.dco_dbc_hz:.1f} dBc/Hz at "
-          f"{noise_parameters.offset_hz / 1e6:g} MHz with a {noise_parameters.flicker_corner_hz / 1e3:g} kHz "
-          f"flicker corner, TDC and fine-code quantisation, 10 kHz to 20 MHz at the 400 MHz ADC clock; "
-          f"jitter_fine_plain_ps is the fine-code term without the filter's dither")
+    if noise_parameters.points:
+        shape = (f"the DCO's measured phase noise at {len(noise_parameters.points)} offsets "
+                 f"({noise_parameters.dco_dbc_hz:.1f} dBc/Hz at {noise_parameters.offset_hz / 1e6:g} MHz)")
+    else:
+        shape = (f"DCO phase noise of {noise_parameters.dco_dbc_hz:.1f} dBc/Hz at "
+                 f"{noise_parameters.offset_hz / 1e6:g} MHz with a {noise_parameters.flicker_corner_hz / 1e3:g} kHz "
+                 f"flicker corner")
+    print(f"  jitter is an estimate from {shape}, TDC and fine-code quantisation, 10 kHz to 20 MHz at the "
+          f"400 MHz ADC clock; jitter_fine_plain_ps is the fine-code term without the filter's dither")
     if values["step_settle_ns"] is None:
         print(f"  step response does not settle and hold within {options.cycles} cycles")
     for name, value in values.items():

@@ -1,5 +1,5 @@
 # tt with the jitter budget's DCO noise (no noise section): band, fine and fine step from an early loop bench
-# settling run, schematic. The measured case of this tree is tests/cases/dco_cut2_tt.toml.
+# settling run, schematic. The measured case of this tree is tests/cases/measured_tt.toml.
 corner = "tt"
 
 [dco]

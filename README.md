@@ -2,8 +2,10 @@
 
 MAYRO is an all-digital PLL on SKY130 that clocks our receiver's pipelined ADC at 300 to 400 MHz from a
 50 MHz CMOS reference. A three-stage current-starved ring DCO runs at N times the reference (N = 12 to 16,
-600 to 800 MHz), a TSPC divide-by-two gives the ADC clock its 50% duty cycle, and a tapered buffer drives
-the ADC's clock tree. The phase detector is a switched-ring-oscillator TDC: a seven-stage ring that runs
+600 to 800 MHz). Its ring is starved from one side: pfet units on an RC-filtered gate feed the ring's rail,
+and the fine DAC's units under the same gate are steered between the rail and a dummy, so the bias chain's
+noise is filtered at 2 kHz while a code step reaches the ring at once. A TSPC divide-by-two gives the ADC
+clock its 50% duty cycle, and a tapered buffer drives the ADC's clock tree. The phase detector is a switched-ring-oscillator TDC: a seven-stage ring that runs
 fast through the window between the reference edge and the divider edge and slow outside it, so its phase
 carries over from one reference cycle to the next and the quantisation error is shaped to first order.
 The loop filter and control are synthesised SystemVerilog clocked by the reference.
@@ -12,7 +14,7 @@ The loop filter and control are synthesised SystemVerilog clocked by the referen
 ref_in --> refrx --ref--+--> pfd --win,sgn--> tdc_core --> tdc_count --TDC word--> logic (clk = ref)
                         |     ^ div                                               |  |
                         |     +---------------- mmd (12..16) <------+             |  | band[4:0] fine[9:0]
-                        +--> sample clock, logic clock              |             |  | n[4:0] cal_fast cal_slow
+                        +--> sample clock, logic clock              |             |  | n[4:0] cal_fast cal_slow filt_fast
 bias --ibias--> dco, tdc_core                                       +-- dco <-----+--+
                                                                           +--> div2 --> outbuf --> adc_clk
 ```
@@ -21,29 +23,31 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
-each corner. Every row comes from the whole `signoff run` of commit f8b6188 on 2026-12-22 (`.ci/run`
-on a clean clone with an empty HOME), which ended SIGNOFF OPEN, except the tdc bench's rows, which come
-from `signoff sim` runs of the sixteen-window deck of commit dc5c3a0 on one core (each corner, the 10
-mismatch samples at tt and the fast-hot crossing). On that commit the walk gave the same figures at tt,
-and at ff it read 12 divider-lead states where the row below has 11. Rows not yet met stand in
-signoff/pending with their reasons.
+each corner. Every row comes from the whole `signoff run` of commit b70c810 on 2026-12-22 (`.ci/run` on
+a clean clone with an empty HOME), which ended VERDICT_HERE. Rows not yet met stand in signoff/pending
+with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| DCO lowest frequency | at most 600 MHz | 359 / 413 MHz | 278 / 324 MHz | 444 / 513 MHz | dco bench, -40 / 125 C, schematic |
-| DCO highest frequency | at least 800 MHz | 1352 / 1333 MHz | 1101 / 1131 MHz | 1593 / 1540 MHz | dco bench, -40 / 125 C, schematic |
-| Band overlap | at least 25% | 83 / 75% | 68 / 58% | 90 / 84% | dco bench, -40 / 125 C, schematic |
-| Fine span (own row) | at least 12% of f | 25.2 / 15.4% | 18.9 / 12.4% | 31.1 / 18.3% | dco bench, -40 / 125 C, schematic |
+| DCO lowest frequency | at most 600 MHz | 377 / 483 MHz | 325 / 409 MHz | 430 / 552 MHz | dco bench, -40 / 125 C, schematic |
+| DCO highest frequency | at least 800 MHz | 980 / 1170 MHz | 924 / 1080 MHz | 1024 / 1228 MHz | dco bench, -40 / 125 C, schematic |
+| Band overlap | at least 25% | 82 / 83% | 78 / 79% | 86 / 87% | dco bench, -40 / 125 C, schematic |
+| Fine span (own row) | at least 12% of f | 18.0 / 15.7% | 17.7 / 15.2% | 18.0 / 15.8% | dco bench, -40 / 125 C, schematic |
+| DCO fine step, tail 20 ns after a 16-code step (own row) | at most 2% of the step | 0.87% | 1.64% | 0.28% | dco_step bench, schematic |
+| DCO step when filt_fast falls (own row) | at most 1 fine code | 0.28 | 0.35 | 0.43 | dco_step bench, schematic |
+| DCO start from a supply ramp, error at 1 us (own row) | at most 0.1% | 0.051% | SS_START | | dco_start bench, ss at 125 C with high R, schematic |
+| DAC 511 to 512 carry, 10 mismatch samples at tt (own row) | above 0 LSB | -1.06 to +1.74 LSB (sample 3 below 0, missed) | | | dco_dac bench, schematic |
+| filt_fast high against low, 10 mismatch samples at tt (own row) | at most 1 fine code | at most 4e-5 codes | | | dco_dac bench, operating points, schematic |
 | ADC clock duty cycle | 48 to 52% | | 50.1 to 50.9% (10 mismatch samples) | | clkout bench, schematic |
 | div2 rise minus fall delay (own row) | at most 15 ps | | 11.3 / 12.0 ps, -40 / 125 C | | clkout bench, schematic |
 | Reference receiver hysteresis (own row) | at least 100 mV | 601 mV | 524 mV | 645 mV | refrx bench, schematic |
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
 | Bias start-up from a ramp (own row) | starts | yes, -40 / 125 C | yes, -40 / 125 C | yes, -40 / 125 C | bias bench, schematic |
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
-| DCO phase noise at 1 MHz from 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -78.7 dBc/Hz | -81.9 dBc/Hz | -73.2 dBc/Hz | dco_noise bench, schematic |
-| DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 649 kHz | 433 kHz | 927 kHz | dco_noise bench, schematic |
-| Static phase error, nominal | within 50 ps | -32.7 ps | +9.2 ps | +5.1 ps | tdc bench, mean of 16 set-point windows, schematic |
-| Static phase error, 10 mismatch samples at tt | within 50 ps | -24.9 to +37.5 ps | | | tdc bench, mean of 16 set-point windows, schematic |
+| DCO phase noise at 1 MHz near 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -108.5 dBc/Hz | -108.9 dBc/Hz | -107.3 dBc/Hz | dco_noise at the lock codes, inside the model bench, schematic |
+| DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 157 kHz | 88 kHz | 189 kHz | dco_noise at the lock codes, inside the model bench, schematic |
+| Static phase error, nominal, 16 windows (spread) | within 50 ps | -32.7 ps (0.4 ps) | +9.2 ps (12.1 ps) | +5.1 ps (1.5 ps) | tdc bench, schematic |
+| Static phase error, 10 mismatch samples at tt | within 50 ps | -25.0 to +37.5 ps (spread 0.1 to 9.6 ps) | | | tdc bench, schematic |
 | Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (every window at one ring phase) | tdc bench, schematic |
 | TDC LSB, T_ref / G_full (own row) | at most 90 ps | 60.0 ps | 77.3 ps | 47.2 ps | tdc bench, schematic |
 | TDC sign, divider 67 to 117 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
@@ -52,18 +56,18 @@ signoff/pending with their reasons.
 | TDC slow count B | | 20.7 | 17.3 | 20.7 | tdc bench, schematic |
 | TDC slow states, widest / narrowest | | 995 / 969 ps nominal, up to 1348 / 728 ps in mismatch | 1249 / 1076 ps | 1053 / 869 ps | tdc bench, schematic |
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
-| Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 14 | 14 / 11 | tdc_walk bench, schematic |
+| Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 13 | 14 / 12 | tdc_walk bench, schematic |
 | Lock on transistors (both runs) | locked = 1 | 1 | 1 | 1 | loop bench, see below |
 | Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.14 us, ends -34.4 ps from it | 1.82 us, ends -28.1 ps from it | 1.78 us, ends -23.7 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
 | Model against the transistor loop, 1 ns step | at most 20% | 4.48% | 3.29% | 3.88% | loop bench, settling run beside the model, schematic |
 | Reference spur | at most -35 dBc | -77.8 dBc | -88.1 dBc | -69.0 dBc | loop bench, ten-cycle run (all transistors) |
 | Supply power in lock, analog blocks | at most 22 mW with the logic | 8.30 mW, and 18.8 mW with the logic's 10.5 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors); the logic's power is the flow bench's estimate at the slow Liberty corner |
-| Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 2.03 MHz | 1.81 MHz | 1.98 MHz | model bench, model fitted to the schematic blocks |
-| Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.79 dB | 0.78 dB | model bench |
-| Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 28.0 us | 27.2 us | 29.1 us | model bench, latest of 16 starts over 10,000 cycles (medians 25.7, 26.3 and 28.5 us) |
-| Reset to lock (own figure) | | 31.8 us | 31.0 us | 33.0 us | model bench, latest of 16 starts |
-| Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps | 64.1 ps (missed) | 24.9 ps (missed) | 111.8 ps (missed) | model bench with the DCO's measured device noise |
-| Parts of the jitter: DCO / TDC / fine code with its dither (estimate) | | 64.1 / 1.8 / 0.95 ps | 24.8 / 2.4 / 0.44 ps | 111.8 / 1.4 / 1.41 ps | model bench |
+| Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 1.86 MHz | 2.06 MHz | 2.00 MHz | model bench, model fitted to the schematic blocks |
+| Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.78 dB | 0.78 dB | model bench |
+| Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 27.4 us | 26.8 us | 28.6 us | model bench, latest of 16 starts over 10,000 cycles (medians 26.0, 26.4 and 27.8 us) |
+| Reset to lock (own figure) | | 31.1 us | 30.4 us | 31.8 us | model bench, latest of 16 starts |
+| Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 15 ps (stretch 11 ps) | 4.30 ps | 3.56 ps | 5.33 ps | model bench with the DCO's measured device noise at its seven offsets |
+| Parts of the jitter: DCO / TDC / fine code with its dither (estimate) | | 3.85 / 1.79 / 0.90 ps | 2.55 / 2.35 / 0.79 ps | 5.05 / 1.41 / 0.95 ps | model bench |
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.476 / +0.121 ns, 0 (5,346 cells, 10.5 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
@@ -83,12 +87,11 @@ from that run.
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at
 its corner. doc/loop_model.md has its figures by corner and start, how the model compares with the
-plan's figures, and doc/loop_noise.png shows the phase noise by source for the measured DCO at tt
-(tests/cases/dco_cut2_tt.toml).
+plan's figures, and doc/loop_noise.png shows the phase noise by source for the measured DCO at tt, from
+the model case that the model bench wrote in that run (committed as tests/cases/measured_tt.toml).
 
 The DCO's second cut moved the bias block to an n-diffusion resistor, which holds the bias current within
-18 to 23 uA over every corner and temperature, and the TDC's second cut evened its slow states. With both
-in, the static phase error at tt moved from -17.4 ps to -49.3 ps, 0.7 ps inside its limit.
+18 to 23 uA over every corner and temperature, and the TDC's second cut evened its slow states.
 
 The DCO's phase noise is an estimate, because ngspice's devices are silent in transient. The dco_noise
 bench kicks the running DCO with 10 fC charges (about 1% of q_max) at 12 phases on a ring node and at 5 on
@@ -149,7 +152,7 @@ make test              # unit tests, then `signoff run` on every configuration i
 `make netlist` turns the xschem leaf cells into SPICE under build/netlist/, and the other targets call it.
 The leaf schematics are the sources, and each device's note gives the reason for its size. `make logic` runs the
 cocotb bench of the logic, `make flow` the OpenROAD flow, `make model` the loop model at one corner
-(by default the measured tt case, tests/cases/dco_cut2_tt.toml, so it prints this tree's jitter;
+(by default the measured tt case, tests/cases/measured_tt.toml, so it prints this tree's jitter;
 `MODEL_CASE=tests/cases/budget_tt.toml` gives the jitter budget's DCO), `make model-doc` rewrites the loop model's result tables
 from it, and `make plots` remakes the PNG plots in doc/.
 

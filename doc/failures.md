@@ -47,7 +47,16 @@ does not meet the same problem twice.
   the nref and nfine gate lines with 1.8 and 0.8 pF of MIM. Its corner came out near 1 MHz rather than
   the 100 kHz we aimed at, and it gave only -83.0 dBc/Hz at tt. A corner well under 100 kHz ahead of
   the fine DAC's switches, which leaves the DAC's step response alone, and quieter, larger-area mirror
-  diodes are the likely fix. The TDC ring takes its bias from the same block.
+  diodes are the likely fix. The TDC ring takes its bias from the same block. Mended by the gate
+  filter: the ring is now fed from one side by pfet units whose gate sits behind about 1.3 MOhm and
+  60 pF, and the dco_noise bench reads -108.4, -109.0 and -107.3 dBc/Hz at tt, ss and ff near 800 MHz
+  (doc/attempts/dco_phase_noise.md has each attempt).
+- **Open band capacitors floated.** A capacitor switched out of the band bank left its bottom plate on
+  nothing but the off switch's junction, so the plate came up at 0.54 V after a supply ramp and 0.27 V
+  from an operating point, and the frequency was 0.3% off at the end of the 1 us start step and crept
+  by several fine codes for hundreds of nanoseconds after any start. Each open plate is now held at vdd
+  through an xhigh poly resistor and a pfet on the select line, which leaves 2 fF of an open unit at the
+  ring node. The resistor's voltage-dependent model costs the dco bench about 70% more CPU time.
 
 - **Filter switch leaked into the filtered gate at 125 C.** The n+ diffusions of R1's short (M6) and its
   charge dummy (M7) sit on pgate above a grounded p-well, and their 0.2 nA through R1's 1.3 MOhm moved
@@ -430,6 +439,11 @@ does not meet the same problem twice.
   reads a divider-first window, which the tdc_walk bench covers. The deck is now 160 ns long. Set-point
   windows 10 ns apart were tried and dropped: a window reads about 0.8 states more after 20 ns of slow
   running than after 10 ns at ff, which moved the static phase error by 37 ps.
+- **The dco_noise bench stopped on the band bank's resistors.** The kit's xhigh poly body is silent in
+  `.noise`, so the bench adds each body's noise and refused a resistor whose added noise read zero. The
+  plate-hold resistors sit between vdd and a plate whose far side is a held ring node, so neither their
+  heads nor their body reach the output. A resistor whose heads give no noise at the output is now
+  accepted as reaching nothing, and one whose heads do still needs its body's noise.
 - **The spread of the set-point windows came from the time step.** With the default truncation
   tolerance and a 40 ps maximum step the windows at tt read 4.65 to 5.28 states above the slow count,
   and three of them gave -49.3 ps. With `trtol=1` and a 100 ps maximum step, the loop's control,
