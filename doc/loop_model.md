@@ -114,7 +114,7 @@ loop bench's fits and its measured phase noise from the dco_noise bench, all on 
 
 <!-- begin tables written by doc/loop_model.py -->
 
-These tables were written by doc/loop_model.py from `make model` at commit 6a1e1c30cc. Every figure is from the model.
+These tables were written by doc/loop_model.py from `make model` at commit 02439836ac. Every figure is from the model.
 
 Case tests/cases/budget_tt.toml, and the same case with the fine gain at 0.9 and 1.1 of its value:
 
@@ -131,20 +131,20 @@ Case tests/cases/budget_tt.toml, and the same case with the fine gain at 0.9 and
 | step_settle_ns | 2500 | 2300 | 2180 |
 | step_undershoot_ps | -108 | -128 | -158 |
 
-Cases tests/cases/dco_cut2_tt.toml, tests/cases/dco_cut2_ss.toml, tests/cases/dco_cut2_ff.toml, each with its own gain codes and DCO noise:
+Cases tests/cases/measured_tt.toml, tests/cases/measured_ss.toml, tests/cases/measured_ff.toml, each with its own gain codes and DCO noise:
 
-| Figure | tt, kp g_p 0.107 | ss, kp g_p 0.113 | ff, kp g_p 0.108 |
+| Figure | tt, kp g_p 0.105 | ss, kp g_p 0.113 | ff, kp g_p 0.110 |
 |---|---|---|---|
-| bandwidth_mhz | 1.90 | 2.06 | 1.92 |
+| bandwidth_mhz | 1.86 | 2.06 | 2.00 |
 | peaking_db | 0.78 | 0.78 | 0.78 |
-| phase_margin_deg | 57.3 | 56.1 | 57.1 |
-| jitter_ps (estimate) | 64.9 | 42.8 | 123.2 |
-| jitter_dco_ps | 64.9 | 42.7 | 123.1 |
-| jitter_tdc_ps | 1.76 | 2.37 | 1.42 |
-| jitter_fine_ps (dithered) | 0.94 | 0.87 | 1.63 |
-| jitter_fine_plain_ps (truncated) | 2.86 | 2.59 | 4.92 |
-| step_settle_ns | 2400 | 2400 | 2440 |
-| step_undershoot_ps | -118 | -131 | -119 |
+| phase_margin_deg | 57.6 | 56.1 | 56.6 |
+| jitter_ps (estimate) | 4.3 | 3.6 | 5.3 |
+| jitter_dco_ps | 3.8 | 2.5 | 5.1 |
+| jitter_tdc_ps | 1.71 | 2.35 | 1.41 |
+| jitter_fine_ps (dithered) | 0.86 | 0.79 | 0.95 |
+| jitter_fine_plain_ps (truncated) | 2.61 | 2.35 | 2.84 |
+| step_settle_ns | 2600 | 2620 | 2460 |
+| step_undershoot_ps | -127 | -135 | -136 |
 
 <!-- end tables written by doc/loop_model.py -->
 
