@@ -8,10 +8,10 @@ vsupply supply 0 pwl(0 0 0.2u 0 1.2u {vdd} 4u {vdd} 4.1u 0 6u 0 16u {vdd} 19u {v
 vloads loads 0 pwl(0 0 0.2u 0 1.2u {vdd} 4u {vdd} 4.1u 0 6u 0 16u {vdd} 19u {vdd})
 xbias dco tdc supply 0 bias
 
-* outputs into the blocks' own bias inputs, fine code 0 on the DCO
+* outputs into the blocks' own bias inputs, the DCO's with filt_fast low
 vmeas_dco diode_dco dco 0
 vmeas_tdc diode_tdc tdc 0
-xload_dco diode_dco 0 0 0 0 0 0 0 0 0 0 pbias nbias loads 0 dco_bias
+xload_dco diode_dco 0 pbias pgate loads 0 dco_bias
 xload_tdc diode_tdc vbn_tdc loads 0 tdc_bias
 
 .control

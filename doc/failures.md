@@ -439,6 +439,11 @@ does not meet the same problem twice.
   reads a divider-first window, which the tdc_walk bench covers. The deck is now 160 ns long. Set-point
   windows 10 ns apart were tried and dropped: a window reads about 0.8 states more after 20 ns of slow
   running than after 10 ns at ff, which moved the static phase error by 37 ps.
+- **The bias bench kept the old DCO bias ports.** The bias bench loads the bias block with the DCO's own
+  bias leaf, and that instance still had the port list from before the gate filter, so every run of the
+  clean-clone sign-off of commit b70c810 stopped with "Too many parameters for subcircuit type dco_bias"
+  and bias_start gave no value. The load now takes the leaf's new ports with filt_fast low, and
+  bias_start is met at tt, ss and ff at -40 and 125 C (signoff sim of each corner).
 - **The dco_noise bench stopped on the band bank's resistors.** The kit's xhigh poly body is silent in
   `.noise`, so the bench adds each body's noise and refused a resistor whose added noise read zero. The
   plate-hold resistors sit between vdd and a plate whose far side is a held ring node, so neither their
