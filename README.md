@@ -24,7 +24,9 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
 each corner. Every row comes from the whole `signoff run` of commit b70c810 on 2026-12-22 (`.ci/run` on
-a clean clone with an empty HOME), which ended VERDICT_HERE. Rows not yet met stand in signoff/pending
+a clean clone with an empty HOME), which ended SIGNOFF FAIL on two items: the bias bench stopped on the DCO bias leaf's old port list
+(mended in commit bd92aa3, whose bias row below comes from `signoff sim`), and the TDC fault was not
+counted as caught (signoff/pending). Rows not yet met stand in signoff/pending
 with their reasons.
 
 | Row | Limit | tt | ss | ff | Run |
@@ -35,14 +37,14 @@ with their reasons.
 | Fine span (own row) | at least 12% of f | 18.0 / 15.7% | 17.7 / 15.2% | 18.0 / 15.8% | dco bench, -40 / 125 C, schematic |
 | DCO fine step, tail 20 ns after a 16-code step (own row) | at most 2% of the step | 0.87% | 1.64% | 0.28% | dco_step bench, schematic |
 | DCO step when filt_fast falls (own row) | at most 1 fine code | 0.28 | 0.35 | 0.43 | dco_step bench, schematic |
-| DCO start from a supply ramp, error at 1 us (own row) | at most 0.1% | 0.051% | SS_START | | dco_start bench, ss at 125 C with high R, schematic |
+| DCO start from a supply ramp, error at 1 us (own row) | at most 0.1% | 0.051% | 0.095% | | dco_start bench, ss at 125 C with high R, schematic |
 | DAC 511 to 512 carry, 10 mismatch samples at tt (own row) | above 0 LSB | -1.06 to +1.74 LSB (sample 3 below 0, missed) | | | dco_dac bench, schematic |
 | filt_fast high against low, 10 mismatch samples at tt (own row) | at most 1 fine code | at most 4e-5 codes | | | dco_dac bench, operating points, schematic |
 | ADC clock duty cycle | 48 to 52% | | 50.1 to 50.9% (10 mismatch samples) | | clkout bench, schematic |
 | div2 rise minus fall delay (own row) | at most 15 ps | | 11.3 / 12.0 ps, -40 / 125 C | | clkout bench, schematic |
 | Reference receiver hysteresis (own row) | at least 100 mV | 601 mV | 524 mV | 645 mV | refrx bench, schematic |
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
-| Bias start-up from a ramp (own row) | starts | yes, -40 / 125 C | yes, -40 / 125 C | yes, -40 / 125 C | bias bench, schematic |
+| Bias start-up from a ramp (own row) | starts | yes, -40 / 125 C | yes, -40 / 125 C | yes, -40 / 125 C | bias bench, signoff sim of commit bd92aa3 at each corner, schematic (in the clean-clone run it stopped on the DCO bias leaf's old ports) |
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
 | DCO phase noise at 1 MHz near 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -108.5 dBc/Hz | -108.9 dBc/Hz | -107.3 dBc/Hz | dco_noise at the lock codes, inside the model bench, schematic |
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 157 kHz | 88 kHz | 189 kHz | dco_noise at the lock codes, inside the model bench, schematic |
@@ -58,10 +60,10 @@ with their reasons.
 | TDC bad reads, walked sample instants (own row) | none | 0 | 0 | 0 | tdc_walk bench, schematic |
 | Ring states reached by the walk, slow / divider-lead (own rows) | 14 each | 14 / 14 | 14 / 13 | 14 / 12 | tdc_walk bench, schematic |
 | Lock on transistors (both runs) | locked = 1 | 1 | 1 | 1 | loop bench, see below |
-| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.14 us, ends -34.4 ps from it | 1.82 us, ends -28.1 ps from it | 1.78 us, ends -23.7 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
-| Model against the transistor loop, 1 ns step | at most 20% | 4.48% | 3.29% | 3.88% | loop bench, settling run beside the model, schematic |
-| Reference spur | at most -35 dBc | -77.8 dBc | -88.1 dBc | -69.0 dBc | loop bench, ten-cycle run (all transistors) |
-| Supply power in lock, analog blocks | at most 22 mW with the logic | 8.30 mW, and 18.8 mW with the logic's 10.5 mW | 7.09 mW | 9.24 mW | loop bench, ten-cycle run (all transistors); the logic's power is the flow bench's estimate at the slow Liberty corner |
+| Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.22 us, ends -38.1 ps from it | 2.32 us, ends -23.1 ps from it | 2.04 us, ends -23.1 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
+| Model against the transistor loop, 1 ns step | at most 20% | 4.56% | 3.69% | 3.99% | loop bench, settling run beside the model, schematic |
+| Reference spur | at most -35 dBc | -72.3 dBc | -68.3 dBc | -66.7 dBc | loop bench, ten-cycle run (all transistors) |
+| Supply power in lock | at most 22 mW in all | analog blocks 7.47 mW, logic 10.5 mW (flow estimate), total 17.97 mW | analog blocks 7.22 mW | analog blocks 7.51 mW | loop bench, ten-cycle run (all transistors), for the analog blocks; the logic's power is the flow bench's estimate at the slow Liberty corner with OpenSTA's default activity |
 | Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 1.86 MHz | 2.06 MHz | 2.00 MHz | model bench, model fitted to the schematic blocks |
 | Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.78 dB | 0.78 dB | model bench |
 | Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 27.4 us | 26.8 us | 28.6 us | model bench, latest of 16 starts over 10,000 cycles (medians 26.0, 26.4 and 27.8 us) |
@@ -311,39 +313,30 @@ the fitted LSB and step, the fine step shaped by the filter's first-order dither
 gave the same bandwidth and peaking within 0.05 MHz and 0.03 dB, and the loop bench at tt gave
 step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 
-The clean-clone `.ci/run` of commit f8b6188 (2026-12-22, empty HOME, `env -i`) ended SIGNOFF OPEN in
-32.0 minutes on 8 cores and 163 CPU minutes (9,654 s user and 129 s system), within the 200 core-minute
-budget; the run of commit 87d2fe7 an hour before took 167, and the runs of 2026-12-21 before the
-sequencer 157 to 220. The clean-clone run of commit f2ac3b9, which only gathers the model's band steps
-into one method, gave the same figures in every row in 33.7 minutes and 176 CPU minutes (10,418 s user
-and 128 s system; the loop bench 33.8, 28.6 and 39.2). The CPU time of the f8b6188 run by bench, from the
-times that each run prints:
+The clean-clone `.ci/run` of commit b70c810 (2026-12-22, empty HOME, `env -i`) took 55.1 minutes on
+8 cores and 313 CPU minutes (18,620 s user and 148 s system), against the 200 core-minute budget (signoff/pending, ci_time), and its
+bias bench stopped on the DCO bias leaf's old port list, which commit bd92aa3 mends. The run of commit
+f2ac3b9 before this work took 176. The CPU time of the b70c810 run by bench, from the times that each
+run prints (eight runs at a time, so each is slower than alone on an idle core):
 
 | Bench | Runs | CPU minutes in all | Each run |
 |---|---|---|---|
-| loop | 3 | 93.9 | 30.8 at tt, 27.7 at ss, 35.4 at ff |
-| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 18.9 | 72 to 113 s |
-| model | 3 | 9.1 | 3.2, 2.7 and 3.3 |
-| dco | 6 (every corner at -40 and 125 C) | 6.0 | 55 to 64 s |
-| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 3.8 | 32 to 47 s |
-| clkout | 12 (10 mismatch samples at ss, and ss at -40 and 125 C) | 1.0 | 4 to 7 s |
-| bias | 6 | 0.1 | about 1 s |
-| logic | 1 | 0.7 | 40 s |
-| flow, tdc_walk, refrx, pfd, the faults and the unit tests | 1, 3, 3, 3, 4 | about 30, the rest of the run | they print no CPU time; the flow took 15.0 minutes, and the faults check (the bandwidth row at three corners with the TDC fault, the logic bench with the logic fault) 195 s on 8 cores |
-
-The tdc bench with sixteen set-point windows and the front end's step control took 204, 231 and 351 s
-at tt, ss and ff, and 207 to 264 s in the 10 mismatch samples at tt (`signoff sim` on one core, commit
-dc5c3a0; a first tt run with other simulations on the machine took 331 s), against 102, 93 and 122 s
-for the three-window deck with its 40 ps step (commit 5c719b4, the same way). A 20 ns set-point cycle
-holds about 536 time points, near the old deck's density, so the cost is the cycles themselves, and
-sixteen more windows add 2 to 4 minutes a run where the review estimated 1.6. The fast-hot crossing
-took 219 s, so the 14 runs of a sign-off come to about 55 CPU minutes against 18.9, and the walk took
-258 s at tt with the same step control (signoff/pending, tdc_bench_time).
+| loop | 3 | 141.2 | 46.8 at tt, 39.6 at ss, 54.8 at ff (settling run 23.6, 21.5 and about 30; ten-cycle run 16.8, 12.7 and about 17) |
+| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 73.3 | 235 to 375 s |
+| model | 3 | 15.9 | 5.8, 4.8 and 5.3 |
+| dco | 6 (every corner at -40 and 125 C) | 16.1 | 145 to 173 s |
+| dco_step | 3 | 12.5 | about 250 s |
+| dco_start | 2 (tt, and ss at 125 C with high R) | 8.8 | 291 and 238 s |
+| tdc_walk | 3 | 14.6 | 285, 247 and 343 s |
+| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 4.2 | 33 to 51 s |
+| clkout, dco_dac | 12, 10 | 2.0 | 4 to 9 s |
+| flow | 1 | about 18 | the flow took 18.2 minutes |
+| logic, bias, refrx, pfd, the faults and the unit tests | 1, 6, 3, 3, 2 | the rest | they print no CPU time |
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
-`/usr/bin/time` within 1% on an idle core. The loop bench stays over the plan's 30 minutes a corner at
-tt and ff (signoff/pending, loop_bench_time). dco_noise has no row of its own: the model bench calls it
-once a corner (40 to 44 s).
+`/usr/bin/time` within 1% on an idle core. The sixteen set-point windows cost the tdc bench about four
+times its old CPU time, because a 20 ns cycle costs about 14 s and looser time steps moved single windows
+by up to 14 ps (doc/failures.md). dco_noise has no row of its own: the model bench calls it once a corner.
 
 ### Planted faults
 
@@ -358,7 +351,10 @@ schematic with and without the patch, on the tree before the RTL sequencer was m
 refuses a G_full under 128, so it sets `cal_fail` and keeps its reset B, the decode's range check then
 rejects every read, and the gain calibration reads nothing. The loop keeps its reset gain code on a
 plant gain of a few thousandths of an LSB a code, and the bandwidth falls below 0.1 MHz against the
-row's 1.4 MHz. This needs only the range checks of the calibrations, not their cycle counts.
+row's 1.4 MHz. This needs only the range checks of the calibrations, not their cycle counts. In the clean-clone run of commit b70c810, with the one front end and its
+step control, the patched model bench read 0.13 and 0.09 MHz at tt and ff, but at ss its TDC calibration
+deck read no fast word and the bench stopped, so the row gave no value there and signoff did not count
+the fault as caught (signoff/pending).
 
 The logic fault, band_step_wrong_way.patch, takes the band step after first lock or a loss of lock away
 from the middle. Applied by hand to a copy of this tree, it fails four cases of the logic bench:
