@@ -188,7 +188,9 @@ class Noise:
             offsets = [offset for offset, _ in points]
             if len(points) < 2 or offsets[0] <= 0 or any(b <= a for a, b in zip(offsets, offsets[1:])):
                 raise ParameterError(f"noise points need two or more rising positive offsets, got {offsets}")
-            if any(not -200 < level < -20 for _, level in points):
+            # A filtered gate's flicker can put the free-running level near -30 dBc/Hz at 10 kHz, where the
+            # loop takes it out, so the points take levels up to 40 dBc/Hz.
+            if any(not -200 < level < 40 for _, level in points):
                 raise ParameterError(f"noise points hold a level that is not a phase noise level: {points}")
 
 

@@ -284,7 +284,7 @@ def test_dco_noise_points_carry_a_steep_slow_part(tt):
     assert 10 * numpy.log10(free[1]) == pytest.approx(steep[-1] - 20 * numpy.log10(2), abs=0.01)
 
 
-@pytest.mark.parametrize("points", [((1e4, -80.0),), ((1e5, -80.0), (1e4, -90.0)), ((1e4, -80.0), (1e5, 3.0)),
+@pytest.mark.parametrize("points", [((1e4, -80.0),), ((1e5, -80.0), (1e4, -90.0)), ((1e4, -80.0), (1e5, 60.0)),
                                     ((1e4,), (1e5, -90.0)), "garbled"])
 def test_dco_noise_points_that_are_not_a_spectrum_fail(points):
     with pytest.raises(ParameterError):
