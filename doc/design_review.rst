@@ -622,3 +622,23 @@ noise is about -124 dBc/Hz at 1 MHz.
      - None: the specification's 22 mW for the whole is not at risk (the
        lock run's analog power is 7.47 mW at tt).
      - The dco bench's power_mw and the lock run's power row.
+
+Documents read against the specification
+----------------------------------------
+
+.. list-table:: Findings on the documents
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The README omitted the static phase error's set-point and the DCO's
+       crossing misses, and added the logic's slow-corner power to the
+       analog blocks at tt.
+     - minor
+     - Set-point named, misses listed, total withdrawn.
+     - ``crossings`` and ``power_typical`` in ``signoff/pending``.

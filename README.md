@@ -48,8 +48,8 @@ with their reasons.
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
 | DCO phase noise at 1 MHz near 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -108.5 dBc/Hz | -108.9 dBc/Hz | -107.3 dBc/Hz | dco_noise at the lock codes, inside the model bench, schematic |
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 157 kHz | 88 kHz | 189 kHz | dco_noise at the lock codes, inside the model bench, schematic |
-| Static phase error, nominal, 16 windows (spread) | within 50 ps | -32.7 ps (0.4 ps) | +9.2 ps (12.1 ps) | +5.1 ps (1.5 ps) | tdc bench, schematic |
-| Static phase error, 10 mismatch samples at tt | within 50 ps | -25.0 to +37.5 ps (spread 0.1 to 9.6 ps) | | | tdc bench, schematic |
+| Static phase error from the set-point (divider edge T_ref / 64 = 312.5 ps after the reference edge at the PFD), nominal, 16 windows (spread) | within 50 ps | -32.7 ps (0.4 ps) | +9.2 ps (12.1 ps) | +5.1 ps (1.5 ps) | tdc bench, schematic |
+| Static phase error from the set-point (divider edge T_ref / 64 = 312.5 ps after the reference edge at the PFD), 10 mismatch samples at tt | within 50 ps | -25.0 to +37.5 ps (spread 0.1 to 9.6 ps) | | | tdc bench, schematic |
 | Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (every window at one ring phase) | tdc bench, schematic |
 | TDC LSB, T_ref / G_full (own row) | at most 90 ps | 60.0 ps | 77.3 ps | 47.2 ps | tdc bench, schematic |
 | TDC sign, divider 67 to 117 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
@@ -63,7 +63,7 @@ with their reasons.
 | Settling run, 1 ns step | settles within 20 ps and ends within 50 ps of the set-point | 2.22 us, ends -38.1 ps from it | 2.32 us, ends -23.1 ps from it | 2.04 us, ends -23.1 ps from it | loop bench, settling run (transistor front end, behavioural DCO) |
 | Model against the transistor loop, 1 ns step | at most 20% | 4.56% | 3.69% | 3.99% | loop bench, settling run beside the model, schematic |
 | Reference spur | at most -35 dBc | -72.3 dBc | -68.3 dBc | -66.7 dBc | loop bench, ten-cycle run (all transistors) |
-| Supply power in lock | at most 22 mW in all | analog blocks 7.47 mW, logic 10.5 mW (flow estimate), total 17.97 mW | analog blocks 7.22 mW | analog blocks 7.51 mW | loop bench, ten-cycle run (all transistors), for the analog blocks; the logic's power is the flow bench's estimate at the slow Liberty corner with OpenSTA's default activity |
+| Supply power in lock | at most 22 mW in all | analog blocks 7.47 mW, logic 10.5 mW at the slow Liberty corner (1.60 V), which understates the typical corner; the total at the typical corner is not yet shown | analog blocks 7.22 mW | analog blocks 7.51 mW | loop bench, ten-cycle run (all transistors), for the analog blocks; the logic's power is the flow bench's estimate at the slow Liberty corner with OpenSTA's default activity |
 | Loop bandwidth after gain calibration | 1.4 to 2.6 MHz | 1.86 MHz | 2.06 MHz | 2.00 MHz | model bench, model fitted to the schematic blocks |
 | Peaking after gain calibration | at most 1.5 dB | 0.78 dB | 0.78 dB | 0.78 dB | model bench |
 | Settling from reset, 16-cycle mean within 20 ps | at most 40 us | 27.4 us | 26.8 us | 28.6 us | model bench, latest of 16 starts over 10,000 cycles (medians 26.0, 26.4 and 27.8 us) |
@@ -73,18 +73,19 @@ with their reasons.
 | Logic bench | no failure, at least 6 cases, no unknown output | 0 failures, 20 cases, 0 unknown | | | logic bench (cocotb and Icarus) |
 | Logic flow: setup / hold slack, routing violations | at least 0 ns / 0 ns, none | +0.476 / +0.121 ns, 0 (5,346 cells, 10.5 mW) | | | flow bench, slow and fast Liberty with a 5% derate |
 
-The static phase error is the mean over sixteen set-point windows, each read from the ring's own edges.
-The windows come 20 ns apart after one settling window, as in lock, so the ring's phase carries over
-from each to the next. The bench prints the spread beside it, the size of the difference between the
-means of the first and the last eight windows, and the number of ring states in which the windows open.
-At tt the windows' errors lie within -38.2 to -30.0 ps and the halves agree within 0.4 ps, although the
-windows open in only 7 of the 14 states. At ss a window that opens at some ring phases reads 0.8 to 0.9
-states more than the rest, so the halves differ by 12.1 ps, and at ff the ring turns exactly twice a
-cycle, so every window opens at the same phase (doc/failures.md, signoff/pending). The three-window
-figures of earlier runs (-49.3 ps at tt) came from the default truncation tolerance, under which the
-windows at tt read 4.65 to 5.28 states above the slow count. The DCO tuning curves are in
-doc/dco_tuning.png and the lock transient of the settling run at tt in doc/lock_transient.png, both
-from that run.
+The loop locks with the divider edge T_ref / 64 (312.5 ps) after the reference edge at the PFD, by
+design, and the static phase error is the lock point's deviation from that set-point. It is the mean
+over sixteen set-point windows, each read from the ring's own edges. The windows come 20 ns apart after
+one settling window, as in lock, so the ring's phase carries over from each to the next. The bench
+prints the spread beside it, the size of the difference between the means of the first and the last
+eight windows, and the number of ring states in which the windows open. At tt the windows' errors lie
+within -38.2 to -30.0 ps and the halves agree within 0.4 ps, although the windows open in only 7 of the
+14 states. At ss a window that opens at some ring phases reads 0.8 to 0.9 states more than the rest, so
+the halves differ by 12.1 ps, and at ff the ring turns exactly twice a cycle, so every window opens at
+the same phase (doc/failures.md, signoff/pending). The three-window figures of earlier runs (-49.3 ps at
+tt) came from the default truncation tolerance, under which the windows at tt read 4.65 to 5.28 states
+above the slow count. The DCO tuning curves are in doc/dco_tuning.png and the lock transient of the
+settling run at tt in doc/lock_transient.png, both from that run.
 
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at
@@ -357,12 +358,12 @@ deck read no fast word and the bench stopped, so the row gave no value there and
 the fault as caught (signoff/pending).
 
 The logic fault, band_step_wrong_way.patch, takes the band step after first lock or a loss of lock away
-from the middle. Applied by hand to a copy of this tree, it fails four cases of the logic bench:
+from the middle. Applied to a copy of this tree, it fails four cases of the logic bench:
 start_up_follows_model, lock_lost_and_regained, fine_at_an_end_steps_the_band and
 half_and_double_fine_gain.
 
 What has not been run: the drawn TDC and its analog configuration, the second circuit fault and the
 layout fault (not built), the tdc_walk bench under mismatch, and some crossings (signoff/pending,
-crossings). The loop was not first closed with every block behavioural and then converted one block at
-a time: the transistor front end went in from the first run, and the failures it met are in
-doc/failures.md.
+crossings). The DCO misses its range at two crossings of R and C against the transistors. The loop was
+not first closed with every block behavioural and then converted one block at a time: the transistor
+front end went in from the first run, and the failures it met are in doc/failures.md.

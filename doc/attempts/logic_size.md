@@ -4,7 +4,7 @@ The plan puts the whole logic, sequencer included, at about 1,500 to 2,000 cells
 ripple adders, and budgets 1 mW for it. The figures below are the flow bench's own, after placement and
 routing with buffers, and its power is OpenSTA's estimate at the slow Liberty corner with the default
 activity (0.1 transitions a reference cycle on every input). The specification's limit is on the total
-power in lock: the analog blocks' 8.3 mW at tt (loop bench) plus the logic's estimate.
+power in lock at the typical corner: the analog blocks' power at tt (loop bench) plus the logic's.
 
 | Attempt | What changed | Cells | Setup / hold slack | Power | Run |
 |---|---|---|---|---|---|
@@ -25,5 +25,7 @@ adders. It needs fewer bits held: the falling-edge copies of the registers share
 own codes, the division's operands read from the registers that already hold them, and the sum narrowed
 to what each step needs.
 
-The total power in lock is 18.8 mW at tt with the last estimate, inside the specification's 22 mW, so the
-size costs area and margin rather than a row. The row stays in signoff/pending as logic_size.
+With the last estimate, the analog blocks at tt and the logic at the slow Liberty corner came to 18.8 mW.
+The logic takes more at the typical Liberty corner, so the total at the typical corner is not yet shown
+(signoff/pending, power_typical), and the size costs margin against the specification's 22 mW as well
+as area. The row stays in signoff/pending as logic_size.
