@@ -23,11 +23,10 @@ bias --ibias--> dco, tdc_core                                       +-- dco <---
 
 Every figure is on schematics with junction areas and estimated wire loads (no block is drawn yet, so
 nothing is extracted), and the model rows come from the loop model fitted to those schematic blocks at
-each corner. Every row comes from the whole `signoff run` of commit b70c810 on 2026-12-22 (`.ci/run` on
-a clean clone with an empty HOME), which ended SIGNOFF FAIL on two items: the bias bench stopped on the DCO bias leaf's old port list
-(mended in commit bd92aa3, whose bias row below comes from `signoff sim`), and the TDC fault was not
-counted as caught (signoff/pending). Rows not yet met stand in signoff/pending
-with their reasons.
+each corner. Every row comes from the whole `signoff run` of commit 38eb3a8 on 2026-12-22 (`.ci/run` on
+a clean clone with an empty HOME), which ended SIGNOFF OPEN: two rows are missed and the TDC fault is not
+counted as caught, and all three stand in signoff/pending. Rows not yet met stand there with their
+reasons.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -44,7 +43,7 @@ with their reasons.
 | div2 rise minus fall delay (own row) | at most 15 ps | | 11.3 / 12.0 ps, -40 / 125 C | | clkout bench, schematic |
 | Reference receiver hysteresis (own row) | at least 100 mV | 601 mV | 524 mV | 645 mV | refrx bench, schematic |
 | PFD reset pulse (own row) | at least 150 ps | 530 ps | 709 ps | 396 ps | pfd bench, schematic |
-| Bias start-up from a ramp (own row) | starts | yes, -40 / 125 C | yes, -40 / 125 C | yes, -40 / 125 C | bias bench, signoff sim of commit bd92aa3 at each corner, schematic (in the clean-clone run it stopped on the DCO bias leaf's old ports) |
+| Bias start-up from a ramp (own row) | starts | yes, -40 / 125 C | yes, -40 / 125 C | yes, -40 / 125 C | bias bench, schematic |
 | Divider, N = 12 to 16 at 1.2 times the DCO's top (own rows) | divides | yes at 1.63 GHz, -40 / 125 C | yes at 1.36 GHz, -40 / 125 C | yes at 1.92 GHz, -40 / 125 C | mmd bench, schematic |
 | DCO phase noise at 1 MHz near 800 MHz (estimate) | at most -97 dBc/Hz (jitter budget) | -108.5 dBc/Hz | -108.9 dBc/Hz | -107.3 dBc/Hz | dco_noise at the lock codes, inside the model bench, schematic |
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 157 kHz | 88 kHz | 189 kHz | dco_noise at the lock codes, inside the model bench, schematic |
@@ -314,24 +313,23 @@ the fitted LSB and step, the fine step shaped by the filter's first-order dither
 gave the same bandwidth and peaking within 0.05 MHz and 0.03 dB, and the loop bench at tt gave
 step_error_pct = 6.14 on the circuits before the DCO's and TDC's second cuts.
 
-The clean-clone `.ci/run` of commit b70c810 (2026-12-22, empty HOME, `env -i`) took 55.1 minutes on
-8 cores and 313 CPU minutes (18,620 s user and 148 s system), against the 200 core-minute budget (signoff/pending, ci_time), and its
-bias bench stopped on the DCO bias leaf's old port list, which commit bd92aa3 mends. The run of commit
-f2ac3b9 before this work took 176. The CPU time of the b70c810 run by bench, from the times that each
-run prints (eight runs at a time, so each is slower than alone on an idle core):
+The clean-clone `.ci/run` of commit 38eb3a8 (2026-12-22, empty HOME, `env -i`) took 41.3 minutes on 8
+cores and 243 CPU minutes (14,453 s user and 148 s system), against the 200 core-minute budget
+(signoff/pending, ci_time), and its sign-off ended SIGNOFF OPEN. Its CPU time by bench, from the times
+that each run prints (eight runs at a time, so each is slower than alone on an idle core):
 
 | Bench | Runs | CPU minutes in all | Each run |
 |---|---|---|---|
-| loop | 3 | 141.2 | 46.8 at tt, 39.6 at ss, 54.8 at ff (settling run 23.6, 21.5 and about 30; ten-cycle run 16.8, 12.7 and about 17) |
-| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 73.3 | 235 to 375 s |
-| model | 3 | 15.9 | 5.8, 4.8 and 5.3 |
-| dco | 6 (every corner at -40 and 125 C) | 16.1 | 145 to 173 s |
-| dco_step | 3 | 12.5 | about 250 s |
-| dco_start | 2 (tt, and ss at 125 C with high R) | 8.8 | 291 and 238 s |
-| tdc_walk | 3 | 14.6 | 285, 247 and 343 s |
-| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 4.2 | 33 to 51 s |
+| loop | 3 | 105.6 | 35.5 at tt, 30.3 at ss, 39.8 at ff (settling run 17.8, 15.2 and 19.5; ten-cycle run 12.7, 10.5 and 14.5) |
+| tdc | 14 (every corner, 10 mismatch samples at tt, and ff at 1.71 V and 125 C) | 50.7 | 193 to 247 s |
+| model | 3 | 13.8 | 5.3, 3.8 and 4.7 |
+| dco | 6 (every corner at -40 and 125 C) | 13.5 | 122 to 146 s |
+| dco_step | 3 | 11.9 | 222 to 251 s |
+| dco_start | 2 (tt, and ss at 125 C with high R) | 8.7 | 278 and 241 s |
+| tdc_walk | 3 | 10.9 | 207, 179 and 266 s |
+| mmd | 6 (each corner at its own top test frequency, at -40 and 125 C) | 3.4 | 26 to 42 s |
 | clkout, dco_dac | 12, 10 | 2.0 | 4 to 9 s |
-| flow | 1 | about 18 | the flow took 18.2 minutes |
+| flow | 1 | about 17 | the flow took 16.8 minutes |
 | logic, bias, refrx, pfd, the faults and the unit tests | 1, 6, 3, 3, 2 | the rest | they print no CPU time |
 
 This ngspice build reports `rusage totalcputime` as elapsed time, which matched the CPU time of
@@ -352,7 +350,7 @@ schematic with and without the patch, on the tree before the RTL sequencer was m
 refuses a G_full under 128, so it sets `cal_fail` and keeps its reset B, the decode's range check then
 rejects every read, and the gain calibration reads nothing. The loop keeps its reset gain code on a
 plant gain of a few thousandths of an LSB a code, and the bandwidth falls below 0.1 MHz against the
-row's 1.4 MHz. This needs only the range checks of the calibrations, not their cycle counts. In the clean-clone run of commit b70c810, with the one front end and its
+row's 1.4 MHz. This needs only the range checks of the calibrations, not their cycle counts. In the clean-clone run of commit 38eb3a8, with the one front end and its
 step control, the patched model bench read 0.13 and 0.09 MHz at tt and ff, but at ss its TDC calibration
 deck read no fast word and the bench stopped, so the row gave no value there and signoff did not count
 the fault as caught (signoff/pending).
