@@ -49,7 +49,7 @@ reasons.
 | DCO flicker corner (estimate) | at most 300 kHz (jitter budget) | 157 kHz | 88 kHz | 189 kHz | dco_noise at the lock codes, inside the model bench, schematic |
 | Static phase error from the set-point (divider edge T_ref / 64 = 312.5 ps after the reference edge at the PFD), nominal, 16 windows (spread) | within 50 ps | -32.7 ps (0.4 ps) | +9.2 ps (12.1 ps) | +5.1 ps (1.5 ps) | tdc bench, schematic |
 | Static phase error from the set-point (divider edge T_ref / 64 = 312.5 ps after the reference edge at the PFD), 10 mismatch samples at tt | within 50 ps | -25.0 to +37.5 ps (spread 0.1 to 9.6 ps) | | | tdc bench, schematic |
-| Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (every window at one ring phase) | tdc bench, schematic |
+| Static phase error spread, first against last eight windows | under 5 ps (plan) | 0.4 ps nominal, 0.1 to 9.6 ps in mismatch (over 5 in samples 6 and 8) | 12.1 ps | 1.5 ps (windows open in 2 ring states) | tdc bench, schematic |
 | TDC LSB, T_ref / G_full (own row) | at most 90 ps | 60.0 ps | 77.3 ps | 47.2 ps | tdc bench, schematic |
 | TDC sign, divider 67 to 117 ps ahead at the PFD (own row) | reads a lead | 1 | 1 | 1 | tdc bench, schematic |
 | TDC at ff, 1.71 V and 125 C, bad reads (own row) | none | | | 0 (B 18.7, sign 1; -21.6 ps) | tdc bench at the fast-hot crossing, schematic |
@@ -80,11 +80,12 @@ prints the spread beside it, the size of the difference between the means of the
 eight windows, and the number of ring states in which the windows open. At tt the windows' errors lie
 within -38.2 to -30.0 ps and the halves agree within 0.4 ps, although the windows open in only 7 of the
 14 states. At ss a window that opens at some ring phases reads 0.8 to 0.9 states more than the rest, so
-the halves differ by 12.1 ps, and at ff the ring turns exactly twice a cycle, so every window opens at
-the same phase (doc/failures.md, signoff/pending). The three-window figures of earlier runs (-49.3 ps at
-tt) came from the default truncation tolerance, under which the windows at tt read 4.65 to 5.28 states
-above the slow count. The DCO tuning curves are in doc/dco_tuning.png and the lock transient of the
-settling run at tt in doc/lock_transient.png, both from that run.
+the halves differ by 12.1 ps, and at ff the ring turns almost exactly twice a cycle, so the windows open
+in only 2 of the 14 states (doc/failures.md, signoff/pending). The three-window figures of earlier runs
+(-49.3 ps at tt) came from the default truncation tolerance, under which the windows at tt read 4.65 to
+5.28 states above the slow count. The DCO tuning curves are in doc/dco_tuning.png and the lock transient
+of the settling run at tt in doc/lock_transient.png, both from the clean-clone sign-off of commit
+b70c810, whose circuits are those of this tree.
 
 The model bench runs the loop model from reset through the sequencer's TDC calibration, band search,
 first lock, gain calibration and settle, with the model fitted to the transistor DCO, divider and TDC at

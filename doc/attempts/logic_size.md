@@ -25,7 +25,6 @@ adders. It needs fewer bits held: the falling-edge copies of the registers share
 own codes, the division's operands read from the registers that already hold them, and the sum narrowed
 to what each step needs.
 
-With the last estimate, the analog blocks at tt and the logic at the slow Liberty corner came to 18.8 mW.
-The logic takes more at the typical Liberty corner, so the total at the typical corner is not yet shown
-(signoff/pending, power_typical), and the size costs margin against the specification's 22 mW as well
-as area. The row stays in signoff/pending as logic_size.
+With the last estimate, the analog blocks at tt and the logic at the slow Liberty corner came to 18.8 mW,
+which is not the total at the typical corner (signoff/pending, power_typical). The row stays in
+signoff/pending as logic_size.
