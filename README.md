@@ -357,8 +357,8 @@ deck read no fast word and the bench stopped, so the row gave no value there and
 the fault as caught (signoff/pending).
 
 The logic fault, band_step_wrong_way.patch, takes the band step after first lock or a loss of lock away
-from the middle. Applied to a copy of this tree, it fails four cases of the logic bench:
-start_up_follows_model, lock_lost_and_regained, fine_at_an_end_steps_the_band and
+from the middle. In the faults check of the clean-clone sign-off of commit 38eb3a8 it fails four cases
+of the logic bench: start_up_follows_model, lock_lost_and_regained, fine_at_an_end_steps_the_band and
 half_and_double_fine_gain.
 
 What has not been run: the drawn TDC and its analog configuration, the second circuit fault and the
